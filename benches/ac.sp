@@ -1,0 +1,23 @@
+* ============================================================================
+* ac.sp   closed-loop transimpedance of the preamplifier
+* ============================================================================
+
+.include dut.inc
+.include detector.inc
+
+* ----------------------------------------------------------------------------
+* Sweep
+* ----------------------------------------------------------------------------
+
+.control
+ac dec 200 1e3 1e10
+let zdb = db(v(out))
+meas ac zdb_1k find zdb at=1e3
+let zdb_cut = zdb_1k - 3
+meas ac f_cut when zdb=zdb_cut fall=1
+let bw_mhz = f_cut/1e6
+let zt_kohm = 10^(zdb_1k/20)/1e3
+print bw_mhz zt_kohm
+.endc
+
+.end

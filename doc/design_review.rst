@@ -1,0 +1,115 @@
+======================================
+Design review of the preamplifier plan
+======================================
+
+The preamp block is a split-current cascode with resistive shunt feedback for a 3.4 pF LGAD pad, built from the 1.2 V sg13_lv devices of IHP SG13G2. Its topology follows TOFFEE: a fully custom amplifier-comparator chip for timing applications with silicon detectors, section Preamplifier architecture.
+
+The design review of the plan was held in one round by three reviewers who had no part in the plan and were given only the requirements and the plan. Each looked for one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets). No circuit was simulated in the design review. Every figure in sections 1 and 2 is a hand estimate from the kit's mos_tt gm/ID tables, and a bench of the project will replace it. The plan was fixed after the design review, and no requirement was eased.
+
+1 Findings
+==========
+
+The last column of the findings table names the project step that brings the covering test. The steps are listed below.
+
+==========  =====================  ================================================================================
+step        name                   contents
+==========  =====================  ================================================================================
+1           first cut              hand-sized cascode netlist under cells/, Magic and klayout.db layout, DRC, LVS and rc extraction, op bench (idd_ma) and ac bench (bw_mhz) run by ``signoff run signoff/preamp.toml`` at tt, ss_hot_rhigh, ss_hot_rlow, ff_cold_rhigh and ff_cold_rlow
+2           tables                 gm/ID tables with cgs, cgd, cjd and cjs kept apart (sylph.tables, sylph.lookup) and their tests
+3           sizing                 sylph.size with the nodal model, per-corner predictions including supply current, sylph.equations and their tests
+4           generated schematic    xschem schematic from sizing.json, code-000 decode, ``make check-op``, the fault input_w_halved
+later       not yet numbered       loop bench (Tian probe), charge, jitter and code benches, crossings study outside CI, layout step (dummies, interleaving, guard ring, sylph.layout_check)
+==========  =====================  ================================================================================
+
+The first cut already has the cascode, the cascode bias replica that holds X near 0.2 V, a tt supply current of at most 1.6 mA by design, switches sized for the slow, cold, 1.14 V case, and M0 drawn with the drain terminal of the generator on VSS. The code-000 decode is not part of it.
+
+Each finding of the design review is given below with its failing case, severity, fix and covering test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Without a cascode the loop gain is capped by gm0/gds0 (about 15 at L 0.2 um and VDS 0.45 V), and Cgd0 (84 fF at W 140 um) bridges IN and OUT. Hand estimates give 150 MHz at tt and 126 to 137 MHz at ss_hot_rhigh for code 111, and about 105 MHz for every other code. All three reviewers found it.
+     - Blocks the bandwidth row, redesign.
+     - Split-current cascode as in TOFFEE. Nominal code 111. The sizing keeps 20% bandwidth margin at the worst corner.
+     - Step 1 runs the ac bench after extraction at all five corners with the cascode in place. Step 3 adds the bandwidth prediction per corner.
+   * - 2
+     - The fault input_w_halved cannot fail jitter or bandwidth, because resistors set the current of M0. Hand estimates move bandwidth from 150 to 173 MHz and jitter from 15.3 to 16.6 ps against the 40 ps limit. The datasheet check of the plan would have judged a figure that signoff already judges. All three reviewers found it.
+     - Blocks the faults check.
+     - The operating-point check catches the fault (gm0 about 21% under its prediction). The jitter and bandwidth expectations stay as listed misses with the measured figures.
+     - Step 4 brings ``make check-op``, input_w_halved with its three [[fault]] entries, and pending rows for the jitter and bandwidth expectations as listed misses.
+   * - 3
+     - The tables held cgg only, so a lumped model put all of Cgd0 at IN. It predicted 197 MHz against 150 MHz (31% high, both hand estimates) and stayed flat over W, where the bandwidth falls.
+     - Rework, fails the 20% proof of the tool.
+     - The tables hold cgs, cgd, cjd and cjs apart. The nodal model bridges Cgd0 and Cgd1.
+     - Step 2 brings the tables and their tests. Step 3 brings the nodal model, and step 4 compares its bandwidth with .ac of the built netlist at every corner in ``make check-op``.
+   * - 4
+     - Every resistor-set current rises 12 to 19% at ff_cold_rlow (rppd bcs 9.8% low, 1% lower again at -40 C, VGS about 50 mV lower). A hand estimate puts a 1.8 mA tt design at 2.02 to 2.09 mA, and the earlier sizing procedure predicted no current per corner.
+     - Blocks the supply_current row.
+     - The tt supply current is at most 1.6 mA. The current is predicted at every corner and crossing.
+     - Step 1 is designed for at most 1.6 mA at tt and runs the op bench after extraction at all five corners. Step 3 adds the current prediction per corner. The crossings study comes in a later step.
+   * - 5
+     - The 0.3 V saturation rule for M5 on OUT could not be met at the slow corner (pMOS vdsat never below 0.12 V). It forced W5 to 1.4 mm, and the 0.84 pF of Cgd5 cut bandwidth to 100 to 115 MHz (hand estimate). The claimed 0.65 V swing was wrong, because M5 left saturation first.
+     - Blocks the bandwidth row, rework.
+     - M5 drains into X at about 0.2 V. The swing margin is the 40 fC amplitude at code 111 plus 50 mV at the slow, cold, 1.14 V crossing.
+     - Step 1 has M5 on X, holds X near 0.2 V with the bias replica and runs the ac bench at all five corners. Step 3 brings the margin table per corner. The charge bench and the crossings study come in later steps.
+   * - 6
+     - Switch gate drive is VDD - VGS0. At ss, -40 C and 1.14 V the hand estimate gives about 0.54 V effective. Ron then rises 4 to 17 times, and code 111 rises from 3.33 to about 3.8 kOhm.
+     - Rework.
+     - The switches are sized for Ron at most 2% of the segment at that crossing, and their capacitance at IN is counted.
+     - Step 1 sizes the switches for that case and runs the ac bench at all five corners. Step 3 counts their capacitance in the nodal model. The crossings study comes in a later step.
+   * - 7
+     - Code 000 left IN with no DC path. In a hand estimate a 1 nA dark current slews IN to 0 V, and each 25 fC hit shifts IN by 7 mV for good. The .op is then set by gmin.
+     - Rework.
+     - A NOR of G2, G1 and G0 closes a reset switch from IN to FB and turns M5 off.
+     - Not in the first cut. The decode stands as its own pending row and comes with step 4 after the sizing. The code bench (idd_off_ma, off_hit_mv) comes in a later step.
+   * - 8
+     - A hand estimate gives about 20 fC injected through the overlap of S0 (27 um) at a code change, which looks like a hit.
+     - Rework.
+     - The code is static during acquisition, and the datasheet says so. The code change is characterised.
+     - The code bench (code_step_fc) in a later step.
+   * - 9
+     - FAST3 Eq. 2 as printed has the unit of a resistance. With C_M 100 fF, GBW 1 GHz, K_pm 2 and 1 mA it gives 400, against 3.2 from the consistent squared form. A test with the values of the paper would only repeat the formula.
+     - Rework, later work.
+     - The consistent form gm = K_pm 2 pi GBW C_M, with W/L at least gm^2/(4 beta I_d), is stated where the function is defined.
+     - Step 3 brings sylph.equations with its tests on units, the case of the paper and an ngspice gm check.
+   * - 10
+     - Magic's generator puts drains outermost (D S D S D). A dummy tied to VSS at each end would short the drain of M0 to VSS, or stay a real device that LVS refuses.
+     - Rework.
+     - M0 is drawn with the drain terminal of the generator on VSS. VSS is then outermost and each dummy is shorted.
+     - Step 1 draws M0 this way, and its LVS must drop any dummies of M0 that it contains. The layout check (sylph.layout_check) comes with the layout step.
+
+The equation of finding 9 is FAST3: Front-End Electronics to Read Out Thin Ultra-Fast Silicon Detectors for ps Resolution, section II, Eq. 2.
+
+2 Sound points and open risk
+============================
+
+The design review found the following points sound in its hand estimates.
+
+- Start-up has a single state, because the resistor bias has no zero-current state.
+- Baseline sigma is about 1 to 1.5 mV against the 5 mV limit.
+- Phase margin is 80 to 95 deg in the two-node model.
+- Jitter is 14 to 16 ps at tt, with an output noise of 0.29 to 0.34 mV.
+- Linearity is within 2% up to 40 fC at code 111, where 40 fC gives about 70 mV.
+- Area is about 5000 um2, and CI takes about 25 minutes.
+- The fault aux_resistor takes the supply current to about 2.2 mA and is caught.
+- The LVS, DRC and layout-check faults are caught as planned.
+
+The cascode adds the open risk, which is also the tightest margin of the design. The sum of vdsat of M0 and vdsat of M1 must fit under VGS0, which falls to about 0.36 V at ff and 85 C. The first cut and the sizing must show that margin at every corner and crossing.
+
+3 Outside trial
+===============
+
+After the fixes, a hand-sized split-current cascode was simulated once outside the project with the kit's models. It was a schematic-level trial with ideal bench sources, no layout, no dummies and no code-000 logic. Its figures are not results of this project, and the project's own runs replace them. The trial met every binding row at tt, ss_hot_rhigh and ff_cold_rlow on its first sizing, and two resizings then bought saturation margin for M0.
+
+The plan holds the three lessons of the trial, which are listed below.
+
+1. The stack margin at mos_ff, 85 C and 1.14 V was only 0.04 to 0.05 V, with M0 or M1 at the edge of saturation. X moved from 0.18 to 0.23 V over corners because the replica ran at a larger VDS than M1. Holding X matters more than any other sizing choice, and that crossing must run before the corners count as closed.
+2. A loop break with a large L and C gave 41.8 deg at 288 MHz, against 74.0 deg at 162 MHz from double injection, because the break removes the load of the feedback network on OUT. The loop bench uses a Tian or Middlebrook probe and no L/C break.
+3. Output noise was 1.7 times the hand estimate because the bandwidth was well above 150 MHz, and M0 gave 63% of the noise power. Jitter missed the 20 ps stretch at ss_hot_rhigh by 0.8 ps, and the sizing therefore trades jitter against surplus bandwidth.
