@@ -453,6 +453,10 @@ class Builder:
         for pin in (self.ground, self.supply):
             if pin not in self.subcircuit.ports:
                 raise LayoutError(f"{self.subcircuit.name} has no port {pin}")
+        used = {net for device in self.subcircuit.devices for net in device.nets.values()}
+        unused = [pin for pin in self.subcircuit.ports if pin not in used]
+        if unused:
+            raise LayoutError(f"{self.subcircuit.name}: no device connects to port {', '.join(unused)}")
 
     def load_cells(self, cell_dir):
         for device in self.subcircuit.devices:

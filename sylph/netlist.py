@@ -2,7 +2,9 @@
 # netlist.py   reader for the cell's SPICE subcircuit
 # ============================================================================
 
+import argparse
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -146,3 +148,37 @@ def read_device(words, where):
     if params.get("m", 1) != 1:
         raise NetlistError(f"{where}: {words[0]} has m={params['m']:g}; draw each device once")
     return Device(words[0], model, dict(zip(terminals, nets)), params)
+
+
+# ----------------------------------------------------------------------------
+# Device list
+# ----------------------------------------------------------------------------
+
+def device_table(subcircuit):
+    rows = [f"# {subcircuit.name} {' '.join(subcircuit.ports)}",
+            f"# {'device':<8}{'model':<14}{'w um':>8}{'l um':>8}{'ng':>5}  nets"]
+    for device in subcircuit.devices:
+        sizes = [f"{device.um(key):8.3f}" if key in device.params else f"{'':8}" for key in ("w", "l")]
+        fingers = f"{device.params['ng']:5.0f}" if "ng" in device.params else f"{'':5}"
+        nets = " ".join(f"{key}={net}" for key, net in device.nets.items())
+        rows.append(f"  {device.name:<8}{device.model:<14}{''.join(sizes)}{fingers}  {nets}")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sylph.netlist",
+                                     description="Reads a cell's subcircuit and prints its device list.")
+    parser.add_argument("netlist")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        subcircuit = read_subcircuit(args.netlist, args.cell)
+    except (NetlistError, OSError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(device_table(subcircuit))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

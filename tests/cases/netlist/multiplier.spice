@@ -1,0 +1,7 @@
+* ============================================================================
+* multiplier.spice   device with a multiplier
+* ============================================================================
+
+.subckt cell A B VSS
+XM0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+.ends

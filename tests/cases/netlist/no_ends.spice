@@ -1,0 +1,6 @@
+* ============================================================================
+* no_ends.spice   subcircuit without .ends
+* ============================================================================
+
+.subckt cell A B VSS
+XM0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

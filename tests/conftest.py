@@ -1,0 +1,45 @@
+# ============================================================================
+# conftest.py   shared fixtures of the sylph tests
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+PENDING = ROOT / "signoff" / "pending"
+
+
+def pending_rows(path=PENDING):
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise ValueError(f"{path}:{number}: row {key} has no reason")
+        rows[key] = reason.strip()
+    return rows
+
+
+def expect_met(name, failures, rows=None):
+    """A failing case must stand in pending as sylph:miss:NAME, and a met one must not."""
+    rows = pending_rows() if rows is None else rows
+    key = f"sylph:miss:{name}"
+    if failures and key in rows:
+        pytest.xfail(f"{key} listed in signoff/pending: {'; '.join(failures)}")
+    if failures:
+        pytest.fail(f"{name} fails and is not listed as {key}: {'; '.join(failures)}")
+    if key in rows:
+        pytest.fail(f"{name} is met: remove {key} from signoff/pending")
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def cases():
+    return CASES

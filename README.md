@@ -1,0 +1,53 @@
+# sylph-sizer
+
+sylph-sizer is a gm/ID sizing tool for broadband timing front ends on IHP SG13G2
+with the 1.2 V sg13_lv devices. Its first block is `preamp`, a split-current
+cascode transimpedance preamplifier for a 3.4 pF LGAD pad. In this first cut the
+preamplifier is a hand-sized SPICE netlist (`cells/preamp.spice`), and its layout
+is drawn from Magic's device generators and placed and wired by `sylph.layout`.
+
+## 1 Set-up
+
+Two commands do all the set-up, from the root of a clone.
+
+| command | what it does |
+|---|---|
+| `make` | builds the default 3.4 pF design: reads and lists the netlist (`build/netlist/preamp.devices`) and draws the layout (`build/gds/preamp.gds`) |
+| `make test` | runs every test (pytest) and then `signoff run signoff/preamp.toml` |
+
+`.ci/run` installs the Python packages into `.venv` inside the clone, prints
+`signoff/pending` and calls `make test`.
+
+## 2 Tools
+
+The project needs the following tools on the machine.
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction and every specification row after extraction |
+| IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models, Magic set-up, rule decks |
+| Magic | device cells from the kit's generators (`magic/cells.tcl`) |
+| ngspice | the benches under `benches/`, run by `signoff` |
+| Python 3.11 with KLayout's `klayout` module and pytest | `sylph` and its tests |
+
+## 3 Sign-off
+
+`signoff run signoff/preamp.toml` judges the block at the five corners of
+`signoff/preamp.limits.toml`, which is a copy of the locked specification. Only
+a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending` with its reason. No release is made
+while that list holds a row.
+
+## 4 Repository
+
+The repository is laid out as follows.
+
+| path | contents |
+|---|---|
+| `sylph/` | Python package (netlist reader, layout) |
+| `magic/` | Tcl script for the device generators |
+| `cells/` | SPICE netlist of the preamplifier |
+| `benches/` | ngspice decks, `dut.inc`, `detector.inc` |
+| `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
+| `tests/` | pytest, `cases/` (own inputs) |
+| `doc/` | first-cut calculation, design review table |
