@@ -35,7 +35,12 @@ PAD_WIDTH = 260
 PAD_LENGTH = 560             # 0.146 um2, above the 0.144 um2 minimum area
 TRACK_WIDTH = 300
 TRACK_SPACE = 340
-POWER_WIDTH = 1000
+POWER_WIDTH = 2000
+VIA_SPACE = 220
+VIA_SPACE_ARRAY = 290       # in one direction, for arrays over 3 x 3 (Vn.b1)
+VIA_ENCLOSURE = 60
+WIDE_WIDTH = 1500            # tracks and drops of the nets in FLOORPLAN["wide"]
+WIDE_RESISTOR = 2000         # rppd of this width or more gets a wide drop
 CELL_GAP = 2400              # room for a gate tap column right of each MOS
 RES_GAP = 1000
 FEED_GAP = 2000
@@ -76,6 +81,8 @@ FLOORPLAN = {
     "transistors": ["XS2", "XS1", "XS0", "XM0", "XM1", "XM7", "XM6", "XM5"],
     "ground": "VSS",
     "supply": "VDD",
+    # M0's and M5's currents (1.1 to 1.4 mA) flow through X and S5.
+    "wide": ["X", "S5"],
 }
 
 
@@ -100,6 +107,23 @@ class Canvas:
 
     def pad(self, level, x, y):
         self.metal(level, x - PAD_WIDTH // 2, y - PAD_LENGTH // 2, x + PAD_WIDTH // 2, y + PAD_LENGTH // 2)
+
+    def via_array(self, level, x1, y1, x2, y2):
+        """As many cuts as fit in the box, with the rule enclosure all round."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        pitch = VIA_SIZE + VIA_SPACE
+        columns = max(1, (x2 - x1 - 2 * VIA_ENCLOSURE - VIA_SIZE) // pitch + 1)
+        rows = max(1, (y2 - y1 - 2 * VIA_ENCLOSURE - VIA_SIZE) // pitch + 1)
+        row_pitch = pitch
+        if columns > 3 and rows > 3:
+            row_pitch = VIA_SIZE + VIA_SPACE_ARRAY
+            rows = max(1, (y2 - y1 - 2 * VIA_ENCLOSURE - VIA_SIZE) // row_pitch + 1)
+        x0 = (x1 + x2) // 2 - (columns - 1) * pitch // 2
+        y0 = (y1 + y2) // 2 - (rows - 1) * row_pitch // 2
+        for i in range(columns):
+            for j in range(rows):
+                self.cut(level, x0 + i * pitch, y0 + j * row_pitch)
 
     def stack(self, x, y, low, high):
         """Vias from metal low to metal high at one point, padded in between."""
@@ -347,6 +371,7 @@ class Drop:
     y: int
     level: int       # metal of the vertical wire
     start: int       # metal of the terminal at (x, y)
+    width: int = STUB_WIDTH
 
 
 @dataclass
@@ -373,22 +398,23 @@ class Channel:
     def assign(self, last=()):
         """Left-edge track assignment; nets in last get their own tracks on top."""
         ordered = sorted((n for n in self.nets() if n not in last), key=lambda n: self.span(n))
-        lanes = []
+        lanes = []                      # [right end, width] of each lane
         for net in ordered:
             left, right = self.span(net)
-            for index, lane_end in enumerate(lanes):
-                if left - END - lane_end >= TRACK_SPACE + TRACK_WIDTH:
-                    lanes[index] = right + END
+            width = self.widths.get(net, TRACK_WIDTH)
+            for index, (lane_end, lane_width) in enumerate(lanes):
+                if lane_width == width and left - END - lane_end >= TRACK_SPACE + width:
+                    lanes[index][0] = right + END
                     self.tracks[net] = index
                     break
             else:
-                lanes.append(right + END)
+                lanes.append([right + END, width])
                 self.tracks[net] = len(lanes) - 1
         offsets = []
         y = MARGIN
-        for index in range(len(lanes)):
-            offsets.append(y + TRACK_WIDTH // 2)
-            y += TRACK_WIDTH + TRACK_SPACE
+        for _, width in lanes:
+            offsets.append(y + width // 2)
+            y += width + TRACK_SPACE
         for net in last:
             if net not in self.nets():
                 continue
@@ -409,9 +435,12 @@ class Channel:
             canvas.hline(4, y, left, right, self.widths.get(net, TRACK_WIDTH))
         for drop in self.drops_above + self.drops_below:
             y = self.track_y(drop.net)
-            canvas.vline(drop.level, drop.x, drop.y, y)
+            canvas.vline(drop.level, drop.x, drop.y, y, drop.width)
             via = 3 if drop.level == 3 else 4
-            canvas.cut(via, drop.x, y)
+            half = self.widths.get(drop.net, TRACK_WIDTH) // 2
+            for level in (drop.level, 4):
+                canvas.metal(level, drop.x - drop.width // 2, y - half, drop.x + drop.width // 2, y + half)
+            canvas.via_array(via, drop.x - drop.width // 2, y - half, drop.x + drop.width // 2, y + half)
             if drop.start < drop.level:
                 canvas.stack(drop.x, drop.y, drop.start, drop.level)
 
@@ -503,6 +532,8 @@ class Builder:
 
         mid = Channel("middle")
         top = Channel("top")
+        for net in self.floorplan.get("wide", []):
+            mid.widths[net] = WIDE_WIDTH
         bottom_drops = {"nmos": [], "pmos": [], "ground": []}
         for device in transistors:
             self.transistor_drops(device, mid, bottom_drops)
@@ -532,7 +563,8 @@ class Builder:
 
         for device, net, terminal, side in pending_above:
             if side == "down":
-                mid.drops_above.append(Drop(net, self.res_x_center(device, res_x, terminal), 0, 3, 2))
+                x = self.res_x_center(device, res_x, terminal)
+                mid.drops_above.append(Drop(net, x, 0, 3, 2, self.drop_width(device)))
         mid.assign()
         mid.base = row_m_top
         row_r_bottom = mid.base + mid.height
@@ -541,10 +573,11 @@ class Builder:
         mid.drops_above = []
         for device, net, terminal, side in pending_above:
             point, start = self.resistor_point(device, terminal)
+            width = self.drop_width(device) if terminal in ("R1", "R2") else STUB_WIDTH
             if side == "down":
-                mid.drops_above.append(Drop(net, point.x, point.y, 3, start))
+                mid.drops_above.append(Drop(net, point.x, point.y, 3, start, width))
             else:
-                top.drops_below.append(Drop(net, point.x, point.y, 3, start))
+                top.drops_below.append(Drop(net, point.x, point.y, 3, start, width))
         row_r_top = row_r_bottom + max(res_heights[d.name] + self.lift(d) for d in resistors)
 
         # Top channel with the supply and ground lanes last
@@ -563,26 +596,31 @@ class Builder:
             if net in (self.ground, self.supply):
                 continue
             self.canvas.vline(3, column, mid.track_y(net), top.track_y(net))
-            self.canvas.cut(3, column, mid.track_y(net))
-            self.canvas.cut(3, column, top.track_y(net))
+            for channel in (mid, top):
+                y = channel.track_y(net)
+                half = channel.widths.get(net, TRACK_WIDTH) // 2
+                self.canvas.via_array(3, column - STUB_WIDTH // 2, y - half, column + STUB_WIDTH // 2, y + half)
 
         # Bottom buses and the supply and ground feeds
         supply_y = -1800
         ground_y = supply_y - 2400
         right = max(row_m_right, row_r_right)
-        self.canvas.hline(2, supply_y, feed_supply, right, 1500)
+        self.canvas.hline(2, supply_y, feed_supply - POWER_WIDTH // 2, right, 1500)
         self.canvas.hline(1, ground_y, feed_ground, right, 2000)
         self.canvas.hline(3, ground_y, feed_ground, right, 2000)
         for x in range(feed_ground + 1000, right, 2000):
             self.canvas.stack(x, ground_y, 1, 3)
         ground_top = top.track_y(self.ground)
         supply_top = top.track_y(self.supply)
-        self.canvas.vline(3, feed_ground, ground_y, ground_top + 250, POWER_WIDTH)
-        self.canvas.vline(3, feed_supply, supply_y - 250, supply_top + 250, POWER_WIDTH)
-        for offset in (-250, 250):
-            self.canvas.cut(3, feed_ground, ground_top + offset)
-            self.canvas.cut(3, feed_supply, supply_top + offset)
-            self.canvas.cut(2, feed_supply, supply_y + offset)
+        half = POWER_WIDTH // 2
+        bus_half = 750
+        self.canvas.vline(3, feed_ground, ground_y, ground_top + half, POWER_WIDTH)
+        self.canvas.vline(3, feed_supply, supply_y - bus_half, supply_top + half, POWER_WIDTH)
+        for column, y in ((feed_ground, ground_top), (feed_supply, supply_top)):
+            self.canvas.metal(4, column - half - END, y - half, column + half + END, y + half)
+        self.canvas.via_array(3, feed_ground - half, ground_top - half, feed_ground + half, ground_top + half)
+        self.canvas.via_array(3, feed_supply - half, supply_top - half, feed_supply + half, supply_top + half)
+        self.canvas.via_array(2, feed_supply - half, supply_y - bus_half, feed_supply + half, supply_y + bus_half)
         for x, y, level in bottom_drops["ground"]:
             self.canvas.vline(3, x, y, ground_y)
         for x, y, box in bottom_drops["nmos"]:
@@ -679,6 +717,11 @@ class Builder:
             down.update(n for k, n in device.nets.items() if k != "b" and n != self.ground)
         return (up & down) - {self.ground, self.supply}
 
+    def drop_width(self, device):
+        if device.model == "rppd" and device.um("w") * 1000 >= WIDE_RESISTOR:
+            return POWER_WIDTH
+        return STUB_WIDTH
+
     def resistor_terminals(self, device):
         if device.model == "rppd":
             if device.nets["b"] != self.ground:
@@ -701,6 +744,11 @@ class Builder:
             start = 3
         elif start == "m5":
             self.draw_bottom_plate_tap(cell, shift)
+            start = 3
+        elif start == "pad" and self.drop_width(device) > STUB_WIDTH:
+            bar = cell.terminal(terminal).box.transformed(shift)
+            half = self.drop_width(device) // 2
+            self.canvas.via_array(2, bar.center().x - half, bar.bottom, bar.center().x + half, bar.top)
             start = 3
         elif start == "pad":
             # The generator's pads of narrow resistors are under the minimum area.
