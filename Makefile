@@ -3,7 +3,7 @@
 # ============================================================================
 
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 DESIGN  = preamp
@@ -11,7 +11,7 @@ NETLIST = cells/$(DESIGN).spice
 GDS     = build/gds/$(DESIGN).gds
 SOURCES = $(NETLIST) magic/cells.tcl $(wildcard sylph/*.py)
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout test signoff first-cut clean
 
 all: netlist layout
 
@@ -41,6 +41,13 @@ test: all
 
 signoff: all
 	signoff run signoff/$(DESIGN).toml
+
+# Design-time figures of the first cut (schematic, tt), not run by signoff
+first-cut:
+	@mkdir -p build/first_cut
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/first_cut/
+	cd build/first_cut && ngspice -b ../../benches/design/first_cut.sp > first_cut.log 2>&1
+	grep -E '^[a-z_0-9]+ +=' build/first_cut/first_cut.log
 
 clean:
 	rm -rf build

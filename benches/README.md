@@ -15,3 +15,8 @@ The benches built so far are listed below.
 
 The loop, charge, jitter, mc, supply and code benches are not built yet and
 stand in `signoff/pending`.
+
+`design/first_cut.sp` is a design-time deck that `signoff` does not run. It
+takes the schematic netlist at tt and prints the small-signal figures of M0, M1
+and M5, the closed-loop bandwidth and the loop gain from a double-injection
+probe between OUT and FB. `make first-cut` runs it in `build/first_cut/`.
