@@ -11,7 +11,7 @@ NETLIST = cells/$(DESIGN).spice
 GDS     = build/gds/$(DESIGN).gds
 SOURCES = $(NETLIST) magic/cells.tcl $(wildcard sylph/*.py)
 
-.PHONY: all netlist layout test signoff first-cut clean
+.PHONY: all netlist layout test signoff first-cut design-cases clean
 
 all: netlist layout
 
@@ -48,6 +48,29 @@ first-cut:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/first_cut/
 	cd build/first_cut && ngspice -b ../../benches/design/first_cut.sp > first_cut.log 2>&1
 	grep -E '^[a-z_0-9]+ +=' build/first_cut/first_cut.log
+
+# Cases of the second review of the plan (schematic), not run by signoff.
+# Each corner is NAME:MOS:RES:CAP:TEMP.
+DESIGN_CORNERS = tt:tt:typ:typ:27 ss_hot_rhigh:ss:wcs:wcs:85 ff_cold_rhigh:ff:wcs:bcs:-40
+
+design-cases:
+	@mkdir -p build/design
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/
+	sed -e 's/^\.subckt preamp \(.*\)$$/.subckt preamp \1 G3/' \
+	    -e 's/^XM5\( *\)X\( *\)PB /XM5\1X\2VDD/' \
+	    -e 's/^\.ends/XSRST IN G3 FB VSS sg13_lv_nmos w={wrst} l=0.13u ng=1\n.ends/' \
+	    $(NETLIST) > build/design/preamp_code000.spice
+	grep -q '^XM5 *X *VDD' build/design/preamp_code000.spice
+	set -e; for corner in $(DESIGN_CORNERS); do \
+	    set -- $$(echo $$corner | tr : ' '); \
+	    printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_%s\n.lib cornerCAP.lib cap_%s\n.temp %s\n' \
+	        $$2 $$3 $$4 $$5 > build/design/corner.inc; \
+	    (cd build/design && ngspice -b ../../benches/design/swing.sp > swing_$$1.log 2>&1); \
+	    echo "swing $$1:"; grep -E '^(g25|linearity|g40|amp_40fc)' build/design/swing_$$1.log; \
+	done
+	printf '.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.temp 27\n' > build/design/corner.inc
+	cd build/design && ngspice -b ../../benches/design/code000.sp > code000.log 2>&1
+	grep -E '^(wrst|ron|gm0_ms|hit_mv)' build/design/code000.log
 
 clean:
 	rm -rf build

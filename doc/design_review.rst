@@ -4,7 +4,7 @@ Design review of the preamplifier plan
 
 The preamp block is a split-current cascode with resistive shunt feedback for a 3.4 pF LGAD pad, built from the 1.2 V sg13_lv devices of IHP SG13G2. Its topology follows TOFFEE: a fully custom amplifier-comparator chip for timing applications with silicon detectors, section Preamplifier architecture.
 
-The design review of the plan was held in one round by three reviewers who had no part in the plan and were given only the requirements and the plan. Each looked for one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets). No circuit was simulated in the design review. Every figure in sections 1 and 2 is a hand estimate from the kit's mos_tt gm/ID tables, and a bench of the project will replace it. The plan was fixed after the design review, and no requirement was eased.
+The design review of the plan was held in one round by three reviewers who had no part in the plan and were given only the requirements and the plan. Each looked for one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets). No circuit was simulated in the design review. Every figure of a failing case in section 1 is a hand estimate from the kit's mos_tt gm/ID tables unless it names a run of the project, and the figures of section 2 are all hand estimates. Findings 11 and 12 come from a second review, which read the plan and the specification and simulated nothing. For each of them the project ran the shortest simulation that shows the case (``make design-cases``, schematic). The plan was fixed after the design review, and no requirement was eased.
 
 1 Findings
 ==========
@@ -38,7 +38,7 @@ Each finding of the design review is given below with its failing case, severity
      - Without a cascode the loop gain is capped by gm0/gds0 (about 15 at L 0.2 um and VDS 0.45 V), and Cgd0 (84 fF at W 140 um) bridges IN and OUT. Hand estimates give 150 MHz at tt and 126 to 137 MHz at ss_hot_rhigh for code 111, and about 105 MHz for every other code. All three reviewers found it.
      - Blocks the bandwidth row, redesign.
      - Split-current cascode as in TOFFEE. Nominal code 111. The sizing keeps 20% bandwidth margin at the worst corner.
-     - Step 1 runs the ac bench after extraction at all five corners with the cascode in place. Step 3 adds the bandwidth prediction per corner.
+     - Step 1 runs the ac bench after extraction at all five corners with the cascode in place (sign-off run on commit d87b7f6: 220 MHz at ss_hot_rhigh, the worst corner). Step 3 adds the bandwidth prediction per corner.
    * - 2
      - The fault input_w_halved cannot fail jitter or bandwidth, because resistors set the current of M0. Hand estimates move bandwidth from 150 to 173 MHz and jitter from 15.3 to 16.6 ps against the 40 ps limit. The datasheet check of the plan would have judged a figure that signoff already judges. All three reviewers found it.
      - Blocks the faults check.
@@ -53,22 +53,22 @@ Each finding of the design review is given below with its failing case, severity
      - Every resistor-set current rises 12 to 19% at ff_cold_rlow (rppd bcs 9.8% low, 1% lower again at -40 C, VGS about 50 mV lower). A hand estimate puts a 1.8 mA tt design at 2.02 to 2.09 mA, and the earlier sizing procedure predicted no current per corner.
      - Blocks the supply_current row.
      - The tt supply current is at most 1.6 mA. The current is predicted at every corner and crossing.
-     - Step 1 is designed for at most 1.6 mA at tt and runs the op bench after extraction at all five corners. Step 3 adds the current prediction per corner. The crossings study comes in a later step.
+     - Step 1 is designed for at most 1.6 mA at tt and runs the op bench after extraction at all five corners (sign-off run on commit d87b7f6: 1.334 mA at tt, 1.557 mA at ff_cold_rlow). Step 3 adds the current prediction per corner. The crossings study comes in a later step.
    * - 5
      - The 0.3 V saturation rule for M5 on OUT could not be met at the slow corner (pMOS vdsat never below 0.12 V). It forced W5 to 1.4 mm, and the 0.84 pF of Cgd5 cut bandwidth to 100 to 115 MHz (hand estimate). The claimed 0.65 V swing was wrong, because M5 left saturation first.
      - Blocks the bandwidth row, rework.
      - M5 drains into X at about 0.2 V. The swing margin is the 40 fC amplitude at code 111 plus 50 mV at the slow, cold, 1.14 V crossing.
-     - Step 1 has M5 on X, holds X near 0.2 V with the bias replica and runs the ac bench at all five corners. Step 3 brings the margin table per corner. The charge bench and the crossings study come in later steps.
+     - Step 1 has M5 on X, holds X near 0.2 V with the bias replica (0.207 to 0.218 V in the sign-off run on commit d87b7f6) and runs the ac bench at all five corners. Step 3 brings the margin table per corner. The charge bench and the crossings study come in later steps.
    * - 6
      - Switch gate drive is VDD - VGS0. At ss, -40 C and 1.14 V the hand estimate gives about 0.54 V effective. Ron then rises 4 to 17 times, and code 111 rises from 3.33 to about 3.8 kOhm.
      - Rework.
      - The switches are sized for Ron at most 2% of the segment at that crossing, and their capacitance at IN is counted.
-     - Step 1 sizes the switches for that case and runs the ac bench at all five corners. Step 3 counts their capacitance in the nodal model. The crossings study comes in a later step.
+     - Step 1 sizes the switches for that case (S0 60 um, S1 20 um, S2 10 um, all L 0.3 um) and runs the ac bench at all five corners. At tt ``make first-cut`` gives 42, 127 and 254 Ohm, 0.85% of each segment. Step 3 counts their capacitance in the nodal model. The slow, cold, 1.14 V crossing itself comes with the crossings study in a later step.
    * - 7
      - Code 000 left IN with no DC path. In a hand estimate a 1 nA dark current slews IN to 0 V, and each 25 fC hit shifts IN by 7 mV for good. The .op is then set by gmin.
      - Rework.
      - A NOR of G2, G1 and G0 closes a reset switch from IN to FB and turns M5 off.
-     - Not in the first cut. The decode stands as its own pending row and comes with step 4 after the sizing. The code bench (idd_off_ma, off_hit_mv) comes in a later step.
+     - Not in the first cut. The test test_plan_devices keeps the missing devices as the listed miss ``sylph:miss:decode``, and the decode comes with step 4 after the sizing. The code bench (idd_off_ma, off_hit_mv) comes in a later step.
    * - 8
      - A hand estimate gives about 20 fC injected through the overlap of S0 (27 um) at a code change, which looks like a hit.
      - Rework.
@@ -83,7 +83,17 @@ Each finding of the design review is given below with its failing case, severity
      - Magic's generator puts drains outermost (D S D S D). A dummy tied to VSS at each end would short the drain of M0 to VSS, or stay a real device that LVS refuses.
      - Rework.
      - M0 is drawn with the drain terminal of the generator on VSS. VSS is then outermost and each dummy is shorted.
-     - Step 1 draws M0 this way, and its LVS must drop any dummies of M0 that it contains. The layout check (sylph.layout_check) comes with the layout step.
+     - Step 1 draws M0 this way, and LVS passes in the sign-off run on commit d87b7f6. The first cut has no dummies yet. The dummies and the layout check (sylph.layout_check) come with the layout step.
+   * - 11
+     - At code 000 the plan draws S_rst at minimum size. M0 still carries I_R1 there, so gm0 is about 3 mS and the channel still amplifies with S_rst as its feedback resistor. ``make design-cases`` (tt, the first cut with M5's gate on VDD and S_rst from IN to FB) gives 12.1 mV at 8 fC and 38.1 mV at 25 fC for a 0.15 um switch (6.7 kOhm), like a hit on an enabled channel. A 4 um switch (349 Ohm, close to 1/gm0 = 329 Ohm) gives 0.03 mV, and a 10 um switch (125 Ohm) gives none.
+     - Rework.
+     - S_rst is sized for an on-resistance well below 1/gm0 of the off state at every corner, which is at least 4 um at tt and more at the slow, cold, 1.14 V crossing. The code bench's off_hit_mv gets a pass limit in the project's own tests.
+     - Not built yet. The rule stands in the pending row ``sylph:miss:decode``. Step 4 draws the decode, and the code bench in a later step measures off_hit_mv.
+   * - 12
+     - The plan takes R1 x I_R1 (about 0.7 V) as the positive swing. R1 also carries the current that Rf takes to IN, so with M1 off OUT can rise at most (VDD - VGS0) Rf/(R1 + Rf), which is 0.175 V for R1 10 kOhm and Rf 3.33 kOhm. A sizing with that rule can accept an R1 whose 40 fC pulse clips. For the first cut (R1 6.79 kOhm) the hand bound is 0.24 V at tt and 0.25 V at ff_cold_rhigh. ``make design-cases`` gives 40 fC amplitudes of 97, 92 and 116 mV and linearity over 3 to 40 fC of 3.1, 2.9 and 4.4% at tt, ss_hot_rhigh and ff_cold_rhigh. The amplitude is about half of the second review's estimate (175 to 222 mV), because the 1.2 ns triangle never reaches Zt times its peak current.
+     - Rework of the sizing rule.
+     - The sizing bounds the swing by (VDD - VGS0) Rf/(R1 + Rf), less the current that charges the load and a minimum M1 current, at every corner and crossing, and holds it above the 40 fC amplitude plus 50 mV.
+     - Not built yet. The rule stands in the pending row ``sylph:sizer`` and comes with step 3. The first cut keeps about 80 mV above the 40 fC amplitude plus 50 mV at ff_cold_rhigh by the hand bound. The charge bench (linearity_40fc) in a later step measures it after extraction.
 
 The equation of finding 9 is FAST3: Front-End Electronics to Read Out Thin Ultra-Fast Silicon Detectors for ps Resolution, section II, Eq. 2.
 

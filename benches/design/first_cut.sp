@@ -49,6 +49,11 @@ let ron2    = 1/@n.xdut.xs2.nsg13_lv_nmos[gds]
 print gm0_ms gds0_ms id0_ma cgg0_ff gm1_ms gds1_ms id1_ua id5_ma gds5_ms id6_ua id7_ua
 print ron0 ron1 ron2
 
+* saturation margins of the stack
+let margin0 = v(xdut.x) - @n.xdut.xm0.nsg13_lv_nmos[vdss]
+let margin1 = v(out) - v(xdut.x) - @n.xdut.xm1.nsg13_lv_nmos[vdss]
+print margin0 margin1
+
 * closed-loop transimpedance
 ac dec 100 1e3 1e10
 let zt = mag(v(out))

@@ -18,6 +18,11 @@ Two commands do all the set-up, from the root of a clone.
 `.ci/run` installs the Python packages into `.venv` inside the clone, prints
 `signoff/pending` and calls `make test`.
 
+Two more targets run design-time decks at schematic level, outside sign-off:
+`make first-cut` (device figures and loop gain at tt, `doc/first_cut.rst`) and
+`make design-cases` (the code-000 hit and the 40 fC swing, findings 11 and 12
+of `doc/design_review.rst`).
+
 ## 2 Tools
 
 The project needs the following tools on the machine.
@@ -50,4 +55,4 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks, `dut.inc`, `detector.inc` |
 | `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
 | `tests/` | pytest, `cases/` (own inputs) |
-| `doc/` | first-cut calculation, design review table |
+| `doc/` | first-cut calculation (`first_cut.rst`), design review table (`design_review.rst`) |

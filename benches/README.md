@@ -16,7 +16,11 @@ The benches built so far are listed below.
 The loop, charge, jitter, mc, supply and code benches are not built yet and
 stand in `signoff/pending`.
 
-`design/first_cut.sp` is a design-time deck that `signoff` does not run. It
-takes the schematic netlist at tt and prints the small-signal figures of M0, M1
-and M5, the closed-loop bandwidth and the loop gain from a double-injection
-probe between OUT and FB. `make first-cut` runs it in `build/first_cut/`.
+The decks under `design/` are design-time decks that `signoff` does not run.
+They take the schematic netlist and are listed below.
+
+| deck | make target | prints |
+|---|---|---|
+| `design/first_cut.sp` | `first-cut` | small-signal figures of M0, M1 and M5, stack margins, bandwidth and the loop gain from a double-injection probe between OUT and FB, at tt |
+| `design/swing.sp` | `design-cases` | amplitudes over 3 to 40 fC and their linearity, at tt, ss_hot_rhigh and ff_cold_rhigh |
+| `design/code000.sp` | `design-cases` | the output for an 8 fC and a 25 fC hit at code 000 against the width of S_rst, at tt |
