@@ -122,3 +122,13 @@ The worst bandwidth is 220 MHz at ss_hot_rhigh, 47% above the 150 MHz limit, and
 ========
 
 The layout (``make``, 121.4 um x 55.4 um, 6723 um2) places the eight MOS devices in one row (S2, S1, S0, M0, M1, M7, M6, M5) with the resistors and capacitors in a row above, routed in two Metal4 channels with Metal3 and Metal5 drops. The sign-off run passes DRC, LVS and rc extraction. Dummies, the interleaving of the feedback units and the block guard ring are not drawn yet and stand in ``signoff/pending`` as ``sylph:layout_check``.
+
+Three planted faults under ``tests/faults/`` guard the layout in every sign-off run, as listed below. Each patch changes ``sylph/layout.py`` in a copy of the project, and ``make layout`` draws the faulty block.
+
+=================  ===========================================================  =============
+fault              change                                                       must fail
+=================  ===========================================================  =============
+rf_segment_open    the vias of one feedback unit (XRFC3) to its track left out  lvs
+feedback_short     a Metal5 strap from the FB track to the OUT track            lvs
+poly_spacing       feedback units XRFB1 and XRFB2 drawn 0.1 um apart in poly    drc
+=================  ===========================================================  =============
