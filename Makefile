@@ -61,6 +61,7 @@ design-cases:
 	    -e 's/^\.ends/XSRST IN G3 FB VSS sg13_lv_nmos w={wrst} l=0.13u ng=1\n.ends/' \
 	    $(NETLIST) > build/design/preamp_code000.spice
 	grep -q '^XM5 *X *VDD' build/design/preamp_code000.spice
+	grep -q '^XSRST IN G3 FB' build/design/preamp_code000.spice
 	set -e; for corner in $(DESIGN_CORNERS); do \
 	    set -- $$(echo $$corner | tr : ' '); \
 	    printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_%s\n.lib cornerCAP.lib cap_%s\n.temp %s\n' \

@@ -41,6 +41,7 @@ VIA_SPACE_ARRAY = 290       # in one direction, for arrays over 3 x 3 (Vn.b1)
 VIA_ENCLOSURE = 60
 WIDE_WIDTH = 1500            # tracks and drops of the nets in FLOORPLAN["wide"]
 WIDE_RESISTOR = 2000         # rppd of this width or more gets a wide drop
+WIDE_DROP = 2000
 CELL_GAP = 2400              # room for a gate tap column right of each MOS
 RES_GAP = 1000
 FEED_GAP = 2000
@@ -564,7 +565,7 @@ class Builder:
         for device, net, terminal, side in pending_above:
             if side == "down":
                 x = self.res_x_center(device, res_x, terminal)
-                mid.drops_above.append(Drop(net, x, 0, 3, 2, self.drop_width(device)))
+                mid.drops_above.append(Drop(net, x, 0, 3, 2, self.drop_width(device, terminal)))
         mid.assign()
         mid.base = row_m_top
         row_r_bottom = mid.base + mid.height
@@ -573,7 +574,7 @@ class Builder:
         mid.drops_above = []
         for device, net, terminal, side in pending_above:
             point, start = self.resistor_point(device, terminal)
-            width = self.drop_width(device) if terminal in ("R1", "R2") else STUB_WIDTH
+            width = self.drop_width(device, terminal)
             if side == "down":
                 mid.drops_above.append(Drop(net, point.x, point.y, 3, start, width))
             else:
@@ -717,10 +718,9 @@ class Builder:
             down.update(n for k, n in device.nets.items() if k != "b" and n != self.ground)
         return (up & down) - {self.ground, self.supply}
 
-    def drop_width(self, device):
-        if device.model == "rppd" and device.um("w") * 1000 >= WIDE_RESISTOR:
-            return POWER_WIDTH
-        return STUB_WIDTH
+    def drop_width(self, device, terminal):
+        wide = device.model == "rppd" and device.um("w") * 1000 >= WIDE_RESISTOR
+        return WIDE_DROP if wide and terminal in ("R1", "R2") else STUB_WIDTH
 
     def resistor_terminals(self, device):
         if device.model == "rppd":
@@ -745,9 +745,9 @@ class Builder:
         elif start == "m5":
             self.draw_bottom_plate_tap(cell, shift)
             start = 3
-        elif start == "pad" and self.drop_width(device) > STUB_WIDTH:
+        elif start == "pad" and self.drop_width(device, terminal) > STUB_WIDTH:
             bar = cell.terminal(terminal).box.transformed(shift)
-            half = self.drop_width(device) // 2
+            half = self.drop_width(device, terminal) // 2
             self.canvas.via_array(2, bar.center().x - half, bar.bottom, bar.center().x + half, bar.top)
             start = 3
         elif start == "pad":

@@ -24,9 +24,12 @@ def pending_rows(path=PENDING):
 
 
 def expect_met(name, failures, rows=None):
-    """A failing case must stand in pending as sylph:miss:NAME, and a met one must not."""
+    """A failing case must stand in pending as sylph:miss:NAME with its figure, and a met one must not."""
     rows = pending_rows() if rows is None else rows
     key = f"sylph:miss:{name}"
+    stale = [text for text in failures if text not in rows.get(key, "")]
+    if failures and key in rows and stale:
+        pytest.fail(f"{key} in signoff/pending does not give the figure: {'; '.join(stale)}")
     if failures and key in rows:
         pytest.xfail(f"{key} listed in signoff/pending: {'; '.join(failures)}")
     if failures:

@@ -14,6 +14,11 @@ def test_listed_miss_is_expected_failure():
         expect_met("alpha", ["2 of 3 cases fail"], ROWS)
 
 
+def test_listed_miss_with_other_figure_fails():
+    with pytest.raises(pytest.fail.Exception, match="does not give the figure"):
+        expect_met("alpha", ["3 of 3 cases fail"], ROWS)
+
+
 def test_unlisted_miss_fails():
     with pytest.raises(pytest.fail.Exception, match="not listed as sylph:miss:beta"):
         expect_met("beta", ["1 of 3 cases fail"], ROWS)

@@ -73,5 +73,5 @@ def test_plan_devices(root, cases):
     assert len(roles) == 19
     missing = [role for role, patterns in roles.items()
                if not all(fnmatch.filter(names, pattern) for pattern in patterns)]
-    failures = [f"{len(missing)} of {len(roles)} device roles missing ({', '.join(missing)})"] if missing else []
+    failures = [f"{len(missing)} of {len(roles)} device roles of the plan missing ({', '.join(missing)})"] if missing else []
     expect_met("decode", failures)
