@@ -11,7 +11,9 @@ NETLIST = cells/$(DESIGN).spice
 GDS     = build/gds/$(DESIGN).gds
 SOURCES = $(NETLIST) magic/cells.tcl $(wildcard sylph/*.py)
 
-.PHONY: all netlist layout test signoff first-cut design-cases clean
+JOBS    ?= 2
+
+.PHONY: all netlist layout tables plots lookup-proof test test-lookup signoff first-cut design-cases clean
 
 all: netlist layout
 
@@ -32,12 +34,30 @@ $(GDS): $(SOURCES)
 	$(PYTHON) -m sylph.layout --netlist $(NETLIST) --cell $(DESIGN) --out $@
 
 # ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+# Regenerates the cache in tests/cases/gmid; commit the result
+tables:
+	$(PYTHON) -m sylph.tables --jobs $(JOBS)
+
+plots:
+	$(PYTHON) -m sylph.plots --out build/plots
+
+lookup-proof:
+	$(PYTHON) -m sylph.proof --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	cat build/tables/proof.txt
 	$(MAKE) signoff
+
+test-lookup:
+	$(PYTHON) -m pytest -q tests/test_lookup.py
 
 signoff: all
 	signoff run signoff/$(DESIGN).toml

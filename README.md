@@ -18,6 +18,12 @@ Two commands do all the set-up, from the root of a clone.
 `.ci/run` installs the Python packages into `.venv` inside the clone, prints
 `signoff/pending` and calls `make test`.
 
+The device tables that the sizing reads are committed in `tests/cases/gmid/`.
+`make tables` regenerates them (about 45 s on two cores), `make lookup-proof`
+holds the lookup against direct ngspice operating points (the test suite runs
+the same comparison and prints it), and `make plots` draws the gm/ID charts
+under `build/plots/` (`doc/tables.rst`).
+
 Two more targets run design-time decks at schematic level, outside sign-off:
 `make first-cut` (device figures and loop gain at tt, `doc/first_cut.rst`) and
 `make design-cases` (the code-000 hit and the 40 fC swing, findings 11 and 12
@@ -32,8 +38,8 @@ The project needs the following tools on the machine.
 | `signoff` | sign-off: DRC, LVS, extraction and every specification row after extraction |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models, Magic set-up, rule decks |
 | Magic | device cells from the kit's generators (`magic/cells.tcl`) |
-| ngspice | the benches under `benches/`, run by `signoff` |
-| Python 3.11 with KLayout's `klayout` module and pytest | `sylph` and its tests |
+| ngspice | the benches under `benches/`, run by `signoff`, and the device tables |
+| Python 3.11 with KLayout's `klayout` module, NumPy, SciPy, Matplotlib and pytest | `sylph` and its tests |
 
 ## 3 Sign-off
 
@@ -49,10 +55,10 @@ The repository is laid out as follows.
 
 | path | contents |
 |---|---|
-| `sylph/` | Python package (netlist reader, layout) |
+| `sylph/` | Python package (device tables, lookup and its proof, charts, netlist reader, layout) |
 | `magic/` | Tcl script for the device generators |
 | `cells/` | SPICE netlist of the preamplifier |
 | `benches/` | ngspice decks, `dut.inc`, `detector.inc` |
 | `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
-| `tests/` | pytest, `cases/` (own inputs) |
-| `doc/` | first-cut calculation (`first_cut.rst`), design review table (`design_review.rst`) |
+| `tests/` | pytest, `cases/` (own inputs and the device tables), `faults/` (planted faults) |
+| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), design review table (`design_review.rst`) |
