@@ -13,9 +13,20 @@ SOURCES = $(NETLIST) magic/cells.tcl $(wildcard sylph/*.py)
 
 JOBS    ?= 2
 
-.PHONY: all netlist layout tables plots lookup-proof test test-lookup signoff first-cut design-cases clean
+.PHONY: all size netlist layout tables plots lookup-proof test test-lookup test-size signoff first-cut design-cases clean
 
-all: netlist layout
+all: size netlist layout
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+SIZING = build/$(DESIGN)/sizing.json
+
+size: $(SIZING)
+
+$(SIZING): designs/preamp_3p4.toml signoff/preamp.limits.toml $(wildcard sylph/*.py) $(wildcard tests/cases/gmid/*.csv.gz)
+	$(PYTHON) -m sylph.size designs/preamp_3p4.toml --out $@
 
 # ----------------------------------------------------------------------------
 # Netlist and layout
@@ -58,6 +69,9 @@ test: all
 
 test-lookup:
 	$(PYTHON) -m pytest -q tests/test_lookup.py
+
+test-size:
+	$(PYTHON) -m pytest -q tests/test_size.py
 
 signoff: all
 	signoff run signoff/$(DESIGN).toml

@@ -3,9 +3,10 @@
 # ============================================================================
 
 import gzip
+import math
 import re
 import zlib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,8 @@ class Table:
     vgs: np.ndarray
     # each figure as an array indexed [l, vds, vgs]
     values: dict
+    # interpolants along the falling gm/ID branch, made on first use
+    columns: dict = field(default_factory=dict)
 
     def point(self, name, length, vds, vgs):
         """A figure at a grid point of the table; off-grid points are refused."""
@@ -170,27 +173,26 @@ class Lookup:
             self.files.append(str(path))
         return self.tables[finger_width]
 
-    def __call__(self, *, length, vds, gm_id, finger_width):
-        """Every figure at L (um), VDS (V) and gm/ID (1/V), with gm per width added."""
+    def __call__(self, *, length, vds, finger_width, gm_id=None, id_w=None, vgs=None):
+        """Every figure at L (um), VDS (V) and one of gm/ID (1/V), ID/W (A/m) or VGS (V)."""
+        given = {name: value for name, value in (("gm_id", gm_id), ("id_w", id_w), ("vgs", vgs))
+                 if value is not None}
+        if len(given) != 1:
+            raise LookupError_(f"a query names exactly one of gm_id, id_w and vgs, not {sorted(given) or 'none'}")
+        (key, value), = given.items()
         table = self.table(finger_width)
         length_nodes = bracket("L", length, table.lengths, "um")
         vds_nodes = bracket("VDS", vds, table.vds, "V")
 
-        corners = {}
-        for length_index, _ in length_nodes:
-            for vds_index, _ in vds_nodes:
-                corners[length_index, vds_index] = branch(table, length_index, vds_index, gm_id)
-
-        result = {}
-        for name in FIGURES:
-            along_vds = []
-            for length_index, _ in length_nodes:
-                points = [(weight, corners[length_index, vds_index][name]) for vds_index, weight in vds_nodes]
-                along_vds.append(blend(name, points))
-            log_length = [(weight, value) for (_, weight), value in zip(length_nodes, along_vds)]
-            result[name] = blend(name, log_length)
-        result["gm_id"] = gm_id
-        result["gm_w"] = gm_id * result["id_w"]
+        # Blend in the interpolants' own space: logarithms for the LOGARITHMIC figures
+        row = 0.0
+        for length_index, length_weight in length_nodes:
+            for vds_index, vds_weight in vds_nodes:
+                row = row + length_weight * vds_weight * branch_row(table, length_index, vds_index, value, key)
+        result = {name: float(math.exp(item)) if name in LOGARITHMIC else float(item)
+                  for name, item in zip(FIGURES, row)}
+        result[key] = value
+        result["gm_w"] = result["gm_id"] * result["id_w"]
         return result
 
 
@@ -210,36 +212,56 @@ def bracket(axis, value, grid, unit):
     return [(lower, 1.0 - share), (upper, share)]
 
 
-def blend(name, points):
-    if len(points) == 1:
-        return points[0][1]
-    if name in LOGARITHMIC:
-        return float(np.exp(sum(weight * np.log(value) for weight, value in points)))
-    return float(sum(weight * value for weight, value in points))
+# Query keys: label, unit, and whether the key is interpolated as a logarithm
+KEYS = {"gm_id": ("gm/ID", "/V", False), "id_w": ("ID/W", "A/m", True), "vgs": ("VGS", "V", False)}
 
 
-def branch(table, length_index, vds_index, gm_id):
-    """Figures at one gm/ID on the falling branch of one (L, VDS) column."""
+def column(table, length_index, vds_index, key):
+    """Interpolant of every figure along the falling branch of one (L, VDS) column."""
+    found = table.columns.get((length_index, vds_index, key))
+    if found:
+        return found
     curve = table.values["gm_id"][length_index, vds_index]
     # the last of equal peak values, as the rows keep five digits
     peak = int(np.flatnonzero(curve == curve.max())[-1])
     falling = np.diff(curve[peak:]) < 0
     end = peak + (len(falling) if np.all(falling) else int(np.argmin(falling))) + 1
-    span = curve[peak:end]
     length = table.lengths[length_index]
     vds = table.vds[vds_index]
-    if len(span) < 2 or not (span[-1] <= gm_id <= span[0]):
-        raise LookupError_(f"gm/ID {gm_id:g} /V is outside the table at L {length:g} um, VDS {vds:g} V "
-                           f"({span[-1]:.3g} to {span[0]:.3g} /V, {table.path.name})")
-    if span[-1] <= 0:
-        raise LookupError_(f"{table.path.name}: gm/ID falls to {span[-1]:.3g} /V at L {length:g} um, "
+    if end - peak < 2:
+        raise LookupError_(f"{table.path.name}: no falling gm/ID branch at L {length:g} um, VDS {vds:g} V")
+    if curve[end - 1] <= 0:
+        raise LookupError_(f"{table.path.name}: gm/ID falls to {curve[end - 1]:.3g} /V at L {length:g} um, "
                            f"VDS {vds:g} V")
-    figures = {}
-    order = slice(None, None, -1)
-    for name in FIGURES:
-        values = table.values[name][length_index, vds_index, peak:end]
-        if name in LOGARITHMIC:
-            figures[name] = float(np.exp(PchipInterpolator(span[order], np.log(values[order]))(gm_id)))
-        else:
-            figures[name] = float(PchipInterpolator(span[order], values[order])(gm_id))
-    return figures
+
+    values = np.column_stack([
+        np.log(table.values[name][length_index, vds_index, peak:end]) if name in LOGARITHMIC
+        else table.values[name][length_index, vds_index, peak:end]
+        for name in FIGURES])
+    along = table.values[key][length_index, vds_index, peak:end]
+    if key == "gm_id":
+        along, values = along[::-1], values[::-1]
+    if np.any(np.diff(along) <= 0):
+        raise LookupError_(f"{table.path.name}: {KEYS[key][0]} is not monotonic along the branch at "
+                           f"L {length:g} um, VDS {vds:g} V")
+    low, high = along[0], along[-1]
+    axis = np.log(along) if KEYS[key][2] else along
+    found = (low, high, PchipInterpolator(axis, values, axis=0))
+    table.columns[length_index, vds_index, key] = found
+    return found
+
+
+def branch_row(table, length_index, vds_index, value, key):
+    low, high, interpolant = column(table, length_index, vds_index, key)
+    label, unit, logarithmic = KEYS[key]
+    if not (low <= value <= high):
+        raise LookupError_(f"{label} {value:g} {unit} is outside the table at L {table.lengths[length_index]:g} um, "
+                           f"VDS {table.vds[vds_index]:g} V ({low:.3g} to {high:.3g} {unit}, {table.path.name})")
+    return interpolant(math.log(value) if logarithmic else value)
+
+
+def branch(table, length_index, vds_index, value, key="gm_id"):
+    """Figures at one value of the key on the falling gm/ID branch of one (L, VDS) column."""
+    row = branch_row(table, length_index, vds_index, value, key)
+    return {name: float(math.exp(item)) if name in LOGARITHMIC else float(item)
+            for name, item in zip(FIGURES, row)}

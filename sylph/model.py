@@ -1,0 +1,407 @@
+# ============================================================================
+# model.py   DC and nodal small-signal model of the preamplifier
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from sylph.lookup import Lookup, LookupError_
+
+BOLTZMANN = 1.380649e-23
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+# ----------------------------------------------------------------------------
+# rppd
+# ----------------------------------------------------------------------------
+
+RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_ENDS = 70e-6          # Ohm m, both ends together
+RPPD_WIDTH_GROWTH = 12e-9  # m
+RPPD_TC1, RPPD_TC2, RPPD_TC1_ENDS = 170e-6, 0.4e-6, -950e-6
+# Self-capacitance per area, fitted to a 15 kOhm unit (1 um x 57 um) that
+# falls to 13.8 kOhm at 3.2 GHz as a distributed line
+RPPD_CAP_PER_AREA = 0.06e-15 / 1e-12
+TNOM = 27.0
+
+
+class ModelError(Exception):
+    pass
+
+
+def rppd_ohm(width_um, length_um, res="typ", temp=TNOM):
+    if res not in RPPD_SHEET:
+        raise ModelError(f"unknown rppd corner {res!r}; known are {', '.join(RPPD_SHEET)}")
+    delta = temp - TNOM
+    body = RPPD_SHEET[res] * length_um * 1e-6 / (width_um * 1e-6 + RPPD_WIDTH_GROWTH)
+    ends = RPPD_ENDS / (width_um * 1e-6)
+    return body * (1 + RPPD_TC1 * delta + RPPD_TC2 * delta ** 2) + ends * (1 + RPPD_TC1_ENDS * delta)
+
+
+def rppd_length(ohm, width_um):
+    """Drawn length (um, on a 0.01 um grid) of a typical rppd of that value."""
+    body = ohm - RPPD_ENDS / (width_um * 1e-6)
+    if body <= 0:
+        raise ModelError(f"{ohm:.4g} Ohm is below the end resistance of a {width_um:g} um rppd")
+    return round(body * (width_um * 1e-6 + RPPD_WIDTH_GROWTH) / RPPD_SHEET["typ"] * 1e6, 2)
+
+
+def rppd_cap(width_um, length_um):
+    return RPPD_CAP_PER_AREA * width_um * length_um * 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    """One corner or crossing."""
+    name: str
+    mos: str
+    res: str
+    temp: float
+    vdd: float
+    kind: str = "corner"
+
+
+class Devices:
+    """Lookups of both devices at one point."""
+
+    def __init__(self, point, cache=None):
+        arguments = {} if cache is None else {"cache": cache}
+        self.point = point
+        self.lookups = {device: Lookup(device, point.mos, int(point.temp), **arguments) for device in (NMOS, PMOS)}
+
+    def at(self, device, size, vgs, vds):
+        if vds < 0.025 or vds > 1.2:
+            raise ModelError(f"{size['name']}: VDS {vds:.3f} V at {self.point.name} is outside the tables")
+        figures = self.lookups[device](length=size["l"], vds=vds, finger_width=size["wf"], vgs=vgs)
+        width = size["wf"] * size["nf"] * 1e-6
+        return {**figures, "id": figures["id_w"] * width, "gm": figures["gm_w"] * width,
+                "gds": figures["gm_w"] * width / figures["gm_gds"], "cgs": figures["cgs_w"] * width,
+                "cgd": figures["cgd_w"] * width, "cjd": figures["cjd_w"] * width,
+                "cjs": figures["cjs_w"] * width, "sid": figures["sid_w"] * width, "vds": vds}
+
+    def solve_vgs(self, device, size, vds_of, target_of, start=0.45):
+        """VGS where the device current equals target_of(VGS), by Newton on the tables' gm."""
+        vgs = start
+        for _ in range(40):
+            try:
+                figures = self.at(device, size, vgs, vds_of(vgs))
+            except LookupError_:
+                vgs = vgs + 0.05 if vgs < 0.6 else vgs - 0.05
+                continue
+            error = figures["id"] - target_of(vgs)
+            slope = figures["gm"] - (target_of(vgs + 1e-4) - target_of(vgs)) / 1e-4
+            step = max(-0.1, min(0.1, -error / slope))
+            vgs += step
+            if abs(step) < 2e-5:
+                return vgs, self.at(device, size, vgs, vds_of(vgs))
+        raise ModelError(f"{size['name']}: no operating point at {self.point.name}")
+
+
+def resistors(design, point):
+    return {name: rppd_ohm(value["w"], value["l"], point.res, point.temp)
+            for name, value in design["resistors"].items()}
+
+
+def operating_point(design, point, devices=None):
+    """Node voltages, device figures and margins at one point."""
+    devices = devices or Devices(point)
+    sizes = design["devices"]
+    ohm = resistors(design, point)
+    vdd = point.vdd
+
+    # Reference of M5: diode M6 over its degeneration, R_ref to VSS
+    vsg6, m6 = devices.solve_vgs(PMOS, sizes["M6"], lambda vgs: vgs,
+                                 lambda vgs: (vdd - vgs) / (ohm["R_aux6"] + ohm["R_ref"]), 0.5)
+    pb = m6["id"] * ohm["R_ref"]
+    s6 = pb + vsg6
+
+    # Cascode bias replica: R_b from VDD, diode M7, R_x to VSS
+    vgs7, m7 = devices.solve_vgs(NMOS, sizes["M7"], lambda vgs: vgs,
+                                 lambda vgs: (vdd - vgs) / (ohm["R_b"] + ohm["R_x"]), 0.45)
+    vb1 = vdd - m7["id"] * ohm["R_b"]
+    xr = m7["id"] * ohm["R_x"]
+
+    # M0, M1 and M5 share X; iterate on its voltage
+    x = xr
+    vgs0 = 0.45
+    for _ in range(60):
+        vsg5, m5 = devices.solve_vgs(PMOS, sizes["M5"], lambda vgs: pb + vgs - x,
+                                     lambda vgs: (vdd - pb - vgs) / ohm["R_aux"], 0.5)
+        aux = m5["id"]
+        vgs0, m0 = devices.solve_vgs(NMOS, sizes["M0"], lambda vgs: x,
+                                     lambda vgs: (vdd - vgs) / ohm["R1"] + aux, vgs0)
+        current_r1 = (vdd - vgs0) / ohm["R1"]
+        vgs1, m1 = devices.solve_vgs(NMOS, sizes["M1"], lambda vgs: vgs0 - (vb1 - vgs),
+                                     lambda vgs: current_r1, 0.4)
+        new_x = vb1 - vgs1
+        if abs(new_x - x) < 1e-5:
+            x = new_x
+            break
+        x = new_x
+    else:
+        raise ModelError(f"X does not settle at {point.name}")
+
+    s5 = vdd - aux * ohm["R_aux"]
+    supply = current_r1 + aux + m6["id"] + m7["id"]
+    nodes = {"IN": vgs0, "OUT": vgs0, "X": x, "VB1": vb1, "XR": xr, "PB": pb, "S5": s5, "S6": s6}
+    figures = {"M0": m0, "M1": m1, "M5": m5, "M6": m6, "M7": m7}
+    vds = {"M0": x, "M1": vgs0 - x, "M5": s5 - x, "M6": vsg6, "M7": vgs7}
+    margins = {name: vds[name] - figures[name]["vdsat"] for name in figures}
+    return {"point": point, "ohm": ohm, "nodes": nodes, "devices": figures, "vds": vds,
+            "margins": margins, "supply": supply, "current_r1": current_r1, "aux": aux}
+
+
+# ----------------------------------------------------------------------------
+# Nodal small-signal model: IN, X, OUT
+# ----------------------------------------------------------------------------
+
+IN, X, OUT = 0, 1, 2
+SEGMENTS = {"S0": "A", "S1": "B", "S2": "C"}
+
+
+def switch(devices, design, name, vgs, off=False):
+    size = design["devices"][name]
+    width = size["wf"] * size["nf"] * 1e-6
+    if off:
+        table = devices.lookups[NMOS].table(size["wf"])
+        caps = {item: table.point(f"{item}_w", size["l"], 0.025, 0.0) * width for item in ("cgs", "cgd", "cjs", "cjd")}
+        return {"ron": math.inf, **caps}
+    figures = devices.at(NMOS, size, vgs, 0.025)
+    return {"ron": 0.025 / figures["id"], **{item: figures[item] for item in ("cgs", "cgd", "cjs", "cjd")}}
+
+
+def network(design, op, devices):
+    """Conductance and capacitance matrices of IN, X, OUT, and the pieces they hold."""
+    point = op["point"]
+    ohm = op["ohm"]
+    m0, m1, m5 = (op["devices"][name] for name in ("M0", "M1", "M5"))
+    g = np.zeros((3, 3))
+    c = np.zeros((3, 3))
+
+    def conductance(a, b, value):
+        g[a, a] += value
+        if b is not None:
+            g[b, b] += value
+            g[a, b] -= value
+            g[b, a] -= value
+
+    def capacitance(a, b, value):
+        c[a, a] += value
+        if b is not None:
+            c[b, b] += value
+            c[a, b] -= value
+            c[b, a] -= value
+
+    # Feedback segments at code 111, each through its switch on the IN side
+    drive = point.vdd - op["nodes"]["IN"]
+    segments = {}
+    for name, segment in SEGMENTS.items():
+        on = design["code"][{"S0": 2, "S1": 1, "S2": 0}[name]] == "1"
+        units = [unit for unit in design["resistors"] if unit.startswith(f"RF{segment}")]
+        value = sum(ohm[unit] for unit in units)
+        cap = sum(rppd_cap(design["resistors"][unit]["w"], design["resistors"][unit]["l"]) for unit in units)
+        state = switch(devices, design, name, drive, off=not on)
+        segments[name] = {"ohm": value, "ron": state["ron"], "on": on}
+        capacitance(OUT, None, cap / 2)
+        if on:
+            conductance(IN, OUT, 1 / (value + state["ron"]))
+            capacitance(IN, None, cap / 2 + state["cgs"] + state["cgd"] + state["cjs"] + state["cjd"])
+        else:
+            capacitance(IN, None, state["cgs"] + state["cjs"])
+    reset = switch(devices, design, "S_rst", 0.0, off=True)
+    capacitance(IN, None, reset["cgs"] + reset["cjs"])
+    capacitance(OUT, None, reset["cgd"] + reset["cjd"])
+    feedback = 1 / g[IN, IN] if g[IN, IN] else math.inf
+
+    # Input device, cascode, auxiliary branch and load
+    g[X, IN] += m0["gm"]
+    conductance(X, None, m0["gds"])
+    g[OUT, X] -= m1["gm"] + m1["gds"]
+    g[OUT, OUT] += m1["gds"]
+    g[X, X] += m1["gm"] + m1["gds"]
+    g[X, OUT] -= m1["gds"]
+    aux_gain = 1 + m5["gm"] * ohm["R_aux"]
+    conductance(X, None, m5["gds"] / aux_gain)
+    conductance(OUT, None, 1 / ohm["R1"])
+
+    capacitance(IN, None, design["c_det"] + m0["cgs"])
+    capacitance(IN, X, m0["cgd"])
+    capacitance(X, None, m0["cjd"] + m1["cgs"] + m1["cjs"] + m5["cjd"] + m5["cgd"])
+    capacitance(OUT, None, design["c_load"] + m1["cgd"] + m1["cjd"]
+                + rppd_cap(design["resistors"]["R1"]["w"], design["resistors"]["R1"]["l"]) / 2)
+    return g, c, {"segments": segments, "feedback_ohm": feedback}
+
+
+def solve(g, c, frequencies, rhs):
+    s = 2j * np.pi * np.asarray(frequencies)[:, None, None]
+    return np.linalg.solve(g[None] + s * c[None], np.broadcast_to(rhs, (len(frequencies), 3))[..., None])[..., 0]
+
+
+def bandwidth(g, c):
+    """-3 dB frequency of V(OUT)/I(IN) against its 1 kHz value."""
+    frequencies = np.logspace(3, 11, 801)
+    gain = np.abs(solve(g, c, frequencies, np.array([1.0, 0, 0]))[:, OUT])
+    below = np.flatnonzero(gain < gain[0] / math.sqrt(2))
+    if len(below) == 0:
+        raise ModelError("the transimpedance does not fall 3 dB below 100 GHz")
+    upper = below[0]
+    lower = upper - 1
+    target = 20 * math.log10(gain[0] / math.sqrt(2))
+    low, high = 20 * np.log10(gain[lower]), 20 * np.log10(gain[upper])
+    share = (low - target) / (low - high)
+    return float(10 ** (math.log10(frequencies[lower]) + share * math.log10(frequencies[upper] / frequencies[lower]))), float(gain[0])
+
+
+def loop_gain(g, c, gm0, frequencies):
+    """Return ratio of M0's transconductance."""
+    opened = g.copy()
+    opened[X, IN] -= gm0
+    rhs = np.array([0.0, -gm0, 0.0])
+    return -solve(opened, c, frequencies, rhs)[:, IN]
+
+
+def phase_margin(g, c, gm0):
+    frequencies = np.logspace(3, 11, 1601)
+    loop = loop_gain(g, c, gm0, frequencies)
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    below = np.flatnonzero(magnitude < 1)
+    if magnitude[0] <= 1 or len(below) == 0:
+        raise ModelError("the loop gain does not cross 1 between 1 kHz and 100 GHz")
+    upper = below[0]
+    lower = upper - 1
+    share = math.log(magnitude[lower]) / math.log(magnitude[lower] / magnitude[upper])
+    crossing = frequencies[lower] * (frequencies[upper] / frequencies[lower]) ** share
+    return float(180 + phase[lower] + share * (phase[upper] - phase[lower])), float(crossing), float(magnitude[0])
+
+
+def bias_node_noise(gm, degeneration, ohm_ground, cap, frequencies, temp_k, sid):
+    """Voltage noise density of a diode-referenced bias node decoupled by a capacitor."""
+    gain = 1 + gm * degeneration
+    density = sid / gain ** 2 + 4 * BOLTZMANN * temp_k / degeneration * (gm * degeneration / gain) ** 2 \
+        + 4 * BOLTZMANN * temp_k / ohm_ground
+    admittance = gm / gain + 1 / ohm_ground + 2j * np.pi * frequencies * cap
+    return density / np.abs(admittance) ** 2
+
+
+def output_noise(design, op, g, c, parts):
+    """Output noise density by source and its integral from 1 kHz to 10 GHz."""
+    frequencies = np.logspace(3, 10, 701)
+    temp_k = op["point"].temp + 273.15
+    kt4 = 4 * BOLTZMANN * temp_k
+    ohm = op["ohm"]
+    m0, m1, m5, m6, m7 = (op["devices"][name] for name in ("M0", "M1", "M5", "M6", "M7"))
+    s = 2j * np.pi * frequencies[:, None, None]
+    inverse = np.linalg.inv(g[None] + s * c[None])
+    to_out = inverse[:, OUT, :]
+
+    aux_gain = 1 + m5["gm"] * ohm["R_aux"]
+    pb = bias_node_noise(m6["gm"], ohm["R_aux6"], ohm["R_ref"], design["c_bias"], frequencies, temp_k, m6["sid"])
+    vb1 = bias_node_noise(m7["gm"], ohm["R_x"], ohm["R_b"], design["c_bias"], frequencies, temp_k, m7["sid"])
+    sources = {
+        "M0": (m0["sid"], to_out[:, X]),
+        "M1": (m1["sid"], to_out[:, OUT] - to_out[:, X]),
+        "M5": (m5["sid"] / aux_gain ** 2, to_out[:, X]),
+        "R_aux": (kt4 / ohm["R_aux"] * (m5["gm"] * ohm["R_aux"] / aux_gain) ** 2, to_out[:, X]),
+        "R1": (kt4 / ohm["R1"], to_out[:, OUT]),
+        "Rf": (kt4 / parts["feedback_ohm"], to_out[:, OUT] - to_out[:, IN]),
+        "PB": ((m5["gm"] / aux_gain) ** 2 * pb, to_out[:, X]),
+        "VB1": (m1["gm"] ** 2 * vb1, to_out[:, OUT] - to_out[:, X]),
+    }
+    power = {name: float(np.trapezoid(density * np.abs(transfer) ** 2, frequencies))
+             for name, (density, transfer) in sources.items()}
+    return power, math.sqrt(sum(power.values()))
+
+
+def detector_pulse(charge, times, base=1.2e-9):
+    """Triangular current drawn out of IN: rise and fall of half the base each."""
+    peak = 2 * charge / base
+    half = base / 2
+    return np.where(times < half, peak * times / half,
+                    np.where(times < base, peak * (base - times) / half, 0.0))
+
+
+def pulse(g, c, charge, start=1e-9, step=2e-12, count=16384):
+    """OUT against time for a detector pulse of that charge, from the linear model.
+
+    The response is taken through the FFT over a 33 ns window, long enough for
+    the output to settle before the window wraps."""
+    times = np.arange(count) * step
+    current = detector_pulse(charge, times - start) * (times >= start)
+    frequencies = np.fft.rfftfreq(count, step)
+    transfer = solve(g, c, frequencies, np.array([-1.0, 0, 0]))[:, OUT]
+    out = np.fft.irfft(np.fft.rfft(current) * transfer, count)
+    if abs(out[-1]) > 1e-3 * np.max(np.abs(out)):
+        raise ModelError("the pulse has not settled within the FFT window")
+    return times, out
+
+
+def edge(times, out, fraction):
+    peak = int(np.argmax(out))
+    level = fraction * out[peak]
+    rising = np.flatnonzero(out[:peak + 1] >= level)
+    if out[peak] <= 0 or len(rising) == 0 or rising[0] == 0:
+        raise ModelError(f"the pulse has no {100 * fraction:.0f}% crossing on its leading edge")
+    upper = rising[0]
+    lower = upper - 1
+    share = (level - out[lower]) / (out[upper] - out[lower])
+    return times[lower] + share * (times[upper] - times[lower]), (out[upper] - out[lower]) / (times[upper] - times[lower])
+
+
+def predict(design, point, devices=None):
+    """Every prediction at one point."""
+    devices = devices or Devices(point)
+    op = operating_point(design, point, devices)
+    g, c, parts = network(design, op, devices)
+    bw, transimpedance = bandwidth(g, c)
+    pm, crossing, loop_dc = phase_margin(g, c, op["devices"]["M0"]["gm"])
+    power, sigma = output_noise(design, op, g, c, parts)
+    times, out = pulse(g, c, design["charge_jitter"])
+    t40, slope = edge(times, out, 0.4)
+    t10, _ = edge(times, out, 0.1)
+    t90, _ = edge(times, out, 0.9)
+    amplitude = float(np.max(out))
+    amplitude_max = amplitude * design["charge_max"] / design["charge_jitter"]
+    slope_max = float(np.max(np.gradient(out, times))) * design["charge_max"] / design["charge_jitter"]
+
+    # Swing: R1 also feeds Rf, the load and a minimum M1 current
+    ohm = op["ohm"]
+    minimum = 0.1 * op["current_r1"] + design["c_load"] * slope_max
+    swing = (point.vdd - op["nodes"]["IN"] - minimum * ohm["R1"]) * parts["feedback_ohm"] / (
+        ohm["R1"] + parts["feedback_ohm"])
+
+    return {
+        "point": point.name,
+        "kind": point.kind,
+        "supply_ma": 1e3 * op["supply"],
+        "bandwidth_mhz": bw / 1e6,
+        "transimpedance_kohm": transimpedance / 1e3,
+        "loop_gain": loop_dc,
+        "crossing_mhz": crossing / 1e6,
+        "phase_margin_deg": pm,
+        "noise_mv": 1e3 * sigma,
+        "noise_share": {name: value / sigma ** 2 for name, value in power.items()},
+        "amplitude_8fc_mv": 1e3 * amplitude,
+        "amplitude_40fc_mv": 1e3 * amplitude_max,
+        "slope_8fc_mv_per_ns": slope * 1e-6,
+        "jitter_8fc_ps": 1e12 * sigma / slope,
+        "rise_8fc_ns": 1e9 * (t90 - t10),
+        "swing_mv": 1e3 * swing,
+        "swing_margin_mv": 1e3 * (swing - amplitude_max),
+        "feedback_ohm": parts["feedback_ohm"],
+        "switch_ron_ohm": {name: part["ron"] for name, part in parts["segments"].items() if part["on"]},
+        "nodes_v": op["nodes"],
+        "vds_v": op["vds"],
+        "vdsat_v": {name: figures["vdsat"] for name, figures in op["devices"].items()},
+        "margin_mv": {name: 1e3 * value for name, value in op["margins"].items()},
+        "devices": {name: {"id_ua": 1e6 * figures["id"], "gm_ms": 1e3 * figures["gm"],
+                           "gm_id": figures["gm_id"], "ft_ghz": figures["ft"] / 1e9,
+                           "vgs_v": figures["vgs"]}
+                    for name, figures in op["devices"].items()},
+        "resistors_ohm": ohm,
+    }

@@ -1,0 +1,532 @@
+# ============================================================================
+# size.py   gm/ID sizing of the preamplifier from its design file
+# ============================================================================
+
+import argparse
+import itertools
+import json
+import math
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from sylph.lookup import LookupError_
+from sylph.model import NMOS, PMOS, Devices, ModelError, Point, operating_point, predict, rppd_length
+from sylph.tables import ROOT
+
+# ----------------------------------------------------------------------------
+# Sizing rules
+# ----------------------------------------------------------------------------
+
+# M0 candidates
+LENGTHS_M0 = (0.13, 0.15, 0.2)
+GM_ID_M0 = (10.0, 12.0, 14.0, 16.0)
+FINGER_WIDTHS_M0 = (4.0,)
+CURRENTS_M0 = (1.1e-3, 1.2e-3, 1.3e-3)
+CURRENTS_R1 = (100e-6, 130e-6)
+DROPS_AUX = (0.3, 0.4)
+
+# Cascode and its replica: weak to moderate inversion at I_R1
+CASCODE = {"l": 0.13, "wf": 2.0, "gm_id": 18.0}
+REPLICA_CURRENT = 40e-6
+
+# Auxiliary branch: M5 is RATIO fingers of M6's finger count
+AUX = {"l": 0.5, "wf": 4.0, "id_w": 7.0}
+RATIO = 20
+
+# Switches: Ron at most 2% of the segment at the point of least drive
+SWITCH = {"l": 0.13, "wf": 2.0}
+SWITCH_SHARE = 0.02
+RESET_MIN_W = 4.0
+# "Well below 1/gm0" is read as a factor of three
+RESET_RON_GM = 1 / 3
+
+UNIT_OHM = 5000.0
+SEGMENT_UNITS = {"A": 1, "B": 3, "C": 6}
+BIAS_CAP = {"w": 25.0, "l": 25.0, "f": 0.94e-12}
+
+# Points of the first pass, with every crossing above the nominal supply where
+# the current peaks; the rest run only for the best candidates
+SCREEN = ("tt", "ss_hot_rhigh", "ff_cold_rlow")
+FINALISTS = 10
+
+
+class SizingError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Design file
+# ----------------------------------------------------------------------------
+
+FIELDS = {
+    "design": {"name": str, "spec": str, "c_det_pf": float, "charge_min_fc": float, "charge_max_fc": float,
+               "jitter_charge_fc": float, "load_ff": float, "code": str, "current_budget_ma": float},
+    "margins": {"bandwidth": float, "current": float, "saturation_mv": float, "swing_mv": float},
+}
+CROSSING = {"name": str, "mos": str, "res": str, "temp": float, "vdd": float}
+
+
+def checked(table, fields, where):
+    values = {}
+    for name, kind in fields.items():
+        if name not in table:
+            raise SizingError(f"{where}: field {name} missing")
+        value = table[name]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise SizingError(f"{where}: field {name} is {value!r}, expected {kind.__name__}")
+        values[name] = value
+    unknown = set(table) - set(fields)
+    if unknown:
+        raise SizingError(f"{where}: unknown field {', '.join(sorted(unknown))}")
+    return values
+
+
+def read_design(path, root=ROOT):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"design file {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML ({error})")
+    unknown = set(data) - {"design", "margins", "crossing"}
+    if unknown:
+        raise SizingError(f"{path}: unknown section {', '.join(sorted(unknown))}")
+    design = checked(data.get("design", {}), FIELDS["design"], f"{path} [design]")
+    margins = checked(data.get("margins", {}), FIELDS["margins"], f"{path} [margins]")
+    if len(design["code"]) != 3 or set(design["code"]) - {"0", "1"} or design["code"] == "000":
+        raise SizingError(f"{path}: code {design['code']!r} is not a gain code from 001 to 111")
+    for name in ("c_det_pf", "charge_min_fc", "charge_max_fc", "jitter_charge_fc", "load_ff", "current_budget_ma"):
+        if design[name] <= 0:
+            raise SizingError(f"{path}: {name} {design[name]} is not positive")
+    if not design["charge_min_fc"] <= design["jitter_charge_fc"] <= design["charge_max_fc"]:
+        raise SizingError(f"{path}: jitter_charge_fc lies outside the charge range")
+
+    spec = read_spec(root / design["spec"])
+    if design["current_budget_ma"] > spec["limits"]["supply_current"]:
+        raise SizingError(f"{path}: current budget {design['current_budget_ma']} mA exceeds the "
+                          f"specification's {spec['limits']['supply_current']} mA")
+    crossings = []
+    for index, table in enumerate(data.get("crossing", [])):
+        crossing = checked(table, CROSSING, f"{path} crossing {index + 1}")
+        crossings.append(Point(crossing["name"], crossing["mos"], crossing["res"], crossing["temp"],
+                               crossing["vdd"], "crossing"))
+    names = [point.name for point in spec["corners"] + crossings]
+    if len(set(names)) != len(names):
+        raise SizingError(f"{path}: a corner or crossing name is used twice")
+    return {**design, "margins": margins, "points": spec["corners"] + crossings, "limits": spec["limits"],
+            "path": str(path)}
+
+
+def read_spec(path):
+    if not path.is_file():
+        raise SizingError(f"specification {path} not found")
+    data = tomllib.loads(path.read_text())
+    corners = [Point(corner["name"], f"mos_{corner['process']}", corner.get("res", "typ"), float(corner["temp"]),
+                     float(corner["vdd"])) for corner in data.get("corner", [])]
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    wanted = {"supply_current": "max", "bandwidth": "min", "phase_margin": "min", "jitter_8fc": "max"}
+    limits = {}
+    for name, bound in wanted.items():
+        if name not in rows or bound not in rows[name]:
+            raise SizingError(f"specification {path}: row {name} with a {bound} bound missing")
+        limits[name] = float(rows[name][bound])
+    if not corners:
+        raise SizingError(f"specification {path}: no corner")
+    return {"corners": corners, "limits": limits}
+
+
+# ----------------------------------------------------------------------------
+# Worst point
+# ----------------------------------------------------------------------------
+
+def worst(predictions, figure, sense):
+    """Point and value of the worst prediction: sense 'greatest' or 'least'."""
+    if not predictions:
+        raise SizingError(f"no prediction of {figure} to judge")
+    values = [(value_of(prediction, figure), prediction["point"]) for prediction in predictions]
+    if sense == "greatest":
+        value, point = max(values)
+    elif sense == "least":
+        value, point = min(values)
+    else:
+        raise SizingError(f"unknown sense {sense!r}")
+    return point, value
+
+
+def value_of(prediction, figure):
+    value = prediction
+    for part in figure.split("."):
+        value = value[part]
+    if not isinstance(value, (int, float)) or math.isnan(value):
+        raise SizingError(f"{prediction['point']}: {figure} is not a number")
+    return float(value)
+
+
+# ----------------------------------------------------------------------------
+# Gates
+# ----------------------------------------------------------------------------
+
+SATURATED = ("M0", "M1", "M5")
+
+
+def refusals(predictions, design, saturation=True, reset=True):
+    """Reasons to refuse a candidate; empty when it meets every gate at every point."""
+    limits, margins = design["limits"], design["margins"]
+    reasons = []
+    floor = limits["bandwidth"] * (1 + margins["bandwidth"])
+    point, value = worst(predictions, "bandwidth_mhz", "least")
+    if value < floor:
+        reasons.append(f"bandwidth {value:.1f} MHz at {point} below {floor:.1f} MHz")
+    ceiling = min(design["current_budget_ma"], limits["supply_current"]) * (1 - margins["current"])
+    point, value = worst(predictions, "supply_ma", "greatest")
+    if value > ceiling:
+        reasons.append(f"supply {value:.3f} mA at {point} above {ceiling:.3f} mA")
+    for device in SATURATED if saturation else ():
+        point, value = worst(predictions, f"margin_mv.{device}", "least")
+        if value < margins["saturation_mv"]:
+            reasons.append(f"{device} VDS - vdsat {value:.1f} mV at {point} below {margins['saturation_mv']:g} mV")
+    point, value = worst(predictions, "phase_margin_deg", "least")
+    if value < limits["phase_margin"]:
+        reasons.append(f"phase margin {value:.1f} deg at {point} below {limits['phase_margin']:g} deg")
+    point, value = worst(predictions, "jitter_8fc_ps", "greatest")
+    if value > limits["jitter_8fc"]:
+        reasons.append(f"jitter {value:.1f} ps at {point} above {limits['jitter_8fc']:g} ps")
+    point, value = worst(predictions, "swing_margin_mv", "least")
+    if value < margins["swing_mv"]:
+        reasons.append(f"swing {value:.1f} mV above the 40 fC amplitude at {point}, below {margins['swing_mv']:g} mV")
+    point, value = worst(predictions, "reset_ron_gm0", "greatest")
+    if reset and value > RESET_RON_GM:
+        reasons.append(f"S_rst Ron x gm0 of the off state {value:.3f} at {point} above {RESET_RON_GM:.3f}")
+    return reasons
+
+
+# ----------------------------------------------------------------------------
+# Candidate
+# ----------------------------------------------------------------------------
+
+def fingers(width_um, finger_um, least=1):
+    return max(least, int(round(width_um / finger_um)))
+
+
+def build(design, candidate, tt_devices, least_drive, shift=0.0, reset_fingers=None):
+    """Device and resistor values of one candidate, sized at tt; X moved by shift from the tt balance."""
+    length0, gm_id0, finger0, current0, current_r1, drop_aux = candidate
+    vdd = next(point.vdd for point in design["points"] if point.name == "tt")
+    nmos, pmos = tt_devices.lookups[NMOS], tt_devices.lookups[PMOS]
+
+    # Cascode at its density; X set midway between the two saturation edges
+    cascode = nmos(length=CASCODE["l"], vds=0.2, finger_width=CASCODE["wf"], gm_id=CASCODE["gm_id"])
+    nf1 = fingers(current_r1 / cascode["id_w"] * 1e6, CASCODE["wf"])
+    first = nmos(length=length0, vds=0.2, finger_width=finger0, gm_id=gm_id0)
+    vgs0 = first["vgs"]
+    x = 0.5 * (vgs0 - cascode["vdsat"] + first["vdsat"]) + shift
+    if x < 0.05 or vgs0 - x < 0.05:
+        raise SizingError(f"no room for X under VGS0 {vgs0:.3f} V")
+    device0 = nmos(length=length0, vds=x, finger_width=finger0, gm_id=gm_id0)
+    nf0 = fingers(current0 / device0["id_w"] * 1e6, finger0, 2)
+
+    # Auxiliary branch and its reference
+    aux = current0 - current_r1
+    nf6 = fingers(aux / AUX["id_w"] * 1e6 / RATIO, AUX["wf"])
+    current6 = aux / RATIO
+    m6 = pmos(length=AUX["l"], vds=0.5, finger_width=AUX["wf"], id_w=current6 / (nf6 * AUX["wf"] * 1e-6))
+    pb = vdd - drop_aux - m6["vgs"]
+    if pb < 0.1:
+        raise SizingError(f"PB {pb:.3f} V leaves no room for R_ref")
+
+    # Replica of the cascode
+    nf7 = fingers(REPLICA_CURRENT / cascode["id_w"] * 1e6, CASCODE["wf"])
+    current7 = nf7 * CASCODE["wf"] * 1e-6 * cascode["id_w"]
+    vb1 = x + nmos(length=CASCODE["l"], vds=0.45, finger_width=CASCODE["wf"], id_w=cascode["id_w"])["vgs"]
+
+    r1 = (vdd - vgs0) / current_r1
+    resistors = {
+        "R1": {"w": 1.0, "l": rppd_length(r1, 1.0)},
+        "R_aux": {"w": 4.0, "l": rppd_length(drop_aux / aux, 4.0)},
+        "R_aux6": {"w": 1.0, "l": rppd_length(RATIO * drop_aux / aux, 1.0)},
+        "R_ref": {"w": 1.0, "l": rppd_length(pb / current6, 1.0)},
+        "R_b": {"w": 0.5, "l": rppd_length((vdd - vb1) / current7, 0.5)},
+        "R_x": {"w": 0.5, "l": rppd_length(x / current7, 0.5)},
+    }
+    unit = {"w": 1.0, "l": rppd_length(UNIT_OHM, 1.0)}
+    for segment, count in SEGMENT_UNITS.items():
+        for index in range(1, count + 1):
+            resistors[f"RF{segment}{index}"] = dict(unit)
+
+    devices = {
+        "M0": {"name": "M0", "l": length0, "wf": finger0, "nf": nf0},
+        "M1": {"name": "M1", "l": CASCODE["l"], "wf": CASCODE["wf"], "nf": nf1},
+        "M5": {"name": "M5", "l": AUX["l"], "wf": AUX["wf"], "nf": RATIO * nf6},
+        "M6": {"name": "M6", "l": AUX["l"], "wf": AUX["wf"], "nf": nf6},
+        "M7": {"name": "M7", "l": CASCODE["l"], "wf": CASCODE["wf"], "nf": nf7},
+    }
+
+    # Switches at the point of least drive, where IN sits highest
+    ron_w = 0.025 / least_drive["id_w"]
+    for name, segment in (("S0", "A"), ("S1", "B"), ("S2", "C")):
+        limit = SWITCH_SHARE * UNIT_OHM * SEGMENT_UNITS[segment]
+        devices[name] = {"name": name, **SWITCH, "nf": fingers(ron_w / limit * 1e6, SWITCH["wf"])}
+    devices["S_rst"] = {"name": "S_rst", **SWITCH, "nf": reset_fingers or fingers(RESET_MIN_W, SWITCH["wf"])}
+
+    return {
+        "name": design["name"], "code": design["code"], "c_det": design["c_det_pf"] * 1e-12,
+        "c_load": design["load_ff"] * 1e-15, "c_bias": BIAS_CAP["f"],
+        "charge_jitter": design["jitter_charge_fc"] * 1e-15, "charge_max": design["charge_max_fc"] * 1e-15,
+        "devices": devices, "resistors": resistors,
+        "candidate": {"l_m0_um": length0, "gm_id_m0": gm_id0, "wf_m0_um": finger0, "i_m0_ma": 1e3 * current0,
+                      "i_r1_ua": 1e6 * current_r1, "drop_aux_v": drop_aux, "x_v": x, "x_shift_v": shift},
+    }
+
+
+def balanced(design, candidate, tt_devices, least_drive, devices_at):
+    """The candidate with X moved so that M0 and M1 keep equal worst saturation margins.
+
+    Moving X up by d adds d to M0's margin and takes it from M1's. The shift
+    balances the worst margins over every point, within the range that keeps
+    the required margin at the sign-off corners."""
+    sized = build(design, candidate, tt_devices, least_drive)
+    required = design["margins"]["saturation_mv"] / 1e3
+    worst_all = [math.inf, math.inf]
+    worst_corner = [math.inf, math.inf]
+    for point in design["points"]:
+        margins = operating_point(sized, point, devices_at(point))["margins"]
+        for index, device in enumerate(("M0", "M1")):
+            worst_all[index] = min(worst_all[index], margins[device])
+            if point.kind == "corner":
+                worst_corner[index] = min(worst_corner[index], margins[device])
+    low, high = required - worst_corner[0], worst_corner[1] - required
+    if low > high:
+        raise SizingError(f"M0 and M1 cannot both keep {1e3 * required:g} mV at the corners "
+                          f"({1e3 * worst_corner[0]:.1f} and {1e3 * worst_corner[1]:.1f} mV before the shift)")
+    shift = min(high, max(low, 0.5 * (worst_all[1] - worst_all[0])))
+    shortfall = max(0.0, required - worst_all[0] - shift) + max(0.0, required - worst_all[1] + shift)
+    return build(design, candidate, tt_devices, least_drive, shift), 1e3 * shortfall
+
+
+def refined(design, candidate, sized, predictions, tt_devices, least_drive, devices_at, rounds=2):
+    """Repeat the balance of X on the full predictions, since X does not move exactly by the shift."""
+    required = design["margins"]["saturation_mv"]
+    for _ in range(rounds):
+        corners = [prediction for prediction in predictions if prediction["kind"] == "corner"]
+        worst0 = worst(predictions, "margin_mv.M0", "least")[1]
+        worst1 = worst(predictions, "margin_mv.M1", "least")[1]
+        low = required - worst(corners, "margin_mv.M0", "least")[1]
+        high = worst(corners, "margin_mv.M1", "least")[1] - required
+        step = min(high, max(low, 0.5 * (worst1 - worst0)))
+        if abs(step) < 0.5:
+            break
+        shift = sized["candidate"]["x_shift_v"] + step / 1e3
+        sized = build(design, candidate, tt_devices, least_drive, shift, sized["devices"]["S_rst"]["nf"])
+        predictions = evaluate(sized, design["points"], devices_at)
+    return sized, predictions
+
+
+def judged(predictions, design):
+    """Hard reasons (every gate at the corners, all but saturation at the crossings) and crossing misses."""
+    corners = [prediction for prediction in predictions if prediction["kind"] == "corner"]
+    crossings = [prediction for prediction in predictions if prediction["kind"] != "corner"]
+    hard = refusals(corners, design)
+    misses = []
+    if crossings:
+        hard += refusals(crossings, design, saturation=False)
+        misses = [reason for reason in refusals(crossings, design) if reason not in hard]
+    return hard, misses
+
+
+def deficit(predictions, design):
+    """Sum over M0, M1 and M5 of the worst shortfall below the saturation margin, in mV."""
+    return sum(max(0.0, design["margins"]["saturation_mv"] - worst(predictions, f"margin_mv.{device}", "least")[1])
+               for device in SATURATED)
+
+
+def reset_switch(sized, point, devices, prediction):
+    """Ron of S_rst against 1/gm0 in the off state, where M0 carries only I_R1."""
+    m0 = sized["devices"]["M0"]
+    width = m0["wf"] * m0["nf"] * 1e-6
+    off = devices.lookups[NMOS](length=m0["l"], vds=prediction["nodes_v"]["X"], finger_width=m0["wf"],
+                                id_w=prediction["devices"]["M1"]["id_ua"] * 1e-6 / width)
+    size = sized["devices"]["S_rst"]
+    on = devices.at(NMOS, size, point.vdd - off["vgs"], 0.025)
+    return (0.025 / on["id"]) * off["gm_w"] * width
+
+
+def evaluate(sized, points, devices_at):
+    predictions = []
+    for point in points:
+        devices = devices_at(point)
+        prediction = predict(sized, point, devices)
+        prediction["reset_ron_gm0"] = reset_switch(sized, point, devices, prediction)
+        predictions.append(prediction)
+    return predictions
+
+
+def size(design, progress=print):
+    started = time.monotonic()
+    cache = {}
+
+    def devices_at(point):
+        if point.name not in cache:
+            cache[point.name] = Devices(point)
+        return cache[point.name]
+
+    points = {point.name: point for point in design["points"]}
+    for name in SCREEN:
+        if name not in points:
+            raise SizingError(f"screening point {name} is not a corner of the specification")
+    tt = devices_at(points["tt"])
+    screen = [points[name] for name in SCREEN] + [point for point in design["points"]
+                                                   if point.vdd > points["tt"].vdd]
+
+    # Switch drive: least VDD - VIN over every point, with IN at VGS0 of a 10 A/m M0
+    drives = []
+    for point in design["points"]:
+        lookup = devices_at(point).lookups[NMOS]
+        vin = lookup(length=0.2, vds=0.2, finger_width=4.0, id_w=10.0)["vgs"]
+        drives.append((point.vdd - vin, point.name))
+    drive, drive_point = min(drives)
+    least_drive = devices_at(points[drive_point]).lookups[NMOS](
+        length=SWITCH["l"], vds=0.025, finger_width=SWITCH["wf"], vgs=drive)
+
+    screened, refused = [], {}
+    candidates = list(itertools.product(LENGTHS_M0, GM_ID_M0, FINGER_WIDTHS_M0, CURRENTS_M0, CURRENTS_R1, DROPS_AUX))
+    for candidate in candidates:
+        try:
+            first = build(design, candidate, tt, least_drive)
+            reasons = refusals(evaluate(first, [points["tt"]], devices_at), design, saturation=False, reset=False)
+            if not reasons:
+                sized, shortfall = balanced(design, candidate, tt, least_drive, devices_at)
+                predictions = evaluate(sized, screen, devices_at)
+                reasons = refusals(predictions, design, reset=False)
+        except (SizingError, ModelError, LookupError_) as error:
+            reasons = [str(error)]
+        if reasons:
+            refused[str(candidate)] = "; ".join(reasons)
+            continue
+        # Least saturation shortfall at the crossings first, in 5 mV steps, then least jitter
+        screened.append(((math.floor(shortfall / 5), worst(predictions, "jitter_8fc_ps", "greatest")[1]), candidate, sized))
+    progress(f"size: {len(candidates)} candidates, {len(screened)} pass at "
+             f"{', '.join(point.name for point in screen)} "
+             f"({time.monotonic() - started:.1f} s)")
+
+    finalists = []
+    for _, candidate, sized in sorted(screened, key=lambda item: item[0])[:FINALISTS]:
+        try:
+            predictions = evaluate(sized, design["points"], devices_at)
+            sized, predictions = refined(design, candidate, sized, predictions, tt, least_drive, devices_at)
+            ratio = max(prediction["reset_ron_gm0"] for prediction in predictions)
+            count = sized["devices"]["S_rst"]["nf"]
+            needed = max(count, math.ceil(count * ratio / RESET_RON_GM))
+            if needed != count:
+                sized = build(design, candidate, tt, least_drive, sized["candidate"]["x_shift_v"], needed)
+                predictions = evaluate(sized, design["points"], devices_at)
+        except (SizingError, ModelError, LookupError_) as error:
+            refused[str(candidate)] = str(error)
+            continue
+        hard, misses = judged(predictions, design)
+        if hard:
+            refused[str(candidate)] = "; ".join(hard)
+            continue
+        key = (deficit(predictions, design), worst(predictions, "jitter_8fc_ps", "greatest")[1])
+        finalists.append((key, candidate, sized, predictions, misses))
+    progress(f"size: {len(finalists)} of the best {min(FINALISTS, len(screened))} pass every gate at the "
+             f"corners and every other gate at the crossings ({time.monotonic() - started:.1f} s)")
+    if not finalists:
+        reasons = sorted(set(refused.values()))[:5]
+        raise SizingError("no candidate meets every gate; for example: " + " | ".join(reasons))
+
+    _, candidate, sized, predictions, misses = min(finalists, key=lambda item: item[0])
+    tables = sorted({path for devices in cache.values() for lookup in devices.lookups.values()
+                     for path in lookup.files})
+    return {"sized": sized, "predictions": predictions, "tables": tables, "drive_point": drive_point,
+            "candidates": len(candidates), "screened": len(screened), "finalists": len(finalists),
+            "refused": refused, "misses": misses, "seconds": time.monotonic() - started}
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def summary(result, design):
+    predictions = result["predictions"]
+    worst_of = {}
+    for figure, sense in (("supply_ma", "greatest"), ("bandwidth_mhz", "least"), ("phase_margin_deg", "least"),
+                          ("jitter_8fc_ps", "greatest"), ("swing_margin_mv", "least"),
+                          ("margin_mv.M0", "least"), ("margin_mv.M1", "least"), ("margin_mv.M5", "least")):
+        point, value = worst(predictions, figure, sense)
+        worst_of[figure] = {"point": point, "value": value}
+    return worst_of
+
+
+def write_json(result, design, path):
+    sized = result["sized"]
+    widths = {name: {**size, "w": round(size["wf"] * size["nf"], 3)} for name, size in sized["devices"].items()}
+    data = {
+        "generated_by": "sylph size",
+        "design_file": design["path"],
+        "tables": [str(Path(item).relative_to(ROOT)) if Path(item).is_relative_to(ROOT) else item
+                   for item in result["tables"]],
+        "choice": sized["candidate"],
+        "devices": widths,
+        "resistors": sized["resistors"],
+        "capacitors": {"C_PB": BIAS_CAP, "C_B": BIAS_CAP},
+        "detector": {"c_det_pf": design["c_det_pf"], "load_ff": design["load_ff"], "code": design["code"]},
+        "predictions": {prediction["point"]: prediction for prediction in result["predictions"]},
+        "worst": summary(result, design),
+        "search": {"candidates": result["candidates"], "pass_screen": result["screened"],
+                   "pass_all": result["finalists"]},
+        "misses": result["misses"],
+    }
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=False, default=float) + "\n")
+
+
+def report(result, design):
+    sized = result["sized"]
+    lines = [f"sized {sized['name']} from {design['path']}: " + ", ".join(
+        f"{key} {value:g}" for key, value in sized["candidate"].items())]
+    lines.append(f"{'device':<6} {'L um':>5} {'wf um':>6} {'nf':>4} {'W um':>7}")
+    for name, device in sized["devices"].items():
+        lines.append(f"{name:<6} {device['l']:>5g} {device['wf']:>6g} {device['nf']:>4d} "
+                     f"{device['wf'] * device['nf']:>7.1f}")
+    lines.append(f"{'point':<19} {'mA':>6} {'MHz':>6} {'T0':>5} {'PM':>5} {'mV rms':>7} {'ps':>6} "
+                 f"{'mV 8fC':>7} {'swing':>6} {'M0 mV':>6} {'M1 mV':>6} {'M5 mV':>6}")
+    for prediction in result["predictions"]:
+        margin = prediction["margin_mv"]
+        lines.append(
+            f"{prediction['point']:<19} {prediction['supply_ma']:>6.3f} {prediction['bandwidth_mhz']:>6.1f} "
+            f"{prediction['loop_gain']:>5.1f} {prediction['phase_margin_deg']:>5.1f} {prediction['noise_mv']:>7.3f} "
+            f"{prediction['jitter_8fc_ps']:>6.2f} {prediction['amplitude_8fc_mv']:>7.2f} "
+            f"{prediction['swing_margin_mv']:>6.0f} {margin['M0']:>6.0f} {margin['M1']:>6.0f} {margin['M5']:>6.0f}")
+    for figure, found in summary(result, design).items():
+        lines.append(f"worst {figure}: {found['value']:.3f} at {found['point']}")
+    for miss in result["misses"]:
+        lines.append(f"miss: {miss}")
+    lines.append("tables read: " + ", ".join(Path(item).name for item in result["tables"]))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sylph size", description="Size the preamplifier from a design file.")
+    parser.add_argument("design")
+    parser.add_argument("--out", default=str(ROOT / "build" / "preamp" / "sizing.json"))
+    args = parser.parse_args(argv)
+    try:
+        design = read_design(args.design)
+        result = size(design)
+    except (SizingError, LookupError_, ModelError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+    write_json(result, design, args.out)
+    print(report(result, design), end="")
+    print(f"size: wrote {args.out} in {result['seconds']:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+# ============================================================================
+# test_size.py   sizing gates, worst-point picks and the design file
+# ============================================================================
+
+import pytest
+
+from conftest import CASES
+from sylph.size import RESET_RON_GM, SizingError, judged, main, read_design, refusals, worst
+
+GOOD = CASES / "designs" / "good.toml"
+
+
+def prediction(point="tt", kind="corner", **changes):
+    values = {
+        "point": point, "kind": kind, "bandwidth_mhz": 250.0, "supply_ma": 1.3, "phase_margin_deg": 70.0,
+        "jitter_8fc_ps": 18.0, "swing_margin_mv": 100.0, "reset_ron_gm0": 0.1,
+        "margin_mv": {"M0": 80.0, "M1": 90.0, "M5": 300.0},
+    }
+    for name, value in changes.items():
+        if name.startswith("margin_"):
+            values["margin_mv"] = {**values["margin_mv"], name[len("margin_"):]: value}
+        else:
+            values[name] = value
+    return values
+
+
+@pytest.fixture(scope="module")
+def design():
+    return read_design(GOOD)
+
+
+# ----------------------------------------------------------------------------
+# Gates: a case just past each must be refused, one just inside must not
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, inside, past, reason", [
+    ("bandwidth_mhz", 180.01, 179.99, "bandwidth 180.0 MHz at tt below 180.0 MHz"),
+    ("supply_ma", 1.5999, 1.6001, "supply 1.600 mA at tt above 1.600 mA"),
+    ("margin_M0", 50.01, 49.99, "M0 VDS - vdsat 50.0 mV at tt below 50 mV"),
+    ("margin_M1", 50.01, 49.99, "M1 VDS - vdsat 50.0 mV at tt below 50 mV"),
+    ("margin_M5", 50.01, 49.99, "M5 VDS - vdsat 50.0 mV at tt below 50 mV"),
+    ("phase_margin_deg", 50.01, 49.99, "phase margin 50.0 deg at tt below 50 deg"),
+    ("jitter_8fc_ps", 39.99, 40.01, "jitter 40.0 ps at tt above 40 ps"),
+    ("swing_margin_mv", 50.01, 49.99, "swing 50.0 mV above the 40 fC amplitude at tt"),
+    ("reset_ron_gm0", RESET_RON_GM - 1e-4, RESET_RON_GM + 1e-4, "S_rst Ron x gm0 of the off state 0.333"),
+])
+def test_case_just_past_each_gate_is_refused(design, field, inside, past, reason):
+    assert refusals([prediction(**{field: inside})], design) == []
+    found = refusals([prediction(**{field: past})], design)
+    assert len(found) == 1 and found[0].startswith(reason), found
+
+
+def test_gate_judges_every_point(design):
+    found = refusals([prediction("tt"), prediction("ss_hot_rhigh", bandwidth_mhz=170.0)], design)
+    assert found == ["bandwidth 170.0 MHz at ss_hot_rhigh below 180.0 MHz"]
+
+
+def test_saturation_at_a_crossing_is_a_miss_and_at_a_corner_a_refusal(design):
+    crossing = prediction("ff_hot_lowv", "crossing", margin_M1=20.0)
+    hard, misses = judged([prediction("tt"), crossing], design)
+    assert hard == [] and misses == ["M1 VDS - vdsat 20.0 mV at ff_hot_lowv below 50 mV"]
+    hard, misses = judged([prediction("tt", margin_M1=20.0), prediction("ff_hot_lowv", "crossing")], design)
+    assert hard == ["M1 VDS - vdsat 20.0 mV at tt below 50 mV"] and misses == []
+    hard, _ = judged([prediction("tt"), prediction("ff_hot_lowv", "crossing", supply_ma=1.7)], design)
+    assert hard == ["supply 1.700 mA at ff_hot_lowv above 1.600 mA"]
+
+
+# ----------------------------------------------------------------------------
+# Worst point, with unequal values in both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sense, expected", [("greatest", ("ss", 22.0)), ("least", ("ff", 15.0))])
+def test_worst_point_in_both_orders(sense, expected):
+    slow, fast = prediction("ss", jitter_8fc_ps=22.0), prediction("ff", jitter_8fc_ps=15.0)
+    for order in ([slow, fast], [fast, slow]):
+        assert worst(order, "jitter_8fc_ps", sense) == expected, f"the {sense} value is not picked"
+
+
+def test_worst_of_nested_figure_in_both_orders():
+    low, high = prediction("a", margin_M1=30.0), prediction("b", margin_M1=60.0)
+    for order in ([low, high], [high, low]):
+        assert worst(order, "margin_mv.M1", "least") == ("a", 30.0)
+        assert worst(order, "margin_mv.M1", "greatest") == ("b", 60.0), "the greatest value is not picked"
+
+
+def test_worst_refuses_nothing_to_judge_and_bad_values():
+    with pytest.raises(SizingError, match="no prediction"):
+        worst([], "supply_ma", "greatest")
+    with pytest.raises(SizingError, match="not a number"):
+        worst([prediction(supply_ma="1.3")], "supply_ma", "greatest")
+    with pytest.raises(SizingError, match="not a number"):
+        worst([prediction(supply_ma=float("nan"))], "supply_ma", "greatest")
+    with pytest.raises(SizingError, match="unknown sense"):
+        worst([prediction()], "supply_ma", "largest")
+
+
+# ----------------------------------------------------------------------------
+# Design file
+# ----------------------------------------------------------------------------
+
+def test_good_design_file_reads(design):
+    assert [point.name for point in design["points"]] == [
+        "tt", "ss_hot_rhigh", "ss_hot_rlow", "ff_cold_rhigh", "ff_cold_rlow", "ff_cold_highv"]
+    assert design["limits"] == {"supply_current": 2.0, "bandwidth": 150.0, "phase_margin": 50.0, "jitter_8fc": 40.0}
+    assert design["points"][1].mos == "mos_ss" and design["points"][1].res == "wcs"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("c_det_pf          = 3.4\n", "", r"\[design\]: field c_det_pf missing"),
+    ("c_det_pf          = 3.4", 'c_det_pf = "3.4 pF"', "field c_det_pf is '3.4 pF', expected float"),
+    ("c_det_pf          = 3.4", "c_det_pf = -3.4", "c_det_pf -3.4 is not positive"),
+    ('code              = "111"', 'code = "000"', "code '000' is not a gain code"),
+    ('code              = "111"', 'code = "11x"', "code '11x' is not a gain code"),
+    ("current_budget_ma = 2.0", "current_budget_ma = 2.5", "current budget 2.5 mA exceeds"),
+    ("swing_mv      = 50.0\n", "", r"\[margins\]: field swing_mv missing"),
+    ("swing_mv      = 50.0", "swing_mv = 50.0\nswing_v = 0.05", "unknown field swing_v"),
+    ("vdd  = 1.26", 'vdd  = "high"', "crossing 1: field vdd is 'high'"),
+    ('name = "ff_cold_highv"', 'name = "tt"', "used twice"),
+    ("[margins]", "[margin]", "unknown section margin"),
+    ("[design]", "[design", "not TOML"),
+    ('spec              = "signoff/preamp.limits.toml"', 'spec = "signoff/absent.toml"', "not found"),
+])
+def test_garbled_design_file_fails(tmp_path, old, new, message):
+    text = GOOD.read_text()
+    assert old in text
+    path = tmp_path / "garbled.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SizingError, match=message):
+        read_design(path)
+
+
+def test_missing_design_file_fails_on_the_command_line(tmp_path, capsys):
+    assert main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "sizing.json")]) == 1
+    assert "design file" in capsys.readouterr().err
+    assert not (tmp_path / "sizing.json").exists()
