@@ -12,11 +12,16 @@ Two commands do all the set-up, from the root of a clone.
 
 | command | what it does |
 |---|---|
-| `make` | builds the default 3.4 pF design: reads and lists the netlist (`build/netlist/preamp.devices`) and draws the layout (`build/gds/preamp.gds`) |
+| `make` | builds the default 3.4 pF design: sizes it from `designs/preamp_3p4.toml` (`build/preamp/sizing.json`), reads and lists the netlist (`build/netlist/preamp.devices`) and draws the layout (`build/gds/preamp.gds`) |
 | `make test` | runs every test (pytest) and then `signoff run signoff/preamp.toml` |
 
 `.ci/run` installs the Python packages into `.venv` inside the clone, prints
 `signoff/pending` and calls `make test`.
+
+`sylph size designs/preamp_3p4.toml` (run by `make`) prints the sized devices
+and the predictions at every corner and crossing in about 20 s
+(`doc/sizing.rst`). The layout and the sign-off still use the hand-sized first
+cut in `cells/preamp.spice`.
 
 The device tables that the sizing reads are committed in `tests/cases/gmid/`.
 `make tables` regenerates them (about 45 s on two cores), `make lookup-proof`
@@ -55,10 +60,11 @@ The repository is laid out as follows.
 
 | path | contents |
 |---|---|
-| `sylph/` | Python package (device tables, lookup and its proof, charts, netlist reader, layout) |
+| `sylph/` | Python package (device tables, lookup and its proof, charts, sizing, model, equations, netlist reader, layout) |
+| `designs/` | design inputs, one TOML file per variant |
 | `magic/` | Tcl script for the device generators |
 | `cells/` | SPICE netlist of the preamplifier |
 | `benches/` | ngspice decks, `dut.inc`, `detector.inc` |
 | `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
 | `tests/` | pytest, `cases/` (own inputs and the device tables), `faults/` (planted faults) |
-| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), design review table (`design_review.rst`) |
+| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), design review table (`design_review.rst`) |
