@@ -7,42 +7,56 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 DESIGN  = preamp
-NETLIST = cells/$(DESIGN).spice
+SIZING  = build/$(DESIGN)/sizing.json
+SCHEMATIC = xschem/$(DESIGN).sch
+NETLIST = build/netlist/$(DESIGN).spice
 GDS     = build/gds/$(DESIGN).gds
-SOURCES = $(NETLIST) magic/cells.tcl $(wildcard sylph/*.py)
-
 JOBS    ?= 2
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all size netlist layout tables plots lookup-proof test test-lookup test-size signoff first-cut design-cases clean
+.PHONY: all size schematic netlist layout check-op tables plots lookup-proof test test-lookup test-size \
+        signoff first-cut design-cases clean
 
-all: size netlist layout
+all: size schematic netlist layout
 
 # ----------------------------------------------------------------------------
-# Sizing
+# Sizing, schematic, netlist and layout, each from the step before
 # ----------------------------------------------------------------------------
-
-SIZING = build/$(DESIGN)/sizing.json
 
 size: $(SIZING)
 
 $(SIZING): designs/preamp_3p4.toml signoff/preamp.limits.toml $(wildcard sylph/*.py) $(wildcard tests/cases/gmid/*.csv.gz)
 	$(PYTHON) -m sylph.size designs/preamp_3p4.toml --out $@
 
-# ----------------------------------------------------------------------------
-# Netlist and layout
-# ----------------------------------------------------------------------------
+schematic: $(SCHEMATIC)
 
-netlist: build/netlist/$(DESIGN).devices
+# The schematic is committed; it is rewritten only when its text changes
+$(SCHEMATIC): $(SIZING) sylph/schematic.py sylph/circuit.py
+	$(PYTHON) -m sylph.schematic --sizing $(SIZING) --out $@
+	touch $@
+
+# xschem in batch, with a HOME of its own, wrapping the cell as a subcircuit
+netlist: $(NETLIST) build/netlist/$(DESIGN).devices
+
+$(NETLIST): $(SCHEMATIC)
+	@mkdir -p $(@D) build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" \
+	    -o $(CURDIR)/$(@D) $(SCHEMATIC) </dev/null
+	! grep -E 'IS MISSING|\bnet[0-9]+\b' $@
+	grep -q '^\.subckt $(DESIGN) IN OUT FB G0 G1 G2 VDD VSS$$' $@
 
 build/netlist/$(DESIGN).devices: $(NETLIST) sylph/netlist.py
-	@mkdir -p $(@D)
 	$(PYTHON) -m sylph.netlist $(NETLIST) $(DESIGN) > $@.tmp
 	mv $@.tmp $@
 
 layout: $(GDS)
 
-$(GDS): $(SOURCES)
-	$(PYTHON) -m sylph.layout --netlist $(NETLIST) --cell $(DESIGN) --out $@
+$(GDS): $(SIZING) magic/cells.tcl $(wildcard sylph/*.py)
+	$(PYTHON) -m sylph.layout --sizing $(SIZING) --cell $(DESIGN) --out $@
+
+# Sizing predictions against ngspice on the built netlist, at every sign-off corner
+check-op: $(SIZING) $(NETLIST)
+	$(PYTHON) -m sylph.check_op --sizing $(SIZING) --netlist $(NETLIST) --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Device tables
@@ -65,6 +79,7 @@ lookup-proof:
 test: all
 	$(PYTHON) -m pytest -q tests
 	cat build/tables/proof.txt
+	$(MAKE) check-op
 	$(MAKE) signoff
 
 test-lookup:
@@ -76,7 +91,7 @@ test-size:
 signoff: all
 	signoff run signoff/$(DESIGN).toml
 
-# Design-time figures of the first cut (schematic, tt), not run by signoff
+# Design-time figures of the hand-sized first cut (schematic, tt), not run by signoff
 first-cut:
 	@mkdir -p build/first_cut
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/first_cut/
@@ -93,7 +108,7 @@ design-cases:
 	sed -e 's/^\.subckt preamp \(.*\)$$/.subckt preamp \1 G3/' \
 	    -e 's/^XM5\( *\)X\( *\)PB /XM5\1X\2VDD/' \
 	    -e 's/^\.ends/XSRST IN G3 FB VSS sg13_lv_nmos w={wrst} l=0.13u ng=1\n.ends/' \
-	    $(NETLIST) > build/design/preamp_code000.spice
+	    benches/design/first_cut.spice > build/design/preamp_code000.spice
 	grep -q '^XM5 *X *VDD' build/design/preamp_code000.spice
 	grep -q '^XSRST IN G3 FB' build/design/preamp_code000.spice
 	set -e; for corner in $(DESIGN_CORNERS); do \

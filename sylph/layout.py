@@ -11,7 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sylph.netlist import NetlistError, read_subcircuit
+from sylph.circuit import CircuitError, read, subcircuit
+from sylph.netlist import NetlistError
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype) and rules, in nm
@@ -69,17 +70,19 @@ class LayoutError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Floorplan of the first cut
+# Floorplan
 # ----------------------------------------------------------------------------
 
 # The first terminal of each resistor is drawn at the top of its row, the top
 # plate of each capacitor connects downwards, and the outer strips of each MOS
 # carry the netlist's source.
 FLOORPLAN = {
-    "resistors": ["XRFA", "XRFB1", "XRFB2", "XRFB3", "XRFC1", "XRFC2", "XRFC3",
-                  "XRFC4", "XRFC5", "XRFC6", "XR1", "XRB", "XRX", "XRA6",
-                  "XRREF", "XRA", "XCP", "XCB"],
-    "transistors": ["XS2", "XS1", "XS0", "XM0", "XM1", "XM7", "XM6", "XM5"],
+    "resistors": ["XRFA1", "XRFB1", "XRFB2", "XRFB3", "XRFC1", "XRFC2", "XRFC3",
+                  "XRFC4", "XRFC5", "XRFC6", "XR1", "XRB", "XRX", "XRAUX6",
+                  "XRREF", "XRAUX", "XCPB", "XCB"],
+    "transistors": ["XS2", "XS1", "XS0", "XSRST", "XM0", "XM1", "XM7", "XM6", "XM5",
+                    "XNORPB", "XNORREF", "XNORINVN", "XNORINVP", "XNORN0", "XNORN1", "XNORN2",
+                    "XNORP0", "XNORP1", "XNORP2"],
     "ground": "VSS",
     "supply": "VDD",
     # M0's and M5's currents (1.1 to 1.4 mA) flow through X and S5.
@@ -535,7 +538,7 @@ class Builder:
         top = Channel("top")
         for net in self.floorplan.get("wide", []):
             mid.widths[net] = WIDE_WIDTH
-        bottom_drops = {"nmos": [], "pmos": [], "ground": []}
+        bottom_drops = {"nmos": [], "pmos": [], "ground": [], "supply": []}
         for device in transistors:
             self.transistor_drops(device, mid, bottom_drops)
 
@@ -624,6 +627,10 @@ class Builder:
         self.canvas.via_array(2, feed_supply - half, supply_y - bus_half, feed_supply + half, supply_y + bus_half)
         for x, y, level in bottom_drops["ground"]:
             self.canvas.vline(3, x, y, ground_y)
+        # pMOS sources on the supply drop in Metal3 to the Metal2 supply bus
+        for x, y in bottom_drops["supply"]:
+            self.canvas.vline(3, x, y, supply_y)
+            self.canvas.stack(x, supply_y, 2, 3)
         for x, y, box in bottom_drops["nmos"]:
             self.canvas.metal(1, x - 500, ground_y, x + 500, box.top)
         for x, y, box in bottom_drops["pmos"]:
@@ -665,6 +672,10 @@ class Builder:
                 x, y = box.center().x, box.center().y
                 if net == self.ground:
                     bottom["ground"].append((x, y, 3))
+                    self.canvas.cut(2, x, y)
+                    down_x.append(x)
+                elif net == self.supply:
+                    bottom["supply"].append((x, y))
                     self.canvas.cut(2, x, y)
                     down_x.append(x)
                 else:
@@ -825,8 +836,7 @@ class Builder:
 # Command line
 # ----------------------------------------------------------------------------
 
-def build(netlist, cell_name, out, cell_dir, generate=True):
-    subcircuit = read_subcircuit(netlist, cell_name)
+def build(subcircuit, out, cell_dir, generate=True):
     if generate:
         generate_cells(subcircuit.devices, Path(cell_dir))
     builder = Builder(subcircuit, cell_dir)
@@ -839,15 +849,15 @@ def build(netlist, cell_name, out, cell_dir, generate=True):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sylph.layout", description="Draws the preamplifier layout.")
-    parser.add_argument("--netlist", default="cells/preamp.spice")
+    parser.add_argument("--sizing", default="build/preamp/sizing.json")
     parser.add_argument("--cell", default="preamp")
     parser.add_argument("--cells", default="build/cells", help="folder of generated device cells")
     parser.add_argument("--out", default="build/gds/preamp.gds")
     parser.add_argument("--no-generate", action="store_true", help="reuse the device cells already in --cells")
     args = parser.parse_args(argv)
     try:
-        builder = build(args.netlist, args.cell, args.out, args.cells, not args.no_generate)
-    except (LayoutError, NetlistError) as error:
+        builder = build(subcircuit(read(args.sizing), args.cell), args.out, args.cells, not args.no_generate)
+    except (LayoutError, NetlistError, CircuitError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     box = builder.top.dbbox()

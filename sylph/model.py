@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from sylph.body import BodyError, body_table
 from sylph.lookup import Lookup, LookupError_
 
 BOLTZMANN = 1.380649e-23
@@ -64,41 +65,52 @@ class Point:
     temp: float
     vdd: float
     kind: str = "corner"
+    cap: str = "typ"
 
 
 class Devices:
-    """Lookups of both devices at one point."""
+    """Lookups of both devices at one point, with their body-effect tables."""
 
     def __init__(self, point, cache=None):
         arguments = {} if cache is None else {"cache": cache}
         self.point = point
         self.lookups = {device: Lookup(device, point.mos, int(point.temp), **arguments) for device in (NMOS, PMOS)}
+        self.body = {device: body_table(device, point.mos, int(point.temp), **arguments) for device in (NMOS, PMOS)}
 
-    def at(self, device, size, vgs, vds):
+    def at(self, device, size, vgs, vds, vsb=0.0):
+        """Figures of a device; with its source vsb above its bulk, those of a VSB 0
+        device at the VGS that carries the same current."""
         if vds < 0.025 or vds > 1.2:
             raise ModelError(f"{size['name']}: VDS {vds:.3f} V at {self.point.name} is outside the tables")
-        figures = self.lookups[device](length=size["l"], vds=vds, finger_width=size["wf"], vgs=vgs)
+        try:
+            shift = self.body[device].shift(size["l"], vds, vsb, vgs)
+        except BodyError as error:
+            raise ModelError(f"{size['name']} at {self.point.name}: {error}")
+        figures = self.lookups[device](length=size["l"], vds=vds, finger_width=size["wf"], vgs=vgs - shift)
         width = size["wf"] * size["nf"] * 1e-6
-        return {**figures, "id": figures["id_w"] * width, "gm": figures["gm_w"] * width,
-                "gds": figures["gm_w"] * width / figures["gm_gds"], "cgs": figures["cgs_w"] * width,
-                "cgd": figures["cgd_w"] * width, "cjd": figures["cjd_w"] * width,
+        return {**figures, "vgs": vgs, "vsb": vsb, "shift": shift, "id": figures["id_w"] * width,
+                "gm": figures["gm_w"] * width, "gds": figures["gm_w"] * width / figures["gm_gds"],
+                "cgs": figures["cgs_w"] * width, "cgd": figures["cgd_w"] * width, "cjd": figures["cjd_w"] * width,
                 "cjs": figures["cjs_w"] * width, "sid": figures["sid_w"] * width, "vds": vds}
 
-    def solve_vgs(self, device, size, vds_of, target_of, start=0.45):
-        """VGS where the device current equals target_of(VGS), by Newton on the tables' gm."""
+    def solve_vgs(self, device, size, vds_of, target_of, start=0.45, vsb_of=lambda vgs: 0.0):
+        """VGS where the device current equals target_of(VGS), by Newton steps."""
+
+        def error(vgs):
+            return self.at(device, size, vgs, vds_of(vgs), vsb_of(vgs))["id"] - target_of(vgs)
+
         vgs = start
         for _ in range(40):
             try:
-                figures = self.at(device, size, vgs, vds_of(vgs))
+                now = error(vgs)
+                slope = (error(vgs + 1e-4) - now) / 1e-4
             except LookupError_:
                 vgs = vgs + 0.05 if vgs < 0.6 else vgs - 0.05
                 continue
-            error = figures["id"] - target_of(vgs)
-            slope = figures["gm"] - (target_of(vgs + 1e-4) - target_of(vgs)) / 1e-4
-            step = max(-0.1, min(0.1, -error / slope))
+            step = max(-0.1, min(0.1, -now / slope))
             vgs += step
             if abs(step) < 2e-5:
-                return vgs, self.at(device, size, vgs, vds_of(vgs))
+                return vgs, self.at(device, size, vgs, vds_of(vgs), vsb_of(vgs))
         raise ModelError(f"{size['name']}: no operating point at {self.point.name}")
 
 
@@ -114,15 +126,20 @@ def operating_point(design, point, devices=None):
     ohm = resistors(design, point)
     vdd = point.vdd
 
-    # Reference of M5: diode M6 over its degeneration, R_ref to VSS
+    # Reference of M5: diode M6 over its degeneration, R_ref and NOR_REF to VSS.
+    # NOR_REF's gate sits at VDD, above the tables at 1.26 V; its Ron is read at
+    # 1.2 V there, which moves the reference by less than 0.1%.
+    reference = ohm["R_ref"] + 0.025 / devices.at(NMOS, sizes["NOR_REF"], min(vdd, 1.2), 0.025)["id"]
     vsg6, m6 = devices.solve_vgs(PMOS, sizes["M6"], lambda vgs: vgs,
-                                 lambda vgs: (vdd - vgs) / (ohm["R_aux6"] + ohm["R_ref"]), 0.5)
-    pb = m6["id"] * ohm["R_ref"]
+                                 lambda vgs: (vdd - vgs) / (ohm["R_aux6"] + reference), 0.5,
+                                 lambda vgs: (vdd - vgs) * ohm["R_aux6"] / (ohm["R_aux6"] + reference))
+    pb = m6["id"] * reference
     s6 = pb + vsg6
 
     # Cascode bias replica: R_b from VDD, diode M7, R_x to VSS
     vgs7, m7 = devices.solve_vgs(NMOS, sizes["M7"], lambda vgs: vgs,
-                                 lambda vgs: (vdd - vgs) / (ohm["R_b"] + ohm["R_x"]), 0.45)
+                                 lambda vgs: (vdd - vgs) / (ohm["R_b"] + ohm["R_x"]), 0.45,
+                                 lambda vgs: (vdd - vgs) * ohm["R_x"] / (ohm["R_b"] + ohm["R_x"]))
     vb1 = vdd - m7["id"] * ohm["R_b"]
     xr = m7["id"] * ohm["R_x"]
 
@@ -131,13 +148,14 @@ def operating_point(design, point, devices=None):
     vgs0 = 0.45
     for _ in range(60):
         vsg5, m5 = devices.solve_vgs(PMOS, sizes["M5"], lambda vgs: pb + vgs - x,
-                                     lambda vgs: (vdd - pb - vgs) / ohm["R_aux"], 0.5)
+                                     lambda vgs: (vdd - pb - vgs) / ohm["R_aux"], 0.5,
+                                     lambda vgs: vdd - pb - vgs)
         aux = m5["id"]
         vgs0, m0 = devices.solve_vgs(NMOS, sizes["M0"], lambda vgs: x,
                                      lambda vgs: (vdd - vgs) / ohm["R1"] + aux, vgs0)
         current_r1 = (vdd - vgs0) / ohm["R1"]
         vgs1, m1 = devices.solve_vgs(NMOS, sizes["M1"], lambda vgs: vgs0 - (vb1 - vgs),
-                                     lambda vgs: current_r1, 0.4)
+                                     lambda vgs: current_r1, 0.4, lambda vgs: vb1 - vgs)
         new_x = vb1 - vgs1
         if abs(new_x - x) < 1e-5:
             x = new_x
@@ -152,7 +170,7 @@ def operating_point(design, point, devices=None):
     figures = {"M0": m0, "M1": m1, "M5": m5, "M6": m6, "M7": m7}
     vds = {"M0": x, "M1": vgs0 - x, "M5": s5 - x, "M6": vsg6, "M7": vgs7}
     margins = {name: vds[name] - figures[name]["vdsat"] for name in figures}
-    return {"point": point, "ohm": ohm, "nodes": nodes, "devices": figures, "vds": vds,
+    return {"point": point, "ohm": ohm, "reference_ohm": reference, "nodes": nodes, "devices": figures, "vds": vds,
             "margins": margins, "supply": supply, "current_r1": current_r1, "aux": aux}
 
 
@@ -164,14 +182,14 @@ IN, X, OUT = 0, 1, 2
 SEGMENTS = {"S0": "A", "S1": "B", "S2": "C"}
 
 
-def switch(devices, design, name, vgs, off=False):
+def switch(devices, design, name, vgs, vsb, off=False):
     size = design["devices"][name]
     width = size["wf"] * size["nf"] * 1e-6
     if off:
         table = devices.lookups[NMOS].table(size["wf"])
         caps = {item: table.point(f"{item}_w", size["l"], 0.025, 0.0) * width for item in ("cgs", "cgd", "cjs", "cjd")}
         return {"ron": math.inf, **caps}
-    figures = devices.at(NMOS, size, vgs, 0.025)
+    figures = devices.at(NMOS, size, vgs, 0.025, vsb)
     return {"ron": 0.025 / figures["id"], **{item: figures[item] for item in ("cgs", "cgd", "cjs", "cjd")}}
 
 
@@ -205,7 +223,7 @@ def network(design, op, devices):
         units = [unit for unit in design["resistors"] if unit.startswith(f"RF{segment}")]
         value = sum(ohm[unit] for unit in units)
         cap = sum(rppd_cap(design["resistors"][unit]["w"], design["resistors"][unit]["l"]) for unit in units)
-        state = switch(devices, design, name, drive, off=not on)
+        state = switch(devices, design, name, drive, op["nodes"]["IN"], off=not on)
         segments[name] = {"ohm": value, "ron": state["ron"], "on": on}
         capacitance(OUT, None, cap / 2)
         if on:
@@ -213,7 +231,7 @@ def network(design, op, devices):
             capacitance(IN, None, cap / 2 + state["cgs"] + state["cgd"] + state["cjs"] + state["cjd"])
         else:
             capacitance(IN, None, state["cgs"] + state["cjs"])
-    reset = switch(devices, design, "S_rst", 0.0, off=True)
+    reset = switch(devices, design, "S_rst", 0.0, 0.0, off=True)
     capacitance(IN, None, reset["cgs"] + reset["cjs"])
     capacitance(OUT, None, reset["cgd"] + reset["cjd"])
     feedback = 1 / g[IN, IN] if g[IN, IN] else math.inf
@@ -301,7 +319,8 @@ def output_noise(design, op, g, c, parts):
     to_out = inverse[:, OUT, :]
 
     aux_gain = 1 + m5["gm"] * ohm["R_aux"]
-    pb = bias_node_noise(m6["gm"], ohm["R_aux6"], ohm["R_ref"], design["c_bias"], frequencies, temp_k, m6["sid"])
+    pb = bias_node_noise(m6["gm"], ohm["R_aux6"], op["reference_ohm"], design["c_bias"], frequencies, temp_k,
+                         m6["sid"])
     vb1 = bias_node_noise(m7["gm"], ohm["R_x"], ohm["R_b"], design["c_bias"], frequencies, temp_k, m7["sid"])
     sources = {
         "M0": (m0["sid"], to_out[:, X]),
@@ -395,6 +414,7 @@ def predict(design, point, devices=None):
         "swing_margin_mv": 1e3 * (swing - amplitude_max),
         "feedback_ohm": parts["feedback_ohm"],
         "switch_ron_ohm": {name: part["ron"] for name, part in parts["segments"].items() if part["on"]},
+        "switch_share": max(part["ron"] / part["ohm"] for part in parts["segments"].values() if part["on"]),
         "nodes_v": op["nodes"],
         "vds_v": op["vds"],
         "vdsat_v": {name: figures["vdsat"] for name, figures in op["devices"].items()},

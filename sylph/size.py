@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from sylph.lookup import LookupError_
-from sylph.model import NMOS, PMOS, Devices, ModelError, Point, operating_point, predict, rppd_length
+from sylph.model import NMOS, PMOS, Devices, ModelError, Point, operating_point, predict, rppd_length, rppd_ohm
 from sylph.tables import ROOT
 
 # ----------------------------------------------------------------------------
@@ -25,7 +25,7 @@ GM_ID_M0 = (10.0, 12.0, 14.0, 16.0)
 FINGER_WIDTHS_M0 = (4.0,)
 CURRENTS_M0 = (1.1e-3, 1.2e-3, 1.3e-3)
 CURRENTS_R1 = (100e-6, 130e-6)
-DROPS_AUX = (0.3, 0.4)
+DROPS_AUX = (0.4,)
 
 # Cascode and its replica: weak to moderate inversion at I_R1
 CASCODE = {"l": 0.13, "wf": 2.0, "gm_id": 18.0}
@@ -38,16 +38,27 @@ RATIO = 20
 # Switches: Ron at most 2% of the segment at the point of least drive
 SWITCH = {"l": 0.13, "wf": 2.0}
 SWITCH_SHARE = 0.02
+# Switch widths are set on the operating point before X is balanced, which
+# moves IN by a few mV; they take 10% more width to keep the bound after it
+SWITCH_WIDTH_MARGIN = 1.1
 RESET_MIN_W = 4.0
 # "Well below 1/gm0" is read as a factor of three
 RESET_RON_GM = 1 / 3
+
+# Code-000 decode: NOR3 of G2..G0 and its inverse at minimum size; NOR_PB
+# pulls PB to VDD and NOR_REF opens R_ref, so M5 and M6 carry no current
+DECODE = {
+    "NOR_P0": ("pmos", 2.0), "NOR_P1": ("pmos", 2.0), "NOR_P2": ("pmos", 2.0),
+    "NOR_N0": ("nmos", 2.0), "NOR_N1": ("nmos", 2.0), "NOR_N2": ("nmos", 2.0),
+    "NOR_INVP": ("pmos", 2.0), "NOR_INVN": ("nmos", 2.0), "NOR_PB": ("pmos", 2.0),
+}
+REFERENCE_SWITCH = {"l": 0.13, "wf": 2.0, "nf": 5}
 
 UNIT_OHM = 5000.0
 SEGMENT_UNITS = {"A": 1, "B": 3, "C": 6}
 BIAS_CAP = {"w": 25.0, "l": 25.0, "f": 0.94e-12}
 
-# Points of the first pass, with every crossing above the nominal supply where
-# the current peaks; the rest run only for the best candidates
+# Points of the first pass; the rest run only for the best candidates
 SCREEN = ("tt", "ss_hot_rhigh", "ff_cold_rlow")
 FINALISTS = 10
 
@@ -127,7 +138,7 @@ def read_spec(path):
         raise SizingError(f"specification {path} not found")
     data = tomllib.loads(path.read_text())
     corners = [Point(corner["name"], f"mos_{corner['process']}", corner.get("res", "typ"), float(corner["temp"]),
-                     float(corner["vdd"])) for corner in data.get("corner", [])]
+                     float(corner["vdd"]), "corner", corner.get("cap", "typ")) for corner in data.get("corner", [])]
     rows = {row["name"]: row for row in data.get("spec", [])}
     wanted = {"supply_current": "max", "bandwidth": "min", "phase_margin": "min", "jitter_8fc": "max"}
     limits = {}
@@ -199,6 +210,9 @@ def refusals(predictions, design, saturation=True, reset=True):
     point, value = worst(predictions, "swing_margin_mv", "least")
     if value < margins["swing_mv"]:
         reasons.append(f"swing {value:.1f} mV above the 40 fC amplitude at {point}, below {margins['swing_mv']:g} mV")
+    point, value = worst(predictions, "switch_share", "greatest")
+    if value > SWITCH_SHARE:
+        reasons.append(f"switch Ron {100 * value:.1f}% of its segment at {point}, above {100 * SWITCH_SHARE:g}%")
     point, value = worst(predictions, "reset_ron_gm0", "greatest")
     if reset and value > RESET_RON_GM:
         reasons.append(f"S_rst Ron x gm0 of the off state {value:.3f} at {point} above {RESET_RON_GM:.3f}")
@@ -213,7 +227,7 @@ def fingers(width_um, finger_um, least=1):
     return max(least, int(round(width_um / finger_um)))
 
 
-def build(design, candidate, tt_devices, least_drive, shift=0.0, reset_fingers=None):
+def build(design, candidate, tt_devices, switch_ohm_m, shift=0.0, reset_fingers=None):
     """Device and resistor values of one candidate, sized at tt; X moved by shift from the tt balance."""
     length0, gm_id0, finger0, current0, current_r1, drop_aux = candidate
     vdd = next(point.vdd for point in design["points"] if point.name == "tt")
@@ -244,12 +258,14 @@ def build(design, candidate, tt_devices, least_drive, shift=0.0, reset_fingers=N
     current7 = nf7 * CASCODE["wf"] * 1e-6 * cascode["id_w"]
     vb1 = x + nmos(length=CASCODE["l"], vds=0.45, finger_width=CASCODE["wf"], id_w=cascode["id_w"])["vgs"]
 
+    reference = nmos(length=REFERENCE_SWITCH["l"], vds=0.025, finger_width=REFERENCE_SWITCH["wf"], vgs=vdd)
+    reference_switch = 0.025 / (reference["id_w"] * REFERENCE_SWITCH["wf"] * REFERENCE_SWITCH["nf"] * 1e-6)
     r1 = (vdd - vgs0) / current_r1
     resistors = {
         "R1": {"w": 1.0, "l": rppd_length(r1, 1.0)},
         "R_aux": {"w": 4.0, "l": rppd_length(drop_aux / aux, 4.0)},
         "R_aux6": {"w": 1.0, "l": rppd_length(RATIO * drop_aux / aux, 1.0)},
-        "R_ref": {"w": 1.0, "l": rppd_length(pb / current6, 1.0)},
+        "R_ref": {"w": 1.0, "l": rppd_length(pb / current6 - reference_switch, 1.0)},
         "R_b": {"w": 0.5, "l": rppd_length((vdd - vb1) / current7, 0.5)},
         "R_x": {"w": 0.5, "l": rppd_length(x / current7, 0.5)},
     }
@@ -267,11 +283,15 @@ def build(design, candidate, tt_devices, least_drive, shift=0.0, reset_fingers=N
     }
 
     # Switches at the point of least drive, where IN sits highest
-    ron_w = 0.025 / least_drive["id_w"]
+    ron_w = switch_ohm_m  # Ron times width of one switch, Ohm m
     for name, segment in (("S0", "A"), ("S1", "B"), ("S2", "C")):
         limit = SWITCH_SHARE * UNIT_OHM * SEGMENT_UNITS[segment]
-        devices[name] = {"name": name, **SWITCH, "nf": fingers(ron_w / limit * 1e6, SWITCH["wf"])}
+        devices[name] = {"name": name, **SWITCH,
+                         "nf": math.ceil(SWITCH_WIDTH_MARGIN * ron_w / limit * 1e6 / SWITCH["wf"])}
     devices["S_rst"] = {"name": "S_rst", **SWITCH, "nf": reset_fingers or fingers(RESET_MIN_W, SWITCH["wf"])}
+    for name, (kind, width) in DECODE.items():
+        devices[name] = {"name": name, "kind": kind, "l": 0.13, "wf": width, "nf": 1}
+    devices["NOR_REF"] = {"name": "NOR_REF", **REFERENCE_SWITCH}
 
     return {
         "name": design["name"], "code": design["code"], "c_det": design["c_det_pf"] * 1e-12,
@@ -279,36 +299,62 @@ def build(design, candidate, tt_devices, least_drive, shift=0.0, reset_fingers=N
         "charge_jitter": design["jitter_charge_fc"] * 1e-15, "charge_max": design["charge_max_fc"] * 1e-15,
         "devices": devices, "resistors": resistors,
         "candidate": {"l_m0_um": length0, "gm_id_m0": gm_id0, "wf_m0_um": finger0, "i_m0_ma": 1e3 * current0,
-                      "i_r1_ua": 1e6 * current_r1, "drop_aux_v": drop_aux, "x_v": x, "x_shift_v": shift},
+                      "i_r1_ua": 1e6 * current_r1, "drop_aux_v": drop_aux, "x_v": x, "x_shift_v": shift,
+                      "switch_ohm_m": switch_ohm_m},
     }
 
 
-def balanced(design, candidate, tt_devices, least_drive, devices_at):
-    """The candidate with X moved so that M0 and M1 keep equal worst saturation margins.
+def balanced(design, candidate, tt_devices, switch_ohm_m, devices_at):
+    """The candidate with its switches sized and X moved so that M0 and M1 keep
+    equal worst saturation margins, with an estimate of its crossing misses.
 
     Moving X up by d adds d to M0's margin and takes it from M1's. The shift
     balances the worst margins over every point, within the range that keeps
-    the required margin at the sign-off corners."""
-    sized = build(design, candidate, tt_devices, least_drive)
+    the required margin at the sign-off corners. The switches take the Ron of
+    the worst sign-off corner, each against its segment at that corner."""
+    sized = build(design, candidate, tt_devices, switch_ohm_m)
     required = design["margins"]["saturation_mv"] / 1e3
     worst_all = [math.inf, math.inf]
     worst_corner = [math.inf, math.inf]
+    probe = {"name": "switch", "l": SWITCH["l"], "wf": SWITCH["wf"], "nf": 1}
+    unit = sized["resistors"]["RFA1"]
+    switch_at = {}
+    reset = 0.0
     for point in design["points"]:
-        margins = operating_point(sized, point, devices_at(point))["margins"]
-        for index, device in enumerate(("M0", "M1")):
-            worst_all[index] = min(worst_all[index], margins[device])
+        op = operating_point(sized, point, devices_at(point))
+        vin = op["nodes"]["IN"]
+        try:
+            on = devices_at(point).at(NMOS, probe, point.vdd - vin, 0.025, vin)
+            switch_at[point.name] = 0.025 / on["id_w"] * UNIT_OHM / rppd_ohm(unit["w"], unit["l"], point.res,
+                                                                             point.temp)
+        except (ModelError, LookupError_):
             if point.kind == "corner":
-                worst_corner[index] = min(worst_corner[index], margins[device])
+                raise
+            switch_at[point.name] = math.inf
+        if point.kind == "corner":
+            reset = max(reset, reset_ratio(sized, point, devices_at(point), op["nodes"]["X"], op["current_r1"]))
+        for index, device in enumerate(("M0", "M1")):
+            worst_all[index] = min(worst_all[index], op["margins"][device])
+            if point.kind == "corner":
+                worst_corner[index] = min(worst_corner[index], op["margins"][device])
     low, high = required - worst_corner[0], worst_corner[1] - required
     if low > high:
         raise SizingError(f"M0 and M1 cannot both keep {1e3 * required:g} mV at the corners "
                           f"({1e3 * worst_corner[0]:.1f} and {1e3 * worst_corner[1]:.1f} mV before the shift)")
     shift = min(high, max(low, 0.5 * (worst_all[1] - worst_all[0])))
     shortfall = max(0.0, required - worst_all[0] - shift) + max(0.0, required - worst_all[1] + shift)
-    return build(design, candidate, tt_devices, least_drive, shift), 1e3 * shortfall
+    switch_ohm = max(value for name, value in switch_at.items() if points_kind(design, name) == "corner")
+    misses = sum(1 for value in switch_at.values() if value > switch_ohm * 1.001)
+    count = sized["devices"]["S_rst"]["nf"]
+    reset_fingers = max(count, math.ceil(count * reset / RESET_RON_GM))
+    return build(design, candidate, tt_devices, switch_ohm, shift, reset_fingers), 1e3 * shortfall, misses
 
 
-def refined(design, candidate, sized, predictions, tt_devices, least_drive, devices_at, rounds=2):
+def points_kind(design, name):
+    return next(point.kind for point in design["points"] if point.name == name)
+
+
+def refined(design, candidate, sized, predictions, tt_devices, switch_ohm_m, devices_at, rounds=2):
     """Repeat the balance of X on the full predictions, since X does not move exactly by the shift."""
     required = design["margins"]["saturation_mv"]
     for _ in range(rounds):
@@ -321,20 +367,20 @@ def refined(design, candidate, sized, predictions, tt_devices, least_drive, devi
         if abs(step) < 0.5:
             break
         shift = sized["candidate"]["x_shift_v"] + step / 1e3
-        sized = build(design, candidate, tt_devices, least_drive, shift, sized["devices"]["S_rst"]["nf"])
-        predictions = evaluate(sized, design["points"], devices_at)
+        sized = build(design, candidate, tt_devices, sized["candidate"]["switch_ohm_m"], shift,
+                      sized["devices"]["S_rst"]["nf"])
+        predictions = evaluate(sized, design["points"], devices_at, [])
     return sized, predictions
 
 
-def judged(predictions, design):
-    """Hard reasons (every gate at the corners, all but saturation at the crossings) and crossing misses."""
+def judged(predictions, design, failed=()):
+    """Reasons to refuse (every gate at the sign-off corners) and misses (every gate at the crossings)."""
     corners = [prediction for prediction in predictions if prediction["kind"] == "corner"]
     crossings = [prediction for prediction in predictions if prediction["kind"] != "corner"]
     hard = refusals(corners, design)
-    misses = []
-    if crossings:
-        hard += refusals(crossings, design, saturation=False)
-        misses = [reason for reason in refusals(crossings, design) if reason not in hard]
+    misses = [f"no prediction at {point}: {error}" for point, error in failed]
+    for prediction in crossings:
+        misses += refusals([prediction], design)
     return hard, misses
 
 
@@ -346,21 +392,33 @@ def deficit(predictions, design):
 
 def reset_switch(sized, point, devices, prediction):
     """Ron of S_rst against 1/gm0 in the off state, where M0 carries only I_R1."""
+    return reset_ratio(sized, point, devices, prediction["nodes_v"]["X"],
+                       prediction["devices"]["M1"]["id_ua"] * 1e-6)
+
+
+def reset_ratio(sized, point, devices, x, current_r1):
     m0 = sized["devices"]["M0"]
     width = m0["wf"] * m0["nf"] * 1e-6
-    off = devices.lookups[NMOS](length=m0["l"], vds=prediction["nodes_v"]["X"], finger_width=m0["wf"],
-                                id_w=prediction["devices"]["M1"]["id_ua"] * 1e-6 / width)
+    off = devices.lookups[NMOS](length=m0["l"], vds=x, finger_width=m0["wf"], id_w=current_r1 / width)
     size = sized["devices"]["S_rst"]
-    on = devices.at(NMOS, size, point.vdd - off["vgs"], 0.025)
+    on = devices.at(NMOS, size, point.vdd - off["vgs"], 0.025, off["vgs"])
     return (0.025 / on["id"]) * off["gm_w"] * width
 
 
-def evaluate(sized, points, devices_at):
+def evaluate(sized, points, devices_at, failed=None):
+    """Predictions at every point; where failed is a list, a crossing that cannot be
+    predicted is recorded there instead of refusing the candidate."""
     predictions = []
     for point in points:
         devices = devices_at(point)
-        prediction = predict(sized, point, devices)
-        prediction["reset_ron_gm0"] = reset_switch(sized, point, devices, prediction)
+        try:
+            prediction = predict(sized, point, devices)
+            prediction["reset_ron_gm0"] = reset_switch(sized, point, devices, prediction)
+        except (ModelError, LookupError_) as error:
+            if failed is None or point.kind == "corner":
+                raise
+            failed.append((point.name, str(error)))
+            continue
         predictions.append(prediction)
     return predictions
 
@@ -379,27 +437,30 @@ def size(design, progress=print):
         if name not in points:
             raise SizingError(f"screening point {name} is not a corner of the specification")
     tt = devices_at(points["tt"])
-    screen = [points[name] for name in SCREEN] + [point for point in design["points"]
-                                                   if point.vdd > points["tt"].vdd]
+    screen = [points[name] for name in SCREEN]
 
-    # Switch drive: least VDD - VIN over every point, with IN at VGS0 of a 10 A/m M0
-    drives = []
+    # Switch Ron per width at each sign-off corner, with IN at VGS0 of a 13 A/m
+    # M0 and the body effect of the switch's source on IN; the greatest sets the
+    # switches, and the crossings are judged on the predictions
+    resistances = []
+    probe = {"name": "switch", "l": SWITCH["l"], "wf": SWITCH["wf"], "nf": 1}
     for point in design["points"]:
-        lookup = devices_at(point).lookups[NMOS]
-        vin = lookup(length=0.2, vds=0.2, finger_width=4.0, id_w=10.0)["vgs"]
-        drives.append((point.vdd - vin, point.name))
-    drive, drive_point = min(drives)
-    least_drive = devices_at(points[drive_point]).lookups[NMOS](
-        length=SWITCH["l"], vds=0.025, finger_width=SWITCH["wf"], vgs=drive)
+        if point.kind != "corner":
+            continue
+        devices = devices_at(point)
+        vin = devices.lookups[NMOS](length=0.13, vds=0.25, finger_width=4.0, id_w=13.0)["vgs"]
+        on = devices.at(NMOS, probe, point.vdd - vin, 0.025, vin)
+        resistances.append((0.025 / on["id_w"], point.name))
+    switch_ohm_m, _ = max(resistances)
 
     screened, refused = [], {}
     candidates = list(itertools.product(LENGTHS_M0, GM_ID_M0, FINGER_WIDTHS_M0, CURRENTS_M0, CURRENTS_R1, DROPS_AUX))
     for candidate in candidates:
         try:
-            first = build(design, candidate, tt, least_drive)
+            first = build(design, candidate, tt, switch_ohm_m)
             reasons = refusals(evaluate(first, [points["tt"]], devices_at), design, saturation=False, reset=False)
             if not reasons:
-                sized, shortfall = balanced(design, candidate, tt, least_drive, devices_at)
+                sized, shortfall, switch_misses = balanced(design, candidate, tt, switch_ohm_m, devices_at)
                 predictions = evaluate(sized, screen, devices_at)
                 reasons = refusals(predictions, design, reset=False)
         except (SizingError, ModelError, LookupError_) as error:
@@ -407,34 +468,39 @@ def size(design, progress=print):
         if reasons:
             refused[str(candidate)] = "; ".join(reasons)
             continue
-        # Least saturation shortfall at the crossings first, in 5 mV steps, then least jitter
-        screened.append(((math.floor(shortfall / 5), worst(predictions, "jitter_8fc_ps", "greatest")[1]), candidate, sized))
+        # Fewest crossings where the switches lose their Ron, then least saturation
+        # shortfall at the crossings in 5 mV steps, then least jitter
+        screened.append(((switch_misses, math.floor(shortfall / 5), worst(predictions, "jitter_8fc_ps", "greatest")[1]), candidate, sized))
     progress(f"size: {len(candidates)} candidates, {len(screened)} pass at "
              f"{', '.join(point.name for point in screen)} "
              f"({time.monotonic() - started:.1f} s)")
 
     finalists = []
     for _, candidate, sized in sorted(screened, key=lambda item: item[0])[:FINALISTS]:
+        failed = []
         try:
-            predictions = evaluate(sized, design["points"], devices_at)
-            sized, predictions = refined(design, candidate, sized, predictions, tt, least_drive, devices_at)
-            ratio = max(prediction["reset_ron_gm0"] for prediction in predictions)
+            predictions = evaluate(sized, design["points"], devices_at, failed)
+            sized, predictions = refined(design, candidate, sized, predictions, tt, switch_ohm_m, devices_at)
+            corners = [prediction for prediction in predictions if prediction["kind"] == "corner"]
+            ratio = max(prediction["reset_ron_gm0"] for prediction in corners)
             count = sized["devices"]["S_rst"]["nf"]
             needed = max(count, math.ceil(count * ratio / RESET_RON_GM))
+            failed = []
             if needed != count:
-                sized = build(design, candidate, tt, least_drive, sized["candidate"]["x_shift_v"], needed)
-                predictions = evaluate(sized, design["points"], devices_at)
+                sized = build(design, candidate, tt, sized["candidate"]["switch_ohm_m"],
+                              sized["candidate"]["x_shift_v"], needed)
+            predictions = evaluate(sized, design["points"], devices_at, failed)
         except (SizingError, ModelError, LookupError_) as error:
             refused[str(candidate)] = str(error)
             continue
-        hard, misses = judged(predictions, design)
+        hard, misses = judged(predictions, design, failed)
         if hard:
             refused[str(candidate)] = "; ".join(hard)
             continue
-        key = (deficit(predictions, design), worst(predictions, "jitter_8fc_ps", "greatest")[1])
+        key = (len(misses), deficit(predictions, design), worst(predictions, "jitter_8fc_ps", "greatest")[1])
         finalists.append((key, candidate, sized, predictions, misses))
     progress(f"size: {len(finalists)} of the best {min(FINALISTS, len(screened))} pass every gate at the "
-             f"corners and every other gate at the crossings ({time.monotonic() - started:.1f} s)")
+             f"sign-off corners ({time.monotonic() - started:.1f} s)")
     if not finalists:
         reasons = sorted(set(refused.values()))[:5]
         raise SizingError("no candidate meets every gate; for example: " + " | ".join(reasons))
@@ -442,7 +508,7 @@ def size(design, progress=print):
     _, candidate, sized, predictions, misses = min(finalists, key=lambda item: item[0])
     tables = sorted({path for devices in cache.values() for lookup in devices.lookups.values()
                      for path in lookup.files})
-    return {"sized": sized, "predictions": predictions, "tables": tables, "drive_point": drive_point,
+    return {"sized": sized, "predictions": predictions, "tables": tables,
             "candidates": len(candidates), "screened": len(screened), "finalists": len(finalists),
             "refused": refused, "misses": misses, "seconds": time.monotonic() - started}
 
@@ -473,8 +539,11 @@ def write_json(result, design, path):
         "choice": sized["candidate"],
         "devices": widths,
         "resistors": sized["resistors"],
-        "capacitors": {"C_PB": BIAS_CAP, "C_B": BIAS_CAP},
+        "capacitors": {"C_PB": {"w": BIAS_CAP["w"], "l": BIAS_CAP["l"]},
+                       "C_B": {"w": BIAS_CAP["w"], "l": BIAS_CAP["l"]}},
         "detector": {"c_det_pf": design["c_det_pf"], "load_ff": design["load_ff"], "code": design["code"]},
+        "points": {point.name: {"mos": point.mos, "res": point.res, "cap": point.cap, "temp": point.temp,
+                                "vdd": point.vdd, "kind": point.kind} for point in design["points"]},
         "predictions": {prediction["point"]: prediction for prediction in result["predictions"]},
         "worst": summary(result, design),
         "search": {"candidates": result["candidates"], "pass_screen": result["screened"],

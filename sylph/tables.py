@@ -93,6 +93,15 @@ class Job:
     def name(self):
         return table_name(self.device, self.corner, self.temp, self.finger_width)
 
+    def deck(self):
+        return deck(self)
+
+    def read(self, path, log):
+        return read_sweep(self, path, log)
+
+    def write(self, path, stamp, rows):
+        write_table(path, self, stamp, rows)
+
 
 def table_name(device, corner, temp, finger_width):
     sign = "m" if temp < 0 else ""
@@ -161,7 +170,7 @@ def run(job, folder, pdk_root):
     if not init.is_file():
         raise TableError(f"kit .spiceinit {init} not found")
     shutil.copy(init, folder / ".spiceinit")
-    (folder / "sweep.sp").write_text(deck(job))
+    (folder / "sweep.sp").write_text(job.deck())
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
     log = folder / "sweep.log"
     started = time.monotonic()
@@ -176,7 +185,7 @@ def run(job, folder, pdk_root):
     text = log.read_text(errors="replace")
     if code != 0 or ERROR_LINE.search(text):
         raise TableError(f"{job.name}: ngspice exit {code}, log {log}\n{tail(text)}")
-    rows = read_sweep(job, folder / "sweep.dat", log)
+    rows = job.read(folder / "sweep.dat", log)
     return rows, time.monotonic() - started
 
 
@@ -288,7 +297,7 @@ def generate(job_list, out, work, pdk_root, workers, progress=print):
             for future in as_completed(futures):
                 job = futures[future]
                 rows, seconds = future.result()
-                write_table(staging / f"{job.name}.csv.gz", job, stamp, rows)
+                job.write(staging / f"{job.name}.csv.gz", stamp, rows)
                 done += 1
                 progress(f"[{done}/{len(job_list)}] {job.name}: {len(rows)} rows in {seconds:.1f} s")
         except BaseException:
@@ -338,6 +347,9 @@ def main(argv=None):
 
     job_list = jobs(args.device or DEVICES, corners, args.finger_width or FINGER_WIDTHS_UM,
                     args.length or LENGTHS_UM)
+    if not args.finger_width and not args.length:
+        from sylph.body import body_jobs
+        job_list += body_jobs(args.device or DEVICES, corners)
     Path(args.work).mkdir(parents=True, exist_ok=True)
     try:
         seconds = generate(job_list, args.out, args.work, pdk_root, args.jobs)

@@ -2,6 +2,7 @@
 # test_layout.py   preamplifier layout from the generated device cells
 # ============================================================================
 
+import copy
 import shutil
 
 import klayout.db as db
@@ -9,25 +10,27 @@ import pytest
 
 from sylph import layout
 from conftest import ROOT
-from sylph.netlist import read_subcircuit
+from sylph.circuit import read, subcircuit
+from sylph.netlist import Device
 
-NETLIST = ROOT / "cells" / "preamp.spice"
+# Written by make before the tests run
+SIZING = ROOT / "build" / "preamp" / "sizing.json"
+
+
+def cell():
+    return subcircuit(read(SIZING))
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
     out = folder / "preamp.gds"
-    builder = layout.build(NETLIST, "preamp", out, folder / "cells")
+    builder = layout.build(cell(), out, folder / "cells")
     return builder, out, folder / "cells"
 
 
-def netlist_variant(root, tmp_path, old, new):
-    text = (root / "cells" / "preamp.spice").read_text()
-    assert old in text
-    path = tmp_path / "preamp.spice"
-    path.write_text(text.replace(old, new, 1))
-    return path
+def aux_cell_file():
+    return f"{layout.cell_key(cell().device('XRAUX'))[0]}.gds"
 
 
 # ----------------------------------------------------------------------------
@@ -37,12 +40,12 @@ def netlist_variant(root, tmp_path, old, new):
 def test_every_device_placed(built):
     builder, out, _ = built
     assert out.is_file()
-    assert len(builder.placed) == 26
+    assert len(builder.placed) == len(cell().devices) == 37
 
 
 def test_every_pin_labelled_on_metal(built, root):
     _, out, _ = built
-    ports = read_subcircuit(root / "cells" / "preamp.spice", "preamp").ports
+    ports = cell().ports
     source = db.Layout()
     source.read(str(out))
     top = source.top_cell()
@@ -68,8 +71,8 @@ def test_every_pin_labelled_on_metal(built, root):
 def test_command_line(built, tmp_path, capsys):
     _, _, cells = built
     out = tmp_path / "again.gds"
-    assert layout.main(["--netlist", str(NETLIST), "--cells", str(cells), "--no-generate", "--out", str(out)]) == 0
-    assert "26 devices" in capsys.readouterr().out
+    assert layout.main(["--sizing", str(SIZING), "--cells", str(cells), "--no-generate", "--out", str(out)]) == 0
+    assert "37 devices" in capsys.readouterr().out
     assert out.is_file()
 
 
@@ -81,10 +84,10 @@ def test_missing_device_cell(built, tmp_path, capsys):
     _, _, cells = built
     partial = tmp_path / "cells"
     shutil.copytree(cells, partial)
-    (partial / "rppd_w4_l3p4.gds").unlink()
-    args = ["--netlist", str(NETLIST), "--cells", str(partial), "--no-generate", "--out", str(tmp_path / "x.gds")]
+    (partial / aux_cell_file()).unlink()
+    args = ["--sizing", str(SIZING), "--cells", str(partial), "--no-generate", "--out", str(tmp_path / "x.gds")]
     assert layout.main(args) == 1
-    assert "rppd_w4_l3p4.gds is missing" in capsys.readouterr().err
+    assert f"{aux_cell_file()} is missing" in capsys.readouterr().err
     assert not (tmp_path / "x.gds").exists()
 
 
@@ -92,34 +95,42 @@ def test_garbled_device_cell(built, tmp_path):
     _, _, cells = built
     partial = tmp_path / "cells"
     shutil.copytree(cells, partial)
-    (partial / "rppd_w4_l3p4.gds").write_bytes(b"not a stream file\n")
+    (partial / aux_cell_file()).write_bytes(b"not a stream file\n")
     with pytest.raises(layout.LayoutError, match="cannot read device cell"):
-        layout.build(NETLIST, "preamp", tmp_path / "x.gds", partial, generate=False)
+        layout.build(cell(), tmp_path / "x.gds", partial, generate=False)
 
 
-def test_unknown_pin(built, root, tmp_path):
+def test_unknown_pin(built, tmp_path):
     _, _, cells = built
-    netlist = netlist_variant(root, tmp_path, "VDD VSS\n", "VDD VSS BIAS\n")
+    variant = cell()
+    variant.ports.append("BIAS")
     with pytest.raises(layout.LayoutError, match="no device connects to port BIAS"):
-        layout.build(netlist, "preamp", tmp_path / "x.gds", cells, generate=False)
+        layout.build(variant, tmp_path / "x.gds", cells, generate=False)
 
 
-def test_missing_ground_pin(built, root, tmp_path):
+def test_missing_ground_pin(built, tmp_path):
     _, _, cells = built
-    netlist = netlist_variant(root, tmp_path, "VDD VSS\n", "VDD GND\n")
+    variant = cell()
+    variant.ports[variant.ports.index("VSS")] = "GND"
     with pytest.raises(layout.LayoutError, match="has no port VSS"):
-        layout.build(netlist, "preamp", tmp_path / "x.gds", cells, generate=False)
+        layout.build(variant, tmp_path / "x.gds", cells, generate=False)
 
 
-def test_device_outside_floorplan(built, root, tmp_path):
+def test_device_outside_floorplan(built, tmp_path):
     _, _, cells = built
-    extra = "XM9   X    IN   VSS  VSS  sg13_lv_nmos w=160u l=0.2u  ng=40 m=1\n"
-    netlist = netlist_variant(root, tmp_path, ".ends", extra + ".ends")
+    variant = cell()
+    extra = copy.deepcopy(variant.device("XM0"))
+    variant.devices.append(Device("XM9", extra.model, extra.nets, extra.params))
     with pytest.raises(layout.LayoutError, match="no place in the floorplan: XM9"):
-        layout.build(netlist, "preamp", tmp_path / "x.gds", cells, generate=False)
+        layout.build(variant, tmp_path / "x.gds", cells, generate=False)
+
+
+def test_missing_sizing_file(tmp_path, capsys):
+    assert layout.main(["--sizing", str(tmp_path / "absent.json"), "--out", str(tmp_path / "x.gds")]) == 1
+    assert "sizing file" in capsys.readouterr().err
 
 
 def test_no_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(layout.LayoutError, match="no Magic set-up"):
-        layout.build(NETLIST, "preamp", tmp_path / "x.gds", tmp_path / "cells")
+        layout.build(cell(), tmp_path / "x.gds", tmp_path / "cells")

@@ -62,12 +62,12 @@ def plan_roles(path):
 
 
 def test_preamp_ports(root):
-    cell = read_subcircuit(root / "cells" / "preamp.spice", "preamp")
+    cell = read_subcircuit(root / "build" / "netlist" / "preamp.spice", "preamp")
     assert cell.ports == ["IN", "OUT", "FB", "G0", "G1", "G2", "VDD", "VSS"]
 
 
 def test_plan_devices(root, cases):
-    cell = read_subcircuit(root / "cells" / "preamp.spice", "preamp")
+    cell = read_subcircuit(root / "build" / "netlist" / "preamp.spice", "preamp")
     names = [d.name for d in cell.devices]
     roles = plan_roles(cases / "plan_devices.txt")
     assert len(roles) == 19

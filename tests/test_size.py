@@ -13,7 +13,7 @@ GOOD = CASES / "designs" / "good.toml"
 def prediction(point="tt", kind="corner", **changes):
     values = {
         "point": point, "kind": kind, "bandwidth_mhz": 250.0, "supply_ma": 1.3, "phase_margin_deg": 70.0,
-        "jitter_8fc_ps": 18.0, "swing_margin_mv": 100.0, "reset_ron_gm0": 0.1,
+        "jitter_8fc_ps": 18.0, "swing_margin_mv": 100.0, "reset_ron_gm0": 0.1, "switch_share": 0.01,
         "margin_mv": {"M0": 80.0, "M1": 90.0, "M5": 300.0},
     }
     for name, value in changes.items():
@@ -42,6 +42,7 @@ def design():
     ("phase_margin_deg", 50.01, 49.99, "phase margin 50.0 deg at tt below 50 deg"),
     ("jitter_8fc_ps", 39.99, 40.01, "jitter 40.0 ps at tt above 40 ps"),
     ("swing_margin_mv", 50.01, 49.99, "swing 50.0 mV above the 40 fC amplitude at tt"),
+    ("switch_share", 0.0199, 0.0201, "switch Ron 2.0% of its segment at tt, above 2%"),
     ("reset_ron_gm0", RESET_RON_GM - 1e-4, RESET_RON_GM + 1e-4, "S_rst Ron x gm0 of the off state 0.333"),
 ])
 def test_case_just_past_each_gate_is_refused(design, field, inside, past, reason):
@@ -55,14 +56,19 @@ def test_gate_judges_every_point(design):
     assert found == ["bandwidth 170.0 MHz at ss_hot_rhigh below 180.0 MHz"]
 
 
-def test_saturation_at_a_crossing_is_a_miss_and_at_a_corner_a_refusal(design):
+def test_gate_at_a_crossing_is_a_miss_and_at_a_corner_a_refusal(design):
     crossing = prediction("ff_hot_lowv", "crossing", margin_M1=20.0)
     hard, misses = judged([prediction("tt"), crossing], design)
     assert hard == [] and misses == ["M1 VDS - vdsat 20.0 mV at ff_hot_lowv below 50 mV"]
     hard, misses = judged([prediction("tt", margin_M1=20.0), prediction("ff_hot_lowv", "crossing")], design)
     assert hard == ["M1 VDS - vdsat 20.0 mV at tt below 50 mV"] and misses == []
-    hard, _ = judged([prediction("tt"), prediction("ff_hot_lowv", "crossing", supply_ma=1.7)], design)
-    assert hard == ["supply 1.700 mA at ff_hot_lowv above 1.600 mA"]
+    hard, misses = judged([prediction("tt"), prediction("ff_hot_lowv", "crossing", supply_ma=1.7)], design)
+    assert hard == [] and misses == ["supply 1.700 mA at ff_hot_lowv above 1.600 mA"]
+
+
+def test_crossing_without_prediction_is_a_miss(design):
+    hard, misses = judged([prediction("tt")], design, [("ss_cold_lowv", "no operating point")])
+    assert hard == [] and misses == ["no prediction at ss_cold_lowv: no operating point"]
 
 
 # ----------------------------------------------------------------------------

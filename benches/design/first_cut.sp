@@ -8,7 +8,7 @@
 .temp 27
 .param vdd=1.2
 
-.include ../../cells/preamp.spice
+.include ../../benches/design/first_cut.spice
 
 * ----------------------------------------------------------------------------
 * Preamplifier at code 111 with a loop probe between OUT and FB

@@ -4,7 +4,7 @@
 
 .include corner.inc
 .param vdd=1.2 qin=3f
-.include ../../cells/preamp.spice
+.include ../../benches/design/first_cut.spice
 
 * ----------------------------------------------------------------------------
 * Preamplifier at code 111

@@ -1,5 +1,5 @@
 * ============================================================================
-* preamp.spice   first-cut split-current cascode preamplifier, 3.4 pF
+* first_cut.spice   hand-sized first cut, kept for the design decks
 * ============================================================================
 
 .subckt preamp IN OUT FB G0 G1 G2 VDD VSS

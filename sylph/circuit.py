@@ -1,0 +1,138 @@
+# ============================================================================
+# circuit.py   devices and nets of the preamplifier from sizing.json
+# ============================================================================
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from sylph.netlist import Device, Subcircuit
+
+PORTS = ("IN", "OUT", "FB", "G0", "G1", "G2", "VDD", "VSS")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class CircuitError(Exception):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    model: str
+    # terminal name to net, in the kit's terminal order
+    nets: dict
+    params: dict = field(default_factory=dict)
+
+
+# ----------------------------------------------------------------------------
+# Connectivity
+# ----------------------------------------------------------------------------
+
+# Role, model kind and nets (d g s b) of every MOS
+TRANSISTORS = (
+    ("M0", "nmos", ("X", "IN", "VSS", "VSS")),
+    ("M1", "nmos", ("OUT", "VB1", "X", "VSS")),
+    ("M5", "pmos", ("X", "PB", "S5", "VDD")),
+    ("M6", "pmos", ("PB", "PB", "S6", "VDD")),
+    ("M7", "nmos", ("VB1", "VB1", "XR", "VSS")),
+    ("S0", "nmos", ("NA", "G0", "IN", "VSS")),
+    ("S1", "nmos", ("NB", "G1", "IN", "VSS")),
+    ("S2", "nmos", ("NC", "G2", "IN", "VSS")),
+    ("S_rst", "nmos", ("FB", "NOR", "IN", "VSS")),
+    ("NOR_P2", "pmos", ("NP1", "G2", "VDD", "VDD")),
+    ("NOR_P1", "pmos", ("NP2", "G1", "NP1", "VDD")),
+    ("NOR_P0", "pmos", ("NOR", "G0", "NP2", "VDD")),
+    ("NOR_N0", "nmos", ("NOR", "G0", "VSS", "VSS")),
+    ("NOR_N1", "nmos", ("NOR", "G1", "VSS", "VSS")),
+    ("NOR_N2", "nmos", ("NOR", "G2", "VSS", "VSS")),
+    ("NOR_INVP", "pmos", ("NORB", "NOR", "VDD", "VDD")),
+    ("NOR_INVN", "nmos", ("NORB", "NOR", "VSS", "VSS")),
+    ("NOR_PB", "pmos", ("PB", "NORB", "VDD", "VDD")),
+    ("NOR_REF", "nmos", ("NREF", "NORB", "VSS", "VSS")),
+)
+
+# Role and nets (1 2) of every resistor; the body goes to VSS
+RESISTORS = (
+    ("R1", ("VDD", "OUT")),
+    ("R_aux", ("VDD", "S5")),
+    ("R_aux6", ("VDD", "S6")),
+    ("R_ref", ("NREF", "PB")),
+    ("R_b", ("VDD", "VB1")),
+    ("R_x", ("VSS", "XR")),
+)
+
+CAPACITORS = (("C_PB", ("PB", "VDD")), ("C_B", ("VB1", "VSS")))
+
+# Feedback segments: units in series from FB to the switch's drain
+SEGMENTS = {"A": "NA", "B": "NB", "C": "NC"}
+
+
+def instance_name(role):
+    return "X" + role.replace("_", "").upper() if not role.startswith("RF") else "X" + role
+
+
+def segment_nets(units, end):
+    """Nets of a chain of units from FB to end."""
+    nets = ["FB"] + [f"{end}{index}" for index in range(1, len(units))] + [end]
+    return list(zip(nets[:-1], nets[1:]))
+
+
+def instances(sizing):
+    """Every device of the preamplifier, named as in the schematic and the layout."""
+    devices, resistors, capacitors = (sizing.get(key) for key in ("devices", "resistors", "capacitors"))
+    if not all(isinstance(part, dict) for part in (devices, resistors, capacitors)):
+        raise CircuitError("sizing holds no devices, resistors or capacitors")
+    result = []
+    for role, kind, nets in TRANSISTORS:
+        size = required(devices, role)
+        width = size["wf"] * size["nf"]
+        result.append(Instance(instance_name(role), MODELS[kind], dict(zip("dgsb", nets)),
+                               {"w": round(width, 3), "l": size["l"], "ng": size["nf"]}))
+    for role, nets in RESISTORS:
+        size = required(resistors, role)
+        result.append(Instance(instance_name(role), "rppd", {"1": nets[0], "2": nets[1], "b": "VSS"},
+                               {"w": size["w"], "l": size["l"]}))
+    for segment, end in SEGMENTS.items():
+        units = sorted(name for name in resistors if name.startswith(f"RF{segment}"))
+        if not units:
+            raise CircuitError(f"sizing holds no unit of feedback segment {segment}")
+        for unit, (first, second) in zip(units, segment_nets(units, end)):
+            size = resistors[unit]
+            result.append(Instance(f"X{unit}", "rppd", {"1": first, "2": second, "b": "VSS"},
+                                   {"w": size["w"], "l": size["l"]}))
+    for role, nets in CAPACITORS:
+        size = required(capacitors, role)
+        result.append(Instance(instance_name(role), "cap_cmim", {"top": nets[0], "bottom": nets[1]},
+                               {"w": size["w"], "l": size["l"]}))
+    return result
+
+
+def required(table, role):
+    if role not in table:
+        raise CircuitError(f"sizing has no {role}")
+    size = table[role]
+    for key in ("w", "l") if "nf" not in size else ("wf", "nf", "l"):
+        value = size.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise CircuitError(f"{role}: {key} is {value!r}, not a positive number")
+    return size
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CircuitError(f"sizing file {path} not found; make size writes it")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CircuitError(f"{path}: not JSON ({error})")
+
+
+def subcircuit(sizing, name="preamp"):
+    """The preamplifier as the netlist reader's Subcircuit, with values in SI units."""
+    devices = []
+    for item in instances(sizing):
+        params = {key: value * 1e-6 if key in ("w", "l") else value for key, value in item.params.items()}
+        devices.append(Device(item.name, item.model, dict(item.nets), params))
+    return Subcircuit(name, list(PORTS), devices)
