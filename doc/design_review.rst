@@ -17,7 +17,7 @@ step        name                   contents
 1           first cut              hand-sized cascode netlist under cells/, Magic and klayout.db layout, DRC, LVS and rc extraction, op bench (idd_ma) and ac bench (bw_mhz) run by ``signoff run signoff/preamp.toml`` at tt, ss_hot_rhigh, ss_hot_rlow, ff_cold_rhigh and ff_cold_rlow
 2           tables                 gm/ID tables with cgs, cgd, cjd and cjs kept apart (sylph.tables, sylph.lookup) and their tests
 3           sizing                 sylph.size with the nodal model, per-corner predictions including supply current, sylph.equations and their tests
-4           generated schematic    xschem schematic from sizing.json, code-000 decode, ``make check-op``, the fault input_w_halved
+4           generated schematic    xschem schematic and layout from sizing.json, code-000 decode, body-effect tables, ``make check-op``, the fault input_w_halved
 later       not yet numbered       loop bench (Tian probe), charge, jitter and code benches, crossings study outside CI, layout step (dummies, interleaving, guard ring, sylph.layout_check)
 ==========  =====================  ================================================================================
 
@@ -43,7 +43,7 @@ Each finding of the design review is given below with its failing case, severity
      - The fault input_w_halved cannot fail jitter or bandwidth, because resistors set the current of M0. Hand estimates move bandwidth from 150 to 173 MHz and jitter from 15.3 to 16.6 ps against the 40 ps limit. The datasheet check of the plan would have judged a figure that signoff already judges. All three reviewers found it.
      - Blocks the faults check.
      - The operating-point check catches the fault (gm0 about 21% under its prediction). The jitter and bandwidth expectations stay as listed misses with the measured figures.
-     - Step 4 brings ``make check-op``, input_w_halved with its three [[fault]] entries, and pending rows for the jitter and bandwidth expectations as listed misses.
+     - Step 4 brings ``make check-op`` and input_w_halved with its three [[fault]] entries. In the sign-off run on commit 705ae2d check-op catches it (gm0 28 to 31% under its prediction), and so does the bandwidth row after extraction (148.6 MHz at ss_hot_rhigh). The jitter entry stands in ``signoff/pending`` until the jitter bench exists.
    * - 3
      - The tables held cgg only, so a lumped model put all of Cgd0 at IN. It predicted 197 MHz against 150 MHz (31% high, both hand estimates) and stayed flat over W, where the bandwidth falls.
      - Rework, fails the 20% proof of the tool.
@@ -68,7 +68,7 @@ Each finding of the design review is given below with its failing case, severity
      - Code 000 left IN with no DC path. In a hand estimate a 1 nA dark current slews IN to 0 V, and each 25 fC hit shifts IN by 7 mV for good. The .op is then set by gmin.
      - Rework.
      - A NOR of G2, G1 and G0 closes a reset switch from IN to FB and turns M5 off.
-     - Not in the first cut. The test test_plan_devices keeps the missing devices as the listed miss ``sylph:miss:decode``, and the decode comes with step 4 after the sizing. The code bench (idd_off_ma, off_hit_mv) comes in a later step.
+     - Step 4 draws the decode (a NOR3 of G2..G0 and its inverse, S_rst from IN to FB, NOR_PB pulling PB to VDD and NOR_REF opening R_ref), and test_plan_devices finds every role. The code bench (idd_off_ma, off_hit_mv) comes in a later step.
    * - 8
      - A hand estimate gives about 20 fC injected through the overlap of S0 (27 um) at a code change, which looks like a hit.
      - Rework.
@@ -88,12 +88,12 @@ Each finding of the design review is given below with its failing case, severity
      - At code 000 the plan draws S_rst at minimum size. M0 still carries I_R1 there, so gm0 is about 3 mS and the channel still amplifies with S_rst as its feedback resistor. ``make design-cases`` (tt, the first cut with M5's gate on VDD and S_rst from IN to FB) gives 12.1 mV at 8 fC and 38.1 mV at 25 fC for a 0.15 um switch (6.7 kOhm), like a hit on an enabled channel. A 4 um switch (349 Ohm, close to 1/gm0 = 329 Ohm) gives 0.03 mV, and a 10 um switch (125 Ohm) gives none.
      - Rework.
      - S_rst is sized for an on-resistance well below 1/gm0 of the off state at every corner, which is at least 4 um at tt and more at the slow, cold, 1.14 V crossing. The code bench's off_hit_mv gets a pass limit in the project's own tests.
-     - Not built yet. The rule stands in the pending row ``sylph:miss:decode``. Step 4 draws the decode, and the code bench in a later step measures off_hit_mv.
+     - Step 3 sizes S_rst for Ron x gm0 of the off state at most 1/3 at every sign-off corner (30 um in the sized design). At the slow, cold, 1.14 V crossing the rule is missed (finding 19). The code bench in a later step measures off_hit_mv.
    * - 12
      - The plan takes R1 x I_R1 (about 0.7 V) as the positive swing. R1 also carries the current that Rf takes to IN, so with M1 off OUT can rise at most (VDD - VGS0) Rf/(R1 + Rf), which is 0.175 V for R1 10 kOhm and Rf 3.33 kOhm. A sizing with that rule can accept an R1 whose 40 fC pulse clips. For the first cut (R1 6.79 kOhm) the hand bound is 0.24 V at tt and 0.25 V at ff_cold_rhigh. ``make design-cases`` gives 40 fC amplitudes of 97, 92 and 116 mV and linearity over 3 to 40 fC of 3.1, 2.9 and 4.4% at tt, ss_hot_rhigh and ff_cold_rhigh. The amplitude is about half of the second review's estimate (175 to 222 mV), because the 1.2 ns triangle never reaches Zt times its peak current.
      - Rework of the sizing rule.
      - The sizing bounds the swing by (VDD - VGS0) Rf/(R1 + Rf), less the current that charges the load and a minimum M1 current, at every corner and crossing, and holds it above the 40 fC amplitude plus 50 mV.
-     - Not built yet. The rule stands in the pending row ``sylph:sizer`` and comes with step 3. The first cut keeps about 80 mV above the 40 fC amplitude plus 50 mV at ff_cold_rhigh by the hand bound. The charge bench (linearity_40fc) in a later step measures it after extraction.
+     - Step 3 gates every candidate on this bound (tests/test_size.py holds a case just past it). The sized design keeps at least 52 mV above the 40 fC amplitude at every point (``make size``). The charge bench (linearity_40fc) in a later step measures it after extraction.
 
 The equation of finding 9 is FAST3: Front-End Electronics to Read Out Thin Ultra-Fast Silicon Detectors for ps Resolution, section II, Eq. 2.
 
@@ -123,3 +123,42 @@ The plan holds the three lessons of the trial, which are listed below.
 1. The stack margin at mos_ff, 85 C and 1.14 V was only 0.04 to 0.05 V, with M0 or M1 at the edge of saturation. X moved from 0.18 to 0.23 V over corners because the replica ran at a larger VDS than M1. Holding X matters more than any other sizing choice, and that crossing must run before the corners count as closed.
 2. A loop break with a large L and C gave 41.8 deg at 288 MHz, against 74.0 deg at 162 MHz from double injection, because the break removes the load of the feedback network on OUT. The loop bench uses a Tian or Middlebrook probe and no L/C break.
 3. Output noise was 1.7 times the hand estimate because the bandwidth was well above 150 MHz, and M0 gave 63% of the noise power. Jitter missed the 20 ps stretch at ss_hot_rhigh by 0.8 ps, and the sizing therefore trades jitter against surplus bandwidth.
+
+4 Review of the body-effect tables
+==================================
+
+The first sized design predicted 971 uA through M5 at tt where a netlist of it gave 883 uA in ngspice, because the tables hold VSB 0 while M5 and M6 sit 0.4 V below their wells. Before the tables were extended, one reviewer was given the requirements and the change and worked cases through it in ngspice on this machine. The change adds one table per device and MOS corner with the drain current against VGS and VSB (0 to 0.75 V) at VDS 25 mV and 0.6 V, and the model looks a device with its source above its bulk up at the VGS that gives a VSB 0 device the same current. The reviewer first checked a variant that shifts VGS by the change of the vth output, and finding 14 led to matching currents instead. The findings are listed below with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - Without a body-effect correction M5's predicted ID is 9.9 to 10.1% high at tt, ss_hot and ff_cold, all of it body effect, which leaves no margin against the 10% bound of the operating-point check. X is 10 to 11 mV high for the same reason in M1 and M7.
+     - Body-effect tables and the current-matched VGS shift for M1, M5, M6, M7 and the switches.
+     - ``make check-op`` on commit 705ae2d: M5's ID within 0.1% at all five corners. tests/test_body.py holds an M5-like and an M1-like device against ngspice at their real VSB within 3%.
+   * - 14
+     - A shift taken from the vth output is 9% short for nMOS and 14 to 26% short for pMOS of the shift the current needs, which leaves switch Ron 10 to 14% low.
+     - The tables hold the current, and the shift is found by matching currents.
+     - tests/test_body.py: a switch with its source on IN (VSB 0.56 V, VDS 25 mV) against ngspice within 3%.
+   * - 15
+     - IN reaches 0.636 to 0.647 V at the slow, cold, 1.14 V crossing, above a VSB range that stops at 0.6 V.
+     - The tables reach 0.75 V, and a VSB outside them raises an error.
+     - tests/test_body.py: VSB of -0.01 and 0.76 V must fail.
+   * - 16
+     - cjs and cjd are read at VSB 0, where the junctions see less reverse bias, so the capacitance of M1's source and of the switches is 7 to 24% high.
+     - Not fixed. The error makes the predicted bandwidth low, on the safe side.
+     - Not covered by a test. ``make check-op`` holds the bandwidth within 2.1% at every corner on commit 705ae2d.
+   * - 17
+     - The shift must be zero at VSB 0 and rise with VSB for both devices at every corner and length.
+     - Checked on every table.
+     - tests/test_body.py: every device, corner and length.
+   * - 18
+     - At the slow, cold, 1.14 V crossing the nMOS switches have their source on IN at 0.65 V and their gate at 1.14 V. With the body effect S0 (166 um) has 7.2 to 11.5 kOhm where the plan asks for 100 Ohm, the feedback falls apart and the predicted bandwidth is 128.8 MHz at rppd bcs, below the 150 MHz row. S_rst misses its rule there too. No width mends it, because the switches are in weak inversion.
+     - Not fixed. A transmission gate or a switch drive above VDD is the remedy to try, with the crossings study.
+     - The listed miss ``sylph:miss:sizing_crossings`` with the figures of ``make size``. The crossings study on the extracted layout measures it.
+

@@ -2,7 +2,7 @@
 First cut of the 3.4 pF preamplifier
 =====================================
 
-The first cut is a hand-sized split-current cascode with resistive shunt feedback, drawn as the SPICE netlist ``cells/preamp.spice`` (26 devices). M0 (sg13_lv_nmos, 160 um / 0.2 um, 40 fingers) amplifies, M1 (40 um / 0.13 um, 10 fingers) is the cascode, and R1 (rppd 1 um x 26 um) is the load. M5 (sg13_lv_pmos, 110 um / 0.5 um, 22 fingers) with R_aux (rppd 4 um x 3.4 um) injects the auxiliary current into X. M5 is a 22-finger copy of the reference M6 (5 um / 0.5 um, one finger), and R_aux is close to one 22nd of M6's degeneration resistor (rppd 1 um x 20 um), so I_aux is 22 times the reference current. R_ref (rppd 1 um x 9 um) sets that current. The cascode gate VB1 comes from the replica M7 (16 um / 0.13 um, 4 fingers), fed from VDD by R_b (rppd 0.5 um x 24 um) and stacked on R_x (rppd 0.5 um x 10.5 um). M7 runs at the current density of M1, so X sits at the replica's source voltage. PB and VB1 are each decoupled by a 25 um x 25 um cap_cmim (0.94 pF). The feedback is ten rppd units of 1 um x 19.08 um (5.0 kOhm each) in segments of 1, 3 and 6 units, switched by S0 (60 um / 0.3 um), S1 (20 um) and S2 (10 um) on the IN side.
+The first cut is a hand-sized split-current cascode with resistive shunt feedback, drawn as the SPICE netlist ``cells/preamp.spice`` (26 devices), which is kept as ``benches/design/first_cut.spice`` for the design decks since the sized design replaced it. M0 (sg13_lv_nmos, 160 um / 0.2 um, 40 fingers) amplifies, M1 (40 um / 0.13 um, 10 fingers) is the cascode, and R1 (rppd 1 um x 26 um) is the load. M5 (sg13_lv_pmos, 110 um / 0.5 um, 22 fingers) with R_aux (rppd 4 um x 3.4 um) injects the auxiliary current into X. M5 is a 22-finger copy of the reference M6 (5 um / 0.5 um, one finger), and R_aux is close to one 22nd of M6's degeneration resistor (rppd 1 um x 20 um), so I_aux is 22 times the reference current. R_ref (rppd 1 um x 9 um) sets that current. The cascode gate VB1 comes from the replica M7 (16 um / 0.13 um, 4 fingers), fed from VDD by R_b (rppd 0.5 um x 24 um) and stacked on R_x (rppd 0.5 um x 10.5 um). M7 runs at the current density of M1, so X sits at the replica's source voltage. PB and VB1 are each decoupled by a 25 um x 25 um cap_cmim (0.94 pF). The feedback is ten rppd units of 1 um x 19.08 um (5.0 kOhm each) in segments of 1, 3 and 6 units, switched by S0 (60 um / 0.3 um), S1 (20 um) and S2 (10 um) on the IN side.
 
 The code-000 decode (NOR and S_rst) is not part of the first cut. It stands in ``signoff/pending`` as ``sylph:miss:decode``.
 

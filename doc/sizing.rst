@@ -4,7 +4,7 @@ Sizing of the 3.4 pF preamplifier
 
 ``sylph size designs/preamp_3p4.toml`` (also ``make size``) sizes the split-current cascode preamplifier from the detector capacitance, the charge range and the current budget, predicts every figure at the five sign-off corners and the ten crossings, and writes ``build/preamp/sizing.json``. It reads the device tables of ``doc/tables.rst`` and the limits and corners of ``signoff/preamp.limits.toml``. The sizing file names every table file that was read.
 
-The figures below come from ``make size`` at commit f52aaba (the sizing code is unchanged since) on this machine, which took 17 to 19 s (144 candidates).
+The figures below come from ``make size``, ``make check-op`` and ``signoff run signoff/preamp.toml`` at commit 705ae2d on this machine. ``make size`` took 19 to 22 s for 72 candidates.
 
 1 Inputs
 ========
@@ -34,59 +34,64 @@ The ten crossings are mos_ff at 85 C and 1.14 V and mos_ss at -40 C and 1.14 V, 
 2 Procedure
 ===========
 
-Each candidate fixes M0's length, gm/ID at tt, M0's current, I_R1 and the drop across R_aux. The grid is L 0.13, 0.15 and 0.2 um, gm/ID 10 to 16 /V in steps of 2, I_M0 1.1 to 1.3 mA, I_R1 100 and 130 uA, and 0.3 and 0.4 V, with 4 um fingers for M0. The rest of each candidate follows the rules below, at tt.
+Each candidate fixes M0's length, gm/ID at tt and current, and I_R1. The grid is L 0.13, 0.15 and 0.2 um, gm/ID 10 to 16 /V in steps of 2, I_M0 1.1 to 1.3 mA and I_R1 100 and 130 uA, with 4 um fingers for M0 and 0.4 V across R_aux. The rest of each candidate follows the rules below.
 
 ===========  =========================================================================================
 part         rule
 ===========  =========================================================================================
-M0           W from I_M0 and the table's ID/W at the candidate's gm/ID, in 4 um fingers
+M0           W from I_M0 and the table's ID/W at the candidate's gm/ID at tt, in 4 um fingers
 M1, M7       L 0.13 um, gm/ID 18 /V at I_R1, 2 um fingers; M7 carries 40 uA at M1's density
-R1           (VDD - VGS0) / I_R1
+R1           (VDD - VGS0) / I_R1 at tt
 X            midway between the two saturation edges at tt, then moved (section 3)
 M5, M6       L 0.5 um, 7 A/m, 4 um fingers; M5 has 20 times M6's fingers
-R_aux        the chosen drop over I_aux; M6's degeneration is 20 times R_aux
-R_ref        PB over M6's current, with PB = VDD - drop - VSG6
+R_aux        0.4 V over I_aux; M6's degeneration is 20 times R_aux
+R_ref        PB over M6's current, less NOR_REF's Ron, with PB = VDD - 0.4 V - VSG6
 R_b, R_x     VB1 = X + VGS7 at M7's current; R_x sets the replica's source at X
-S0, S1, S2   Ron at most 2% of the segment at the point where VDD - VIN is least (ss_cold_lowv)
-S_rst        at least 4 um, and Ron x gm0 of the off state at most 1/3 at every point
+S0, S1, S2   Ron at most 2% of the segment at the sign-off corner where it is greatest, with the switch's
+             source on IN, plus 10% width
+S_rst        at least 4 um, and Ron x gm0 of the off state at most 1/3 at every sign-off corner
+decode       NOR3 of G2..G0 and its inverse, 2 um / 0.13 um each; NOR_PB (pMOS 2 um) pulls PB to VDD and
+             NOR_REF (nMOS 10 um) opens R_ref at code 000, so M5 and M6 carry no current
 units        rppd 1 um x 19.19 um, 5.00 kOhm at res_typ; segments of 1, 3 and 6 units
 C_PB, C_B    cap_cmim 25 um x 25 um (0.94 pF)
 ===========  =========================================================================================
 
 "Well below 1/gm0" (S_rst) is taken as a factor of three. The rppd values use the kit's sheet resistance of each corner (260, 234 and 286 Ohm/sq), 70 Ohm um of ends, a width growth of 12 nm and the kit's temperature coefficients.
 
-A candidate is refused when any of the following holds at any sign-off corner: bandwidth below 180 MHz, supply above 1.6 mA, VDS - vdsat of M0, M1 or M5 below 50 mV, phase margin below 50 deg, jitter at 8 fC above 40 ps, the swing bound less than 50 mV above the 40 fC amplitude, or S_rst's Ron x gm0 above 1/3. At the crossings the same gates refuse, except saturation, whose shortfall is printed and written to ``sizing.json`` as a miss, so that a crossing that no candidate can meet still leaves a design to mend.
+A candidate is refused when any of the following holds at any sign-off corner: bandwidth below 180 MHz, supply above 1.6 mA, VDS - vdsat of M0, M1 or M5 below 50 mV, phase margin below 50 deg, jitter at 8 fC above 40 ps, the swing bound less than 50 mV above the 40 fC amplitude, a switch Ron above 2% of its segment, or S_rst's Ron x gm0 above 1/3. At the crossings the same gates give misses instead, which are printed and written to ``sizing.json``, so that a crossing that no candidate can meet still leaves a design to mend.
 
-The candidates are judged in three passes. Every candidate is predicted at tt. Those that pass are balanced (section 3) and predicted at tt, ss_hot_rhigh, ff_cold_rlow and every crossing above 1.2 V. Of those, the ten with the least estimated saturation shortfall (in 5 mV steps), then the least jitter, are predicted at every point, balanced twice more, and S_rst is widened where its gate needs it. The candidate with the least saturation shortfall and then the least worst-point jitter is chosen.
+The candidates are judged in three passes. Every candidate is predicted at tt. Those that pass get their switches and S_rst sized and X balanced on an operating point at every point (section 3), and are predicted at tt, ss_hot_rhigh and ff_cold_rlow. Of those, the ten with the fewest crossings where the switches lose their Ron, then the least saturation shortfall at the crossings in 5 mV steps, then the least jitter, are predicted at every point and balanced twice more. The candidate with the fewest misses, then the least saturation shortfall, then the least worst-point jitter is chosen.
 
 3 Model
 =======
 
-The DC solution finds, at each point, the reference current of M6 and R_ref, the replica's VB1, then M5's current and M0's VGS at I_R1 + I_aux, with I_R1 = (VDD - VGS0)/R1, and X = VB1 - VGS1, iterated until X moves less than 10 uV. Each device's VGS is solved by Newton steps on the table's gm. X is set by the replica and barely moves over the corners while VGS0 moves, so the margin passes from M0 to M1 and back. The sizing moves X by the shift that equalises the worst margins of M0 and M1 over every point, within the range that keeps 50 mV at the sign-off corners.
+The DC solution finds, at each point, the reference current of M6, R_ref and NOR_REF, the replica's VB1, then M5's current and M0's VGS at I_R1 + I_aux, with I_R1 = (VDD - VGS0)/R1, and X = VB1 - VGS1, iterated until X moves less than 10 uV. Each device's VGS is solved by Newton steps. X is set by the replica and barely moves over the corners while VGS0 moves, so the margin passes from M0 to M1 and back. The sizing moves X by the shift that equalises the worst margins of M0 and M1 over every point, within the range that keeps 50 mV at the sign-off corners.
+
+A device whose source sits above its bulk (M1 and M7 above VSS, M5 and M6 below their wells at VDD, the switches with their source on IN) is looked up as a VSB 0 device at the VGS that carries the same current. The shift comes from the body-effect tables of ``doc/tables.rst``. The junction capacitances stay those of VSB 0, which puts them 7 to 24% high (design review, finding 16).
 
 The small-signal model has the nodes IN, X and OUT. C_det, Cgs0, the switch capacitances and half of each feedback segment's self-capacitance are at IN, and Cgd0 bridges IN and X. X carries Cjd0, Cgs1, Cjs1, Cjd5 and Cgd5, and M5's output conductance divided by (1 + gm5 R_aux). OUT carries the 100 fF load, Cgd1 and Cjd1 (M1's gate is decoupled), half of R1's self-capacitance, the off switch's drain side and the other half of the segments' capacitance. From it follow the transimpedance and its -3 dB point, the loop gain as the return ratio of gm0 with its phase margin, the output noise of every source from 1 kHz to 10 GHz, and the 8 fC pulse of the detector model through the FFT, from which the 40% slope, the 10% to 90% rise and the jitter are read. The noise sources are the drain noise of M0, M1 and M5 (M5's divided by (1 + gm5 R_aux)^2), R_aux, R1, the feedback resistance, and the bias nodes PB and VB1 with their decoupling capacitors.
 
 The swing bound is (VDD - VGS0 - R1 (I_min + C_L dV/dt_max)) Rf/(R1 + Rf), with I_min one tenth of I_R1 and the greatest slope of the 40 fC pulse.
 
-The model leaves out the body effect (the tables hold VSB 0, while M5 and M6 sit 0.3 to 0.4 V below their wells and M1 and M7 about 0.25 V above VSS), gmb, the induced gate noise, flicker noise and the wiring. Section 6 shows what this costs at tt.
+The model leaves out gmb, the induced gate noise, flicker noise and the wiring of the layout.
 
 4 Chosen design
 ===============
 
-The chosen candidate is L 0.13 um, gm/ID 12 /V at tt, I_M0 1.1 mA, I_R1 130 uA and 0.4 V across R_aux, with X 0.261 V at tt (41 mV below the tt balance). Four of the ten finalists met every gate at every point. The devices are given below.
+The chosen candidate is L 0.13 um, gm/ID 12 /V at tt, I_M0 1.2 mA and I_R1 130 uA, with X 0.273 V at tt (30 mV below the tt balance). All ten finalists met every gate at the sign-off corners and missed the same kind of gates at the crossings (section 6). The devices are given below. The decode devices are 2 um / 0.13 um, one finger each, and NOR_REF is 10 um / 0.13 um in 5 fingers.
 
 ======  ======  ========  =======  ========
 device  L (um)  wf (um)   fingers  W (um)
 ======  ======  ========  =======  ========
-M0      0.13    4         21       84
+M0      0.13    4         22       88
 M1      0.13    2         22       44
 M5      0.5     4         40       160
 M6      0.5     4         2        8
 M7      0.13    2         7        14
-S0      0.13    2         123      246
-S1      0.13    2         41       82
-S2      0.13    2         20       40
-S_rst   0.13    2         52       104
+S0      0.13    2         83       166
+S1      0.13    2         28       56
+S2      0.13    2         14       28
+S_rst   0.13    2         15       30
 ======  ======  ========  =======  ========
 
 The resistors are listed in the following table, with their values at res_typ and 27 C.
@@ -95,11 +100,11 @@ The resistors are listed in the following table, with their values at res_typ an
 resistor  W x L (um)    value
 ========  ============  ==========
 R1        1 x 18.6      4.85 kOhm
-R_aux     4 x 6.09      412 Ohm
-R_aux6    1 x 31.83     8.25 kOhm
-R_ref     1 x 12.9      3.38 kOhm
-R_b       0.5 x 22.01   11.3 kOhm
-R_x       0.5 x 11.98   6.22 kOhm
+R_aux     4 x 5.5       374 Ohm
+R_aux6    1 x 28.83     7.48 kOhm
+R_ref     1 x 10.34     2.73 kOhm
+R_b       0.5 x 21.48   11.0 kOhm
+R_x       0.5 x 12.52   6.50 kOhm
 unit      1 x 19.19     5.00 kOhm
 ========  ============  ==========
 
@@ -111,69 +116,73 @@ The predictions at every point are listed below. T0 is the loop gain at 1 kHz, a
 ===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
 point                mA     MHz    T0    PM    mV rms  ps     mV 8fC  M0 mV  M1 mV  M5 mV
 ===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
-tt                   1.193  246.0  33.2  70.9  0.460   19.42  16.91   75.9   177.3  301
-ss_hot_rhigh         1.045  206.6  30.8  72.0  0.487   22.29  16.34   67.7   190.9  301
-ss_hot_rlow          1.219  229.3  28.5  73.4  0.472   22.52  14.82   59.8   204.6  305
-ff_cold_rhigh        1.179  274.2  40.9  67.1  0.444   16.16  19.75   94.9   165.5  297
-ff_cold_rlow         1.384  308.1  38.0  68.4  0.430   16.37  17.88   86.2   177.7  300
-ff_hot_lowv_rhigh    1.112  198.0  29.0  73.5  0.476   22.21  15.94   69.2   52.2   204
-ff_hot_lowv_rlow     1.299  222.0  27.2  74.5  0.464   22.42  14.56   61.3   66.4   208
-ss_cold_lowv_rhigh   0.931  242.7  37.2  68.0  0.433   16.55  19.51   60.9   325.2  393
-ss_cold_lowv_rlow    1.089  260.2  34.0  69.8  0.424   16.47  18.29   53.0   336.2  396
-ff_cold_highv        1.499  327.9  40.4  67.3  0.444   15.99  18.69   101.7  162.8  299
-ss_hot_lowv          0.956  191.1  28.7  73.3  0.469   22.93  15.46   52.4   204.1  300
-sf_rhigh             1.134  239.8  35.4  69.6  0.470   19.06  18.05   75.0   214.4  289
-sf_rlow              1.327  267.3  32.8  71.0  0.455   19.29  16.36   66.7   227.5  293
-fs_rhigh             1.081  232.9  34.3  70.3  0.471   19.52  17.67   86.8   130.8  308
-fs_rlow              1.265  261.5  32.0  71.5  0.457   19.68  16.08   78.8   143.7  312
+tt                   1.193  262.6  33.5  73.7  0.520   18.92  18.51   75.7   175.5  339
+ss_hot_rhigh         1.045  219.3  31.1  74.8  0.551   21.42  18.05   67.4   189.0  339
+ss_hot_rlow          1.216  242.2  28.8  75.9  0.535   21.97  16.29   59.6   202.4  343
+ff_cold_rhigh        1.183  298.1  41.3  70.1  0.502   15.69  21.65   95.2   163.6  337
+ff_cold_rlow         1.386  333.0  38.4  71.4  0.486   16.20  19.39   86.6   175.6  339
+ff_hot_lowv_rhigh    1.106  208.7  29.1  76.1  0.537   21.48  17.45   67.7   51.2   249
+ff_hot_lowv_rlow     1.290  233.5  27.3  77.1  0.523   22.04  15.80   59.9   65.1   252
+ss_cold_lowv_rhigh   0.937  166.0  37.8  73.9  0.582   14.30  32.09   62.0   322.7  423
+ss_cold_lowv_rlow    1.093  128.8  34.5  78.3  0.602   13.64  34.97   54.1   333.7  426
+ff_cold_highv        1.501  356.3  40.9  70.3  0.501   15.93  20.21   102.2  160.6  342
+ss_hot_lowv          0.955  201.2  28.9  75.9  0.533   21.92  17.24   52.0   202.2  336
+sf_rhigh             1.135  257.2  35.7  72.5  0.532   18.38  19.94   75.2   212.2  330
+sf_rlow              1.325  284.8  33.1  73.7  0.516   18.90  17.95   67.0   225.2  333
+fs_rhigh             1.084  249.2  34.6  73.2  0.531   18.89  19.38   86.4   129.3  346
+fs_rlow              1.265  278.6  32.3  74.3  0.516   19.42  17.48   78.5   142.0  349
 ===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
 
-The worst points are 1.499 mA (ff_cold_highv), 191.1 MHz (ss_hot_lowv), 67.1 deg (ff_cold_rhigh), 22.9 ps (ss_hot_lowv), 52.4 mV on M0 (ss_hot_lowv) and 52.2 mV on M1 (ff_hot_lowv_rhigh). The swing bound keeps at least 66.8 mV above the 40 fC amplitude (ss_cold_lowv_rhigh). At tt, M0 gives 65% of the output noise power, the feedback resistance 11%, R_aux 8%, M1 6%, M5 4%, R1 3% and the bias nodes 3%. The jitter stretch row (20 ps) is predicted to be missed at the slow corners and crossings, by 2.2 to 2.9 ps.
+At the sign-off corners the worst predictions are 1.386 mA (ff_cold_rlow), 219.3 MHz (ss_hot_rhigh), 70.1 deg (ff_cold_rhigh), 21.97 ps (ss_hot_rlow), 59.6 mV on M0 (ss_hot_rlow) and 163.6 mV on M1 (ff_cold_rhigh). Over the crossings M0 keeps 52.0 mV (ss_hot_lowv) and M1 51.2 mV (ff_hot_lowv_rhigh), and the swing bound keeps at least 52.4 mV above the 40 fC amplitude (ss_cold_lowv_rhigh). At tt, M0 gives 64% of the output noise power, the feedback resistance 10%, R_aux 8%, M1 7%, M5 5%, R1 3% and the bias nodes 3%. The jitter stretch row (20 ps) is predicted to be missed at the slow corners and crossings, by up to 2.0 ps.
 
-The table below compares the worst points with those of the hand-sized first cut. The first cut's current and bandwidth were measured by ``signoff run`` on the rc-extracted layout (doc/first_cut.rst). Its phase margin, jitter and margins come from the review of the first cut (design review, section 5), whose benches were not the project's.
+6 Misses at the crossings
+=========================
+
+The sized design misses four kinds of gate at the crossings, listed in ``signoff/pending`` as ``sylph:miss:sizing_crossings``. At mos_ss, -40 C and 1.14 V, IN sits at 0.65 V and the nMOS switches, with their gate at 1.14 V and their source 0.65 V above VSS, are in weak inversion: S0 has 7.2 and 11.5 kOhm at rppd wcs and bcs, so the feedback falls apart and the bandwidth is 166.0 and 128.8 MHz, the second below the 150 MHz row. S_rst misses its rule there too (Ron x gm0 2.3 and 3.1). At mos_ss 85 C 1.14 V and at mos_sf with rppd bcs the switches keep 2.8% and 2.1% of their segments, and S_rst 0.36 and 0.35. No width mends the first case (design review, finding 18).
+
+7 Against the built netlist
+===========================
+
+``make check-op`` runs an operating point and .ac of the netlist that xschem wrote from the generated schematic, at every sign-off corner, and compares gm, ID and fT of M0, M1 and M5 with ``sizing.json`` (bound 10%) and the bandwidth (bound 20%). No comparison misses. The comparison at tt and the greatest errors are listed below.
+
+==============  =========  ===========  ==========  ========
+point           figure     predicted    ngspice     error
+==============  =========  ===========  ==========  ========
+tt              M0 ID      1104 uA      1104 uA     +0.0%
+tt              M0 gm      13.49 mS     13.49 mS    -0.0%
+tt              M0 fT      18.5 GHz     19.72 GHz   -6.2%
+tt              M1 gm      2.356 mS     2.347 mS    +0.4%
+tt              M1 fT      7.251 GHz    7.784 GHz   -6.9%
+tt              M5 ID      972.5 uA     972.4 uA    +0.0%
+tt              M5 gm      6.688 mS     6.54 mS     +2.3%
+tt              bandwidth  262.6 MHz    261.4 MHz   +0.5%
+ss_hot_rhigh    M1 fT      6.649 GHz    7.209 GHz   -7.8%
+ff_cold_rlow    M5 gm      8.282 mS     8.017 mS    +3.3%
+ff_cold_rhigh   bandwidth  298.1 MHz    292.1 MHz   +2.1%
+==============  =========  ===========  ==========  ========
+
+After extraction, ``signoff run`` measured a supply current of 1.136 mA at tt and 1.312 mA at ff_cold_rlow, and a bandwidth of 205.8 MHz at tt and 177.4 MHz at ss_hot_rhigh. The layout costs about 21% of the bandwidth that the schematic has (the extracted netlist holds 1020 fF of wiring), so the 20% bandwidth margin of the sizing holds on the schematic and not after extraction. The layout step, with placement by role, is where that loss is to be recovered.
+
+The table below compares the worst corners with those of the hand-sized first cut, both measured by ``signoff run`` after extraction.
 
 =====================  =============================  ===================================
-figure                 sized design, predicted        first cut, measured
+figure                 sized design (705ae2d)         first cut (d87b7f6)
 =====================  =============================  ===================================
-supply current         1.384 mA at ff_cold_rlow       1.557 mA at ff_cold_rlow (signoff)
-bandwidth              206.6 MHz at ss_hot_rhigh      220.2 MHz at ss_hot_rhigh (signoff)
-phase margin           67.1 deg at ff_cold_rhigh      62.2 deg at ff_cold_rhigh (review)
-jitter at 8 fC         22.5 ps at ss_hot_rlow         22.7 ps at ss_hot_rlow (review)
-M1 VDS - vdsat         52.2 mV, ff_hot_lowv_rhigh     7 mV at the same crossing (review)
-M0 VDS - vdsat         52.4 mV, ss_hot_lowv           21 mV at the same crossing (review)
+supply current         1.312 mA at ff_cold_rlow       1.557 mA at ff_cold_rlow
+bandwidth              177.4 MHz at ss_hot_rhigh      220.2 MHz at ss_hot_rhigh
+layout area            13698 um2                      6723 um2
 =====================  =============================  ===================================
 
-The sized design takes 0.17 mA less at the fast corner and keeps 50 mV on both devices at every crossing, for about the same jitter.
-
-6 Cross-check at tt
-===================
-
-A netlist written from ``sizing.json`` (the same devices, feedback units, switches and bias capacitors, no layout) was run once in ngspice at tt, with ideal sources, the 3.4 pF detector and the 100 fF load: op, .ac, .noise from 1 kHz to 10 GHz and the 8 fC transient. The decks of that run were not committed. The operating-point check of the built netlist will replace it. The figures are compared below.
-
-==================  =========  ==========  ===========
-figure              predicted  ngspice     prediction
-==================  =========  ==========  ===========
-supply current      1.193 mA   1.100 mA    +8.4%
-IN                  0.566 V    0.561 V     +5 mV
-X                   0.251 V    0.239 V     +12 mV
-bandwidth           246.0 MHz  237.0 MHz   +3.8%
-output noise        0.460 mV   0.479 mV    -4.0%
-8 fC amplitude      16.91 mV   16.61 mV    +1.8%
-slope at 40%        23.70      23.38       +1.4%
-                    mV/ns      mV/ns
-jitter at 8 fC      19.4 ps    20.5 ps     -5%
-==================  =========  ==========  ===========
-
-The supply current is 8% high because the tables hold VSB 0. M5 and M6 sit 0.4 V below their wells, so their threshold is higher and the reference current lower (883 uA through M5 in ngspice against 971 uA predicted). X is 12 mV low for the same reason in M1 and M7. The other figures lie within 5%.
-
-7 Equations
+8 Equations
 ===========
 
 ``sylph.equations`` holds the Miller capacitor and output-device bound of the FAST3 front-end paper (section II, Eq. 1 and Eq. 2) and the TOFFEE jitter budget. Eq. 1 is C_M = gm20/f_p, with f_p read as an angular frequency. Eq. 2 as printed, C_M GBW K_pm/(4 beta I_d), has the unit of a resistance, so the tool uses the consistent reading: the output device needs gm = K_pm 2 pi GBW C_M, and with the square law W/L is at least gm^2/(4 beta I_d), beta = mu Cox/2. The jitter budget is sigma_t^2 = (N/(dV/dt))^2 + (bin/sqrt 12)^2 + sigma_walk^2.
 
 The tests check the units of both forms, the paper's case (C_M 100 fF, GBW 1 GHz, K_pm 2 gives gm 1.257 mS and, at 1 mA with beta 155 uA/V^2 from the tt table at L 1 um and VGS 0.7 V, W/L 2.55), and, by ngspice, that a diode-connected device of the bound's W/L at L 1 um and 200 uA reaches the required gm (1.284 mS against 1.257 mS). The jitter budget is held against a hand calculation.
 
-8 Tests and planted fault
-=========================
+9 Tests and planted faults
+==========================
 
-``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, and garbled, missing and unknown fields of the design file. ``tests/test_sizing_run.py`` sizes the default design and checks that every gate is met at every point, that the sizing file names its tables and holds every prediction. The planted fault ``least_for_greatest`` (``tests/faults/least_for_greatest.patch``) makes the worst-point pick return the least value where the greatest is asked for. Its ``[[fault]]`` entry runs ``make test-size``, which fails on it.
+``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, and garbled, missing and unknown fields of the design file. ``tests/test_sizing_run.py`` sizes the default design, checks that every gate is met at the sign-off corners and that the sizing file names its tables and holds every prediction, and keeps the crossing misses as a listed miss. ``tests/test_check_op.py`` holds a case just past each bound of the operating-point check in both senses, garbled and missing sizing files, and runs the check on the built netlist. ``tests/test_schematic.py`` holds the generated schematic against the committed one and the xschem netlist against the sized devices.
+
+The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its fingers while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. In the sign-off run check-op caught it (gm0 28 to 31% under its prediction) and so did the bandwidth row (148.6 MHz at ss_hot_rhigh after extraction). The jitter entry stands in ``signoff/pending``, because the jitter bench does not exist yet.

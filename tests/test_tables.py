@@ -105,3 +105,14 @@ def test_short_or_garbled_sweep_output_fails(tmp_path):
     (tmp_path / "garbled.dat").write_text("a b\n1 x\n")
     with pytest.raises(TableError, match="not all numbers"):
         read_sweep(job, tmp_path / "garbled.dat", log)
+
+
+def test_one_body_table_regenerated_matches_the_cache(tmp_path):
+    from sylph.body import body_jobs, body_name, body_table
+
+    generate(body_jobs([NMOS], [("mos_tt", 27)]), tmp_path / "out", tmp_path / "work", PDK_ROOT, workers=1,
+             progress=lambda line: None)
+    fresh = body_table(NMOS, "mos_tt", 27, cache=tmp_path / "out")
+    cached = body_table(NMOS, "mos_tt", 27)
+    assert fresh.path.name == f"{body_name(NMOS, 'mos_tt', 27)}.csv.gz"
+    assert np.max(np.abs(fresh.log_current - cached.log_current)) < np.log(1.005)

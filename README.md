@@ -2,9 +2,11 @@
 
 sylph-sizer is a gm/ID sizing tool for broadband timing front ends on IHP SG13G2
 with the 1.2 V sg13_lv devices. Its first block is `preamp`, a split-current
-cascode transimpedance preamplifier for a 3.4 pF LGAD pad. In this first cut the
-preamplifier is a hand-sized SPICE netlist (`cells/preamp.spice`), and its layout
-is drawn from Magic's device generators and placed and wired by `sylph.layout`.
+cascode transimpedance preamplifier for a 3.4 pF LGAD pad. It is sized from
+`designs/preamp_3p4.toml` by `sylph size`, written as an xschem schematic
+(`xschem/preamp.sch`, generated and committed) and netlisted by xschem, and its
+layout is drawn from Magic's device generators and placed and wired by
+`sylph.layout`, all from `build/preamp/sizing.json`.
 
 ## 1 Set-up
 
@@ -12,16 +14,16 @@ Two commands do all the set-up, from the root of a clone.
 
 | command | what it does |
 |---|---|
-| `make` | builds the default 3.4 pF design: sizes it from `designs/preamp_3p4.toml` (`build/preamp/sizing.json`), reads and lists the netlist (`build/netlist/preamp.devices`) and draws the layout (`build/gds/preamp.gds`) |
-| `make test` | runs every test (pytest) and then `signoff run signoff/preamp.toml` |
+| `make` | builds the default 3.4 pF design: sizes it (`build/preamp/sizing.json`), writes the schematic (`xschem/preamp.sch`), netlists it with xschem (`build/netlist/preamp.spice`) and draws the layout (`build/gds/preamp.gds`) |
+| `make test` | runs every test (pytest), prints the lookup proof, runs `make check-op` and then `signoff run signoff/preamp.toml` |
 
 `.ci/run` installs the Python packages into `.venv` inside the clone, prints
 `signoff/pending` and calls `make test`.
 
 `sylph size designs/preamp_3p4.toml` (run by `make`) prints the sized devices
-and the predictions at every corner and crossing in about 20 s
-(`doc/sizing.rst`). The layout and the sign-off still use the hand-sized first
-cut in `cells/preamp.spice`.
+and the predictions at every corner and crossing in about 20 s, and
+`make check-op` holds them against ngspice on the built netlist
+(`doc/sizing.rst`).
 
 The device tables that the sizing reads are committed in `tests/cases/gmid/`.
 `make tables` regenerates them (about 45 s on two cores), `make lookup-proof`
@@ -43,6 +45,7 @@ The project needs the following tools on the machine.
 | `signoff` | sign-off: DRC, LVS, extraction and every specification row after extraction |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models, Magic set-up, rule decks |
 | Magic | device cells from the kit's generators (`magic/cells.tcl`) |
+| xschem | netlist of the generated schematic |
 | ngspice | the benches under `benches/`, run by `signoff`, and the device tables |
 | Python 3.11 with KLayout's `klayout` module, NumPy, SciPy, Matplotlib and pytest | `sylph` and its tests |
 
@@ -63,8 +66,8 @@ The repository is laid out as follows.
 | `sylph/` | Python package (device tables, lookup and its proof, charts, sizing, model, equations, netlist reader, layout) |
 | `designs/` | design inputs, one TOML file per variant |
 | `magic/` | Tcl script for the device generators |
-| `cells/` | SPICE netlist of the preamplifier |
-| `benches/` | ngspice decks, `dut.inc`, `detector.inc` |
+| `xschem/` | generated schematic of the preamplifier |
+| `benches/` | ngspice decks, `dut.inc`, `detector.inc`; `design/` holds the design decks of the first cut and its netlist |
 | `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
 | `tests/` | pytest, `cases/` (own inputs and the device tables), `faults/` (planted faults) |
 | `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), design review table (`design_review.rst`) |
