@@ -15,7 +15,7 @@ JOBS    ?= 2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all size schematic netlist layout check-op tables plots lookup-proof test test-lookup test-size \
-        signoff first-cut design-cases clean
+        signoff characterise first-cut design-cases clean
 
 all: size schematic netlist layout
 
@@ -90,6 +90,10 @@ test-size:
 
 signoff: all
 	signoff run signoff/$(DESIGN).toml
+
+# Every gain code and C_det at tt on the extracted layout, outside CI
+characterise: all
+	$(PYTHON) -m sylph.characterise --cores $(JOBS)
 
 # Design-time figures of the hand-sized first cut (schematic, tt), not run by signoff
 first-cut:

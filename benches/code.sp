@@ -1,0 +1,66 @@
+* ============================================================================
+* code.sp   code 000, a code change and the coupling of G0 into OUT
+* ============================================================================
+
+.include dut.inc
+.include detector.inc
+
+* ----------------------------------------------------------------------------
+* Gain at code 111 for the charge equivalents
+* ----------------------------------------------------------------------------
+
+* code_step_fc and code_coupling_fc_per_mv are output excursions divided by
+* the 8 fC gain at code 111: the first for G0 falling at 5 ns, the second
+* for the peak of V(OUT)/V(G0) over frequency and 1 mV on G0.
+.control
+tran 5p 14n
+meas tran base find v(out) at=1.9n
+meas tran top max v(out) from=2n to=14n
+let gain_v_per_fc = (top - base)/8
+
+* ----------------------------------------------------------------------------
+* Coupling from G0 into OUT, no charge
+* ----------------------------------------------------------------------------
+
+alter @idet[acmag] = 0
+alter @vg0[acmag] = 1
+ac dec 50 1e6 1e10
+let coupling = abs(v(out))
+let coupling_peak = vecmax(coupling)
+let code_coupling_fc_per_mv = coupling_peak*1e-3/tran1.gain_v_per_fc
+print code_coupling_fc_per_mv
+
+* ----------------------------------------------------------------------------
+* Code change 111 to 110 at 5 ns, no charge
+* ----------------------------------------------------------------------------
+
+alterparam qin = 0
+alterparam g0_final = 0
+reset
+tran 5p 30n
+meas tran settled_before find v(out) at=4.9n
+let change = abs(v(out) - settled_before)
+meas tran change_peak max change from=5n to=30n
+let code_step_fc = change_peak/tran1.gain_v_per_fc
+print code_step_fc
+
+* ----------------------------------------------------------------------------
+* Code 000: current and a 25 fC hit
+* ----------------------------------------------------------------------------
+
+alterparam code = 0
+alterparam g0_final = 0
+alterparam qin = 25f
+reset
+op
+let idd_off_ma = -i(vsup)*1e3
+print idd_off_ma
+tran 5p 14n
+meas tran off_base find v(out) at=1.9n
+let off_excursion = abs(v(out) - off_base)
+meas tran off_peak max off_excursion from=2n to=14n
+let off_hit_mv = off_peak*1e3
+print off_hit_mv
+.endc
+
+.end

@@ -1,0 +1,36 @@
+* ============================================================================
+* loop.sp   loop gain between OUT and FB by Tian's double injection
+* ============================================================================
+
+.include dut.inc
+.include detector.inc
+
+* ----------------------------------------------------------------------------
+* Voltage and current injection
+* ----------------------------------------------------------------------------
+
+* Tv = -v(OUT)/v(FB) with the series source driven, Ti = i_a/(1 - i_a) with
+* 1 A injected into FB, where i_a = i(VLOOP) flows from FB to OUT, and
+* T = (Tv Ti - 1)/(2 + Tv + Ti).
+.control
+alter @idet[acmag] = 0
+alter @vloop[acmag] = 1
+ac dec 100 1e3 1e10
+alter @vloop[acmag] = 0
+alter @iloop[acmag] = 1
+ac dec 100 1e3 1e10
+let tv = -ac1.v(out)/ac1.v(fb)
+let ia = i(vloop)
+let ti = ia/(1 - ia)
+let loop = (tv*ti - 1)/(2 + tv + ti)
+let loop_mag = abs(loop)
+let loop_deg = cph(loop)*180/pi
+meas ac f_unity when loop_mag=1 fall=1
+meas ac phase_unity find loop_deg at=f_unity
+let pm_deg = 180 + phase_unity
+let ugf_mhz = f_unity/1e6
+let loop_gain_1k = loop_mag[0]
+print pm_deg ugf_mhz loop_gain_1k
+.endc
+
+.end

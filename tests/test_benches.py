@@ -1,0 +1,185 @@
+# ============================================================================
+# test_benches.py   detector model and bench figures against second calculations
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import BENCHES, CASES, ROOT, run_bench
+
+LINEAR = CASES / "benches" / "linear_preamp.spice"
+NETLIST = ROOT / "build" / "netlist" / "preamp.spice"
+BOLTZMANN = 1.380649e-23
+
+# Linear stand-in: 5 kOhm transimpedance into 1 kOhm and 1 pF + the 100 fF load
+TRANSIMPEDANCE, RO, C_OUT = 5e3, 1e3, 1.1e-12
+
+
+def deck(name):
+    return (BENCHES / name).read_text()
+
+
+# ----------------------------------------------------------------------------
+# Detector model
+# ----------------------------------------------------------------------------
+
+DETECTOR = """* detector pulse into a 0 V source
+.include detector.inc
+.param cdet={cdet} qin={qin}
+VIN IN 0 0
+.control
+tran 1p 6n
+wrdata pulse.dat i(vin)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("cdet", ["1.8p", "3.4p", "3.8p"])
+@pytest.mark.parametrize("charge", [3e-15, 8e-15, 40e-15])
+def test_detector_pulse_has_its_charge_polarity_and_length(tmp_path, cdet, charge):
+    run_bench(tmp_path, DETECTOR.format(cdet=cdet, qin=charge), LINEAR)
+    times, current = np.loadtxt(tmp_path / "pulse.dat", unpack=True)
+    # i(VIN) flows from IN through VIN to ground, so a pulse drawn out of IN reads negative
+    drawn = -current
+    assert np.trapezoid(drawn, times) == pytest.approx(charge, rel=0.01)
+    assert drawn.min() > -1e-3 * drawn.max()
+    active = times[drawn > 1e-3 * drawn.max()]
+    assert active[0] == pytest.approx(2e-9, abs=5e-12) and active[-1] == pytest.approx(3.2e-9, abs=5e-12)
+    assert drawn.max() == pytest.approx(2 * charge / 1.2e-9, rel=0.01)
+    assert times[np.argmax(drawn)] == pytest.approx(2.6e-9, abs=5e-12)
+
+
+# ----------------------------------------------------------------------------
+# Rise, 40% crossing and noise on a known single pole
+# ----------------------------------------------------------------------------
+
+def pole_response(charge, step=1e-14, stop=14e-9):
+    """OUT of the linear stand-in for the triangular pulse, by exact steps of the pole."""
+    times = np.arange(0, stop, step)
+    base = 1.2e-9
+    peak = 2 * charge / base
+    local = times - 2e-9
+    current = np.where((local > 0) & (local < base / 2), peak * local / (base / 2),
+                       np.where((local >= base / 2) & (local < base), peak * (base - local) / (base / 2), 0.0))
+    drive = TRANSIMPEDANCE * current
+    tau = RO * C_OUT
+    decay = math.exp(-step / tau)
+    out = np.zeros_like(times)
+    for index in range(1, len(times)):
+        # the drive is linear over each step
+        slope = (drive[index] - drive[index - 1]) / step
+        start = drive[index - 1]
+        out[index] = (out[index - 1] - start + slope * tau) * decay + start - slope * tau + slope * step
+    return times, out
+
+
+def crossing(times, out, fraction):
+    peak = int(np.argmax(out))
+    level = fraction * out[peak]
+    upper = int(np.flatnonzero(out[:peak] >= level)[0])
+    share = (level - out[upper - 1]) / (out[upper] - out[upper - 1])
+    return times[upper - 1] + share * (times[upper] - times[upper - 1])
+
+
+@pytest.fixture(scope="module")
+def pole():
+    times, out = pole_response(8e-15)
+    t40 = crossing(times, out, 0.4)
+    slope = np.interp(t40, times, np.gradient(out, times))
+    rise = crossing(times, out, 0.9) - crossing(times, out, 0.1)
+    corner = 1 / (2 * math.pi * RO * C_OUT)
+    noise = math.sqrt(4 * BOLTZMANN * 300.15 * RO * corner * (math.atan(1e10 / corner) - math.atan(1e3 / corner)))
+    return {"amplitude": out.max(), "slope": slope, "rise": rise, "noise": noise}
+
+
+def test_rise_and_gain_of_the_charge_bench_on_a_single_pole(tmp_path, pole):
+    figures = run_bench(tmp_path, deck("charge.sp"), LINEAR)
+    assert figures["rise_8fc_ns"] == pytest.approx(pole["rise"] * 1e9, rel=0.01)
+    assert figures["amp_8fc_mv"] == pytest.approx(pole["amplitude"] * 1e3, rel=0.005)
+    assert figures["gain_mv_per_fc"] == pytest.approx(pole["amplitude"] * 1e3 / 8, rel=0.005)
+    assert figures["linearity_25fc_pct"] < 0.05 and figures["linearity_40fc_pct"] < 0.05
+
+
+def test_jitter_bench_on_a_single_pole(tmp_path, pole):
+    figures = run_bench(tmp_path, deck("jitter.sp"), LINEAR)
+    assert figures["noise_mv"] == pytest.approx(pole["noise"] * 1e3, rel=0.01)
+    assert figures["slope_mv_per_ns"] == pytest.approx(pole["slope"] * 1e-6, rel=0.01)
+    assert figures["jitter_8fc_ps"] == pytest.approx(pole["noise"] / pole["slope"] * 1e12, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Linearity fit against a fit of its own and a hand calculation
+# ----------------------------------------------------------------------------
+
+def linearity(charges, amplitudes):
+    charges, amplitudes = np.asarray(charges, float), np.asarray(amplitudes, float)
+    gain = np.sum(amplitudes * charges) / np.sum(charges * charges)
+    return 100 * np.max(np.abs(amplitudes - gain * charges) / (gain * charges))
+
+
+def test_fit_of_three_points_by_hand():
+    # g = (1.1 + 3.8 + 9.6) / 14 = 1.03571; the worst point is 2 fC: |1.9 - 2.07143| / 2.07143
+    assert linearity([1, 2, 3], [1.1, 1.9, 3.2]) == pytest.approx(8.2759, abs=1e-3)
+
+
+@pytest.fixture(scope="module")
+def charge_tt(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("charge"), deck("charge.sp"), NETLIST)
+
+
+def test_charge_bench_fit_against_its_own_amplitudes(charge_tt):
+    charges = [3, 4, 6, 8, 10, 12, 15, 20, 25, 30, 35, 40]
+    amplitudes = [charge_tt[f"amp_{charge}fc_mv"] for charge in charges]
+    assert charge_tt["linearity_25fc_pct"] == pytest.approx(linearity(charges[:9], amplitudes[:9]), abs=0.005)
+    assert charge_tt["linearity_40fc_pct"] == pytest.approx(linearity(charges, amplitudes), abs=0.005)
+    assert charge_tt["linearity_25fc_pct"] < charge_tt["linearity_40fc_pct"]
+
+
+# ----------------------------------------------------------------------------
+# Loop probe against open- and closed-loop transimpedance
+# ----------------------------------------------------------------------------
+
+# At 1 kHz IN is high impedance (3.4 pF and a gate), so the feedback network
+# does not load OUT and a choke-and-capacitor break is exact there; it is not
+# at high frequency, which is why the loop bench uses the probe.
+OPEN_LOOP = """* open loop at AC: FB held by a 1 MH choke at DC and grounded by 1 F at AC
+.param code=7
+.param code_g2={{floor(code/4)}} code_g1={{floor(code/2)-2*floor(code/4)}} code_g0={{code-2*floor(code/2)}}
+VSUP  VDD 0 {{vdd}}
+VG2   G2  0 {{code_g2*vdd}}
+VG1   G1  0 {{code_g1*vdd}}
+VG0   G0  0 {{code_g0*vdd}}
+XDUT  IN OUT FB G0 G1 G2 VDD 0 preamp
+LBRK  FB OUT 1e6
+CBRK  FB 0 1
+CLOAD OUT 0 100f
+.include detector.inc
+.control
+ac lin 1 1e3 1e3
+let zol_kohm = abs(v(out))/1e3
+print zol_kohm
+.endc
+.end
+"""
+
+
+def test_loop_probe_against_open_and_closed_loop(tmp_path):
+    loop = run_bench(tmp_path / "loop", deck("loop.sp"), NETLIST)
+    closed = run_bench(tmp_path / "closed", deck("ac.sp"), NETLIST)
+    opened = run_bench(tmp_path / "open", OPEN_LOOP.format(), NETLIST)
+    ratio = opened["zol_kohm"] / closed["zt_kohm"] - 1
+    assert loop["loop_gain_1k"] == pytest.approx(ratio, rel=0.10), f"probe {loop['loop_gain_1k']:.2f}, ratio {ratio:.2f}"
+    assert 50 < loop["pm_deg"] < 90 and 50 < loop["ugf_mhz"] < 1000
+
+
+# ----------------------------------------------------------------------------
+# A figure that cannot be computed fails the run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", ["charge.sp", "jitter.sp", "loop.sp", "ac.sp"])
+def test_bench_on_a_dead_output_fails(tmp_path, bench):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run_bench(tmp_path, deck(bench), CASES / "benches" / "dead_preamp.spice")

@@ -31,6 +31,10 @@ holds the lookup against direct ngspice operating points (the test suite runs
 the same comparison and prints it), and `make plots` draws the gm/ID charts
 under `build/plots/` (`doc/tables.rst`).
 
+`make characterise` runs, outside CI, every gain code and the 1.8, 3.4 and
+3.8 pF detectors at tt on the extracted layout through `signoff sim`, and writes
+`build/characterise/table.md` (`doc/characterisation.rst`).
+
 Two more targets run design-time decks at schematic level, outside sign-off:
 `make first-cut` (device figures and loop gain at tt, `doc/first_cut.rst`) and
 `make design-cases` (the code-000 hit and the 40 fC swing, findings 11 and 12
@@ -70,4 +74,4 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks, `dut.inc`, `detector.inc`; `design/` holds the design decks of the first cut and its netlist |
 | `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
 | `tests/` | pytest, `cases/` (own inputs and the device tables), `faults/` (planted faults) |
-| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), design review table (`design_review.rst`) |
+| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), design review table (`design_review.rst`) |

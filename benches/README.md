@@ -1,23 +1,34 @@
 # Benches
 
 Each bench is a plain ngspice deck that includes `dut.inc` (the preamplifier at
-the nominal code 111, FB joined to OUT, 100 fF on OUT) and `detector.inc` (3.4 pF
-and the triangular charge pulse). `signoff` supplies the models, corner,
+the nominal code 111, FB joined to OUT through the idle loop probe, 100 fF on
+OUT) and `detector.inc` (3.4 pF and the triangular charge pulse; 1.8 pF and
+3.8 pF through the parameter `cdet`). `signoff` supplies the models, corner,
 temperature and extracted cell, and judges every figure printed as
-`name = value`.
+`name = value`. A figure that cannot be computed (no crossing, no peak, a
+failed measure) stops the deck with an ngspice error, which voids the run.
 
-The benches built so far are listed below.
+The benches are listed below.
 
 | bench | deck | prints |
 |---|---|---|
-| op | `op.sp` | `idd_ma`, DC current from VDD with no signal |
+| op | `op.sp` | `idd_ma`, DC current from VDD with no signal, and node voltages |
 | ac | `ac.sp` | `bw_mhz`, first -3 dB point of V(OUT)/I(IN) above 1 kHz, and `zt_kohm` at 1 kHz |
+| loop | `loop.sp` | `pm_deg`, `ugf_mhz` and `loop_gain_1k` of the loop gain from Tian's double injection between OUT and FB |
+| charge | `charge.sp` | `amp_Qfc_mv` for Q of 3 to 40 fC, `gain_mv_per_fc`, `linearity_25fc_pct`, `linearity_40fc_pct`, `rise_8fc_ns` |
+| jitter | `jitter.sp` | `noise_mv` (.noise of OUT from 1 kHz to 10 GHz), `slope_mv_per_ns` at 40% of the 8 fC pulse, `jitter_8fc_ps` |
+| mc | `mc.sp` | `baseline_mv`, DC level of OUT, one value per mismatch sample |
+| supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, and `supply_dc_mv` |
+| code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` for G0 falling, `code_coupling_fc_per_mv` from G0 |
 
-The loop, charge, jitter, mc, supply and code benches are not built yet and
-stand in `signoff/pending`.
+`signoff run` runs every bench that a row of the specification uses, at the
+five corners on the extracted layout (`mc` over 40 fixed-seed mismatch samples
+at tt). The supply and code benches have no row, so `make characterise` runs
+them at tt with the three detector capacitances, beside the sweep of every
+gain code.
 
-The decks under `design/` are design-time decks that `signoff` does not run.
-They take the schematic netlist and are listed below.
+The decks under `design/` are design-time decks of the hand-sized first cut
+(`design/first_cut.spice`) that `signoff` does not run. They are listed below.
 
 | deck | make target | prints |
 |---|---|---|
