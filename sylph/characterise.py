@@ -41,7 +41,9 @@ def simulate(benches, ats, out, cores, reuse=False):
     except FileNotFoundError:
         raise CharacteriseError("signoff not found on PATH")
     log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
+    # signoff sim exits 1 when a row is missed, which the other codes and
+    # capacitances may do; a run without a value is found by the parser
+    if run.returncode not in (0, 1):
         raise CharacteriseError(f"signoff sim {' '.join(benches)} exited {run.returncode}:\n{run.stdout[-2000:]}")
     return parse(run.stdout)
 
