@@ -7,13 +7,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sylph.tables import KIT, ROOT
+from sylph.spice import SpiceError, run_deck
+from sylph.tables import ROOT
 
 DEVICE_LIMIT = 0.10
 BANDWIDTH_LIMIT = 0.20
@@ -104,23 +103,11 @@ def deck(netlist, point, detector):
 
 
 def run(netlist, point, detector, folder, pdk_root):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "check.sp").write_text(deck(Path(netlist).resolve(), point, detector))
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
-    log = folder / "check.log"
     try:
-        with open(log, "w") as out:
-            code = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, env=environment, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=300).returncode
-    except FileNotFoundError:
-        raise CheckError("ngspice not found on PATH")
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{point['name']}: ngspice ran past 300 s, log {log}")
-    text = log.read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
-        raise CheckError(f"{point['name']}: ngspice exit {code}, log {log}")
-    return parse(text, point["name"], log)
+        text = run_deck(folder, "check", deck(Path(netlist).resolve(), point, detector), pdk_root, 300)
+    except SpiceError as error:
+        raise CheckError(f"{point['name']}: {error}")
+    return parse(text, point["name"], Path(folder) / "check.log")
 
 
 def parse(text, name, log):

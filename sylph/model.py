@@ -201,19 +201,18 @@ def network(design, op, devices):
     g = np.zeros((3, 3))
     c = np.zeros((3, 3))
 
-    def conductance(a, b, value):
-        g[a, a] += value
+    def stamp(matrix, a, b, value):
+        matrix[a, a] += value
         if b is not None:
-            g[b, b] += value
-            g[a, b] -= value
-            g[b, a] -= value
+            matrix[b, b] += value
+            matrix[a, b] -= value
+            matrix[b, a] -= value
+
+    def conductance(a, b, value):
+        stamp(g, a, b, value)
 
     def capacitance(a, b, value):
-        c[a, a] += value
-        if b is not None:
-            c[b, b] += value
-            c[a, b] -= value
-            c[b, a] -= value
+        stamp(c, a, b, value)
 
     # Feedback segments at code 111, each through its switch on the IN side
     drive = point.vdd - op["nodes"]["IN"]

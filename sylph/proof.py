@@ -5,8 +5,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from sylph.lookup import Lookup, LookupError_
-from sylph.tables import CACHE, CORNERS, DEVICES, FINGERS, KIT, ROOT
+from sylph.spice import SpiceError, run_deck
+from sylph.tables import CACHE, CORNERS, DEVICES, FINGERS, ROOT
 
 LIMIT = 0.10
 
@@ -55,23 +54,10 @@ class Row:
 # ----------------------------------------------------------------------------
 
 def spice(folder, name, text, pdk_root):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
     try:
-        with open(log, "w") as out:
-            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                  stdout=out, stderr=subprocess.STDOUT, timeout=300).returncode
-    except FileNotFoundError:
-        raise ProofError("ngspice not found on PATH")
-    except subprocess.TimeoutExpired:
-        raise ProofError(f"ngspice ran past 300 s, log {log}")
-    text = log.read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
-        raise ProofError(f"ngspice exit {code}, log {log}")
-    return text
+        return run_deck(folder, name, text, pdk_root, 300)
+    except SpiceError as error:
+        raise ProofError(str(error))
 
 
 def instances(device, corner, temp, gates):

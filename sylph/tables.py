@@ -9,15 +9,17 @@ import io
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
+import zlib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from sylph.spice import SpiceError, run_deck, tail
 
 ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "tests" / "cases" / "gmid"
@@ -74,9 +76,6 @@ PARAMETERS = ("ids", "gm", "gds", "fug", "cgs", "cgsol", "cgd", "cgdol",
               "cjd", "cjs", "vth", "vdss", "sid")
 
 
-ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
-
-
 class TableError(Exception):
     pass
 
@@ -106,6 +105,18 @@ class Job:
 def table_name(device, corner, temp, finger_width):
     sign = "m" if temp < 0 else ""
     return f"{device}_{corner}_{sign}{abs(temp)}C_wf{finger_width:g}"
+
+
+def gzip_lines(path, error, kind="table"):
+    """Lines of a generated gzip table; a missing or unreadable file raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{kind} file {path} not found; make tables writes it")
+    try:
+        with gzip.open(path, "rt") as handle:
+            return handle.read().splitlines()
+    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as problem:
+        raise error(f"{path.name}: not a readable gzip table ({problem})")
 
 
 def kit_stamp(pdk_root):
@@ -165,32 +176,13 @@ def deck(job):
 # ----------------------------------------------------------------------------
 
 def run(job, folder, pdk_root):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise TableError(f"kit .spiceinit {init} not found")
-    shutil.copy(init, folder / ".spiceinit")
-    (folder / "sweep.sp").write_text(job.deck())
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
-    log = folder / "sweep.log"
     started = time.monotonic()
-    with open(log, "w") as out:
-        try:
-            code = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment,
-                                  stdout=out, stderr=subprocess.STDOUT, timeout=600).returncode
-        except FileNotFoundError:
-            raise TableError("ngspice not found on PATH")
-        except subprocess.TimeoutExpired:
-            raise TableError(f"{job.name}: ngspice ran past 600 s, log {log}")
-    text = log.read_text(errors="replace")
-    if code != 0 or ERROR_LINE.search(text):
-        raise TableError(f"{job.name}: ngspice exit {code}, log {log}\n{tail(text)}")
-    rows = job.read(folder / "sweep.dat", log)
+    try:
+        run_deck(folder, "sweep", job.deck(), pdk_root, 600)
+    except SpiceError as error:
+        raise TableError(f"{job.name}: {error}")
+    rows = job.read(folder / "sweep.dat", folder / "sweep.log")
     return rows, time.monotonic() - started
-
-
-def tail(text, count=15):
-    return "\n".join(text.splitlines()[-count:])
 
 
 def read_sweep(job, path, log):

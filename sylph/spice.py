@@ -1,0 +1,46 @@
+# ============================================================================
+# spice.py   one batch ngspice run with the kit's set-up
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def tail(text, count=15):
+    return "\n".join(text.splitlines()[-count:])
+
+
+def run_deck(folder, name, text, pdk_root, timeout):
+    """Write NAME.sp in its own folder beside the kit's .spiceinit, run it on one
+    thread, and return the log; a failed run raises with the log's path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SpiceError(f"kit .spiceinit {init} not found")
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(text)
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
+    log = folder / f"{name}.log"
+    try:
+        with open(log, "w") as out:
+            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                  stdout=out, stderr=subprocess.STDOUT, timeout=timeout).returncode
+    except FileNotFoundError:
+        raise SpiceError("ngspice not found on PATH")
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s, log {log}")
+    output = log.read_text(errors="replace")
+    if code != 0 or ERROR_LINE.search(output):
+        raise SpiceError(f"ngspice exit {code}, log {log}\n{tail(output)}")
+    return output
