@@ -15,7 +15,7 @@ JOBS    ?= 2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all size schematic netlist layout check-op tables plots lookup-proof test test-lookup test-size \
-        signoff characterise first-cut design-cases clean
+        signoff characterise jitter-ensemble first-cut design-cases clean
 
 all: size schematic netlist layout
 
@@ -79,6 +79,7 @@ lookup-proof:
 test: all
 	$(PYTHON) -m pytest -q tests
 	cat build/tables/proof.txt
+	cat build/noise/static.txt
 	$(MAKE) check-op
 	$(MAKE) signoff
 
@@ -94,6 +95,10 @@ signoff: all
 # Every gain code and C_det at tt on the extracted layout, outside CI
 characterise: all
 	$(PYTHON) -m sylph.characterise --cores $(JOBS)
+
+# Transient-noise ensemble against the .noise jitter (schematic), outside CI
+jitter-ensemble: all
+	$(PYTHON) -m sylph.jitter_ensemble --jobs $(JOBS)
 
 # Design-time figures of the hand-sized first cut (schematic, tt), not run by signoff
 first-cut:

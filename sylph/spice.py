@@ -20,7 +20,19 @@ def tail(text, count=15):
     return "\n".join(text.splitlines()[-count:])
 
 
-def run_deck(folder, name, text, pdk_root, timeout):
+def fixed_seed_prefix(unshare="unshare"):
+    """ngspice 45 seeds trnoise from its process id and ignores setseed, so a run
+    that must repeat goes into a new pid namespace, where ngspice is always pid 1."""
+    if shutil.which(unshare) is None:
+        raise SpiceError(f"{unshare} not found on PATH; a fixed-seed trnoise run needs it")
+    probe = subprocess.run([unshare, "--pid", "--fork", "true"], capture_output=True, text=True)
+    if probe.returncode != 0:
+        reason = (probe.stderr or probe.stdout).strip() or f"exit {probe.returncode}"
+        raise SpiceError(f"unshare refused a new pid namespace ({reason}); the trnoise run would not repeat")
+    return [unshare, "--pid", "--fork"]
+
+
+def run_deck(folder, name, text, pdk_root, timeout, fixed_seed=False, unshare="unshare"):
     """Write NAME.sp in its own folder beside the kit's .spiceinit, run it on one
     thread, and return the log; a failed run raises with the log's path."""
     folder = Path(folder)
@@ -32,9 +44,10 @@ def run_deck(folder, name, text, pdk_root, timeout):
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
     log = folder / f"{name}.log"
+    prefix = fixed_seed_prefix(unshare) if fixed_seed else []
     try:
         with open(log, "w") as out:
-            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+            code = subprocess.run(prefix + ["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                   stdout=out, stderr=subprocess.STDOUT, timeout=timeout).returncode
     except FileNotFoundError:
         raise SpiceError("ngspice not found on PATH")

@@ -15,7 +15,7 @@ Two commands do all the set-up, from the root of a clone.
 | command | what it does |
 |---|---|
 | `make` | builds the default 3.4 pF design: sizes it (`build/preamp/sizing.json`), writes the schematic (`xschem/preamp.sch`), netlists it with xschem (`build/netlist/preamp.spice`) and draws the layout (`build/gds/preamp.gds`) |
-| `make test` | runs every test (pytest), prints the lookup proof, runs `make check-op` and then `signoff run signoff/preamp.toml` |
+| `make test` | runs every test (pytest), prints the lookup proof and the static noise case, runs `make check-op` and then `signoff run signoff/preamp.toml` |
 
 `.ci/run` installs the Python packages into `.venv` inside the clone, prints
 `signoff/pending` and calls `make test`.
@@ -34,6 +34,12 @@ under `build/plots/` (`doc/tables.rst`).
 `make characterise` runs, outside CI, every gain code and the 1.8, 3.4 and
 3.8 pF detectors at tt on the extracted layout through `signoff sim`, and writes
 `build/characterise/table.md` (`doc/characterisation.rst`).
+
+`make jitter-ensemble` runs, outside CI, the transient-noise ensemble that
+cross-checks the .noise jitter: trnoise sources sized from the .noise spectrum
+(`python -m sylph.noise_sources`), 200 pulses at tt and at the worst jitter
+corner, and 5.6 and 25.7 fC at tt, in about 25 min on two cores
+(`doc/jitter.rst`).
 
 Two more targets run design-time decks at schematic level, outside sign-off:
 `make first-cut` (device figures and loop gain at tt, `doc/first_cut.rst`) and
@@ -67,11 +73,11 @@ The repository is laid out as follows.
 
 | path | contents |
 |---|---|
-| `sylph/` | Python package (device tables, lookup and its proof, charts, sizing, model, equations, netlist reader, layout) |
+| `sylph/` | Python package (device tables, lookup and its proof, charts, sizing, model, equations, netlist reader, layout, noise sources and the jitter ensemble) |
 | `designs/` | design inputs, one TOML file per variant |
 | `magic/` | Tcl script for the device generators |
 | `xschem/` | generated schematic of the preamplifier |
-| `benches/` | ngspice decks, `dut.inc`, `detector.inc`; `design/` holds the design decks of the first cut and its netlist |
+| `benches/` | ngspice decks, `dut.inc`, `detector.inc`; `noise/` holds the decks of the jitter cross-check; `design/` holds the design decks of the first cut and its netlist |
 | `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
 | `tests/` | pytest, `cases/` (own inputs and the device tables), `faults/` (planted faults) |
-| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), design review table (`design_review.rst`) |
+| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), jitter cross-check (`jitter.rst`), design review table (`design_review.rst`) |

@@ -27,6 +27,18 @@ at tt). The supply and code benches have no row, so `make characterise` runs
 them at tt with the three detector capacitances, beside the sweep of every
 gain code.
 
+The decks under `noise/` cross-check the jitter bench with transient noise
+(`doc/jitter.rst`). `sylph.noise_sources` and `sylph.jitter_ensemble` write
+their heads (corner, netlist with a 0 V source VNG in series with M0's gate,
+the trnoise source lines) and run them under `unshare --pid --fork`, so that
+each trnoise stream repeats. They are listed below.
+
+| deck | prints or writes |
+|---|---|
+| `noise/fit.sp` | `noise_v` (as the jitter bench), the output density and the transfers to OUT from IN and from VNG as files, and `level40`, `t40`, `jitter_ps` of the noiseless pulse of charge `qin` |
+| `noise/static.sp` | v(OUT) with both noise sources and no signal |
+| `noise/ensemble.sp` | v(OUT) with both noise sources and a train of detector pulses 50 ns apart |
+
 The decks under `design/` are design-time decks of the hand-sized first cut
 (`design/first_cut.spice`) that `signoff` does not run. They are listed below.
 
