@@ -15,7 +15,7 @@ JOBS    ?= 2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all size schematic netlist layout check-op tables plots lookup-proof test test-lookup test-size \
-        signoff characterise jitter-ensemble first-cut design-cases clean
+        layout-check floorplan-picture signoff characterise jitter-ensemble first-cut design-cases clean
 
 all: size schematic netlist layout
 
@@ -51,8 +51,16 @@ build/netlist/$(DESIGN).devices: $(NETLIST) sylph/netlist.py
 
 layout: $(GDS)
 
-$(GDS): $(SIZING) magic/cells.tcl $(wildcard sylph/*.py)
+$(GDS): $(SIZING) magic/cells.tcl $(wildcard sylph/*.py) $(wildcard sylph/layout/*.py)
 	$(PYTHON) -m sylph.layout --sizing $(SIZING) --cell $(DESIGN) --out $@
+
+# Dummies, interleaved feedback units and the guard ring, read from the GDS
+layout-check: $(GDS)
+	$(PYTHON) -m sylph.layout_check --gds $(GDS) --cell $(DESIGN)
+
+# Floorplan picture for doc/layout.rst (committed, generated)
+floorplan-picture: $(GDS)
+	$(PYTHON) -m sylph.layout.picture --gds $(GDS) --out doc/layout_floorplan.png
 
 # Sizing predictions against ngspice on the built netlist, at every sign-off corner
 check-op: $(SIZING) $(NETLIST)
@@ -80,6 +88,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	cat build/tables/proof.txt
 	cat build/noise/static.txt
+	$(MAKE) layout-check
 	$(MAKE) check-op
 	$(MAKE) signoff
 

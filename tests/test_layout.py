@@ -40,7 +40,8 @@ def aux_cell_file():
 def test_every_device_placed(built):
     builder, out, _ = built
     assert out.is_file()
-    assert len(builder.placed) == len(cell().devices) == 37
+    assert len(cell().devices) == 37
+    assert set(builder.placed) == {d.name for d in cell().devices} | {"DM0L", "DM0R", "DRFL", "DRFR"}
 
 
 def test_every_pin_labelled_on_metal(built, root):
@@ -72,7 +73,7 @@ def test_command_line(built, tmp_path, capsys):
     _, _, cells = built
     out = tmp_path / "again.gds"
     assert layout.main(["--sizing", str(SIZING), "--cells", str(cells), "--no-generate", "--out", str(out)]) == 0
-    assert "37 devices" in capsys.readouterr().out
+    assert "41 devices" in capsys.readouterr().out
     assert out.is_file()
 
 
@@ -134,3 +135,41 @@ def test_no_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(layout.LayoutError, match="no Magic set-up"):
         layout.build(cell(), tmp_path / "x.gds", tmp_path / "cells")
+
+
+# ----------------------------------------------------------------------------
+# Floorplan by role
+# ----------------------------------------------------------------------------
+
+def placed_x(builder, name):
+    cell, shift = builder.placed[name]
+    return cell.bbox.transformed(shift)
+
+
+def test_rows_follow_the_roles(built):
+    builder, _, _ = built
+    row = sorted((name for name in builder.placed if placed_x(builder, name).bottom == 0),
+                 key=lambda name: placed_x(builder, name).left)
+    assert row[row.index("XM0") - 1: row.index("XM0") + 3] == ["DM0L", "XM0", "DM0R", "XM5"]
+    units = sorted((name for name in builder.placed if name.startswith(("XRF", "DRF"))),
+                   key=lambda name: placed_x(builder, name).left)
+    assert "".join(name[3] if name.startswith("XRF") else "D" for name in units) == "DCBCACBCBCCD"
+
+
+def test_plan_order_kept_and_other_counts_spread():
+    from sylph.layout.floorplan import interleave
+    assert interleave({"A": 1, "B": 3, "C": 6}) == "CBCACBCBCC"
+    order = interleave({"A": 2, "B": 2, "C": 4})
+    assert sorted(order) == sorted("AABBCCCC")
+    assert "CC" not in order[:4]
+
+
+def test_gate_of_m0_dropped_only_at_its_bar_ends(built):
+    builder, _, _ = built
+    cell, shift = builder.placed["XM0"]
+    bar = cell.terminal("G").box.transformed(shift)
+    layout = builder.layout
+    via = layout.find_layer(29, 0)
+    cuts = [shape.bbox().center().x for shape in builder.top.shapes(via).each()
+            if bar.bottom <= shape.bbox().center().y <= bar.top and bar.left - 500 <= shape.bbox().center().x <= bar.right + 500]
+    assert sorted(set(cuts)) == [bar.left, bar.right]

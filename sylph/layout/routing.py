@@ -1,94 +1,21 @@
 # ============================================================================
-# layout.py   placement and routing of the preamplifier layout
+# routing.py   placement, channels, wiring and guard ring
 # ============================================================================
 
-import argparse
-import os
-import subprocess
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from sylph.circuit import CircuitError, read, subcircuit
-from sylph.netlist import NetlistError
-
-# ----------------------------------------------------------------------------
-# Layers (GDS layer, datatype) and rules, in nm
-# ----------------------------------------------------------------------------
-
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TEXT = {n: (layer, 25) for n, (layer, _) in METAL.items()}
-PIN = {n: (layer, 2) for n, (layer, _) in METAL.items()}
-TOP_VIA1 = (125, 0)
-TOP_METAL1 = (126, 0)
-EXT_BLOCK = (111, 0)
-POLY_RES = (128, 0)
-BOUNDARY = (189, 4)
-
-VIA_SIZE = 190
-VIA_HALF = VIA_SIZE // 2
-END = VIA_HALF + 50          # metal past a via centre along a wire
-STUB_WIDTH = 260
-PAD_WIDTH = 260
-PAD_LENGTH = 560             # 0.146 um2, above the 0.144 um2 minimum area
-TRACK_WIDTH = 300
-TRACK_SPACE = 340
-POWER_WIDTH = 2000
-VIA_SPACE = 220
-VIA_SPACE_ARRAY = 290       # in one direction, for arrays over 3 x 3 (Vn.b1)
-VIA_ENCLOSURE = 60
-WIDE_WIDTH = 1500            # tracks and drops of the nets in FLOORPLAN["wide"]
-WIDE_RESISTOR = 2000         # rppd of this width or more gets a wide drop
-WIDE_DROP = 2000
-CELL_GAP = 2400              # room for a gate tap column right of each MOS
-RES_GAP = 1000
-FEED_GAP = 2000
-MARGIN = 800                 # rows to the first and last track
-EXT_BLOCK_MARGIN = 180
-
-# Full Via1 cover leaves a pMOS strip 0.15 um from its gate bar (M2.b), so
-# pMOS strips are covered to 90%.
-MOS_OPTIONS = {
-    "nmos": ("m 1 guard 1 topc 1 botc 0 conn_gates 1 viasrc 100 viadrn 100 "
-             "viagate 100 set_y_to_guard 0.31"),
-    "pmos": ("m 1 guard 1 topc 1 botc 0 conn_gates 1 viasrc 90 viadrn 90 "
-             "viagate 100 set_y_to_guard 0.31"),
-}
-MIN_TRACK = 600              # keeps a lone track above the minimum area
-RES_OPTIONS = "m 1 bar 0"
-CAP_OPTIONS = "m 1"
-
-MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
-MAGIC_SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "cells.tcl"
-
-
-class LayoutError(Exception):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# Floorplan
-# ----------------------------------------------------------------------------
-
-# The first terminal of each resistor is drawn at the top of its row, the top
-# plate of each capacitor connects downwards, and the outer strips of each MOS
-# carry the netlist's source.
-FLOORPLAN = {
-    "resistors": ["XRFA1", "XRFB1", "XRFB2", "XRFB3", "XRFC1", "XRFC2", "XRFC3",
-                  "XRFC4", "XRFC5", "XRFC6", "XR1", "XRB", "XRX", "XRAUX6",
-                  "XRREF", "XRAUX", "XCPB", "XCB"],
-    "transistors": ["XS2", "XS1", "XS0", "XSRST", "XM0", "XM1", "XM7", "XM6", "XM5",
-                    "XNORPB", "XNORREF", "XNORINVN", "XNORINVP", "XNORN0", "XNORN1", "XNORN2",
-                    "XNORP0", "XNORP1", "XNORP2"],
-    "ground": "VSS",
-    "supply": "VDD",
-    # M0's and M5's currents (1.1 to 1.4 mA) flow through X and S5.
-    "wide": ["X", "S5"],
-}
-
+from sylph.layout.cells import cell_key, load_cell
+from sylph.circuit import instance_name
+from sylph.layout import floorplan
+from sylph.layout.rules import (METAL, VIA, TEXT, PIN, TOP_VIA1, TOP_METAL1, BOUNDARY, VIA_SIZE, VIA_HALF,
+                                 END, STUB_WIDTH, PAD_WIDTH, PAD_LENGTH, TRACK_WIDTH, TRACK_SPACE,
+                                 POWER_WIDTH, VIA_SPACE, VIA_SPACE_ARRAY, VIA_ENCLOSURE, WIDE_WIDTH,
+                                 WIDE_RESISTOR, WIDE_DROP, CELL_GAP, DUMMY_GAP, RES_GAP, FEED_GAP, MARGIN,
+                                 ACTIV, CONT, PSD, RING_WIDTH, RING_CLEARANCE, RING_PSD, CONT_SIZE,
+                                 CONT_PITCH, STRAP_PITCH, NAME_PROPERTY, MIN_TRACK, LayoutError)
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -151,217 +78,6 @@ class Canvas:
         self.cell.shapes(index).insert(db.Text(name, db.Trans(x, y)))
 
 
-# ----------------------------------------------------------------------------
-# Device cells
-# ----------------------------------------------------------------------------
-
-def microns(value):
-    text = f"{value:.4f}".rstrip("0").rstrip(".")
-    return text
-
-
-def cell_key(device):
-    if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        fingers = int(round(device.params["ng"]))
-        if fingers < 1 or abs(device.params["ng"] - fingers) > 1e-9:
-            raise LayoutError(f"{device.name}: ng must be a whole number, not {device.params['ng']}")
-        finger = device.um("w") / fingers
-        if abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise LayoutError(f"{device.name}: finger width {finger:.4f} um is not on the 10 nm grid")
-        kind = "nmos" if device.model == "sg13_lv_nmos" else "pmos"
-        name = f"{kind}_w{microns(finger)}_l{microns(device.um('l'))}_nf{fingers}"
-        params = f"w {microns(finger)} l {microns(device.um('l'))} nf {fingers} {MOS_OPTIONS[kind]}"
-    elif device.model == "rppd":
-        if device.params.get("b", 0) != 0:
-            raise LayoutError(f"{device.name}: bent resistors (b > 0) are not drawn")
-        name = f"rppd_w{microns(device.um('w'))}_l{microns(device.um('l'))}"
-        params = f"w {microns(device.um('w'))} l {microns(device.um('l'))} {RES_OPTIONS}"
-    elif device.model == "cap_cmim":
-        name = f"cmim_w{microns(device.um('w'))}_l{microns(device.um('l'))}"
-        params = f"w {microns(device.um('w'))} l {microns(device.um('l'))} {CAP_OPTIONS}"
-    else:
-        raise LayoutError(f"{device.name}: no cell for model {device.model}")
-    return name.replace(".", "p"), device.model, params
-
-
-def write_cell_list(devices, path):
-    lines = {}
-    for device in devices:
-        name, model, params = cell_key(device)
-        lines[name] = f"{name} {model} {params}"
-    path.write_text("".join(line + "\n" for line in sorted(lines.values())))
-    return sorted(lines)
-
-
-def generate_cells(devices, cell_dir):
-    """Runs Magic's generators for every distinct device."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LayoutError("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / "ihp-sg13g2" / MAGICRC
-    if not rcfile.is_file():
-        raise LayoutError(f"no Magic set-up for ihp-sg13g2 at {rcfile}")
-    cell_dir.mkdir(parents=True, exist_ok=True)
-    list_file = cell_dir / "cells.list"
-    names = write_cell_list(devices, list_file)
-    env = dict(os.environ, SYLPH_CELL_LIST=str(list_file.resolve()),
-               SYLPH_CELL_DIR=str(cell_dir.resolve()), PDK="ihp-sg13g2")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(MAGIC_SCRIPT)],
-                            env=env, cwd=cell_dir, capture_output=True, text=True, timeout=300)
-    (cell_dir / "magic.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LayoutError(f"Magic failed ({result.returncode}); see {cell_dir / 'magic.log'}")
-    missing = [name for name in names if not (cell_dir / f"{name}.gds").is_file()]
-    if missing:
-        raise LayoutError(f"Magic wrote no GDS for {', '.join(missing)}; see {cell_dir / 'magic.log'}")
-
-
-# ----------------------------------------------------------------------------
-# Terminals found in the generated cells
-# ----------------------------------------------------------------------------
-
-@dataclass
-class Terminal:
-    name: str          # label in the generated cell
-    layer: tuple
-    box: db.Box        # metal under the label, cell coordinates
-
-
-@dataclass
-class DeviceCell:
-    name: str
-    model: str
-    cell: db.Cell
-    bbox: db.Box
-    terminals: dict = field(default_factory=dict)
-
-    def terminal(self, name):
-        if name not in self.terminals:
-            raise LayoutError(f"cell {self.name} has no terminal {name}; it has {', '.join(sorted(self.terminals))}")
-        return self.terminals[name]
-
-    def strips(self, prefix):
-        """Source and drain strips, left to right; the generator labels all but the last."""
-        found = [t for n, t in self.terminals.items() if n.startswith("strip") and n[5] == prefix]
-        return sorted(found, key=lambda t: t.box.center().x)
-
-
-def shape_under(cell, layout, layer, point):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return None
-    best = None
-    for shape in cell.shapes(index).each():
-        if shape.is_text():
-            continue
-        box = shape.bbox()
-        if box.contains(point) and (best is None or box.area() < best.area()):
-            best = box
-    return best
-
-
-def load_cell(layout, path, name, model):
-    if not path.is_file():
-        raise LayoutError(f"device cell {path} is missing")
-    source = db.Layout()
-    try:
-        source.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read device cell {path}: {error}") from None
-    tops = source.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path}: expected one top cell, found {len(tops)}")
-    if abs(source.dbu - layout.dbu) > 1e-12:
-        raise LayoutError(f"{path}: database unit {source.dbu} differs from {layout.dbu}")
-    cell = layout.create_cell(name)
-    cell.copy_tree(tops[0])
-    device = DeviceCell(name, model, cell, cell.bbox())
-    for level in (1, 2, 5) if model != "cap_cmim" else (5,):
-        text_layer = layout.find_layer(*TEXT[level])
-        if text_layer is None:
-            continue
-        for shape in cell.shapes(text_layer).each():
-            if not shape.is_text():
-                continue
-            label = shape.text_string
-            point = db.Point(shape.text.x, shape.text.y)
-            box = shape_under(cell, layout, METAL[level], point)
-            if box is None:
-                raise LayoutError(f"{path}: label {label} lies on no metal")
-            upper = shape_under(cell, layout, METAL[2], point) if level == 1 else None
-            if upper is not None and label != "B":
-                box = upper
-            if label in ("G", "B", "C2") and label in device.terminals:
-                continue
-            if label == "G":
-                box = gate_bar(cell, layout, point)
-            device.terminals[label] = Terminal(label, METAL[level], box)
-    if model == "cap_cmim":
-        text_layer = layout.find_layer(*(TOP_METAL1[0], 25))
-        for shape in cell.shapes(text_layer).each() if text_layer is not None else []:
-            if shape.is_text():
-                point = db.Point(shape.text.x, shape.text.y)
-                box = shape_under(cell, layout, TOP_METAL1, point)
-                if box is None:
-                    raise LayoutError(f"{path}: label {shape.text_string} lies on no TopMetal1")
-                device.terminals[shape.text_string] = Terminal(shape.text_string, TOP_METAL1, box)
-    if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        find_strips(layout, device, path)
-    expected = {"sg13_lv_nmos": ("G", "B"), "sg13_lv_pmos": ("G", "B"),
-                "rppd": ("R1", "R2", "B"), "cap_cmim": ("C1", "C2")}[model]
-    missing = [label for label in expected if label not in device.terminals]
-    if missing:
-        raise LayoutError(f"{path}: no label {', '.join(missing)} in the generated cell")
-    if model == "rppd":
-        add_ext_block(layout, cell, path)
-    return device
-
-
-def find_strips(layout, device, path):
-    """Metal1 strips between the ring's sides, drains outermost (D S D ... D)."""
-    index = layout.find_layer(*METAL[1])
-    ring = device.cell.bbox_per_layer(index)
-    columns = []
-    for shape in device.cell.shapes(index).each():
-        box = shape.bbox()
-        if box.height() > box.width() and box.left > ring.left and box.right < ring.right:
-            columns.append(box)
-    columns.sort(key=lambda b: b.center().x)
-    labelled = sorted((n for n in device.terminals if n[0] in "DS" and (n[1:].isdigit() or len(n) == 1)),
-                      key=lambda n: device.terminals[n].box.center().x)
-    if len(columns) != len(labelled) + 1 and len(columns) != len(labelled):
-        raise LayoutError(f"{path}: {len(columns)} strips for {len(labelled)} labelled ones")
-    for number, box in enumerate(columns):
-        upper = shape_under(device.cell, layout, METAL[2], box.center())
-        if upper is None:
-            raise LayoutError(f"{path}: strip {number} has no Metal2 over it")
-        kind = "D" if number % 2 == 0 else "S"
-        device.terminals[f"strip{kind}{number}"] = Terminal(f"strip{kind}{number}", METAL[2], upper)
-    if len(columns) < 2:
-        raise LayoutError(f"{path}: {len(columns)} strips, expected a source and a drain at least")
-
-
-def gate_bar(cell, layout, point):
-    """The Metal2 bar that joins the gate contacts above the fingers."""
-    bar = None
-    index = layout.find_layer(*METAL[2])
-    for shape in cell.shapes(index).each():
-        box = shape.bbox()
-        if box.top >= point.y >= box.bottom and (bar is None or box.width() > bar.width()):
-            bar = box
-    if bar is None:
-        raise LayoutError(f"{cell.name}: no Metal2 gate bar at y {point.y}")
-    return bar
-
-
-def add_ext_block(layout, cell, path):
-    # Magic writes rppd without EXTBlock, and LVS sees no resistor without it.
-    index = layout.find_layer(*POLY_RES)
-    if index is None or cell.shapes(index).is_empty():
-        raise LayoutError(f"{path}: no PolyRes in the resistor cell")
-    body = cell.bbox_per_layer(index)
-    cell.shapes(layout.layer(*EXT_BLOCK)).insert(body.enlarged(EXT_BLOCK_MARGIN, EXT_BLOCK_MARGIN))
-
 
 # ----------------------------------------------------------------------------
 # Routing model
@@ -376,6 +92,7 @@ class Drop:
     level: int       # metal of the vertical wire
     start: int       # metal of the terminal at (x, y)
     width: int = STUB_WIDTH
+    device: str = ""
 
 
 @dataclass
@@ -388,6 +105,10 @@ class Channel:
     widths: dict = field(default_factory=dict)        # net -> track width
     base: int = 0
     height: int = 0
+    edge: object = None                               # x of the block's left edge for port tracks
+    ports: tuple = ()
+    shield: dict = field(default_factory=dict)        # net -> net of the tracks on both its sides
+    guards: list = field(default_factory=list)        # (track index, guard net, shielded net)
 
     def nets(self):
         names = {d.net for d in self.drops_above + self.drops_below} | set(self.feeds)
@@ -397,12 +118,25 @@ class Channel:
         xs = [d.x for d in self.drops_above + self.drops_below if d.net == net]
         if net in self.feeds:
             xs.append(self.feeds[net])
+        if net in self.ports and self.edge is not None:
+            xs.append(self.edge)
         return min(xs), max(xs)
 
     def assign(self, last=()):
         """Left-edge track assignment; nets in last get their own tracks on top."""
-        ordered = sorted((n for n in self.nets() if n not in last), key=lambda n: self.span(n))
         lanes = []                      # [right end, width] of each lane
+        for net, guard in self.shield.items():
+            if net not in self.nets():
+                continue
+            # Lanes of their own: the guard below, the net, the guard above
+            for role in (guard, net, guard):
+                lanes.append([float("inf"), TRACK_WIDTH])
+                if role == net:
+                    self.tracks[net] = len(lanes) - 1
+                else:
+                    self.guards.append((len(lanes) - 1, guard, net))
+        ordered = sorted((n for n in self.nets() if n not in last and n not in self.tracks),
+                         key=lambda n: self.span(n))
         for net in ordered:
             left, right = self.span(net)
             width = self.widths.get(net, TRACK_WIDTH)
@@ -432,11 +166,16 @@ class Channel:
     def track_y(self, net):
         return self.base + self.offsets[self.tracks[net]]
 
+    def guard_ys(self):
+        return [(self.base + self.offsets[index], guard, net) for index, guard, net in self.guards]
+
     def draw(self, canvas):
         for net in self.nets():
             y = self.track_y(net)
             left, right = self.span(net)
             canvas.hline(4, y, left, right, self.widths.get(net, TRACK_WIDTH))
+        for y, _, net in self.guard_ys():
+            canvas.hline(4, y, *self.span(net))
         for drop in self.drops_above + self.drops_below:
             y = self.track_y(drop.net)
             canvas.vline(drop.level, drop.x, drop.y, y, drop.width)
@@ -449,40 +188,35 @@ class Channel:
                 canvas.stack(drop.x, drop.y, drop.start, drop.level)
 
 
+def spread(first, last, pitch=CONT_PITCH):
+    """Centres at the pitch from first to last, the spare length shared at both ends."""
+    count = (last - first) // pitch + 1
+    start = (first + (last - first - (count - 1) * pitch) // 2) // 5 * 5
+    return [start + index * pitch for index in range(count)]
+
+
 # ----------------------------------------------------------------------------
 # Layout builder
 # ----------------------------------------------------------------------------
 
 class Builder:
-    def __init__(self, subcircuit, cell_dir, floorplan=FLOORPLAN):
+    def __init__(self, subcircuit, cell_dir):
         self.subcircuit = subcircuit
-        self.floorplan = floorplan
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(subcircuit.name)
         self.canvas = Canvas(self.layout, self.top)
         self.cells = {}
         self.placed = {}
-        self.ground = floorplan["ground"]
-        self.supply = floorplan["supply"]
-        self.check_floorplan()
+        self.ground = floorplan.GROUND
+        self.supply = floorplan.SUPPLY
+        self.transistors, self.resistors, self.order = floorplan.rows(subcircuit)
+        self.gate_device = subcircuit.device(instance_name("M0"))
+        self.gate_at_ends = {instance_name(role) for role in floorplan.GATE_AT_ENDS}
+        self.check_ports()
         self.load_cells(cell_dir)
 
-    def check_floorplan(self):
-        names = [d.name for d in self.subcircuit.devices]
-        planned = self.floorplan["resistors"] + self.floorplan["transistors"]
-        unplanned = [n for n in names if n not in planned]
-        unknown = [n for n in planned if n not in names]
-        if unplanned:
-            raise LayoutError(f"devices with no place in the floorplan: {', '.join(unplanned)}")
-        if unknown:
-            raise LayoutError(f"floorplan names devices not in {self.subcircuit.name}: {', '.join(unknown)}")
-        for name in self.floorplan["transistors"]:
-            if not self.subcircuit.device(name).model.startswith("sg13_lv_"):
-                raise LayoutError(f"{name} is in the transistor row but is no MOS")
-        for name in self.floorplan["resistors"]:
-            if self.subcircuit.device(name).model not in ("rppd", "cap_cmim"):
-                raise LayoutError(f"{name} is in the resistor row but is no rppd or cap_cmim")
+    def check_ports(self):
         for pin in (self.ground, self.supply):
             if pin not in self.subcircuit.ports:
                 raise LayoutError(f"{self.subcircuit.name} has no port {pin}")
@@ -492,7 +226,7 @@ class Builder:
             raise LayoutError(f"{self.subcircuit.name}: no device connects to port {', '.join(unused)}")
 
     def load_cells(self, cell_dir):
-        for device in self.subcircuit.devices:
+        for device in self.transistors + self.resistors:
             name, model, _ = cell_key(device)
             if name not in self.cells:
                 self.cells[name] = load_cell(self.layout, Path(cell_dir) / f"{name}.gds", name, model)
@@ -504,7 +238,8 @@ class Builder:
         """Places the cell with its lower left corner at (x, y)."""
         cell = self.cell_of(device)
         shift = db.Trans(x - cell.bbox.left, y - cell.bbox.bottom)
-        self.top.insert(db.CellInstArray(cell.cell.cell_index(), shift))
+        instance = self.top.insert(db.CellInstArray(cell.cell.cell_index(), shift))
+        instance.set_property(NAME_PROPERTY, device.name)
         self.placed[device.name] = (cell, shift)
         return shift
 
@@ -516,9 +251,7 @@ class Builder:
     # ------------------------------------------------------------------
 
     def build(self):
-        devices = {d.name: d for d in self.subcircuit.devices}
-        transistors = [devices[n] for n in self.floorplan["transistors"]]
-        resistors = [devices[n] for n in self.floorplan["resistors"]]
+        transistors, resistors = self.transistors, self.resistors
 
         # Column zone on the left for the supply and ground feeds
         feed_ground = POWER_WIDTH // 2 + 400
@@ -527,16 +260,20 @@ class Builder:
 
         # Transistor row, bottom at y = 0
         x = x_start
-        for device in transistors:
+        for device, following in zip(transistors, transistors[1:] + [None]):
             cell = self.cell_of(device)
             self.place(device, x, 0)
-            x += cell.bbox.width() + CELL_GAP
+            pair = {device.name, following.name if following else ""}
+            close = any(name in pair for name in floorplan.GATE_DUMMIES) and self.gate_device.name in pair
+            x += cell.bbox.width() + (DUMMY_GAP if close else CELL_GAP)
         row_m_right = x
         row_m_top = max(self.cell_of(d).bbox.height() for d in transistors)
 
-        mid = Channel("middle")
+        # Port tracks start at the block's left edge, where the pins sit
+        mid = Channel("middle", edge=feed_ground - POWER_WIDTH // 2, shield=dict(floorplan.SHIELDED),
+                      ports=tuple(p for p in self.subcircuit.ports if p not in (self.ground, self.supply)))
         top = Channel("top")
-        for net in self.floorplan.get("wide", []):
+        for net in floorplan.WIDE_NETS:
             mid.widths[net] = WIDE_WIDTH
         bottom_drops = {"nmos": [], "pmos": [], "ground": [], "supply": []}
         for device in transistors:
@@ -579,9 +316,9 @@ class Builder:
             point, start = self.resistor_point(device, terminal)
             width = self.drop_width(device, terminal)
             if side == "down":
-                mid.drops_above.append(Drop(net, point.x, point.y, 3, start, width))
+                mid.drops_above.append(Drop(net, point.x, point.y, 3, start, width, device.name))
             else:
-                top.drops_below.append(Drop(net, point.x, point.y, 3, start, width))
+                top.drops_below.append(Drop(net, point.x, point.y, 3, start, width, device.name))
         row_r_top = row_r_bottom + max(res_heights[d.name] + self.lift(d) for d in resistors)
 
         # Top channel with the supply and ground lanes last
@@ -604,6 +341,13 @@ class Builder:
                 y = channel.track_y(net)
                 half = channel.widths.get(net, TRACK_WIDTH) // 2
                 self.canvas.via_array(3, column - STUB_WIDTH // 2, y - half, column + STUB_WIDTH // 2, y + half)
+
+        # Guard tracks on VSS join the ground column that crosses the middle channel
+        for y, guard, _ in mid.guard_ys():
+            if guard != self.ground:
+                raise LayoutError(f"guard tracks on {guard}: only {self.ground} has a column here")
+            self.canvas.via_array(3, feed_ground - POWER_WIDTH // 2, y - TRACK_WIDTH // 2,
+                                  feed_ground + POWER_WIDTH // 2, y + TRACK_WIDTH // 2)
 
         # Bottom buses and the supply and ground feeds
         supply_y = -1800
@@ -649,11 +393,39 @@ class Builder:
             if channel is None:
                 raise LayoutError(f"port {port} reaches no track")
             left, right_end = channel.span(port)
-            self.canvas.label(4, port, (left + right_end) // 2, channel.track_y(port))
+            x = left + 300 if port in channel.ports else (left + right_end) // 2
+            self.canvas.label(4, port, x, channel.track_y(port))
 
+        self.guard_ring(ground_y, feed_ground, right)
         bbox = self.top.bbox()
         self.canvas.box(BOUNDARY, bbox.left, bbox.bottom, bbox.right, bbox.top)
         return self.layout
+
+    def guard_ring(self, ground_y, bus_left, bus_right):
+        """A closed p+ ring on VSS round the whole block, strapped to the ground bus."""
+        inner = self.top.bbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
+        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+        ring = db.Region(outer) - db.Region(inner)
+        for layer in (ACTIV, METAL[1]):
+            self.top.shapes(self.layout.layer(*layer)).insert(ring)
+        self.top.shapes(self.layout.layer(*PSD)).insert(
+            db.Region(outer.enlarged(RING_PSD, RING_PSD)) - db.Region(inner.enlarged(-RING_PSD, -RING_PSD)))
+
+        # Contacts along the middle of each side, the corners held by the horizontal sides
+        middle = RING_WIDTH // 2
+        for y in (outer.bottom + middle, outer.top - middle):
+            for x in spread(outer.left + middle, outer.right - middle):
+                self.contact(x, y)
+        for x in (outer.left + middle, outer.right - middle):
+            for y in spread(inner.bottom + 200, inner.top - 200):
+                self.contact(x, y)
+
+        for x in range(bus_left + STRAP_PITCH // 2, bus_right - 1000, STRAP_PITCH):
+            self.canvas.metal(1, x - 1000, outer.bottom + middle, x + 1000, ground_y)
+
+    def contact(self, x, y):
+        half = CONT_SIZE // 2
+        self.canvas.box(CONT, x - half, y - half, x + half, y + half)
 
     # ------------------------------------------------------------------
     # Transistors
@@ -679,15 +451,32 @@ class Builder:
                     self.canvas.cut(2, x, y)
                     down_x.append(x)
                 else:
-                    mid.drops_below.append(Drop(net, x, y, 5, 2))
+                    mid.drops_below.append(Drop(net, x, y, 5, 2, device=device.name))
         bar = cell.terminal("G").box.transformed(shift)
         y_bar = bar.center().y
-        tap = cell.bbox.transformed(shift).right + 700
-        self.canvas.metal(2, bar.right - 100, bar.bottom, tap + END, bar.top)
-        # Vias on the bar keep clear of its ends, which sit over the outer strips.
-        taps = [tap] + down_x[1:-1][::2]
-        for x in taps:
-            mid.drops_below.append(Drop(gate, x, y_bar, 5, 2))
+        outline = cell.bbox.transformed(shift)
+        if gate == self.ground:
+            # A gate on VSS drops beside the cell, on the side away from M0.
+            if floorplan.GATE_DUMMIES.get(device.name) == "left":
+                tap = outline.left - 700
+                self.canvas.metal(2, tap - END, bar.bottom, bar.left + 100, bar.top)
+            else:
+                tap = outline.right + 700
+                self.canvas.metal(2, bar.right - 100, bar.bottom, tap + END, bar.top)
+            bottom["ground"].append((tap, y_bar, 3))
+            self.canvas.cut(2, tap, y_bar)
+        elif device.name in self.gate_at_ends:
+            # The bar's ends sit over the outer strips; the bar is lengthened there
+            # to enclose the vias, so no gate drop runs between the drain drops.
+            for x in (bar.left, bar.right):
+                self.canvas.metal(2, x - END, bar.bottom, x + END, bar.top)
+                mid.drops_below.append(Drop(gate, x, y_bar, 5, 2, device=device.name))
+        else:
+            tap = outline.right + 700
+            self.canvas.metal(2, bar.right - 100, bar.bottom, tap + END, bar.top)
+            # Vias on the bar keep clear of its ends, which sit over the outer strips.
+            for x in [tap] + down_x[1:-1][::2]:
+                mid.drops_below.append(Drop(gate, x, y_bar, 5, 2, device=device.name))
         ring = cell.terminal("B").box.transformed(shift)
         x_ring = ring.center().x
         if device.model == "sg13_lv_nmos":
@@ -724,8 +513,7 @@ class Builder:
         down = set()
         for device in resistors:
             down.update(self.bottom_nets(device))
-        for device_name in self.floorplan["transistors"]:
-            device = self.subcircuit.device(device_name)
+        for device in self.transistors:
             down.update(n for k, n in device.nets.items() if k != "b" and n != self.ground)
         return (up & down) - {self.ground, self.supply}
 
@@ -734,6 +522,8 @@ class Builder:
         return WIDE_DROP if wide and terminal in ("R1", "R2") else STUB_WIDTH
 
     def resistor_terminals(self, device):
+        if device.name in floorplan.UNIT_DUMMIES:
+            return [(self.ground, "R1", "up"), (self.ground, "R2", "up"), (self.ground, "B", "up")]
         if device.model == "rppd":
             if device.nets["b"] != self.ground:
                 raise LayoutError(f"{device.name}: resistor body must be {self.ground}")
@@ -831,39 +621,3 @@ class Builder:
                 if count < 2 and net not in self.subcircuit.ports:
                     raise LayoutError(f"net {net} has a single connection in the {channel.name} channel")
 
-
-# ----------------------------------------------------------------------------
-# Command line
-# ----------------------------------------------------------------------------
-
-def build(subcircuit, out, cell_dir, generate=True):
-    if generate:
-        generate_cells(subcircuit.devices, Path(cell_dir))
-    builder = Builder(subcircuit, cell_dir)
-    layout = builder.build()
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return builder
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.layout", description="Draws the preamplifier layout.")
-    parser.add_argument("--sizing", default="build/preamp/sizing.json")
-    parser.add_argument("--cell", default="preamp")
-    parser.add_argument("--cells", default="build/cells", help="folder of generated device cells")
-    parser.add_argument("--out", default="build/gds/preamp.gds")
-    parser.add_argument("--no-generate", action="store_true", help="reuse the device cells already in --cells")
-    args = parser.parse_args(argv)
-    try:
-        builder = build(subcircuit(read(args.sizing), args.cell), args.out, args.cells, not args.no_generate)
-    except (LayoutError, NetlistError, CircuitError) as error:
-        print(f"layout: {error}", file=sys.stderr)
-        return 1
-    box = builder.top.dbbox()
-    print(f"layout: {args.out} {box.width():.2f} x {box.height():.2f} um, {len(builder.placed)} devices")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,127 @@
+# ============================================================================
+# floorplan.py   placement of the devices by role
+# ============================================================================
+
+import copy
+
+from sylph.circuit import SEGMENTS, instance_name
+from sylph.layout.rules import LayoutError
+
+# ----------------------------------------------------------------------------
+# Rows by role
+# ----------------------------------------------------------------------------
+
+# The transistor row, left to right. M5 sits against M0, past M0's dummy,
+# so that X is short; the gate dummies of M0 are cells of their own.
+TRANSISTOR_ROW = ("S2", "S1", "S0", "S_rst", "DM0L", "M0", "DM0R", "M5", "M6", "M1", "M7",
+                  "NOR_PB", "NOR_REF", "NOR_INVN", "NOR_INVP", "NOR_N0", "NOR_N1", "NOR_N2",
+                  "NOR_P0", "NOR_P1", "NOR_P2")
+
+# The resistor row: the feedback units between their two dummy units, then
+# the bias resistors and the capacitors.
+RESISTOR_ROW = ("DRFL", "FEEDBACK", "DRFR", "R1", "R_b", "R_x", "R_aux6", "R_ref", "R_aux", "C_PB", "C_B")
+
+# Interleaving orders of the feedback units by units per segment (A, B, C)
+INTERLEAVE = {(1, 3, 6): "CBCACBCBCC"}
+
+GATE_DUMMIES = {"DM0L": "left", "DM0R": "right"}
+UNIT_DUMMIES = ("DRFL", "DRFR")
+GATE_AT_ENDS = ("M0",)
+
+GROUND = "VSS"
+SUPPLY = "VDD"
+
+# IN runs between two tracks of its own on VSS, so no other net lies beside it
+SHIELDED = {"IN": GROUND}
+
+# M0's and M5's currents (1.1 to 1.4 mA) flow through X and S5.
+WIDE_NETS = ("X", "S5")
+
+
+# ----------------------------------------------------------------------------
+# Feedback interleaving
+# ----------------------------------------------------------------------------
+
+def interleave(counts):
+    """Order of the feedback units as segment letters.
+
+    The plan's order is kept for its unit counts; other counts are spread so
+    that every segment's share of the row so far follows its share in all."""
+    key = tuple(counts.get(segment, 0) for segment in sorted(SEGMENTS))
+    if key in INTERLEAVE:
+        return INTERLEAVE[key]
+    total = sum(key)
+    placed = {segment: 0 for segment in counts}
+    order = ""
+    for slot in range(total):
+        segment = max(sorted(counts), key=lambda name: counts[name] * (slot + 0.5) / total - placed[name])
+        placed[segment] += 1
+        order += segment
+    return order
+
+
+def feedback_units(subcircuit):
+    """Instance names of the feedback units in their interleaved order."""
+    units = {segment: sorted(d.name for d in subcircuit.devices if d.name.startswith(f"XRF{segment}"))
+             for segment in SEGMENTS}
+    if not all(units.values()):
+        raise LayoutError(f"a feedback segment has no unit: {units}")
+    order = interleave({segment: len(names) for segment, names in units.items()})
+    taken = {segment: iter(names) for segment, names in units.items()}
+    return [next(taken[segment]) for segment in order], order
+
+
+# ----------------------------------------------------------------------------
+# Dummies
+# ----------------------------------------------------------------------------
+
+def grounded_copy(device, name, **params):
+    dummy = copy.deepcopy(device)
+    dummy.name = name
+    dummy.nets = {terminal: GROUND for terminal in device.nets}
+    dummy.params.update(params)
+    return dummy
+
+
+def dummies(subcircuit, first_unit):
+    """One-finger copies of M0 and copies of a feedback unit, every terminal on VSS."""
+    gate = subcircuit.device(instance_name("M0"))
+    fingers = int(round(gate.params["ng"]))
+    result = {name: grounded_copy(gate, name, w=gate.params["w"] / fingers, ng=1) for name in GATE_DUMMIES}
+    unit = subcircuit.device(first_unit)
+    result.update({name: grounded_copy(unit, name) for name in UNIT_DUMMIES})
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+def rows(subcircuit):
+    """The transistor and resistor rows as devices, placed by role."""
+    units, order = feedback_units(subcircuit)
+    extra = dummies(subcircuit, units[0])
+
+    def device(role):
+        if role in extra:
+            return extra[role]
+        return subcircuit.device(instance_name(role))
+
+    transistors = [device(role) for role in TRANSISTOR_ROW]
+    resistors = []
+    for role in RESISTOR_ROW:
+        if role == "FEEDBACK":
+            resistors += [subcircuit.device(name) for name in units]
+        else:
+            resistors.append(device(role))
+    placed = {d.name for d in transistors + resistors}
+    missing = [d.name for d in subcircuit.devices if d.name not in placed]
+    if missing:
+        raise LayoutError(f"devices with no place in the floorplan: {', '.join(missing)}")
+    for item in transistors:
+        if not item.model.startswith("sg13_lv_"):
+            raise LayoutError(f"{item.name} is in the transistor row but is no MOS")
+    for item in resistors:
+        if item.model not in ("rppd", "cap_cmim"):
+            raise LayoutError(f"{item.name} is in the resistor row but is no rppd or cap_cmim")
+    return transistors, resistors, order

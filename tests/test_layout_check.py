@@ -1,0 +1,477 @@
+# ============================================================================
+# test_layout_check.py   dummies, feedback interleaving and guard ring
+# ============================================================================
+
+import random
+import re
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from sylph.layout.check import ORDER, LayoutCheckError, check, main, report
+
+INPUT = "nmos_w4_l0p13_nf22"
+DUMMY = "nmos_w4_l0p13_nf1"
+LOAD = "pmos_w4_l0p5_nf40"
+UNIT = "rppd_w1_l19p19"
+CAPACITOR = "cmim_w25_l25"
+
+# Ring hole and width, in nm
+HOLE = db.Box(0, -1000, 73000, 31000)
+RING_WIDTH = 500
+GAP_X = 36000
+
+
+def extent(cell):
+    """Width and height of a synthetic device cell from its name."""
+    if cell.startswith(("nmos", "pmos")):
+        fingers = int(re.search(r"_nf(\d+)$", cell)[1])
+        return 1000 + 500 * fingers, 5000 if cell.startswith("nmos") else 6000
+    if cell.startswith("rppd"):
+        return 2000, 20000
+    return 26000, 26000
+
+
+def unit_names(order):
+    counts = Counter()
+    names = []
+    for letter in order:
+        counts[letter] += 1
+        names.append(f"XRF{letter}{counts[letter]}")
+    return names
+
+
+def placement(order=ORDER):
+    places = {"DM0L": (DUMMY, 1500, 0), "XM0": (INPUT, 3420, 0), "DM0R": (DUMMY, 15840, 0),
+              "XM5": (LOAD, 20000, 0), "XC1": (CAPACITOR, 45000, 0)}
+    for index, name in enumerate(["DRFL", *unit_names(order), "DRFR"]):
+        places[name] = (UNIT, 1000 + 3000 * index, 10000)
+    return places
+
+
+# ----------------------------------------------------------------------------
+# Synthetic layout
+# ----------------------------------------------------------------------------
+
+def device_cell(layout, name):
+    """Box on Activ with its own small p+ frame, Metal1 over the whole cell, VDD on pMOS."""
+    cell = layout.cell(name)
+    if cell is not None:
+        return cell
+    cell = layout.create_cell(name)
+    width, height = extent(name)
+    outline = db.Box(0, 0, width, height)
+    frame = db.Region(outline) - db.Region(outline.enlarged(-200, -200))
+    cell.shapes(layout.layer(1, 0)).insert(frame)
+    cell.shapes(layout.layer(14, 0)).insert(outline)
+    cell.shapes(layout.layer(8, 0)).insert(outline)
+    if name.startswith("pmos"):
+        cell.shapes(layout.layer(8, 25)).insert(db.Text("VDD", db.Trans(width // 2, height // 2)))
+    return cell
+
+
+def ring_boxes(hole=HOLE, width=RING_WIDTH):
+    outer = hole.enlarged(width, width)
+    return [db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+            db.Box(outer.left, hole.top, outer.right, outer.top),
+            db.Box(outer.left, outer.bottom, hole.left, outer.top),
+            db.Box(hole.right, outer.bottom, outer.right, outer.top)]
+
+
+def draw_ring(layout, top, gap=None, metal=True, cuts=True, inner=False):
+    activ = db.Region()
+    for box in ring_boxes():
+        activ.insert(box)
+    implant = db.Region(HOLE.enlarged(RING_WIDTH + 150, RING_WIDTH + 150)) - db.Region(HOLE.enlarged(-150, -150))
+    slit = db.Region(db.Box(GAP_X, HOLE.bottom - 2 * RING_WIDTH, GAP_X + 5, HOLE.bottom + RING_WIDTH))
+    if gap == "activ":
+        activ -= slit
+    if gap == "implant":
+        implant -= slit
+    if gap == "corner":
+        outer = HOLE.enlarged(RING_WIDTH, RING_WIDTH)
+        activ -= db.Region(db.Box(outer.left, HOLE.top, HOLE.left, outer.top))
+
+    # Second, smaller ring around XM5
+    if inner:
+        small = db.Box(19900, -100, 41100, 6100)
+        frame = db.Region(small.enlarged(200, 200)) - db.Region(small)
+        activ = frame + activ if inner == "first" else activ + frame
+        implant += db.Region(small.enlarged(300, 300))
+
+    if gap != "no implant":
+        top.shapes(layout.layer(14, 0)).insert(implant)
+    top.shapes(layout.layer(1, 0)).insert(activ)
+
+    # Without metal, the top side is left bare
+    boxes = ring_boxes() if metal else ring_boxes()[:1] + ring_boxes()[2:]
+    for box in boxes:
+        top.shapes(layout.layer(8, 0)).insert(box)
+    if cuts:
+        y = HOLE.bottom + 200 if cuts == "inside" else HOLE.bottom - 330
+        for x in range(1000, 72000, 5000):
+            top.shapes(layout.layer(6, 0)).insert(db.Box(x, y, x + 160, y + 160))
+
+
+def draw_ground(layout, top, name, level=3):
+    """Via stack from the ring's left side up to a labelled strap outside it on one metal level."""
+    vias = (19, 29, 49, 66)[:level - 1]
+    metals = (10, 30, 50, 67)[:level - 1]
+    for layer in vias:
+        top.shapes(layout.layer(layer, 0)).insert(db.Box(-345, 15000, -155, 15190))
+    for layer in metals:
+        top.shapes(layout.layer(layer, 0)).insert(db.Box(-480, 14900, -20, 15290))
+    if metals:
+        top.shapes(layout.layer(metals[-1], 0)).insert(db.Box(-4000, 14900, -20, 15290))
+    if name:
+        text_layer = metals[-1] if metals else 8
+        top.shapes(layout.layer(text_layer, 25)).insert(db.Text(name, db.Trans(-3000 if metals else -250, 15100)))
+
+
+def write(path, places=None, reverse=False, gap=None, ground="VSS", level=3,
+          metal=True, cuts=True, inner=False):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("preamp")
+    places = placement() if places is None else places
+    items = list(places.items()) if isinstance(places, dict) else places
+    for name, (cell, x, y) in reversed(items) if reverse else items:
+        instance = top.insert(db.CellInstArray(device_cell(layout, cell).cell_index(), db.Trans(x, y)))
+        if name is not None:
+            instance.set_property(1, name)
+    draw_ring(layout, top, gap, metal, cuts, inner)
+    draw_ground(layout, top, ground, level)
+    layout.write(str(path))
+    return path
+
+
+def rows_of(path, **options):
+    return {name: (passed, text) for name, passed, text in check(path, **options)}
+
+
+def failures(path, **options):
+    return {name: text for name, passed, text in check(path, **options) if not passed}
+
+
+@pytest.fixture
+def good(tmp_path):
+    return write(tmp_path / "preamp.gds")
+
+
+# ----------------------------------------------------------------------------
+# Good layout
+# ----------------------------------------------------------------------------
+
+def test_good_layout_passes(good):
+    rows = rows_of(good)
+    assert all(passed for passed, _ in rows.values())
+    assert rows["devices"][1] == "17 named instances in preamp"
+    assert rows["dummies of M0"][1] == "DM0L 0.42 um left, DM0R 0.42 um right, nmos_w4_l0p13_nf1"
+    assert rows["feedback row"][1] == "D C B C A C B C B C C D, rppd_w1_l19p19"
+    assert rows["guard ring"][1] == "closed, 74.0 x 33.0 um, on VSS, encloses 17 devices, 15 contacts"
+
+
+def test_good_layout_exits_zero(good, capsys):
+    assert main(["--gds", str(good), "--cell", "preamp", "--order", ORDER]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[-1] == "layout check: pass"
+    assert "feedback row: D C B C A C B C B C C D" in out
+
+
+def test_insertion_order_changes_nothing(tmp_path):
+    forward = check(write(tmp_path / "forward.gds"))
+    backward = check(write(tmp_path / "backward.gds", reverse=True))
+    assert forward == backward and all(passed for _, passed, _ in backward)
+
+
+def test_name_property_survives_write_and_read(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("preamp")
+    instance = top.insert(db.CellInstArray(device_cell(layout, INPUT).cell_index(), db.Trans(0, 0)))
+    instance.set_property(1, "XM0")
+    layout.write(str(tmp_path / "round.gds"))
+
+    again = db.Layout()
+    again.read(str(tmp_path / "round.gds"))
+    assert [item.property(1) for item in again.cell("preamp").each_inst()] == ["XM0"]
+
+
+@pytest.mark.parametrize("level", [1, 2, 5])
+def test_label_on_any_metal_level_is_found(tmp_path, level):
+    assert failures(write(tmp_path / "preamp.gds", level=level)) == {}
+    found = failures(write(tmp_path / "vdd.gds", ground="VDD", level=level))
+    assert found == {"guard ring": "ring net carries VDD, not VSS alone"}
+
+
+def test_unnamed_instance_fails(tmp_path):
+    places = {**placement(), None: (DUMMY, 42500, 0)}
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"devices": "1 instances without a name: nmos_w4_l0p13_nf1 (1)"}
+
+
+def test_unnamed_instance_counts_for_the_ring(tmp_path):
+    places = {**placement(), None: (DUMMY, 42500, 30000)}
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found["guard ring"] == "ring leaves unnamed nmos_w4_l0p13_nf1 outside"
+
+
+def test_name_given_twice_fails(tmp_path):
+    places = [*placement().items(), ("XM5", (DUMMY, 42500, 0))]
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"devices": "names given twice: XM5"}
+
+
+# ----------------------------------------------------------------------------
+# Dummies of M0
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["DM0L", "DM0R"])
+def test_missing_dummy_fails(tmp_path, name):
+    places = placement()
+    del places[name]
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert list(found) == ["dummies of M0"] and f"{name} missing" in found["dummies of M0"]
+
+
+@pytest.mark.parametrize("name", ["DM0L", "DM0R"])
+@pytest.mark.parametrize("cell, message", [
+    ("nmos_w4_l0p5_nf1", "length 0.5 um, XM0 0.13 um"),
+    ("nmos_w2_l0p13_nf1", "width 2 um, XM0 4 um"),
+    ("pmos_w4_l0p13_nf1", "is not an nMOS cell"),
+])
+def test_wrong_dummy_cell_fails(tmp_path, name, cell, message):
+    places = placement()
+    _, x, y = places[name]
+    places[name] = (cell, x, y)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert list(found) == ["dummies of M0"] and message in found["dummies of M0"]
+
+
+@pytest.mark.parametrize("name, sign", [("DM0L", -1), ("DM0R", 1)])
+@pytest.mark.parametrize("gap, passes", [(1000, True), (1005, False), (0, True), (-1000, True), (-1005, False)])
+def test_dummy_gap_bounds(tmp_path, name, sign, gap, passes):
+    places = placement()
+    cell, x, y = places[name]
+    places[name] = (cell, x + sign * (gap - 420), y)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert (found == {}) == passes
+    if not passes:
+        assert list(found) == ["dummies of M0"] and name in found["dummies of M0"]
+
+
+@pytest.mark.parametrize("name", ["DM0L", "DM0R"])
+def test_dummy_off_the_bottom_fails(tmp_path, name):
+    places = placement()
+    cell, x, y = places[name]
+    places[name] = (cell, x, y + 5)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found["dummies of M0"] == f"{name} bottom at 0.005 um, XM0 at 0 um"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_dummies_on_the_wrong_sides_fail(tmp_path, reverse):
+    places = placement()
+    places["DM0L"], places["DM0R"] = places["DM0R"], places["DM0L"]
+    found = failures(write(tmp_path / "preamp.gds", places, reverse=reverse))
+    assert "DM0L is not left of XM0" in found["dummies of M0"]
+    assert "DM0R is not right of XM0" in found["dummies of M0"]
+
+
+def test_device_between_dummy_and_input_fails(tmp_path):
+    places = {**placement(), "XM8": (DUMMY, 2500, 4000)}
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found["dummies of M0"] == "XM8 between DM0L and XM0"
+
+
+# ----------------------------------------------------------------------------
+# Feedback row
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [
+    "BCCACBCBCC",   # C and B neighbours
+    "BBCACBCCCC",   # C and B far apart
+    "CBCCABCBCC",   # A and C neighbours
+    "CBCCCBCBCA",   # A and C far apart
+])
+def test_swapped_feedback_units_fail(tmp_path, order):
+    found = failures(write(tmp_path / "preamp.gds", placement(order)))
+    assert list(found) == ["feedback row"]
+    assert found["feedback row"] == (f"order D {' '.join(order)} D, expected D {' '.join(ORDER)} D")
+
+
+def test_other_order_passes_when_asked_for(tmp_path):
+    path = write(tmp_path / "preamp.gds", placement("BCCACBCBCC"))
+    assert failures(path, order="BCCACBCBCC") == {}
+
+
+def test_units_of_one_letter_may_trade_places(tmp_path):
+    places = placement()
+    places["XRFC1"], places["XRFC6"] = places["XRFC6"], places["XRFC1"]
+    assert failures(write(tmp_path / "preamp.gds", places)) == {}
+
+
+@pytest.mark.parametrize("name", ["DRFL", "DRFR"])
+def test_missing_feedback_dummy_fails(tmp_path, name):
+    places = placement()
+    del places[name]
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert list(found) == ["feedback row"]
+    assert found["feedback row"].startswith(f"{name} missing; order ")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_feedback_dummies_on_the_wrong_ends_fail(tmp_path, reverse):
+    places = placement()
+    places["DRFL"], places["DRFR"] = places["DRFR"], places["DRFL"]
+    found = failures(write(tmp_path / "preamp.gds", places, reverse=reverse))
+    assert found["feedback row"] == "DRFL is not at the left end; DRFR is not at the right end"
+
+
+@pytest.mark.parametrize("name", ["DRFL", "DRFR"])
+def test_feedback_dummy_of_another_cell_fails(tmp_path, name):
+    places = placement()
+    _, x, y = places[name]
+    places[name] = ("rppd_w1_l18p6", x, y)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found["feedback row"] == f"{name} cell rppd_w1_l18p6, units rppd_w1_l19p19"
+
+
+@pytest.mark.parametrize("name", ["DRFL", "XRFC1", "XRFC6", "DRFR"])
+def test_feedback_unit_off_the_row_fails(tmp_path, name):
+    places = placement()
+    cell, x, y = places[name]
+    places[name] = (cell, x, y - 5)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found["feedback row"] == f"{name} bottom at 9.995 um, row at 10 um"
+
+
+def test_device_inside_feedback_row_fails(tmp_path):
+    places = {**placement(), "XM8": (DUMMY, 16000, 22000)}
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found["feedback row"] == "XM8 inside the feedback row"
+
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+
+# A 5 nm gap in Activ or pSD, or a ring joined only at a corner point
+@pytest.mark.parametrize("gap", ["activ", "implant", "corner"])
+def test_open_ring_fails(tmp_path, gap):
+    found = failures(write(tmp_path / "preamp.gds", gap=gap))
+    assert found == {"guard ring": "no closed p+ ring in preamp (Activ within pSD has no hole)"}
+
+
+def test_ring_without_implant_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", gap="no implant"))
+    assert found == {"guard ring": "no shapes on pSD (14/0) in preamp itself"}
+
+
+def test_ring_on_vdd_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", ground="VDD"))
+    assert found == {"guard ring": "ring net carries VDD, not VSS alone"}
+
+
+def test_ring_without_label_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", ground=None))
+    assert found == {"guard ring": "ring net carries no label"}
+
+
+def test_ring_shorted_to_vdd_through_a_device_fails(tmp_path):
+    places = {**placement(), "XM9": ("pmos_w4_l0p13_nf1", HOLE.right - 1500, HOLE.top - 6000)}
+    path = write(tmp_path / "preamp.gds", places)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("preamp")
+    for instance in top.each_inst():
+        if instance.property(1) == "XM9":
+            centre = instance.bbox().center()
+            top.shapes(layout.layer(8, 25)).insert(db.Text("VDD", db.Trans(centre.x, centre.y)))
+    layout.write(str(path))
+    found = failures(path)
+    assert found == {"guard ring": "ring net carries VDD, VSS, not VSS alone"}
+
+
+def test_terminal_labels_inside_device_cells_name_no_net(tmp_path):
+    places = {**placement(), "XM9": ("pmos_w4_l0p13_nf1", HOLE.right - 1500, HOLE.top - 6000)}
+    assert failures(write(tmp_path / "preamp.gds", places)) == {}
+
+
+@pytest.mark.parametrize("name, x, y", [("XC1", 48000, 0), ("XM9", 80000, 0), ("XM9", 1000, -3000)])
+def test_ring_leaving_a_device_outside_fails(tmp_path, name, x, y):
+    places = {**placement(), name: (CAPACITOR if name == "XC1" else DUMMY, x, y)}
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert list(found) == ["guard ring"] and found["guard ring"] == f"ring leaves {name} outside"
+
+
+def test_bare_ring_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", metal=False))
+    assert found == {"guard ring": "Metal1 leaves 36.500 um2 of the ring's Activ bare"}
+
+
+@pytest.mark.parametrize("cuts, message", [(False, "no shapes on Cont (6/0) in preamp itself"),
+                                            ("inside", "no Cont on the ring")])
+def test_ring_without_contacts_fails(tmp_path, cuts, message):
+    found = failures(write(tmp_path / "preamp.gds", cuts=cuts))
+    assert found == {"guard ring": message}
+
+
+@pytest.mark.parametrize("inner", ["first", "last"])
+def test_smaller_ring_inside_does_not_hide_the_block_ring(tmp_path, inner):
+    rows = rows_of(write(tmp_path / "preamp.gds", inner=inner))
+    assert rows["guard ring"] == (True, "closed, 74.0 x 33.0 um, on VSS, encloses 17 devices, 15 contacts")
+
+
+# ----------------------------------------------------------------------------
+# Unreadable input and exit status
+# ----------------------------------------------------------------------------
+
+def test_missing_file_exits_two(tmp_path, capsys):
+    assert main(["--gds", str(tmp_path / "absent.gds")]) == 2
+    assert "not found" in capsys.readouterr().err
+
+
+def test_random_bytes_exit_two(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(1).randbytes(4096))
+    assert main(["--gds", str(path)]) == 2
+    assert "not readable" in capsys.readouterr().err
+
+
+def test_truncated_file_exits_two(good, capsys):
+    good.write_bytes(good.read_bytes()[:300])
+    assert main(["--gds", str(good)]) == 2
+    assert "not readable" in capsys.readouterr().err
+
+
+def test_missing_top_cell_fails(good):
+    with pytest.raises(LayoutCheckError, match=r"no cell amplifier \(top cells: preamp\)"):
+        check(good, cell="amplifier")
+    assert main(["--gds", str(good), "--cell", "amplifier"]) == 2
+
+
+def test_failure_exits_one_with_every_reason(tmp_path, capsys):
+    places = placement("BCCACBCBCC")
+    del places["DM0R"]
+    assert main(["--gds", str(write(tmp_path / "preamp.gds", places, ground="VDD"))]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-4:] == ["layout check: FAIL (3)",
+                          "  dummies of M0: DM0R missing",
+                          "  feedback row: order D B C C A C B C B C C D, expected D C B C A C B C B C C D",
+                          "  guard ring: ring net carries VDD, not VSS alone"]
+
+
+def test_order_of_other_letters_is_refused(good):
+    with pytest.raises(SystemExit) as stop:
+        main(["--gds", str(good), "--order", "CBCDC"])
+    assert stop.value.code == 2
+    with pytest.raises(ValueError):
+        check(good, order="cbc")
+    with pytest.raises(ValueError):
+        check(good, order=ORDER + "\n")
+
+
+def test_report_of_passing_rows():
+    assert report([("devices", True, "2 named instances in preamp")]) == (
+        "devices: 2 named instances in preamp\nlayout check: pass\n")
