@@ -14,6 +14,7 @@ from sylph.layout.check import ORDER, LayoutCheckError, check, main, report
 INPUT = "nmos_w4_l0p13_nf22"
 DUMMY = "nmos_w4_l0p13_nf1"
 LOAD = "pmos_w4_l0p5_nf40"
+MIRROR = "pmos_w4_l0p5_nf2"
 UNIT = "rppd_w1_l19p19"
 CAPACITOR = "cmim_w25_l25"
 
@@ -44,7 +45,7 @@ def unit_names(order):
 
 def placement(order=ORDER):
     places = {"DM0L": (DUMMY, 1500, 0), "XM0": (INPUT, 3420, 0), "DM0R": (DUMMY, 15840, 0),
-              "XM5": (LOAD, 20000, 0), "XC1": (CAPACITOR, 45000, 0)}
+              "XM5": (LOAD, 20000, 0), "XM6": (MIRROR, 41000, 0), "XC1": (CAPACITOR, 45000, 0)}
     for index, name in enumerate(["DRFL", *unit_names(order), "DRFR"]):
         places[name] = (UNIT, 1000 + 3000 * index, 10000)
     return places
@@ -129,8 +130,25 @@ def draw_ground(layout, top, name, level=3):
         top.shapes(layout.layer(text_layer, 25)).insert(db.Text(name, db.Trans(-3000 if metals else -250, 15100)))
 
 
+def draw_well(layout, top, well="whole", supply="VDD", gap=False):
+    """NWell over XM5 and XM6, an n+ ring of Activ without pSD round both, labelled on Metal1."""
+    outline = db.Box(20000, 0, 43000, 6000)
+    if well:
+        cover = outline.enlarged(700, 700) if well == "whole" else db.Box(19300, -700, 41000, 6700)
+        top.shapes(layout.layer(31, 0)).insert(cover)
+    hole = outline.enlarged(300, 300)
+    ring = db.Region(hole.enlarged(300, 300)) - db.Region(hole)
+    if gap:
+        ring -= db.Region(db.Box(30000, hole.top - 100, 30005, hole.top + 400))
+    top.shapes(layout.layer(1, 0)).insert(ring)
+    top.shapes(layout.layer(8, 0)).insert(ring)
+    top.shapes(layout.layer(6, 0)).insert(db.Box(25000, hole.bottom - 230, 25160, hole.bottom - 70))
+    if supply:
+        top.shapes(layout.layer(8, 25)).insert(db.Text(supply, db.Trans(25000, hole.bottom - 150)))
+
+
 def write(path, places=None, reverse=False, gap=None, ground="VSS", level=3,
-          metal=True, cuts=True, inner=False):
+          metal=True, cuts=True, inner=False, well="whole", supply="VDD", well_gap=False):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("preamp")
@@ -142,6 +160,7 @@ def write(path, places=None, reverse=False, gap=None, ground="VSS", level=3,
             instance.set_property(1, name)
     draw_ring(layout, top, gap, metal, cuts, inner)
     draw_ground(layout, top, ground, level)
+    draw_well(layout, top, well, supply, well_gap)
     layout.write(str(path))
     return path
 
@@ -166,10 +185,11 @@ def good(tmp_path):
 def test_good_layout_passes(good):
     rows = rows_of(good)
     assert all(passed for passed, _ in rows.values())
-    assert rows["devices"][1] == "17 named instances in preamp"
+    assert rows["devices"][1] == "18 named instances in preamp"
     assert rows["dummies of M0"][1] == "DM0L 0.42 um left, DM0R 0.42 um right, nmos_w4_l0p13_nf1"
     assert rows["feedback row"][1] == "D C B C A C B C B C C D, rppd_w1_l19p19"
-    assert rows["guard ring"][1] == "closed, 74.0 x 33.0 um, on VSS, encloses 17 devices, 15 contacts"
+    assert rows["guard ring"][1] == "closed, 74.0 x 33.0 um, on VSS, encloses 18 devices, 15 contacts"
+    assert rows["n-well of M5 and M6"][1] == "XM5, XM6 in one n-well, n+ ring 24.2 x 7.2 um, on VDD"
 
 
 def test_good_layout_exits_zero(good, capsys):
@@ -217,9 +237,9 @@ def test_unnamed_instance_counts_for_the_ring(tmp_path):
 
 
 def test_name_given_twice_fails(tmp_path):
-    places = [*placement().items(), ("XM5", (DUMMY, 42500, 0))]
+    places = [*placement().items(), ("XC1", (DUMMY, 60000, 20000))]
     found = failures(write(tmp_path / "preamp.gds", places))
-    assert found == {"devices": "names given twice: XM5"}
+    assert found == {"devices": "names given twice: XC1"}
 
 
 # ----------------------------------------------------------------------------
@@ -410,7 +430,7 @@ def test_bare_ring_fails(tmp_path):
     assert found == {"guard ring": "Metal1 leaves 36.500 um2 of the ring's Activ bare"}
 
 
-@pytest.mark.parametrize("cuts, message", [(False, "no shapes on Cont (6/0) in preamp itself"),
+@pytest.mark.parametrize("cuts, message", [(False, "no Cont on the ring"),
                                             ("inside", "no Cont on the ring")])
 def test_ring_without_contacts_fails(tmp_path, cuts, message):
     found = failures(write(tmp_path / "preamp.gds", cuts=cuts))
@@ -420,7 +440,7 @@ def test_ring_without_contacts_fails(tmp_path, cuts, message):
 @pytest.mark.parametrize("inner", ["first", "last"])
 def test_smaller_ring_inside_does_not_hide_the_block_ring(tmp_path, inner):
     rows = rows_of(write(tmp_path / "preamp.gds", inner=inner))
-    assert rows["guard ring"] == (True, "closed, 74.0 x 33.0 um, on VSS, encloses 17 devices, 15 contacts")
+    assert rows["guard ring"] == (True, "closed, 74.0 x 33.0 um, on VSS, encloses 18 devices, 15 contacts")
 
 
 # ----------------------------------------------------------------------------
@@ -475,3 +495,29 @@ def test_order_of_other_letters_is_refused(good):
 def test_report_of_passing_rows():
     assert report([("devices", True, "2 named instances in preamp")]) == (
         "devices: 2 named instances in preamp\nlayout check: pass\n")
+
+
+# ----------------------------------------------------------------------------
+# n-well of M5 and M6
+# ----------------------------------------------------------------------------
+
+def test_m6_outside_the_well_of_m5_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", well="part"))
+    assert set(found) == {"n-well of M5 and M6"}
+    assert "XM6 is not inside XM5's n-well" in found["n-well of M5 and M6"]
+
+
+def test_well_ring_with_a_gap_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", well_gap=True))
+    assert found == {"n-well of M5 and M6": "no closed n+ ring of preamp round XM5, XM6"}
+
+
+@pytest.mark.parametrize("supply, text", [("VSS", "VSS"), (None, "no label")])
+def test_well_ring_not_on_vdd_fails(tmp_path, supply, text):
+    found = failures(write(tmp_path / "preamp.gds", supply=supply))
+    assert found == {"n-well of M5 and M6": f"n+ ring net carries {text}, not VDD alone"}
+
+
+def test_no_nwell_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", well=None))
+    assert found == {"n-well of M5 and M6": "no NWell (31/0) in the layout"}

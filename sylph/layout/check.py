@@ -1,5 +1,5 @@
 # ============================================================================
-# check.py   dummies, feedback interleaving and guard ring in the GDS
+# check.py   dummies, feedback row, guard ring and n-well in the GDS
 # ============================================================================
 
 import argparse
@@ -29,6 +29,9 @@ TEXTS = {(8, 0): (8, 25), (10, 0): (10, 25), (30, 0): (30, 25), (50, 0): (50, 25
 NAME_KEY = 1
 ORDER = "CBCACBCBCC"
 GROUND = "VSS"
+SUPPLY = "VDD"
+NWELL = (31, 0)
+WELL_DEVICES = ("XM5", "XM6")
 
 INPUT_DEVICE = "XM0"
 LEFT_DUMMY = "DM0L"
@@ -361,6 +364,54 @@ def check_ring(layout, top, placed):
     return ", ".join(found), reasons
 
 
+def check_well(layout, top, placed):
+    """M5 and M6 in one n-well, inside a closed n+ ring of the top cell on VDD."""
+    dbu = layout.dbu
+    members = {device.name: device for device in placed if device.name in WELL_DEVICES}
+    absent = [name for name in WELL_DEVICES if name not in members]
+    if absent:
+        return "", [f"no instance {', '.join(absent)}"]
+    wells = shapes(layout, top, NWELL, flat=True)
+    if wells is None or wells.is_empty():
+        return "", ["no NWell (31/0) in the layout"]
+    reasons = []
+    first = members[WELL_DEVICES[0]]
+    holding = [polygon for polygon in wells.each() if (db.Region(first.box) - db.Region(polygon)).is_empty()]
+    if not holding:
+        reasons.append(f"no n-well holds {first.name} whole")
+    else:
+        well = db.Region(holding[0])
+        for name in WELL_DEVICES[1:]:
+            if not (db.Region(members[name].box) - well).is_empty():
+                reasons.append(f"{name} is not inside {first.name}'s n-well")
+
+    own = {spec: shapes(layout, top, spec) for spec in (ACTIV, PSD, METAL1, CONT)}
+    activ = (own[ACTIV] or db.Region()) - (own[PSD] or db.Region())
+    activ.min_coherence = True
+    activ = activ.merged()
+    # The smallest ring round both, so that a larger ring outside cannot stand in
+    rings = [polygon for polygon in activ.each() for index in range(polygon.holes())
+             if all((db.Region(device.box) - hole_region(polygon, index)).is_empty() for device in members.values())]
+    if not rings:
+        return "", reasons + [f"no closed n+ ring of {top.name} round {', '.join(WELL_DEVICES)}"]
+    polygon = min(rings, key=lambda item: item.area())
+    ring_region = db.Region(polygon)
+    box = polygon.bbox()
+    found = [f"{', '.join(WELL_DEVICES)} in one n-well", f"n+ ring {box.width() * dbu:.1f} x {box.height() * dbu:.1f} um"]
+    if not (ring_region - wells).is_empty():
+        reasons.append("the n+ ring leaves the n-well")
+    if own[METAL1] is None or not (ring_region - own[METAL1]).is_empty():
+        reasons.append("Metal1 leaves the n+ ring bare")
+    if own[CONT] is None or own[CONT].inside(ring_region).is_empty():
+        reasons.append("no Cont on the n+ ring")
+    names = labels(layout, top, trace(layout, top, ring_region))
+    if names == {SUPPLY}:
+        found.append(f"on {SUPPLY}")
+    else:
+        reasons.append(f"n+ ring net carries {', '.join(sorted(names)) or 'no label'}, not {SUPPLY} alone")
+    return ", ".join(found), reasons
+
+
 # ----------------------------------------------------------------------------
 # Check and report
 # ----------------------------------------------------------------------------
@@ -377,6 +428,7 @@ def check(path, cell="preamp", order=ORDER):
         ("dummies of M0", check_dummies(placed, layout.dbu)),
         ("feedback row", check_feedback(placed, order, layout.dbu)),
         ("guard ring", check_ring(layout, top, placed)),
+        ("n-well of M5 and M6", check_well(layout, top, placed)),
     ]
     return [(name, not reasons, "; ".join(reasons) if reasons else found) for name, (found, reasons) in results]
 

@@ -25,6 +25,11 @@ RESISTOR_ROW = ("DRFL", "FEEDBACK", "DRFR", "R1", "R_b", "R_x", "R_aux6", "R_ref
 INTERLEAVE = {(1, 3, 6): "CBCACBCBCC"}
 
 GATE_DUMMIES = {"DM0L": "left", "DM0R": "right"}
+
+# M5 and M6 abut, so that M6 sits in M5's n-well; one n-well guard ring on VDD
+# holds both. M5's gate tap column moves to its left, away from M6.
+SHARED_WELL = ("M5", "M6")
+TAP_LEFT = ("DM0L", "M5")
 UNIT_DUMMIES = ("DRFL", "DRFR")
 GATE_AT_ENDS = ("M0",)
 

@@ -13,7 +13,7 @@ from sylph.layout import floorplan
 from sylph.layout.rules import (METAL, VIA, TEXT, PIN, TOP_VIA1, TOP_METAL1, BOUNDARY, VIA_SIZE, VIA_HALF,
                                  END, STUB_WIDTH, PAD_WIDTH, PAD_LENGTH, TRACK_WIDTH, TRACK_SPACE,
                                  POWER_WIDTH, VIA_SPACE, VIA_SPACE_ARRAY, VIA_ENCLOSURE, WIDE_WIDTH,
-                                 WIDE_RESISTOR, WIDE_DROP, CELL_GAP, DUMMY_GAP, RES_GAP, FEED_GAP, MARGIN,
+                                 WIDE_RESISTOR, WIDE_DROP, CELL_GAP, DUMMY_GAP, WELL_GAP, NWELL, WELL_CLEARANCE, WELL_ENCLOSURE, RES_GAP, FEED_GAP, MARGIN,
                                  ACTIV, CONT, PSD, RING_WIDTH, RING_CLEARANCE, RING_PSD, CONT_SIZE,
                                  CONT_PITCH, STRAP_PITCH, NAME_PROPERTY, MIN_TRACK, LayoutError)
 
@@ -213,6 +213,9 @@ class Builder:
         self.transistors, self.resistors, self.order = floorplan.rows(subcircuit)
         self.gate_device = subcircuit.device(instance_name("M0"))
         self.gate_at_ends = {instance_name(role) for role in floorplan.GATE_AT_ENDS}
+        self.shared_well = [instance_name(role) for role in floorplan.SHARED_WELL]
+        self.tap_left = {name if name in floorplan.GATE_DUMMIES else instance_name(name)
+                         for name in floorplan.TAP_LEFT}
         self.check_ports()
         self.load_cells(cell_dir)
 
@@ -243,6 +246,15 @@ class Builder:
         self.placed[device.name] = (cell, shift)
         return shift
 
+    def gap(self, name, following):
+        pair = {name, following}
+        if self.gate_device.name in pair and pair & set(floorplan.GATE_DUMMIES):
+            return DUMMY_GAP
+        shared = len(pair & set(self.shared_well))
+        if shared == 2:
+            return 0
+        return WELL_GAP if shared == 1 else CELL_GAP
+
     def at(self, device_name, box):
         return box.transformed(self.placed[device_name][1])
 
@@ -263,9 +275,7 @@ class Builder:
         for device, following in zip(transistors, transistors[1:] + [None]):
             cell = self.cell_of(device)
             self.place(device, x, 0)
-            pair = {device.name, following.name if following else ""}
-            close = any(name in pair for name in floorplan.GATE_DUMMIES) and self.gate_device.name in pair
-            x += cell.bbox.width() + (DUMMY_GAP if close else CELL_GAP)
+            x += cell.bbox.width() + self.gap(device.name, following.name if following else "")
         row_m_right = x
         row_m_top = max(self.cell_of(d).bbox.height() for d in transistors)
 
@@ -396,6 +406,7 @@ class Builder:
             x = left + 300 if port in channel.ports else (left + right_end) // 2
             self.canvas.label(4, port, x, channel.track_y(port))
 
+        self.well_ring(supply_y)
         self.guard_ring(ground_y, feed_ground, right)
         bbox = self.top.bbox()
         self.canvas.box(BOUNDARY, bbox.left, bbox.bottom, bbox.right, bbox.top)
@@ -422,6 +433,30 @@ class Builder:
 
         for x in range(bus_left + STRAP_PITCH // 2, bus_right - 1000, STRAP_PITCH):
             self.canvas.metal(1, x - 1000, outer.bottom + middle, x + 1000, ground_y)
+
+    def well_ring(self, supply_y):
+        """One n-well over M5 and M6 with an n+ ring on VDD, joined to the supply bus below."""
+        outline = db.Box()
+        for name in self.shared_well:
+            cell, shift = self.placed[name]
+            outline += cell.bbox.transformed(shift)
+        inner = outline.enlarged(WELL_CLEARANCE, WELL_CLEARANCE)
+        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+        ring = db.Region(outer) - db.Region(inner)
+        for layer in (ACTIV, METAL[1]):
+            self.top.shapes(self.layout.layer(*layer)).insert(ring)
+        self.top.shapes(self.layout.layer(*NWELL)).insert(outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
+        middle = RING_WIDTH // 2
+        for y in (outer.bottom + middle, outer.top - middle):
+            for x in spread(outer.left + middle, outer.right - middle):
+                self.contact(x, y)
+        for x in (outer.left + middle, outer.right - middle):
+            for y in spread(inner.bottom + 200, inner.top - 200):
+                self.contact(x, y)
+        bus_top = supply_y + 750
+        if not outer.bottom < bus_top <= inner.bottom:
+            raise LayoutError("the n-well ring's lower side misses the supply bus")
+        self.canvas.via_array(1, outer.left, outer.bottom, outer.right, bus_top)
 
     def contact(self, x, y):
         half = CONT_SIZE // 2
@@ -472,8 +507,12 @@ class Builder:
                 self.canvas.metal(2, x - END, bar.bottom, x + END, bar.top)
                 mid.drops_below.append(Drop(gate, x, y_bar, 5, 2, device=device.name))
         else:
-            tap = outline.right + 700
-            self.canvas.metal(2, bar.right - 100, bar.bottom, tap + END, bar.top)
+            if device.name in self.tap_left:
+                tap = outline.left - 700
+                self.canvas.metal(2, tap - END, bar.bottom, bar.left + 100, bar.top)
+            else:
+                tap = outline.right + 700
+                self.canvas.metal(2, bar.right - 100, bar.bottom, tap + END, bar.top)
             # Vias on the bar keep clear of its ends, which sit over the outer strips.
             for x in [tap] + down_x[1:-1][::2]:
                 mid.drops_below.append(Drop(gate, x, y_bar, 5, 2, device=device.name))

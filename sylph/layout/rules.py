@@ -35,6 +35,7 @@ WIDE_RESISTOR = 2000         # rppd of this width or more gets a wide drop
 WIDE_DROP = 2000
 CELL_GAP = 2400              # room for a gate tap column right of each MOS
 DUMMY_GAP = 600              # between M0 and its dummies, rings 0.66 um apart
+WELL_GAP = 4400              # beside the shared n-well: a tap column and the well ring
 RES_GAP = 1000
 FEED_GAP = 2000
 MARGIN = 800                 # rows to the first and last track
@@ -50,6 +51,11 @@ RING_PSD = 100               # pSD past Activ on both sides
 CONT_SIZE = 160
 CONT_PITCH = 340
 STRAP_PITCH = 20000          # Metal1 straps from the ground bus to the ring
+
+# n-well guard ring round M5 and M6: Activ in NWell, no pSD, under Metal1
+NWELL = (31, 0)
+WELL_CLEARANCE = 1000        # from the pMOS cells to the ring's inner edge
+WELL_ENCLOSURE = 400         # NWell past the ring's Activ
 
 # GDS property of each device instance that holds its name
 NAME_PROPERTY = 1
