@@ -83,7 +83,7 @@ Each finding of the design review is given below with its failing case, severity
      - Magic's generator puts drains outermost (D S D S D). A dummy tied to VSS at each end would short the drain of M0 to VSS, or stay a real device that LVS refuses.
      - Rework.
      - M0 is drawn with the drain terminal of the generator on VSS. VSS is then outermost and each dummy is shorted.
-     - Step 1 draws M0 this way, and LVS passes in the sign-off run on commit d87b7f6. The first cut has no dummies yet. The dummies and the layout check (sylph.layout_check) come with the layout step.
+     - Step 1 draws M0 this way, and LVS passes in the sign-off run on commit d87b7f6. The layout step draws a one-finger dummy at each end of M0 as a cell of its own with every terminal on VSS; LVS drops them (the run on commit 9688881 in ``doc/layout.rst``, section 2), and ``make layout-check`` confirms both in CI.
    * - 11
      - At code 000 the plan draws S_rst at minimum size. M0 still carries I_R1 there, so gm0 is about 3 mS and the channel still amplifies with S_rst as its feedback resistor. ``make design-cases`` (tt, the first cut with M5's gate on VDD and S_rst from IN to FB) gives 12.1 mV at 8 fC and 38.1 mV at 25 fC for a 0.15 um switch (6.7 kOhm), like a hit on an enabled channel. A 4 um switch (349 Ohm, close to 1/gm0 = 329 Ohm) gives 0.03 mV, and a 10 um switch (125 Ohm) gives none.
      - Rework.

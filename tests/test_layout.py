@@ -168,8 +168,35 @@ def test_gate_of_m0_dropped_only_at_its_bar_ends(built):
     builder, _, _ = built
     cell, shift = builder.placed["XM0"]
     bar = cell.terminal("G").box.transformed(shift)
-    layout = builder.layout
-    via = layout.find_layer(29, 0)
-    cuts = [shape.bbox().center().x for shape in builder.top.shapes(via).each()
-            if bar.bottom <= shape.bbox().center().y <= bar.top and bar.left - 500 <= shape.bbox().center().x <= bar.right + 500]
-    assert sorted(set(cuts)) == [bar.left, bar.right]
+    via = builder.layout.find_layer(29, 0)
+    cuts = [shape.bbox().center() for shape in builder.top.shapes(via).each()]
+    above = [point.x for point in cuts if bar.bottom <= point.y <= bar.bottom + 800
+             and bar.left - 1000 <= point.x <= bar.right + 1000]
+    assert len(above) == 8
+    assert all(x < bar.left + 120 or x > bar.right - 120 for x in above)
+    assert sum(x < bar.left + 120 for x in above) == 4
+
+
+def test_input_pin_sits_below_m0_on_the_lower_edge(built):
+    builder, out, _ = built
+    source = db.Layout()
+    source.read(str(out))
+    top = source.top_cell()
+    texts = [shape.text for shape in top.shapes(source.find_layer(67, 25)).each() if shape.is_text()]
+    pins = [text for text in texts if text.string == "IN"]
+    assert len(pins) == 1
+    cell, shift = builder.placed["XM0"]
+    outline = cell.bbox.transformed(shift)
+    assert outline.left <= pins[0].x <= outline.left + 1500
+    assert pins[0].y < min(builder.placed[name][0].bbox.transformed(builder.placed[name][1]).bottom
+                           for name in builder.placed)
+
+
+def test_odd_finger_count_of_m0_refused(built, tmp_path):
+    _, _, cells = built
+    variant = cell()
+    gate = variant.device("XM0")
+    gate.params["ng"] = 21
+    gate.params["w"] = 84e-6
+    with pytest.raises(layout.LayoutError, match="21 fingers; an even count"):
+        layout.build(variant, tmp_path / "x.gds", cells, generate=False)

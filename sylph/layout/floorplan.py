@@ -36,8 +36,18 @@ GATE_AT_ENDS = ("M0",)
 GROUND = "VSS"
 SUPPLY = "VDD"
 
-# IN runs between two tracks of its own on VSS, so no other net lies beside it
+# In the channel above the transistors: IN lowest, between two tracks of its
+# own on VSS, so that no other net lies beside it; X next, so that its drops
+# from M0 and M5 cross few tracks; OUT with an empty lane on each side.
+LOWEST = ("X",)
 SHIELDED = {"IN": GROUND}
+SPACED = ("OUT",)
+
+# IN's pin sits on the lower edge, below M0's left gate tap, so that no track
+# lies in series between the detector and M0's gate; the other pins sit at the
+# left end of their tracks.
+PIN_BELOW = {"IN": "M0"}
+ROLE_OF = {instance_name("M0"): "M0"}
 
 # M0's and M5's currents (1.1 to 1.4 mA) flow through X and S5.
 WIDE_NETS = ("X", "S5")

@@ -13,9 +13,11 @@ from sylph.layout import floorplan
 from sylph.layout.rules import (METAL, VIA, TEXT, PIN, TOP_VIA1, TOP_METAL1, BOUNDARY, VIA_SIZE, VIA_HALF,
                                  END, STUB_WIDTH, PAD_WIDTH, PAD_LENGTH, TRACK_WIDTH, TRACK_SPACE,
                                  POWER_WIDTH, VIA_SPACE, VIA_SPACE_ARRAY, VIA_ENCLOSURE, WIDE_WIDTH,
-                                 WIDE_RESISTOR, WIDE_DROP, CELL_GAP, DUMMY_GAP, WELL_GAP, NWELL, WELL_CLEARANCE, WELL_ENCLOSURE, RES_GAP, FEED_GAP, MARGIN,
-                                 ACTIV, CONT, PSD, RING_WIDTH, RING_CLEARANCE, RING_PSD, CONT_SIZE,
-                                 CONT_PITCH, STRAP_PITCH, NAME_PROPERTY, MIN_TRACK, LayoutError)
+                                 WIDE_RESISTOR, WIDE_DROP, TAP_INNER, TAP_OUTER, TAP_REACH, TAP_HEIGHT,
+                                 CELL_GAP, DUMMY_GAP, WELL_GAP, NWELL, WELL_CLEARANCE, WELL_ENCLOSURE,
+                                 RES_GAP, FEED_GAP, MARGIN, ACTIV, CONT, PSD, RING_WIDTH, RING_CLEARANCE,
+                                 RING_PSD, CONT_SIZE, CONT_PITCH, STRAP_PITCH, NAME_PROPERTY, MIN_TRACK,
+                                 LayoutError)
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -63,6 +65,12 @@ class Canvas:
             if level > low:
                 self.pad(level, x, y)
 
+    def stack_array(self, box, low, high):
+        """Via arrays from metal low to metal high over one box, padded in between."""
+        for level in range(low, high):
+            self.via_array(level, box.left, box.bottom, box.right, box.top)
+            self.metal(level + 1, box.left, box.bottom, box.right, box.top)
+
     def vline(self, level, x, y1, y2, width=STUB_WIDTH):
         self.metal(level, x - width // 2, min(y1, y2) - END, x + width // 2, max(y1, y2) + END)
 
@@ -108,6 +116,8 @@ class Channel:
     edge: object = None                               # x of the block's left edge for port tracks
     ports: tuple = ()
     shield: dict = field(default_factory=dict)        # net -> net of the tracks on both its sides
+    first: tuple = ()                                 # nets on lanes of their own above the shielded
+    spaced: tuple = ()                                # nets with an empty lane on both sides
     guards: list = field(default_factory=list)        # (track index, guard net, shielded net)
 
     def nets(self):
@@ -135,6 +145,15 @@ class Channel:
                     self.tracks[net] = len(lanes) - 1
                 else:
                     self.guards.append((len(lanes) - 1, guard, net))
+        for net in self.first:
+            if net in self.nets():
+                lanes.append([float("inf"), self.widths.get(net, TRACK_WIDTH)])
+                self.tracks[net] = len(lanes) - 1
+        for net in self.spaced:
+            if net in self.nets():
+                lanes += [[float("inf"), TRACK_WIDTH], [float("inf"), self.widths.get(net, TRACK_WIDTH)],
+                          [float("inf"), TRACK_WIDTH]]
+                self.tracks[net] = len(lanes) - 2
         ordered = sorted((n for n in self.nets() if n not in last and n not in self.tracks),
                          key=lambda n: self.span(n))
         for net in ordered:
@@ -174,8 +193,10 @@ class Channel:
             y = self.track_y(net)
             left, right = self.span(net)
             canvas.hline(4, y, left, right, self.widths.get(net, TRACK_WIDTH))
+        # Guard tracks run from the block's left edge, where they meet the ground column
         for y, _, net in self.guard_ys():
-            canvas.hline(4, y, *self.span(net))
+            left, right = self.span(net)
+            canvas.hline(4, y, left if self.edge is None else min(left, self.edge), right)
         for drop in self.drops_above + self.drops_below:
             y = self.track_y(drop.net)
             canvas.vline(drop.level, drop.x, drop.y, y, drop.width)
@@ -212,8 +233,14 @@ class Builder:
         self.supply = floorplan.SUPPLY
         self.transistors, self.resistors, self.order = floorplan.rows(subcircuit)
         self.gate_device = subcircuit.device(instance_name("M0"))
+        fingers = int(round(self.gate_device.params["ng"]))
+        if fingers % 2:
+            # With an odd count one outer strip is the drain, under a gate tap and beside a dummy.
+            raise LayoutError(f"{self.gate_device.name} has {fingers} fingers; an even count keeps VSS "
+                              f"on both outer strips")
         self.gate_at_ends = {instance_name(role) for role in floorplan.GATE_AT_ENDS}
         self.shared_well = [instance_name(role) for role in floorplan.SHARED_WELL]
+        self.pins_below = {}
         self.tap_left = {name if name in floorplan.GATE_DUMMIES else instance_name(name)
                          for name in floorplan.TAP_LEFT}
         self.check_ports()
@@ -281,7 +308,9 @@ class Builder:
 
         # Port tracks start at the block's left edge, where the pins sit
         mid = Channel("middle", edge=feed_ground - POWER_WIDTH // 2, shield=dict(floorplan.SHIELDED),
-                      ports=tuple(p for p in self.subcircuit.ports if p not in (self.ground, self.supply)))
+                      first=floorplan.LOWEST, spaced=floorplan.SPACED,
+                      ports=tuple(p for p in self.subcircuit.ports
+                                  if p not in (self.ground, self.supply, *floorplan.PIN_BELOW)))
         top = Channel("top")
         for net in floorplan.WIDE_NETS:
             mid.widths[net] = WIDE_WIDTH
@@ -396,8 +425,12 @@ class Builder:
         # Pins
         self.canvas.label(3, self.ground, feed_ground + 3000, ground_y)
         self.canvas.label(2, self.supply, feed_supply + 3000, supply_y)
+        for port, (x, top_y) in self.pins_below.items():
+            bottom_y = ground_y - POWER_WIDTH // 2
+            self.canvas.metal(5, x - TAP_OUTER // 2, bottom_y, x + TAP_OUTER // 2, top_y)
+            self.canvas.label(5, port, x, bottom_y + 300)
         for port in self.subcircuit.ports:
-            if port in (self.ground, self.supply):
+            if port in (self.ground, self.supply, *self.pins_below):
                 continue
             channel = mid if port in mid.tracks else top if port in top.tracks else None
             if channel is None:
@@ -501,11 +534,21 @@ class Builder:
             bottom["ground"].append((tap, y_bar, 3))
             self.canvas.cut(2, tap, y_bar)
         elif device.name in self.gate_at_ends:
-            # The bar's ends sit over the outer strips; the bar is lengthened there
-            # to enclose the vias, so no gate drop runs between the drain drops.
-            for x in (bar.left, bar.right):
-                self.canvas.metal(2, x - END, bar.bottom, x + END, bar.top)
-                mid.drops_below.append(Drop(gate, x, y_bar, 5, 2, device=device.name))
+            # Taps at the bar's two ends, over the outer strips, so that no gate drop
+            # runs between the drain drops. Each tap is a via array, because the
+            # gate's series resistance adds its noise to M0's. Metal2 reaches inwards
+            # to the gate contacts' pads beside the bar's end.
+            for x, outward in ((bar.left, -1), (bar.right, 1)):
+                left, right = sorted((x - outward * TAP_INNER, x + outward * TAP_OUTER))
+                box = db.Box(left, bar.bottom, right, bar.bottom + TAP_HEIGHT)
+                reach = sorted((x - outward * TAP_REACH, x + outward * TAP_OUTER))
+                self.canvas.metal(2, reach[0], bar.bottom, reach[1], box.top)
+                self.canvas.stack_array(box, 2, 5)
+                mid.drops_below.append(Drop(gate, box.center().x, box.center().y, 5, 5, box.width(),
+                                            device=device.name))
+                # The detector's pin drops from the outer tap to the block's lower edge
+                if outward < 0 and floorplan.PIN_BELOW.get(gate) == floorplan.ROLE_OF.get(device.name):
+                    self.pins_below[gate] = (box.center().x, box.top)
         else:
             if device.name in self.tap_left:
                 tap = outline.left - 700

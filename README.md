@@ -15,7 +15,7 @@ Two commands do all the set-up, from the root of a clone.
 | command | what it does |
 |---|---|
 | `make` | builds the default 3.4 pF design: sizes it (`build/preamp/sizing.json`), writes the schematic (`xschem/preamp.sch`), netlists it with xschem (`build/netlist/preamp.spice`) and draws the layout (`build/gds/preamp.gds`) |
-| `make test` | runs every test (pytest), prints the lookup proof and the static noise case, runs `make check-op` and then `signoff run signoff/preamp.toml` |
+| `make test` | runs every test (pytest), prints the lookup proof and the static noise case, runs the layout check, `make check-op` and then `signoff run signoff/preamp.toml` |
 
 `.ci/run` installs the Python packages into `.venv` inside the clone, prints
 `signoff/pending` and calls `make test`.
@@ -34,6 +34,12 @@ under `build/plots/` (`doc/tables.rst`).
 `make characterise` runs, outside CI, every gain code and the 1.8, 3.4 and
 3.8 pF detectors at tt on the extracted layout through `signoff sim`, and writes
 `build/characterise/table.md` (`doc/characterisation.rst`).
+
+`make layout-check` reads the GDS and confirms M0's dummies, the interleaved
+feedback row, the p+ guard ring on VSS and the shared n-well of M5 and M6;
+`make floorplan-picture` redraws `doc/layout_floorplan.png`, and
+`python -m sylph.layout.parasitics NETLIST` prints the capacitance of IN, X and
+OUT in an extracted netlist (`doc/layout.rst`).
 
 `make jitter-ensemble` runs, outside CI, the transient-noise ensemble that
 cross-checks the .noise jitter: trnoise sources sized from the .noise spectrum
@@ -73,11 +79,11 @@ The repository is laid out as follows.
 
 | path | contents |
 |---|---|
-| `sylph/` | Python package (device tables, lookup and its proof, charts, sizing, model, equations, netlist reader, layout, noise sources and the jitter ensemble) |
+| `sylph/` | Python package (device tables, lookup and its proof, charts, sizing, model, equations, netlist reader, layout, noise sources and the jitter ensemble); `sylph/layout/` holds the layout steps (cells, floorplan, routing, check) |
 | `designs/` | design inputs, one TOML file per variant |
 | `magic/` | Tcl script for the device generators |
 | `xschem/` | generated schematic of the preamplifier |
 | `benches/` | ngspice decks, `dut.inc`, `detector.inc`; `noise/` holds the decks of the jitter cross-check; `design/` holds the design decks of the first cut and its netlist |
 | `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
 | `tests/` | pytest, `cases/` (own inputs and the device tables), `faults/` (planted faults) |
-| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), jitter cross-check (`jitter.rst`), design review table (`design_review.rst`) |
+| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), jitter cross-check (`jitter.rst`), layout (`layout.rst`, `layout_floorplan.png`), design review table (`design_review.rst`) |
