@@ -1,0 +1,90 @@
+======================================
+Layout of the 3.4 pF preamplifier
+======================================
+
+``make layout`` (``python -m sylph.layout``) draws the preamplifier from ``sizing.json``. The device cells come from Magic's SG13G2 generators, and klayout.db places and wires them. The code is a package whose files follow the steps: ``cells.py`` runs the generators and reads each cell's terminals, ``floorplan.py`` orders the devices by role, ``routing.py`` places the rows, wires the channels and draws the guard rings, and ``check.py`` is the layout check (``python -m sylph.layout_check``). Every device instance carries its name as GDS property 1, which the check and the floorplan picture read.
+
+The figures below come from ``signoff run signoff/preamp.toml`` on the code of commit 669d352 (the new layout, 17 min 53 s wall) and from a sign-off run on a clean clone of commit 4f0bcc9, whose layout is the first one (that run was stopped after its op, ac and loop benches, and its extracted netlist was kept). ``python -m sylph.layout.parasitics`` read the two extracted netlists.
+
+1 Floorplan
+===========
+
+The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.layout.picture``, generated, committed as ``doc/layout_floorplan.png``).
+
+.. image:: layout_floorplan.png
+
+The transistor row runs, left to right, S2, S1, S0, S_rst, M0 between its two dummies, M5 with M6 beside it, M1, M7 and the code-000 decode. M5 sits against M0's right dummy, so that X runs from M0 to M5 with no device between. The resistor row above holds the ten feedback units in the order C B C A C B C B C C between two dummy units, then R1, R_b, R_x, R_aux6, R_ref, R_aux and the two MIM capacitors. The rows are chosen by role in ``floorplan.py``, so a re-sized design draws without code changes, and an interleaving for other unit counts is spread so that each segment's share of the row follows its share of all units.
+
+The layout is built as follows.
+
+- M0 is one 22-finger cell. Its dummies DM0L and DM0R are one-finger cells of the same finger width and length, 0.6 um from M0, with gate, source, drain and ring on VSS. Each dummy's gate drops to the ground bus on the side away from M0.
+- M0's gate bar is tapped only at its two ends, over the outer VSS strips, so no gate drop runs between the X drops. Each tap is a 2 by 2 via array from Metal2 to Metal5, because the gate's series resistance adds its noise to M0's. M0 must have an even finger count, so that both outer strips are on VSS; the layout refuses an odd count.
+- IN runs in a Metal4 track of its own between two VSS guard tracks, which join the ground column at the block's left edge. No other net lies beside IN.
+- IN's pin sits on the block's lower edge, at the end of a Metal5 strap that drops from M0's left gate tap, so that no track lies in series between the detector and M0's gate. The other signal pins (OUT, FB, G0, G1, G2) sit at the left end of their tracks on the block's left edge, and VDD and VSS are labelled on their buses at the same edge.
+- In the channel above the transistor row, the lowest lanes hold IN between its VSS guards, X comes next, so that the drain drops of M0 and M5 cross few tracks, and OUT has an empty lane on each side.
+- M5 and M6 abut, so that M6 lies in M5's n-well. One n+ ring on VDD in a common n-well surrounds both and joins the supply bus below it.
+- A closed p+ ring on VSS (Activ in pSD, 0.6 um wide, with a row of contacts, under Metal1) surrounds the block 1.5 um outside its drawn shapes, strapped to the ground bus every 20 um.
+- Each dummy unit of the feedback row has both ends and its body on VSS.
+
+2 Dummies and LVS
+=================
+
+Before the layout relied on the dummies, ``signoff run signoff/preamp.toml --only drc,lvs`` ran on the layout of commit 9688881. Magic extracted 24 sg13_lv_nmos of 4 um by 0.13 um (M0's 22 fingers and the two dummies) and two rppd units with every terminal on VSS, and netgen matched 38 devices on each side with the dummies left out of the schematic. The sign-off command drops shorted dummies, so they are not stated in the schematic.
+
+3 Layout check
+==============
+
+``make layout-check`` runs in ``make test`` and prints what it found. On the new layout it reads as follows.
+
+::
+
+    devices: 41 named instances in preamp
+    dummies of M0: DM0L 0.6 um left, DM0R 0.6 um right, nmos_w4_l0p13_nf1
+    feedback row: D C B C A C B C B C C D, rppd_w1_l19p19
+    guard ring: closed, 235.3 x 68.4 um, on VSS, encloses 41 devices, 1776 contacts
+    n-well of M5 and M6: XM5, XM6 in one n-well, n+ ring 44.0 x 9.3 um, on VDD
+    layout check: pass
+
+The check confirms a one-finger nMOS dummy of M0's length and finger width at each end of M0, within 1 um and with no device between, the order of the feedback units between their dummy units in one row, a closed p+ ring of the top cell round every device, covered by Metal1, with contacts, on the net labelled VSS alone, and M5 and M6 in one n-well inside a closed n+ ring on VDD. The nets are traced from Metal1 to Metal5 over the whole hierarchy, and only labels of the top cell name them, because the generators label terminals inside each cell. A missing or unreadable GDS or cell exits with status 2. ``tests/test_layout_check.py`` holds a layout with one dummy missing, the order with two units swapped (neighbours and distant), a ring with a gap one grid step (5 nm) wide, a ring on VDD, a missing and a garbled GDS, M6 outside M5's well and a well ring with a gap, each of which fails.
+
+4 Parasitics
+============
+
+The capacitance of IN, X and OUT in the two extracted netlists is listed below. Each figure is the sum of the wiring capacitors on the net, device-internal strips included, from Magic's rc extraction.
+
+=====================  ===========  ===========
+figure                 first (fF)   new (fF)
+=====================  ===========  ===========
+IN                     312.3        342.5
+X                      185.9        158.2
+OUT                    65.4         79.7
+IN to OUT coupling     7.11         0.01
+IN to X coupling       7.35         3.81
+X to OUT coupling      44.37        59.17
+=====================  ===========  ===========
+
+The guard tracks take the IN to OUT coupling from 7.1 fF to 0.01 fF, and the end taps halve the IN to X coupling. IN gains 30 fF, mostly to VSS through its guards, which is small beside the 3.4 pF detector. X falls by 28 fF (15%), because its track lies low in the channel and its drops from M0 and M5 cross few tracks (48.8 fF to S5 against 79.5 fF). Most of what remains lies inside the devices (to S5 within M5, to OUT within M1, to VSS within M0). OUT gains 14 fF, from its track, which now runs to the left edge, and from M1's drops crossing the wide X track, which also raises the X to OUT coupling.
+
+Two steps on the way were measured at tt with ``signoff sim`` on their extracted layouts and dropped. With IN's pin at the left end of its track, 108 um of Metal4 lay between the detector and M0's gate, and the jitter rose to 22.96 ps (noise 0.437 mV); with X as the highest lane, X held 195.6 fF.
+
+5 Figures after extraction
+==========================
+
+The op, ac and loop figures at the five corners are listed below, the first layout before the new one.
+
+===============  ===============  ===============  ===============  ===============  ===============
+corner           idd_ma           bw_mhz           pm_deg           ugf_mhz          loop_gain_1k
+===============  ===============  ===============  ===============  ===============  ===============
+tt               1.136 / 1.141    205.8 / 212.3    71.6 / 70.4      139.3 / 141.7    32.54 / 32.61
+ss_hot_rhigh     0.999 / 1.003    177.4 / 182.7    72.3 / 71.2      120.4 / 122.4    30.46 / 30.51
+ss_hot_rlow      1.154 / 1.159    198.4 / 203.7    73.0 / 72.1      134.7 / 136.6    28.04 / 28.07
+ff_cold_rhigh    1.129 / 1.134    222.4 / 230.6    69.1 / 67.5      148.9 / 152.0    40.10 / 40.25
+ff_cold_rlow     1.312 / 1.319    250.6 / 259.2    69.8 / 68.4      167.5 / 170.8    36.99 / 37.13
+===============  ===============  ===============  ===============  ===============  ===============
+
+The worst bandwidth rises from 177.4 to 182.7 MHz (ss_hot_rhigh) and the worst phase margin falls from 69.1 to 67.5 deg (ff_cold_rhigh), against limits of 150 MHz and 50 deg. The supply current rises by 4 to 7 uA. The jitter at 8 fC falls from 20.97 to 20.21 ps at tt and from 23.92 to 23.14 ps at ss_hot_rlow (stretch 20 ps still missed at tt and at both slow corners). The area grows from 13698 to 16158 um2 with the guard rings, the dummies and the wider channel. In that run lock, drc, lvs, pex and spec passed (7 of 7 rows, 548 s). The faults check caught guard_ring (layout check), rf_segment_open and feedback_short (lvs), poly_spacing (drc), table_corner, least_for_greatest, input_w_halved and aux_resistor. It did not catch input_w_halved_bandwidth (150.6 MHz at ss_hot_rhigh, 0.6 MHz above the limit) or input_w_halved_jitter (26.8 ps at ss_hot_rlow), and both stand in ``signoff/pending`` with these figures. The run ended SIGNOFF FAIL, because the row for input_w_halved_bandwidth was written after it; the fault now halves M0's finger width instead of its finger count, because the layout refuses an odd count.
+
+6 Not built
+===========
+
+R_aux and M6's degeneration R_aux6 are still two resistors of their own (4 by 5.5 um and 1 by 28.83 um), not one unit resistor, so their ratio moves with the end resistance. R_aux, R_aux6, the PB capacitor and the n-wells still take VDD at several points. Both stand in ``signoff/pending`` (sylph:layout_check:aux_unit, sylph:layout_check:vdd_point).
