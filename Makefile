@@ -15,7 +15,7 @@ JOBS    ?= 2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all size schematic netlist layout check-op tables plots lookup-proof test test-lookup test-size \
-        layout-check floorplan-picture signoff characterise jitter-ensemble first-cut design-cases clean
+        layout-check floorplan-picture signoff characterise crossings jitter-ensemble first-cut design-cases clean
 
 all: size schematic netlist layout
 
@@ -104,6 +104,12 @@ signoff: all
 # Every gain code and C_det at tt on the extracted layout, outside CI
 characterise: all
 	$(PYTHON) -m sylph.characterise --cores $(JOBS)
+
+# Every bench and the margins of M0 and M1 on the extracted layout at the
+# crossings, outside CI; the sign-off extraction writes the netlist it reads
+crossings: all
+	signoff run signoff/$(DESIGN).toml --only drc,lvs,pex
+	$(PYTHON) -m sylph.crossings --jobs $(JOBS)
 
 # Transient-noise ensemble against the .noise jitter (schematic), outside CI
 jitter-ensemble: all

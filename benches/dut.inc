@@ -6,11 +6,12 @@
 .param code=7
 .param code_g2={floor(code/4)} code_g1={floor(code/2)-2*floor(code/4)} code_g0={code-2*floor(code/2)}
 
-* Stimuli that only the supply, code and loop benches set: a VDD step, a step
-* and an AC signal on G0, and the two injections of the loop probe
-.param vdd_step=0 t_step=5n g0_final={code_g0} g0_ac=0 loop_v=0 loop_i=0
+* Stimuli that only the supply, code and loop benches set: a VDD step and an
+* AC signal on VDD, a step and an AC signal on G0, and the two injections of
+* the loop probe
+.param vdd_step=0 vdd_ac=0 t_step=5n g0_final={code_g0} g0_ac=0 loop_v=0 loop_i=0
 
-VSUP  VDD 0 dc {vdd} pwl(0 {vdd} {t_step} {vdd} {t_step+100p} {vdd+vdd_step})
+VSUP  VDD 0 dc {vdd} ac {vdd_ac} pwl(0 {vdd} {t_step} {vdd} {t_step+100p} {vdd+vdd_step})
 VG2   G2  0 {code_g2*vdd}
 VG1   G1  0 {code_g1*vdd}
 VG0   G0  0 dc {code_g0*vdd} ac {g0_ac} pwl(0 {code_g0*vdd} {t_step} {code_g0*vdd} {t_step+100p} {g0_final*vdd})

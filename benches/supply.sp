@@ -1,5 +1,5 @@
 * ============================================================================
-* supply.sp   OUT after a 10 mV step on VDD
+* supply.sp   OUT after a 10 mV step on VDD, and VDD to OUT
 * ============================================================================
 
 .include dut.inc
@@ -23,6 +23,22 @@ meas tran settled find v(out) at=30n
 let supply_step_mv = peak*1e3
 let supply_dc_mv = (settled - before)*1e3
 print supply_step_mv supply_dc_mv
+
+* ----------------------------------------------------------------------------
+* Transfer from VDD to OUT, 1 kHz to 10 GHz, detector current off
+* ----------------------------------------------------------------------------
+
+* supply_gain_1k and supply_gain_peak are |v(OUT)/v(VDD)| in V/V at 1 kHz
+* and at its greatest; the log gives the frequency of the peak (at=).
+alterparam vdd_step = 0
+alterparam vdd_ac = 1
+reset
+alter @idet[acmag]=0
+ac dec 50 1e3 1e10
+let transfer = abs(v(out))
+let supply_gain_1k = transfer[0]
+meas ac supply_gain_peak max transfer
+print supply_gain_1k supply_gain_peak
 .endc
 
 .end

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import BENCHES, CASES, ROOT, run_bench
+from conftest import BENCHES, CASES, ROOT, expect_met, run_bench
 
 LINEAR = CASES / "benches" / "linear_preamp.spice"
 NETLIST = ROOT / "build" / "netlist" / "preamp.spice"
@@ -183,3 +183,39 @@ def test_loop_probe_against_open_and_closed_loop(tmp_path):
 def test_bench_on_a_dead_output_fails(tmp_path, bench):
     with pytest.raises(RuntimeError, match="ngspice failed"):
         run_bench(tmp_path, deck(bench), CASES / "benches" / "dead_preamp.spice")
+
+
+# ----------------------------------------------------------------------------
+# Code 000: a hit on a channel that is off
+# ----------------------------------------------------------------------------
+
+# A 25 fC hit on a channel at code 000 must stay below the pulse that an
+# enabled channel (code 111) gives for the least charge of the range, 3 fC.
+SIGNOFF_CORNERS = {"tt": ("mos_tt", "typ", "typ", 27), "ss_hot_rhigh": ("mos_ss", "wcs", "wcs", 85),
+                   "ss_hot_rlow": ("mos_ss", "bcs", "wcs", 85), "ff_cold_rhigh": ("mos_ff", "wcs", "bcs", -40),
+                   "ff_cold_rlow": ("mos_ff", "bcs", "bcs", -40)}
+
+
+def off_hit_failures(corner, off_hit_mv, amp_3fc_mv):
+    if not (math.isfinite(off_hit_mv) and math.isfinite(amp_3fc_mv)):
+        return [f"{corner}: off_hit_mv {off_hit_mv} or amp_3fc_mv {amp_3fc_mv} is not a number"]
+    if off_hit_mv < amp_3fc_mv:
+        return []
+    return [f"{corner}: off_hit_mv {off_hit_mv:.3f} mV at code 000 not below the 3 fC pulse {amp_3fc_mv:.3f} mV"]
+
+
+def test_off_hit_limit_just_past_and_just_inside():
+    assert off_hit_failures("tt", 6.938, 6.939) == []
+    assert off_hit_failures("tt", 6.940, 6.939) == ["tt: off_hit_mv 6.940 mV at code 000 not below the 3 fC pulse 6.939 mV"]
+    assert off_hit_failures("tt", float("nan"), 6.939)
+
+
+def test_code_000_hit_stays_below_the_least_charge(tmp_path):
+    failures, found = [], []
+    for corner, point in SIGNOFF_CORNERS.items():
+        code = run_bench(tmp_path / corner / "code", deck("code.sp"), NETLIST, corner=point)
+        charge = run_bench(tmp_path / corner / "charge", deck("charge.sp"), NETLIST, corner=point)
+        found.append(f"{corner} {code['off_hit_mv']:.3f}/{charge['amp_3fc_mv']:.3f} mV")
+        failures += off_hit_failures(corner, code["off_hit_mv"], charge["amp_3fc_mv"])
+    print("off_hit_mv against amp_3fc_mv on the schematic: " + ", ".join(found))
+    expect_met("code_off_hit", failures)

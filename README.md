@@ -41,6 +41,11 @@ feedback row, the p+ guard ring on VSS and the shared n-well of M5 and M6;
 `python -m sylph.layout.parasitics NETLIST` prints the capacitance of IN, X and
 OUT in an extracted netlist (`doc/layout.rst`).
 
+`make crossings` runs, outside CI, every bench on the extracted layout at the
+ten crossings of the design file and reads VDS - vdsat of M0 and M1, with 40
+fixed-seed mismatch samples at the crossing with the least margin
+(`doc/extraction.rst`).
+
 `make jitter-ensemble` runs, outside CI, the transient-noise ensemble that
 cross-checks the .noise jitter: trnoise sources sized from the .noise spectrum
 (`python -m sylph.noise_sources`), 200 pulses at tt and at the worst jitter
@@ -86,4 +91,4 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks, `dut.inc`, `detector.inc`; `noise/` holds the decks of the jitter cross-check; `design/` holds the design decks of the first cut and its netlist |
 | `signoff/` | `preamp.toml`, locked `preamp.limits.toml`, `pending` |
 | `tests/` | pytest, `cases/` (own inputs and the device tables), `faults/` (planted faults) |
-| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), jitter cross-check (`jitter.rst`), layout (`layout.rst`, `layout_floorplan.png`), design review table (`design_review.rst`) |
+| `doc/` | first-cut calculation (`first_cut.rst`), device tables (`tables.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), jitter cross-check (`jitter.rst`), layout (`layout.rst`, `layout_floorplan.png`), figures after extraction and the crossings (`extraction.rst`), design review table (`design_review.rst`) |

@@ -18,14 +18,16 @@ The benches are listed below.
 | charge | `charge.sp` | `amp_Qfc_mv` for Q of 3 to 40 fC, `gain_mv_per_fc`, `linearity_25fc_pct`, `linearity_40fc_pct`, `rise_8fc_ns` |
 | jitter | `jitter.sp` | `noise_mv` (.noise of OUT from 1 kHz to 10 GHz), `slope_mv_per_ns` at 40% of the 8 fC pulse, `jitter_8fc_ps` |
 | mc | `mc.sp` | `baseline_mv`, DC level of OUT, one value per mismatch sample |
-| supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, and `supply_dc_mv` |
+| supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, `supply_dc_mv`, and `supply_gain_1k` and `supply_gain_peak` (V/V) of the transfer from VDD to OUT |
 | code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` for G0 falling, `code_coupling_fc_per_mv` from G0 |
 
 `signoff run` runs every bench that a row of the specification uses, at the
 five corners on the extracted layout (`mc` over 40 fixed-seed mismatch samples
-at tt). The supply and code benches have no row, so `make characterise` runs
-them at tt with the three detector capacitances, beside the sweep of every
-gain code.
+at tt). The specification sets no limit on the supply and code figures, so
+`signoff/preamp.toml` lists them as stretch rows without a bound, which
+signoff runs and prints and which gate nothing. `make characterise` runs them
+at tt with the three detector capacitances, beside the sweep of every gain
+code, and `make crossings` runs every bench at the crossings.
 
 The decks under `noise/` cross-check the jitter bench with transient noise
 (`doc/jitter.rst`). `sylph.noise_sources` and `sylph.jitter_ensemble` write
