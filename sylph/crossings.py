@@ -6,14 +6,13 @@ import argparse
 import json
 import math
 import os
-import re
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sylph.spice import SpiceError, run_deck
+from sylph.layout.parasitics import net_of
+from sylph.spice import FIGURE, SpiceError, bench_folder, corner_head, run_deck
 from sylph.tables import ROOT
 
 BENCHES = ("op", "ac", "loop", "charge", "jitter", "supply", "code")
@@ -24,7 +23,6 @@ FIGURES = {"op": ("idd_ma",), "ac": ("bw_mhz",), "loop": ("pm_deg", "loop_gain_1
 SATURATION_MV = 50.0
 SAMPLES = 40
 SEED = 1
-VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 RUN_TIMEOUT = 1800
 
 
@@ -35,10 +33,6 @@ class CrossingError(Exception):
 # ----------------------------------------------------------------------------
 # Extracted netlist
 # ----------------------------------------------------------------------------
-
-def net_of(node):
-    return node.split("__", 1)[0].upper()
-
 
 def devices_of(text, cell="preamp"):
     """Instance names of M0's and M1's fingers in an extracted netlist, found by their nets.
@@ -86,7 +80,7 @@ def read_margins(text, fingers, log):
         values = []
         for index in range(len(names)):
             key = f"margin_{role.lower()}_{index}"
-            found = [float(value) for name, value in VALUE.findall(text) if name == key]
+            found = [float(value) for name, value in FIGURE.findall(text) if name == key]
             if not found:
                 raise CrossingError(f"{key} not printed, log {log}")
             values.append(found)
@@ -102,26 +96,11 @@ def read_margins(text, fingers, log):
 # ----------------------------------------------------------------------------
 
 def head(point, name, netlist, mismatch=False):
-    mos = point["mos"] + ("_mismatch" if mismatch else "")
-    return "\n".join([f"* {name} at {point['name']}",
-                      f".lib cornerMOSlv.lib {mos}",
-                      f".lib cornerRES.lib res_{point['res']}",
-                      f".lib cornerCAP.lib cap_{point['cap']}",
-                      f".temp {point['temp']:g}",
-                      f".param vdd={point['vdd']:g}",
-                      f".include {netlist}", ""])
-
-
-def prepare(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("dut.inc", "detector.inc"):
-        shutil.copy(ROOT / "benches" / name, folder)
-    return folder
+    return "\n".join(corner_head(f"{name} at {point['name']}", point, [f".include {netlist}", ""], mismatch))
 
 
 def run_bench(point, bench, netlist, folder, pdk_root):
-    folder = prepare(folder)
+    folder = bench_folder(folder)
     text = head(point, bench, netlist) + (ROOT / "benches" / f"{bench}.sp").read_text()
     try:
         log = run_deck(folder, bench, text, pdk_root, RUN_TIMEOUT)
@@ -132,7 +111,7 @@ def run_bench(point, bench, netlist, folder, pdk_root):
 
 def parse_figures(log, bench, point, path):
     """The bench's figures from its log; one that is missing or not a number fails."""
-    found = {key: float(value) for key, value in VALUE.findall(log)}
+    found = {key: float(value) for key, value in FIGURE.findall(log)}
     missing = [name for name in FIGURES[bench] if name not in found or not math.isfinite(found[name])]
     if missing:
         raise CrossingError(f"{bench} at {point}: {', '.join(missing)} not computed, log {path}")
@@ -141,7 +120,7 @@ def parse_figures(log, bench, point, path):
 
 def run_margins(point, netlist, fingers, folder, pdk_root, samples=0):
     """VDS - vdsat of M0 and M1 at the operating point, over mismatch samples when asked."""
-    folder = prepare(folder)
+    folder = bench_folder(folder)
     body = [".include dut.inc", ".include detector.inc", ".control", "set num_threads=1"]
     if samples:
         body += [f"setseed {SEED}", f"repeat {samples}", "reset", "op", *margin_lines(fingers), "end"]

@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sylph.noise_sources import (BENCHES, NoiseError, corner_head, gate_source_netlist, prepare, read_design,
+from sylph.noise_sources import (NoiseError, gate_source_netlist, prepare, read_design,
                                  run_fit, source_lines, worst_corner)
-from sylph.spice import SpiceError, run_deck
+from sylph.spice import BENCHES, SpiceError, corner_head, run_deck
 from sylph.tables import ROOT
 
 STATIC_BOUND = 0.10

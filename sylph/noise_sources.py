@@ -15,10 +15,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 from scipy.optimize import nnls
 
-from sylph.spice import SpiceError, run_deck
+from sylph.spice import BENCHES, FIGURE, SpiceError, bench_folder, corner_head, run_deck
 from sylph.tables import ROOT
-
-BENCHES = ROOT / "benches"
 BAND = (1e3, 1e10)
 FIT_BOUND = 0.05
 STEP_LOSS_BOUND = 0.01
@@ -27,7 +25,6 @@ STEP_RATIO = (math.sqrt(5) - 1) / 2
 HALVINGS = 6
 GATE_SOURCE = "VNG"
 CURRENT_SOURCE = "INS"
-VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class NoiseError(Exception):
@@ -126,7 +123,7 @@ def read_spectrum(folder):
 
 
 def read_figures(text, names, log):
-    found = {key: float(value) for key, value in VALUE.findall(text)}
+    found = {key: float(value) for key, value in FIGURE.findall(text)}
     missing = [name for name in names if name not in found]
     if missing:
         raise NoiseError(f"{', '.join(missing)} not printed, log {log}")
@@ -216,24 +213,12 @@ def trnoise_amplitude(density, step):
 # Runs
 # ----------------------------------------------------------------------------
 
-def corner_head(title, point, lines=()):
-    return [f"* {title}",
-            f".lib cornerMOSlv.lib {point['mos']}",
-            f".lib cornerRES.lib res_{point['res']}",
-            f".lib cornerCAP.lib cap_{point['cap']}",
-            f".temp {point['temp']:g}",
-            f".param vdd={point['vdd']:g}",
-            *lines]
-
-
 def prepare(folder, netlist_text):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = bench_folder(folder)
     (folder / "dut_noise.spice").write_text(netlist_text)
-    for name in ("dut.inc", "detector.inc"):
-        shutil.copy(BENCHES / name, folder)
     return folder
 
 

@@ -10,6 +10,8 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
 class SpiceError(Exception):
@@ -18,6 +20,26 @@ class SpiceError(Exception):
 
 def tail(text, count=15):
     return "\n".join(text.splitlines()[-count:])
+
+
+def corner_head(title, point, lines=(), mismatch=False):
+    """Title, kit corner and temperature lines of a deck at one sizing point."""
+    return [f"* {title}",
+            f".lib cornerMOSlv.lib {point['mos']}{'_mismatch' if mismatch else ''}",
+            f".lib cornerRES.lib res_{point['res']}",
+            f".lib cornerCAP.lib cap_{point['cap']}",
+            f".temp {point['temp']:g}",
+            f".param vdd={point['vdd']:g}",
+            *lines]
+
+
+def bench_folder(folder):
+    """A run folder holding the preamplifier and detector includes of the benches."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("dut.inc", "detector.inc"):
+        shutil.copy(BENCHES / name, folder)
+    return folder
 
 
 def fixed_seed_prefix(unshare="unshare"):

@@ -448,24 +448,11 @@ class Builder:
     def guard_ring(self, ground_y, bus_left, bus_right):
         """A closed p+ ring on VSS round the whole block, strapped to the ground bus."""
         inner = self.top.bbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
-        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
-        ring = db.Region(outer) - db.Region(inner)
-        for layer in (ACTIV, METAL[1]):
-            self.top.shapes(self.layout.layer(*layer)).insert(ring)
+        outer = self.ring(inner)
         self.top.shapes(self.layout.layer(*PSD)).insert(
             db.Region(outer.enlarged(RING_PSD, RING_PSD)) - db.Region(inner.enlarged(-RING_PSD, -RING_PSD)))
-
-        # Contacts along the middle of each side, the corners held by the horizontal sides
-        middle = RING_WIDTH // 2
-        for y in (outer.bottom + middle, outer.top - middle):
-            for x in spread(outer.left + middle, outer.right - middle):
-                self.contact(x, y)
-        for x in (outer.left + middle, outer.right - middle):
-            for y in spread(inner.bottom + 200, inner.top - 200):
-                self.contact(x, y)
-
         for x in range(bus_left + STRAP_PITCH // 2, bus_right - 1000, STRAP_PITCH):
-            self.canvas.metal(1, x - 1000, outer.bottom + middle, x + 1000, ground_y)
+            self.canvas.metal(1, x - 1000, outer.bottom + RING_WIDTH // 2, x + 1000, ground_y)
 
     def well_ring(self, supply_y):
         """One n-well over M5 and M6 with an n+ ring on VDD, joined to the supply bus below."""
@@ -474,11 +461,20 @@ class Builder:
             cell, shift = self.placed[name]
             outline += cell.bbox.transformed(shift)
         inner = outline.enlarged(WELL_CLEARANCE, WELL_CLEARANCE)
+        outer = self.ring(inner)
+        self.top.shapes(self.layout.layer(*NWELL)).insert(outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
+        bus_top = supply_y + 750
+        if not outer.bottom < bus_top <= inner.bottom:
+            raise LayoutError("the n-well ring's lower side misses the supply bus")
+        self.canvas.via_array(1, outer.left, outer.bottom, outer.right, bus_top)
+
+    def ring(self, inner):
+        """Activ under Metal1 round a box, with contacts along the middle of each
+        side; the horizontal sides hold the corners. Returns the outer edge."""
         outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
         ring = db.Region(outer) - db.Region(inner)
         for layer in (ACTIV, METAL[1]):
             self.top.shapes(self.layout.layer(*layer)).insert(ring)
-        self.top.shapes(self.layout.layer(*NWELL)).insert(outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
         middle = RING_WIDTH // 2
         for y in (outer.bottom + middle, outer.top - middle):
             for x in spread(outer.left + middle, outer.right - middle):
@@ -486,10 +482,7 @@ class Builder:
         for x in (outer.left + middle, outer.right - middle):
             for y in spread(inner.bottom + 200, inner.top - 200):
                 self.contact(x, y)
-        bus_top = supply_y + 750
-        if not outer.bottom < bus_top <= inner.bottom:
-            raise LayoutError("the n-well ring's lower side misses the supply bus")
-        self.canvas.via_array(1, outer.left, outer.bottom, outer.right, bus_top)
+        return outer
 
     def contact(self, x, y):
         half = CONT_SIZE // 2
