@@ -42,8 +42,9 @@ $(NETLIST): $(SCHEMATIC)
 	@mkdir -p $(@D) build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" \
 	    -o $(CURDIR)/$(@D) $(SCHEMATIC) </dev/null
-	! grep -E 'IS MISSING|\bnet[0-9]+\b' $@
-	grep -q '^\.subckt $(DESIGN) IN OUT FB G0 G1 G2 VDD VSS$$' $@
+	@if grep -nE 'IS MISSING|\bnet[0-9]+\b' $@; then echo "netlist: $@ holds an unconnected pin or an unnamed net" >&2; exit 1; fi
+	@grep -q '^\.subckt $(DESIGN) IN OUT FB G0 G1 G2 VDD VSS$$' $@ || \
+	    { echo "netlist: $@ lacks the subcircuit line of $(DESIGN) with its pins in order" >&2; exit 1; }
 
 build/netlist/$(DESIGN).devices: $(NETLIST) sylph/netlist.py
 	$(PYTHON) -m sylph.netlist $(NETLIST) $(DESIGN) > $@.tmp

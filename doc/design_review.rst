@@ -162,3 +162,63 @@ The first sized design predicted 971 uA through M5 at tt where a netlist of it g
      - Not fixed. A transmission gate or a switch drive above VDD is the remedy to try, with the crossings study.
      - The listed miss ``sylph:miss:sizing_crossings`` with the figures of ``make size``. The crossings study on the extracted layout measures it.
 
+
+5 Review of the replica bias of X
+=================================
+
+The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved from 0.47 V (mos_ff, 85 C, 1.14 V) to 0.64 V (mos_ss, -40 C, 1.14 V). After extraction M0 kept 45.6 mV at mos_ss, 85 C, 1.14 V and M1 48.3 mV at mos_ff, 85 C, 1.14 V, rppd wcs (``make crossings`` on commit ca2d42a). The change puts M7's source XR on a divider (R_t from G8, R_x to VSS) across M8, a diode-connected finger of M0 fed from VDD by R_8 at M0's density, so that X follows a fraction of VGS0. Before it was built, one reviewer was given the requirements and the change and worked cases through it in ngspice at schematic level on this machine. The findings are listed below with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - At gm/ID 12 the headroom VGS0 - vdsat0 - vdsat1 at mos_ff, 85 C, 1.14 V, rppd wcs is 119.1 mV, while 50 mV on each device plus the measured allowances for extraction and mismatch needs about 130 mV. No bias of X closes that gap.
+     - The sizing sizes to the allowances (``[saturation_allowance]`` in the design file) and searches M0's gm/ID in 10, 10.5, 11 and 12 and M1's in 18 and 22. The chosen design has M0 at gm/ID 11 (18 fingers) and M1 at gm/ID 22.
+     - ``make size`` (the least predicted margin meets 50 mV plus the allowance at every point) and ``make crossings`` on the extracted layout.
+   * - 20
+     - The tracking relieves M0 (52.1 to 90.6 mV at mos_ss, 85 C, 1.14 V) but moves M1 at the binding point only from 51.5 to 54.8 mV, because the present X was already near the balance there.
+     - The margin is closed by finding 19. The mismatch samples run at every crossing whose least margin lies within 10 mV of the least, not only at the least.
+     - tests/test_crossings.py (points near the least, in either order); ``make crossings``.
+   * - 21
+     - M7 cut to 3 fingers adds 2.51 mV sd to X; M8's single finger adds 1.07 mV.
+     - M7 keeps its area: 5 fingers of 4 um at 30 uA, below M1's density, so its area and not its current sets its mismatch.
+     - The mismatch samples of ``make crossings``.
+   * - 22
+     - The change adds 40 to 68 uA of supply current, which takes mos_ff, -40 C, 1.26 V to 1.570 mA against the sizing's 1.6 mA.
+     - The divider current is held to at most 40 uA, and the slope is the least that balances the margins.
+     - ``make size`` (supply gate at the corners, miss at the crossings); the op bench at every corner and crossing.
+   * - 23
+     - M8's density moves against M0's from 0.88 to 1.25 over the points, and the R_t I7 term is 25% of XR at tt; X misses a straight fraction of VGS0 by -68 to +5 mV.
+     - The model solves the bias network as a circuit at every point (M8 at VDS = VGS8, the R_t I7 term, M7 with its body effect); the search over the slope uses the same form.
+     - tests/test_check_op.py: predicted VDS - vdsat of M0 and M1 within 3 mV of ngspice on the built netlist at tt and mos_ff, 85 C, 1.14 V.
+   * - 24
+     - dX/dVDD falls from 0.30 to 0.18 V/V, and the DC gain from VDD to OUT rises from 0.089 to 0.101 V/V.
+     - None needed. R_8 and R_b join the VDD point of the pending row ``sylph:layout_check:vdd_point``.
+     - The supply bench in ``signoff run`` and ``make crossings``.
+   * - 25
+     - At code 000 M5 is off and VGS0 falls about 120 mV, while X stays set by M8. M1 leaves saturation at mos_ff, 85 C, 1.14 V (-55 and -51 mV), which the hand-sized bias did too (-58 and -48 mV), and its code-000 margin at tt falls from 67.8 to 40.1 mV.
+     - Not fixed. The 50 mV rule is read at the nominal code 111, where the specification holds. A triode M1 lowers the off-state gain, so code 000 is judged by the off-state hit.
+     - The code bench (off_hit_mv) at every corner and crossing in ``make crossings``; the code-000 limit in tests/test_benches.py.
+   * - 26
+     - Start-up: every branch of the bias is fed by a resistor, and from 0 V with 1 ns and 1 us VDD ramps X settles to the operating point.
+     - None needed.
+     - Not covered by a test of the project.
+   * - 27
+     - Noise, bandwidth and phase margin barely move at tt (jitter 19.68 to 19.59 ps); the least phase margin falls from 57.6 to 55.7 deg at mos_ss, -40 C, 1.14 V, rppd bcs.
+     - None needed.
+     - The loop and jitter benches at every corner and crossing.
+   * - 28
+     - A divider from OUT instead of M8 halves the 1 kHz loop gain (34.3 to 20.2 at tt); M8 alone (k = 1) puts X above VGS0 - vdsat1.
+     - Not taken.
+     - Reviewer's runs only.
+   * - 29
+     - The mismatch allowance mixes the least over M0's fingers in each sample (about 5 mV, the same for any bias) with the spread of X, and the mismatch runs drew no rppd mismatch (1.66 mV sd on X in the hand-sized bias).
+     - The mismatch runs draw MOS, rppd and MIM mismatch, and the allowances were measured again on the changed design.
+     - tests/test_crossings.py (the mismatch deck draws all three); ``make crossings``.
+
+The reviewer did not check the extraction allowances of the changed network, the mos_sf and mos_fs crossings with mismatch, or M0 at the chosen size with the new bias. The runs of section 3 of ``doc/extraction.rst`` cover the first and third.

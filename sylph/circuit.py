@@ -36,6 +36,7 @@ TRANSISTORS = (
     ("M5", "pmos", ("X", "PB", "S5", "VDD")),
     ("M6", "pmos", ("PB", "PB", "S6", "VDD")),
     ("M7", "nmos", ("VB1", "VB1", "XR", "VSS")),
+    ("M8", "nmos", ("G8", "G8", "VSS", "VSS")),
     ("S0", "nmos", ("NA", "G0", "IN", "VSS")),
     ("S1", "nmos", ("NB", "G1", "IN", "VSS")),
     ("S2", "nmos", ("NC", "G2", "IN", "VSS")),
@@ -60,6 +61,8 @@ RESISTORS = (
     ("R_ref", ("NREF", "PB")),
     ("R_b", ("VDD", "VB1")),
     ("R_x", ("VSS", "XR")),
+    ("R_8", ("VDD", "G8")),
+    ("R_t", ("G8", "XR")),
 )
 
 CAPACITORS = (("C_PB", ("PB", "VDD")), ("C_B", ("VB1", "VSS")))

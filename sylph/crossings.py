@@ -23,6 +23,8 @@ FIGURES = {"op": ("idd_ma",), "ac": ("bw_mhz",), "loop": ("pm_deg", "loop_gain_1
 SATURATION_MV = 50.0
 SAMPLES = 40
 SEED = 1
+# Mismatch runs at every point whose least margin is this close to the least of all
+MISMATCH_WINDOW_MV = 10.0
 RUN_TIMEOUT = 1800
 
 
@@ -172,6 +174,13 @@ def least(margins_by_point):
     return min(rows, key=lambda row: row[2])
 
 
+def near_least(margins_by_point, window=MISMATCH_WINDOW_MV):
+    """Points whose least margin lies within window (mV) of the least of all, in their order."""
+    _, _, lowest = least(margins_by_point)
+    return [point for point, margins in margins_by_point.items()
+            if min(min(values) for values in margins.values()) <= lowest + window]
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -186,8 +195,8 @@ def report(figures, margins, mismatch, worst):
         lines.append(f"{point:{width}}{row} {min(margins[point]['M0']):8.1f} {min(margins[point]['M1']):8.1f}")
     point, role, value = worst
     lines += ["", f"least margin: {role} {value:.1f} mV at {point} (at least {SATURATION_MV:g} mV)"]
-    if mismatch:
-        for role, values in mismatch.items():
+    for point, by_role in mismatch.items():
+        for role, values in by_role.items():
             lines.append(f"{SAMPLES} mismatch samples (seed {SEED}) at {point}: {role} least {min(values):.1f} mV, "
                          f"mean {sum(values) / len(values):.1f} mV")
     return "\n".join(lines) + "\n"
@@ -243,17 +252,28 @@ def main(argv=None):
             figures[name].update(values)
         margins = dict(zip(chosen, margin_results))
         worst = least(margins)
-        mismatch = run_margins(points[worst[0]], netlist, fingers, out / worst[0] / "mismatch", pdk_root, SAMPLES)
+        close = near_least(margins)
+
+        def mismatch_job(name):
+            return attempt(run_margins, points[name], netlist, fingers, out / name / "mismatch", pdk_root, SAMPLES)
+
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            sampled = list(pool.map(mismatch_job, close))
+        failures = [value for value in sampled if isinstance(value, CrossingError)]
+        if failures:
+            raise CrossingError("\n".join(str(error) for error in failures))
+        mismatch = dict(zip(close, sampled))
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     text = report(figures, margins, mismatch, worst)
-    text += f"\n{len(jobs)} bench runs and {len(chosen) + 1} margin runs in {time.monotonic() - started:.0f} s, " \
+    runs = len(chosen) + len(mismatch)
+    text += f"\n{len(jobs)} bench runs and {runs} margin runs in {time.monotonic() - started:.0f} s, " \
             f"netlist {netlist}\n"
     out.mkdir(parents=True, exist_ok=True)
     (out / "report.txt").write_text(text)
     print(text, end="")
-    below = [value for margins_ in list(margins.values()) + [mismatch] for values in margins_.values()
+    below = [value for margins_ in list(margins.values()) + list(mismatch.values()) for values in margins_.values()
              for value in values if value < SATURATION_MV]
     return 1 if below else 0
 

@@ -119,6 +119,23 @@ def resistors(design, point):
             for name, value in design["resistors"].items()}
 
 
+def cascode_bias(devices, sizes, ohm, vdd, point):
+    """Bias of the cascode gate: diode M7 from R_b onto XR, which sits on the divider
+    R_t, R_x across the diode-connected replica M8 of M0, so that X follows VGS0."""
+    xr = 0.0
+    vgs8 = vgs7 = 0.45
+    for _ in range(60):
+        vgs8, m8 = devices.solve_vgs(NMOS, sizes["M8"], lambda vgs: vgs,
+                                     lambda vgs: (vdd - vgs) / ohm["R_8"] - (vgs - xr) / ohm["R_t"], vgs8)
+        vgs7, m7 = devices.solve_vgs(NMOS, sizes["M7"], lambda vgs: vgs,
+                                     lambda vgs: (vdd - xr - vgs) / ohm["R_b"], vgs7, lambda vgs: xr)
+        new_xr = (m7["id"] + vgs8 / ohm["R_t"]) / (1 / ohm["R_t"] + 1 / ohm["R_x"])
+        if abs(new_xr - xr) < 1e-5:
+            return vgs8, m8, vgs7, m7, new_xr
+        xr = new_xr
+    raise ModelError(f"the cascode bias does not settle at {point.name}")
+
+
 def operating_point(design, point, devices=None):
     """Node voltages, device figures and margins at one point."""
     devices = devices or Devices(point)
@@ -136,12 +153,8 @@ def operating_point(design, point, devices=None):
     pb = m6["id"] * reference
     s6 = pb + vsg6
 
-    # Cascode bias replica: R_b from VDD, diode M7, R_x to VSS
-    vgs7, m7 = devices.solve_vgs(NMOS, sizes["M7"], lambda vgs: vgs,
-                                 lambda vgs: (vdd - vgs) / (ohm["R_b"] + ohm["R_x"]), 0.45,
-                                 lambda vgs: (vdd - vgs) * ohm["R_x"] / (ohm["R_b"] + ohm["R_x"]))
-    vb1 = vdd - m7["id"] * ohm["R_b"]
-    xr = m7["id"] * ohm["R_x"]
+    vgs8, m8, vgs7, m7, xr = cascode_bias(devices, sizes, ohm, vdd, point)
+    vb1 = xr + vgs7
 
     # M0, M1 and M5 share X; iterate on its voltage
     x = xr
@@ -165,10 +178,10 @@ def operating_point(design, point, devices=None):
         raise ModelError(f"X does not settle at {point.name}")
 
     s5 = vdd - aux * ohm["R_aux"]
-    supply = current_r1 + aux + m6["id"] + m7["id"]
-    nodes = {"IN": vgs0, "OUT": vgs0, "X": x, "VB1": vb1, "XR": xr, "PB": pb, "S5": s5, "S6": s6}
-    figures = {"M0": m0, "M1": m1, "M5": m5, "M6": m6, "M7": m7}
-    vds = {"M0": x, "M1": vgs0 - x, "M5": s5 - x, "M6": vsg6, "M7": vgs7}
+    supply = current_r1 + aux + m6["id"] + (vdd - vgs8) / ohm["R_8"] + m7["id"]
+    nodes = {"IN": vgs0, "OUT": vgs0, "X": x, "VB1": vb1, "XR": xr, "G8": vgs8, "PB": pb, "S5": s5, "S6": s6}
+    figures = {"M0": m0, "M1": m1, "M5": m5, "M6": m6, "M7": m7, "M8": m8}
+    vds = {"M0": x, "M1": vgs0 - x, "M5": s5 - x, "M6": vsg6, "M7": vgs7, "M8": vgs8}
     margins = {name: vds[name] - figures[name]["vdsat"] for name in figures}
     return {"point": point, "ohm": ohm, "reference_ohm": reference, "nodes": nodes, "devices": figures, "vds": vds,
             "margins": margins, "supply": supply, "current_r1": current_r1, "aux": aux}
@@ -320,7 +333,8 @@ def output_noise(design, op, g, c, parts):
     aux_gain = 1 + m5["gm"] * ohm["R_aux"]
     pb = bias_node_noise(m6["gm"], ohm["R_aux6"], op["reference_ohm"], design["c_bias"], frequencies, temp_k,
                          m6["sid"])
-    vb1 = bias_node_noise(m7["gm"], ohm["R_x"], ohm["R_b"], design["c_bias"], frequencies, temp_k, m7["sid"])
+    divider = 1 / (1 / ohm["R_x"] + 1 / (ohm["R_t"] + 1 / op["devices"]["M8"]["gm"]))
+    vb1 = bias_node_noise(m7["gm"], divider, ohm["R_b"], design["c_bias"], frequencies, temp_k, m7["sid"])
     sources = {
         "M0": (m0["sid"], to_out[:, X]),
         "M1": (m1["sid"], to_out[:, OUT] - to_out[:, X]),

@@ -20,23 +20,32 @@ from sylph.tables import ROOT
 # ----------------------------------------------------------------------------
 
 # M0 candidates
-LENGTHS_M0 = (0.13, 0.15, 0.2)
-GM_ID_M0 = (10.0, 12.0, 14.0, 16.0)
+LENGTHS_M0 = (0.13, 0.15)
+GM_ID_M0 = (10.0, 10.5, 11.0, 12.0)
 FINGER_WIDTHS_M0 = (4.0,)
 CURRENTS_M0 = (1.1e-3, 1.2e-3, 1.3e-3)
-CURRENTS_R1 = (100e-6, 130e-6)
+CURRENTS_R1 = (130e-6, 160e-6)
 DROPS_AUX = (0.4,)
 
 # Cascode and its replica: weak to moderate inversion at I_R1
-CASCODE = {"l": 0.13, "wf": 2.0, "gm_id": 18.0}
-REPLICA_CURRENT = 40e-6
+CASCODE = {"l": 0.13, "wf": 4.0}
+GM_ID_M1 = (18.0, 22.0)
+
+# M7 runs below M1's density, so that its area and not its current sets its
+# mismatch, which moves X one for one
+REPLICA = {"nf": 5, "current": 30e-6}
+
+# X follows VGS0: XR = k (VGS8 + R_t I7) on the divider across M8, one finger of M0
+# at M0's density. A steeper k needs more divider current for the same level.
+SLOPES = tuple(round(0.20 + 0.02 * step, 2) for step in range(16))
+DIVIDER_MAX = 40e-6
 
 # Auxiliary branch: M5 is RATIO fingers of M6's finger count
 AUX = {"l": 0.5, "wf": 4.0, "id_w": 7.0}
 RATIO = 20
 
 # Switches: Ron at most 2% of the segment at the point of least drive
-SWITCH = {"l": 0.13, "wf": 2.0}
+SWITCH = {"l": 0.13, "wf": 4.0}
 SWITCH_SHARE = 0.02
 # Switch widths are set on the operating point before X is balanced, which
 # moves IN by a few mV; they take 10% more width to keep the bound after it
@@ -75,6 +84,7 @@ FIELDS = {
     "design": {"name": str, "spec": str, "c_det_pf": float, "charge_min_fc": float, "charge_max_fc": float,
                "jitter_charge_fc": float, "load_ff": float, "code": str, "current_budget_ma": float},
     "margins": {"bandwidth": float, "current": float, "saturation_mv": float, "swing_mv": float},
+    "saturation_allowance": {"M0_mv": float, "M1_mv": float},
 }
 CROSSING = {"name": str, "mos": str, "res": str, "temp": float, "vdd": float}
 
@@ -104,11 +114,16 @@ def read_design(path, root=ROOT):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not TOML ({error})")
-    unknown = set(data) - {"design", "margins", "crossing"}
+    unknown = set(data) - {"design", "margins", "saturation_allowance", "crossing"}
     if unknown:
         raise SizingError(f"{path}: unknown section {', '.join(sorted(unknown))}")
     design = checked(data.get("design", {}), FIELDS["design"], f"{path} [design]")
     margins = checked(data.get("margins", {}), FIELDS["margins"], f"{path} [margins]")
+    allowance = checked(data.get("saturation_allowance", {}), FIELDS["saturation_allowance"],
+                        f"{path} [saturation_allowance]")
+    for name, value in allowance.items():
+        if value < 0:
+            raise SizingError(f"{path}: saturation allowance {name} {value} is negative")
     if len(design["code"]) != 3 or set(design["code"]) - {"0", "1"} or design["code"] == "000":
         raise SizingError(f"{path}: code {design['code']!r} is not a gain code from 001 to 111")
     for name in ("c_det_pf", "charge_min_fc", "charge_max_fc", "jitter_charge_fc", "load_ff", "current_budget_ma"):
@@ -129,8 +144,10 @@ def read_design(path, root=ROOT):
     names = [point.name for point in spec["corners"] + crossings]
     if len(set(names)) != len(names):
         raise SizingError(f"{path}: a corner or crossing name is used twice")
-    return {**design, "margins": margins, "points": spec["corners"] + crossings, "limits": spec["limits"],
-            "path": str(path)}
+    required = {"M0": margins["saturation_mv"] + allowance["M0_mv"],
+                "M1": margins["saturation_mv"] + allowance["M1_mv"], "M5": margins["saturation_mv"]}
+    return {**design, "margins": margins, "saturation_required_mv": required,
+            "points": spec["corners"] + crossings, "limits": spec["limits"], "path": str(path)}
 
 
 def read_spec(path):
@@ -199,8 +216,9 @@ def refusals(predictions, design, saturation=True, reset=True):
         reasons.append(f"supply {value:.3f} mA at {point} above {ceiling:.3f} mA")
     for device in SATURATED if saturation else ():
         point, value = worst(predictions, f"margin_mv.{device}", "least")
-        if value < margins["saturation_mv"]:
-            reasons.append(f"{device} VDS - vdsat {value:.1f} mV at {point} below {margins['saturation_mv']:g} mV")
+        required = design["saturation_required_mv"][device]
+        if value < required:
+            reasons.append(f"{device} VDS - vdsat {value:.1f} mV at {point} below {required:g} mV")
     point, value = worst(predictions, "phase_margin_deg", "least")
     if value < limits["phase_margin"]:
         reasons.append(f"phase margin {value:.1f} deg at {point} below {limits['phase_margin']:g} deg")
@@ -227,22 +245,25 @@ def fingers(width_um, finger_um, least=1):
     return max(least, int(round(width_um / finger_um)))
 
 
-def build(design, candidate, tt_devices, switch_ohm_m, shift=0.0, reset_fingers=None):
-    """Device and resistor values of one candidate, sized at tt; X moved by shift from the tt balance."""
-    length0, gm_id0, finger0, current0, current_r1, drop_aux = candidate
+def build(design, candidate, tt_devices, switch_ohm_m, tracking=None, reset_fingers=None):
+    """Device and resistor values of one candidate, sized at tt.
+
+    tracking is the slope k of X against VGS8 and the level of X at tt; without it,
+    the least slope and X midway between the two saturation edges at tt."""
+    length0, gm_id0, finger0, current0, current_r1, drop_aux, gm_id1 = candidate
     vdd = next(point.vdd for point in design["points"] if point.name == "tt")
     nmos, pmos = tt_devices.lookups[NMOS], tt_devices.lookups[PMOS]
 
     # Cascode at its density; X set midway between the two saturation edges
-    cascode = nmos(length=CASCODE["l"], vds=0.2, finger_width=CASCODE["wf"], gm_id=CASCODE["gm_id"])
+    cascode = nmos(length=CASCODE["l"], vds=0.2, finger_width=CASCODE["wf"], gm_id=gm_id1)
     nf1 = fingers(current_r1 / cascode["id_w"] * 1e6, CASCODE["wf"])
     first = nmos(length=length0, vds=0.2, finger_width=finger0, gm_id=gm_id0)
     vgs0 = first["vgs"]
-    x = 0.5 * (vgs0 - cascode["vdsat"] + first["vdsat"]) + shift
+    slope, x = tracking or (SLOPES[0], 0.5 * (vgs0 - cascode["vdsat"] + first["vdsat"]))
     if x < 0.05 or vgs0 - x < 0.05:
         raise SizingError(f"no room for X under VGS0 {vgs0:.3f} V")
     device0 = nmos(length=length0, vds=x, finger_width=finger0, gm_id=gm_id0)
-    nf0 = fingers(current0 / device0["id_w"] * 1e6, finger0, 2)
+    nf0 = 2 * fingers(current0 / device0["id_w"] * 1e6 / 2, finger0)
 
     # Auxiliary branch and its reference
     aux = current0 - current_r1
@@ -254,9 +275,26 @@ def build(design, candidate, tt_devices, switch_ohm_m, shift=0.0, reset_fingers=
         raise SizingError(f"PB {pb:.3f} V leaves no room for R_ref")
 
     # Replica of the cascode
-    nf7 = fingers(REPLICA_CURRENT / cascode["id_w"] * 1e6, CASCODE["wf"])
-    current7 = nf7 * CASCODE["wf"] * 1e-6 * cascode["id_w"]
-    vb1 = x + nmos(length=CASCODE["l"], vds=0.45, finger_width=CASCODE["wf"], id_w=cascode["id_w"])["vgs"]
+    nf7, current7 = REPLICA["nf"], REPLICA["current"]
+    size1 = {"name": "M1", "l": CASCODE["l"], "wf": CASCODE["wf"], "nf": nf1}
+    vb1 = x + tt_devices.solve_vgs(NMOS, size1, lambda vgs: vgs0 - x, lambda vgs: current_r1, 0.4,
+                                   lambda vgs: x)[0]
+    xr = vb1 - tt_devices.solve_vgs(NMOS, {"name": "M7", "l": CASCODE["l"], "wf": CASCODE["wf"], "nf": nf7},
+                                    lambda vgs: vgs, lambda vgs: current7, 0.4, lambda vgs: x)[0]
+
+    # Replica of M0 and the divider that sets XR
+    vgs8 = vgs0
+    for _ in range(4):
+        vgs8 = nmos(length=length0, vds=vgs8, finger_width=finger0, id_w=device0["id_w"])["vgs"]
+    current8 = device0["id_w"] * finger0 * 1e-6
+    rest = xr - slope * vgs8
+    if rest < 0.01:
+        raise SizingError(f"slope {slope:g} puts XR {xr:.3f} V within 10 mV of k VGS8")
+    r_t = rest / (slope * current7)
+    r_x = slope * r_t / (1 - slope)
+    divider = (vgs8 - xr) / r_t
+    if divider > DIVIDER_MAX:
+        raise SizingError(f"the divider of XR needs {1e6 * divider:.1f} uA at slope {slope:g}")
 
     reference = nmos(length=REFERENCE_SWITCH["l"], vds=0.025, finger_width=REFERENCE_SWITCH["wf"], vgs=vdd)
     reference_switch = 0.025 / (reference["id_w"] * REFERENCE_SWITCH["wf"] * REFERENCE_SWITCH["nf"] * 1e-6)
@@ -267,7 +305,9 @@ def build(design, candidate, tt_devices, switch_ohm_m, shift=0.0, reset_fingers=
         "R_aux6": {"w": 1.0, "l": rppd_length(RATIO * drop_aux / aux, 1.0)},
         "R_ref": {"w": 1.0, "l": rppd_length(pb / current6 - reference_switch, 1.0)},
         "R_b": {"w": 0.5, "l": rppd_length((vdd - vb1) / current7, 0.5)},
-        "R_x": {"w": 0.5, "l": rppd_length(x / current7, 0.5)},
+        "R_x": {"w": 0.5, "l": rppd_length(r_x, 0.5)},
+        "R_t": {"w": 0.5, "l": rppd_length(r_t, 0.5)},
+        "R_8": {"w": 0.5, "l": rppd_length((vdd - vgs8) / (current8 + divider), 0.5)},
     }
     unit = {"w": 1.0, "l": rppd_length(UNIT_OHM, 1.0)}
     for segment, count in SEGMENT_UNITS.items():
@@ -280,6 +320,7 @@ def build(design, candidate, tt_devices, switch_ohm_m, shift=0.0, reset_fingers=
         "M5": {"name": "M5", "l": AUX["l"], "wf": AUX["wf"], "nf": RATIO * nf6},
         "M6": {"name": "M6", "l": AUX["l"], "wf": AUX["wf"], "nf": nf6},
         "M7": {"name": "M7", "l": CASCODE["l"], "wf": CASCODE["wf"], "nf": nf7},
+        "M8": {"name": "M8", "l": length0, "wf": finger0, "nf": 1},
     }
 
     # Switches at the point of least drive, where IN sits highest
@@ -299,27 +340,29 @@ def build(design, candidate, tt_devices, switch_ohm_m, shift=0.0, reset_fingers=
         "charge_jitter": design["jitter_charge_fc"] * 1e-15, "charge_max": design["charge_max_fc"] * 1e-15,
         "devices": devices, "resistors": resistors,
         "candidate": {"l_m0_um": length0, "gm_id_m0": gm_id0, "wf_m0_um": finger0, "i_m0_ma": 1e3 * current0,
-                      "i_r1_ua": 1e6 * current_r1, "drop_aux_v": drop_aux, "x_v": x, "x_shift_v": shift,
-                      "switch_ohm_m": switch_ohm_m},
+                      "i_r1_ua": 1e6 * current_r1, "drop_aux_v": drop_aux, "gm_id_m1": gm_id1, "x_v": x,
+                      "x_slope": slope, "switch_ohm_m": switch_ohm_m},
     }
 
 
 def balanced(design, candidate, tt_devices, switch_ohm_m, devices_at):
-    """The candidate with its switches sized and X moved so that M0 and M1 keep
-    equal worst saturation margins, with an estimate of its crossing misses.
+    """The candidate with its switches sized and the divider of XR chosen so that the
+    least saturation surplus over every point (margin less its required value) is
+    greatest, with an estimate of its shortfall and of its switch misses.
 
-    Moving X up by d adds d to M0's margin and takes it from M1's. The shift
-    balances the worst margins over every point, within the range that keeps
-    the required margin at the sign-off corners. The switches take the Ron of
-    the worst sign-off corner, each against its segment at that corner."""
+    With rho = R_t/R_b, XR = k (VGS8 + rho (VDD - VGS7)) / (1 + k rho) at each point,
+    and rho follows from the slope k and the tt level x. VGS7 rises where VGS0 does,
+    so the R_t I7 term works against the tracking. X keeps its offset from XR and the
+    vdsat of M0 and M1 are held, so the choice is a search over k with a scan of x.
+    The switches take the Ron of the worst sign-off corner, each against its segment
+    at that corner."""
     sized = build(design, candidate, tt_devices, switch_ohm_m)
-    required = design["margins"]["saturation_mv"] / 1e3
-    worst_all = [math.inf, math.inf]
-    worst_corner = [math.inf, math.inf]
+    required = design["saturation_required_mv"]
     probe = {"name": "switch", "l": SWITCH["l"], "wf": SWITCH["wf"], "nf": 1}
     unit = sized["resistors"]["RFA1"]
     switch_at = {}
     reset = 0.0
+    rows = []
     for point in design["points"]:
         op = operating_point(sized, point, devices_at(point))
         vin = op["nodes"]["IN"]
@@ -333,21 +376,52 @@ def balanced(design, candidate, tt_devices, switch_ohm_m, devices_at):
             switch_at[point.name] = math.inf
         if point.kind == "corner":
             reset = max(reset, reset_ratio(sized, point, devices_at(point), op["nodes"]["X"], op["current_r1"]))
-        for index, device in enumerate(("M0", "M1")):
-            worst_all[index] = min(worst_all[index], op["margins"][device])
-            if point.kind == "corner":
-                worst_corner[index] = min(worst_corner[index], op["margins"][device])
-    low, high = required - worst_corner[0], worst_corner[1] - required
-    if low > high:
-        raise SizingError(f"M0 and M1 cannot both keep {1e3 * required:g} mV at the corners "
-                          f"({1e3 * worst_corner[0]:.1f} and {1e3 * worst_corner[1]:.1f} mV before the shift)")
-    shift = min(high, max(low, 0.5 * (worst_all[1] - worst_all[0])))
-    shortfall = max(0.0, required - worst_all[0] - shift) + max(0.0, required - worst_all[1] + shift)
+        nodes, vds, margins = op["nodes"], op["vds"], op["margins"]
+        rows.append({"name": point.name, "vgs8": nodes["G8"], "head7": point.vdd - nodes["VB1"] + nodes["XR"],
+                     "offset": nodes["X"] - nodes["XR"], "vgs0": nodes["IN"],
+                     "vdsat0": vds["M0"] - margins["M0"], "vdsat1": vds["M1"] - margins["M1"]})
+    surplus, slope, x = tracking(rows, required,
+                                 lambda slope, x: feasible(design, candidate, tt_devices, switch_ohm_m, slope, x))
     switch_ohm = max(value for name, value in switch_at.items() if points_kind(design, name) == "corner")
     misses = sum(1 for value in switch_at.values() if value > switch_ohm * 1.001)
     count = sized["devices"]["S_rst"]["nf"]
     reset_fingers = max(count, math.ceil(count * reset / RESET_RON_GM))
-    return build(design, candidate, tt_devices, switch_ohm, shift, reset_fingers), 1e3 * shortfall, misses
+    tracked = build(design, candidate, tt_devices, switch_ohm, (slope, x), reset_fingers)
+    return tracked, max(0.0, -surplus), misses
+
+
+def tracking(rows, required, feasible):
+    """(least surplus in mV, slope k, tt level of X) that makes the least saturation
+    surplus over the rows greatest; feasible(k, x) tells whether the divider can be built."""
+    tt = next((row for row in rows if row["name"] == "tt"), None)
+    if tt is None:
+        raise SizingError("no operating point at tt to set the divider of XR from")
+    best = None
+    for slope in SLOPES:
+        for step in range(301):
+            x = 0.1 + 0.001 * step
+            level = x - tt["offset"]
+            if level - slope * tt["vgs8"] < 0.01 or tt["head7"] - level < 0.05:
+                continue
+            rho = (level - slope * tt["vgs8"]) / (slope * (tt["head7"] - level))
+            surplus = math.inf
+            for row in rows:
+                at = slope * (row["vgs8"] + rho * row["head7"]) / (1 + slope * rho) + row["offset"]
+                surplus = min(surplus, 1e3 * (at - row["vdsat0"]) - required["M0"],
+                              1e3 * (row["vgs0"] - at - row["vdsat1"]) - required["M1"])
+            if (best is None or surplus > best[0] + 1e-9) and feasible(slope, x):
+                best = (surplus, slope, x)
+    if best is None:
+        raise SizingError("no divider of XR within its current")
+    return best
+
+
+def feasible(design, candidate, tt_devices, switch_ohm_m, slope, x):
+    try:
+        build(design, candidate, tt_devices, switch_ohm_m, (slope, x))
+    except SizingError:
+        return False
+    return True
 
 
 def points_kind(design, name):
@@ -355,21 +429,21 @@ def points_kind(design, name):
 
 
 def refined(design, candidate, sized, predictions, tt_devices, switch_ohm_m, devices_at, rounds=2):
-    """Repeat the balance of X on the full predictions, since X does not move exactly by the shift."""
-    required = design["margins"]["saturation_mv"]
+    """Repeat the balance of X on the full predictions at the chosen slope, since the
+    level moves X by a little less or more than the estimate."""
     for _ in range(rounds):
-        corners = [prediction for prediction in predictions if prediction["kind"] == "corner"]
-        worst0 = worst(predictions, "margin_mv.M0", "least")[1]
-        worst1 = worst(predictions, "margin_mv.M1", "least")[1]
-        low = required - worst(corners, "margin_mv.M0", "least")[1]
-        high = worst(corners, "margin_mv.M1", "least")[1] - required
-        step = min(high, max(low, 0.5 * (worst1 - worst0)))
+        surplus0, surplus1 = (worst(predictions, f"margin_mv.{device}", "least")[1]
+                              - design["saturation_required_mv"][device] for device in ("M0", "M1"))
+        step = 0.5 * (surplus1 - surplus0)
         if abs(step) < 0.5:
             break
-        shift = sized["candidate"]["x_shift_v"] + step / 1e3
-        sized = build(design, candidate, tt_devices, sized["candidate"]["switch_ohm_m"], shift,
-                      sized["devices"]["S_rst"]["nf"])
-        predictions = evaluate(sized, design["points"], devices_at, [])
+        choice = sized["candidate"]
+        try:
+            moved = build(design, candidate, tt_devices, choice["switch_ohm_m"],
+                          (choice["x_slope"], choice["x_v"] + step / 1e3), sized["devices"]["S_rst"]["nf"])
+        except SizingError:
+            break
+        sized, predictions = moved, evaluate(moved, design["points"], devices_at, [])
     return sized, predictions
 
 
@@ -385,9 +459,9 @@ def judged(predictions, design, failed=()):
 
 
 def deficit(predictions, design):
-    """Sum over M0, M1 and M5 of the worst shortfall below the saturation margin, in mV."""
-    return sum(max(0.0, design["margins"]["saturation_mv"] - worst(predictions, f"margin_mv.{device}", "least")[1])
-               for device in SATURATED)
+    """Sum over M0, M1 and M5 of the worst shortfall below the required saturation margin, in mV."""
+    return sum(max(0.0, design["saturation_required_mv"][device]
+                   - worst(predictions, f"margin_mv.{device}", "least")[1]) for device in SATURATED)
 
 
 def reset_switch(sized, point, devices, prediction):
@@ -454,7 +528,8 @@ def size(design, progress=print):
     switch_ohm_m, _ = max(resistances)
 
     screened, refused = [], {}
-    candidates = list(itertools.product(LENGTHS_M0, GM_ID_M0, FINGER_WIDTHS_M0, CURRENTS_M0, CURRENTS_R1, DROPS_AUX))
+    candidates = list(itertools.product(LENGTHS_M0, GM_ID_M0, FINGER_WIDTHS_M0, CURRENTS_M0, CURRENTS_R1, DROPS_AUX,
+                                        GM_ID_M1))
     for candidate in candidates:
         try:
             first = build(design, candidate, tt, switch_ohm_m)
@@ -468,9 +543,10 @@ def size(design, progress=print):
         if reasons:
             refused[str(candidate)] = "; ".join(reasons)
             continue
-        # Fewest crossings where the switches lose their Ron, then least saturation
-        # shortfall at the crossings in 5 mV steps, then least jitter
-        screened.append(((switch_misses, math.floor(shortfall / 5), worst(predictions, "jitter_8fc_ps", "greatest")[1]), candidate, sized))
+        # Least saturation shortfall in 1 mV steps, then fewest points where the
+        # switches lose their Ron, then least jitter
+        screened.append(((math.ceil(shortfall), switch_misses, worst(predictions, "jitter_8fc_ps", "greatest")[1]),
+                         candidate, sized))
     progress(f"size: {len(candidates)} candidates, {len(screened)} pass at "
              f"{', '.join(point.name for point in screen)} "
              f"({time.monotonic() - started:.1f} s)")
@@ -488,7 +564,7 @@ def size(design, progress=print):
             failed = []
             if needed != count:
                 sized = build(design, candidate, tt, sized["candidate"]["switch_ohm_m"],
-                              sized["candidate"]["x_shift_v"], needed)
+                              (sized["candidate"]["x_slope"], sized["candidate"]["x_v"]), needed)
             predictions = evaluate(sized, design["points"], devices_at, failed)
         except (SizingError, ModelError, LookupError_) as error:
             refused[str(candidate)] = str(error)
@@ -497,7 +573,7 @@ def size(design, progress=print):
         if hard:
             refused[str(candidate)] = "; ".join(hard)
             continue
-        key = (len(misses), deficit(predictions, design), worst(predictions, "jitter_8fc_ps", "greatest")[1])
+        key = (math.ceil(deficit(predictions, design)), len(misses), worst(predictions, "jitter_8fc_ps", "greatest")[1])
         finalists.append((key, candidate, sized, predictions, misses))
     progress(f"size: {len(finalists)} of the best {min(FINALISTS, len(screened))} pass every gate at the "
              f"sign-off corners ({time.monotonic() - started:.1f} s)")

@@ -23,11 +23,13 @@ def tail(text, count=15):
 
 
 def corner_head(title, point, lines=(), mismatch=False):
-    """Title, kit corner and temperature lines of a deck at one sizing point."""
+    """Title, kit corner and temperature lines of a deck at one sizing point; with
+    mismatch, the MOS, rppd and MIM models of the corner draw their mismatch."""
+    suffix = "_mismatch" if mismatch else ""
     return [f"* {title}",
-            f".lib cornerMOSlv.lib {point['mos']}{'_mismatch' if mismatch else ''}",
-            f".lib cornerRES.lib res_{point['res']}",
-            f".lib cornerCAP.lib cap_{point['cap']}",
+            f".lib cornerMOSlv.lib {point['mos']}{suffix}",
+            f".lib cornerRES.lib res_{point['res']}{suffix}",
+            f".lib cornerCAP.lib cap_{point['cap']}{suffix}",
             f".temp {point['temp']:g}",
             f".param vdd={point['vdd']:g}",
             *lines]

@@ -9,6 +9,7 @@ import pytest
 
 from conftest import ROOT, expect_met
 from sylph.check_op import CheckError, check, compare, misses, parse, read_sizing, report
+from sylph.crossings import devices_of, run_margins
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SIZING = ROOT / "build" / "preamp" / "sizing.json"
@@ -108,3 +109,23 @@ def test_built_netlist_meets_the_predictions(tmp_path):
     rows = check(SIZING, NETLIST, tmp_path, PDK_ROOT)
     assert len(rows) == 5 * 10
     expect_met("check_op", misses(rows))
+
+
+# ----------------------------------------------------------------------------
+# Saturation margins of the bias network against ngspice on the built netlist
+# ----------------------------------------------------------------------------
+
+MARGIN_BOUND_MV = 3.0
+
+
+def test_predicted_margins_match_ngspice(tmp_path):
+    """The sizing's VDS - vdsat of M0 and M1, which follow from the replica bias of
+    X, against a second simulation at tt and at the fast, hot, 1.14 V crossing."""
+    data = json.loads(SIZING.read_text())
+    fingers = devices_of(NETLIST.read_text())
+    for name in ("tt", "ff_hot_lowv_rhigh"):
+        point = {**data["points"][name], "name": name}
+        found = run_margins(point, NETLIST.resolve(), fingers, tmp_path / name, PDK_ROOT)
+        for device in ("M0", "M1"):
+            predicted = data["predictions"][name]["margin_mv"][device]
+            assert abs(min(found[device]) - predicted) < MARGIN_BOUND_MV, (name, device, found[device], predicted)

@@ -4,7 +4,9 @@
 
 import pytest
 
-from sylph.crossings import CrossingError, devices_of, least, parse_figures, read_margins
+from sylph.crossings import (MISMATCH_WINDOW_MV, CrossingError, devices_of, least, near_least, parse_figures,
+                             read_margins)
+from sylph.spice import corner_head
 
 EXTRACTED = """* preamp, extracted
 .subckt preamp IN OUT FB G0 G1 G2 VDD VSS
@@ -52,6 +54,22 @@ def test_least_margin_in_either_order(order):
     assert least({name: margins[name] for name in order}) == ("ff_hot_lowv_rlow", "M1", 49.9)
 
 
+@pytest.mark.parametrize("order", [("ff_hot_lowv_rhigh", "ff_hot_lowv_rlow", "ss_hot_lowv"),
+                                   ("ss_hot_lowv", "ff_hot_lowv_rlow", "ff_hot_lowv_rhigh")])
+def test_mismatch_runs_at_every_point_near_the_least_in_either_order(order):
+    margins = {"ff_hot_lowv_rhigh": {"M0": [67.3], "M1": [63.4]},
+               "ff_hot_lowv_rlow": {"M0": [63.4 + MISMATCH_WINDOW_MV - 0.01], "M1": [72.0]},
+               "ss_hot_lowv": {"M0": [63.4 + MISMATCH_WINDOW_MV + 0.01], "M1": [171.6]}}
+    chosen = near_least({name: margins[name] for name in order})
+    assert sorted(chosen) == ["ff_hot_lowv_rhigh", "ff_hot_lowv_rlow"]
+    assert chosen == [name for name in order if name in chosen]
+
+
+def test_near_least_refuses_empty():
+    with pytest.raises(CrossingError):
+        near_least({})
+
+
 def test_least_refuses_empty_and_garbled():
     with pytest.raises(CrossingError):
         least({})
@@ -76,3 +94,13 @@ def test_a_failed_run_is_returned_and_the_others_go_on():
     results = [attempt(fails, "supply"), attempt(lambda name: {"ok": name}, "code")]
     assert isinstance(results[0], CrossingError) and str(results[0]) == "supply failed"
     assert results[1] == {"ok": "code"}
+
+
+def test_mismatch_deck_draws_mos_rppd_and_mim_mismatch():
+    point = {"name": "ff_hot_lowv_rhigh", "mos": "mos_ff", "res": "wcs", "cap": "typ", "temp": 85, "vdd": 1.14}
+    plain = corner_head("margins", point)
+    drawn = corner_head("margins", point, mismatch=True)
+    assert ".lib cornerRES.lib res_wcs" in plain and ".lib cornerMOSlv.lib mos_ff" in plain
+    for line in (".lib cornerMOSlv.lib mos_ff_mismatch", ".lib cornerRES.lib res_wcs_mismatch",
+                 ".lib cornerCAP.lib cap_typ_mismatch"):
+        assert line in drawn

@@ -73,7 +73,7 @@ def test_command_line(built, tmp_path, capsys):
     _, _, cells = built
     out = tmp_path / "again.gds"
     assert layout.main(["--sizing", str(SIZING), "--cells", str(cells), "--no-generate", "--out", str(out)]) == 0
-    assert "41 devices" in capsys.readouterr().out
+    assert "44 devices" in capsys.readouterr().out
     assert out.is_file()
 
 

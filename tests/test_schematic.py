@@ -23,9 +23,9 @@ def sizing():
 
 def test_every_device_of_the_plan_is_there(sizing):
     names = [item.name for item in instances(sizing)]
-    assert len(names) == len(set(names)) == 37
-    for name in ("XM0", "XM1", "XM5", "XM6", "XM7", "XS0", "XS1", "XS2", "XSRST", "XNORREF", "XNORPB",
-                 "XR1", "XRAUX", "XRAUX6", "XRREF", "XRB", "XRX", "XCPB", "XCB"):
+    assert len(names) == len(set(names)) == 40
+    for name in ("XM0", "XM1", "XM5", "XM6", "XM7", "XM8", "XS0", "XS1", "XS2", "XSRST", "XNORREF", "XNORPB",
+                 "XR1", "XRAUX", "XRAUX6", "XRREF", "XRB", "XRX", "XRT", "XR8", "XCPB", "XCB"):
         assert name in names
     assert sum(name.startswith("XRF") for name in names) == 10
 

@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import CASES
-from sylph.size import RESET_RON_GM, SizingError, judged, main, read_design, refusals, worst
+from sylph.size import RESET_RON_GM, SLOPES, SizingError, judged, main, read_design, refusals, tracking, worst
 
 GOOD = CASES / "designs" / "good.toml"
 
@@ -36,8 +36,8 @@ def design():
 @pytest.mark.parametrize("field, inside, past, reason", [
     ("bandwidth_mhz", 180.01, 179.99, "bandwidth 180.0 MHz at tt below 180.0 MHz"),
     ("supply_ma", 1.5999, 1.6001, "supply 1.600 mA at tt above 1.600 mA"),
-    ("margin_M0", 50.01, 49.99, "M0 VDS - vdsat 50.0 mV at tt below 50 mV"),
-    ("margin_M1", 50.01, 49.99, "M1 VDS - vdsat 50.0 mV at tt below 50 mV"),
+    ("margin_M0", 69.01, 68.99, "M0 VDS - vdsat 69.0 mV at tt below 69 mV"),
+    ("margin_M1", 61.01, 60.99, "M1 VDS - vdsat 61.0 mV at tt below 61 mV"),
     ("margin_M5", 50.01, 49.99, "M5 VDS - vdsat 50.0 mV at tt below 50 mV"),
     ("phase_margin_deg", 50.01, 49.99, "phase margin 50.0 deg at tt below 50 deg"),
     ("jitter_8fc_ps", 39.99, 40.01, "jitter 40.0 ps at tt above 40 ps"),
@@ -59,9 +59,9 @@ def test_gate_judges_every_point(design):
 def test_gate_at_a_crossing_is_a_miss_and_at_a_corner_a_refusal(design):
     crossing = prediction("ff_hot_lowv", "crossing", margin_M1=20.0)
     hard, misses = judged([prediction("tt"), crossing], design)
-    assert hard == [] and misses == ["M1 VDS - vdsat 20.0 mV at ff_hot_lowv below 50 mV"]
+    assert hard == [] and misses == ["M1 VDS - vdsat 20.0 mV at ff_hot_lowv below 61 mV"]
     hard, misses = judged([prediction("tt", margin_M1=20.0), prediction("ff_hot_lowv", "crossing")], design)
-    assert hard == ["M1 VDS - vdsat 20.0 mV at tt below 50 mV"] and misses == []
+    assert hard == ["M1 VDS - vdsat 20.0 mV at tt below 61 mV"] and misses == []
     hard, misses = judged([prediction("tt"), prediction("ff_hot_lowv", "crossing", supply_ma=1.7)], design)
     assert hard == [] and misses == ["supply 1.700 mA at ff_hot_lowv above 1.600 mA"]
 
@@ -109,6 +109,7 @@ def test_good_design_file_reads(design):
         "tt", "ss_hot_rhigh", "ss_hot_rlow", "ff_cold_rhigh", "ff_cold_rlow", "ff_cold_highv"]
     assert design["limits"] == {"supply_current": 2.0, "bandwidth": 150.0, "phase_margin": 50.0, "jitter_8fc": 40.0}
     assert design["points"][1].mos == "mos_ss" and design["points"][1].res == "wcs"
+    assert design["saturation_required_mv"] == {"M0": 69.0, "M1": 61.0, "M5": 50.0}
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -123,6 +124,9 @@ def test_good_design_file_reads(design):
     ("vdd  = 1.26", 'vdd  = "high"', "crossing 1: field vdd is 'high'"),
     ('name = "ff_cold_highv"', 'name = "tt"', "used twice"),
     ("[margins]", "[margin]", "unknown section margin"),
+    ("M1_mv = 11.0\n", "", r"\[saturation_allowance\]: field M1_mv missing"),
+    ("M0_mv = 19.0", "M0_mv = -1.0", "saturation allowance M0_mv -1.0 is negative"),
+    ("[saturation_allowance]\nM0_mv = 19.0\nM1_mv = 11.0\n", "", r"\[saturation_allowance\]: field M0_mv missing"),
     ("[design]", "[design", "not TOML"),
     ('spec              = "signoff/preamp.limits.toml"', 'spec = "signoff/absent.toml"', "not found"),
 ])
@@ -139,3 +143,63 @@ def test_missing_design_file_fails_on_the_command_line(tmp_path, capsys):
     assert main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "sizing.json")]) == 1
     assert "design file" in capsys.readouterr().err
     assert not (tmp_path / "sizing.json").exists()
+
+
+# ----------------------------------------------------------------------------
+# Divider of XR: the slope and level that make the least surplus greatest
+# ----------------------------------------------------------------------------
+
+def bias_row(name, vgs, head7, vdsat0, vdsat1, offset=0.0):
+    return {"name": name, "vgs8": vgs, "head7": head7, "offset": offset, "vgs0": vgs,
+            "vdsat0": vdsat0, "vdsat1": vdsat1}
+
+
+TT = bias_row("tt", 0.56, 0.85, 0.170, 0.140)
+FAST_HOT = bias_row("ff_hot_lowv", 0.47, 0.85, 0.150, 0.120)
+SLOW_HOT = bias_row("ss_hot_lowv", 0.62, 0.85, 0.180, 0.145)
+REQUIRED = {"M0": 60.0, "M1": 55.0}
+
+
+def surplus_at(rows, slope, x):
+    tt = next(row for row in rows if row["name"] == "tt")
+    level = x - tt["offset"]
+    rho = (level - slope * tt["vgs8"]) / (slope * (tt["head7"] - level))
+    least = float("inf")
+    for row in rows:
+        at = slope * (row["vgs8"] + rho * row["head7"]) / (1 + slope * rho) + row["offset"]
+        least = min(least, 1e3 * (at - row["vdsat0"]) - REQUIRED["M0"],
+                    1e3 * (row["vgs0"] - at - row["vdsat1"]) - REQUIRED["M1"])
+    return least
+
+
+def test_tracking_is_the_same_in_both_orders():
+    first = tracking([TT, FAST_HOT, SLOW_HOT], REQUIRED, lambda slope, x: True)
+    second = tracking([SLOW_HOT, FAST_HOT, TT], REQUIRED, lambda slope, x: True)
+    assert first == second
+
+
+def test_tracking_balances_the_two_devices_and_beats_the_least_slope():
+    surplus, slope, x = tracking([TT, FAST_HOT, SLOW_HOT], REQUIRED, lambda slope, x: True)
+    assert surplus == pytest.approx(surplus_at([TT, FAST_HOT, SLOW_HOT], slope, x))
+    flat = max(surplus_at([TT, FAST_HOT, SLOW_HOT], min(SLOPES), 0.1 + 0.001 * step) for step in range(301)
+               if 0.1 + 0.001 * step - min(SLOPES) * TT["vgs8"] >= 0.01)
+    assert slope > min(SLOPES) and surplus > flat + 3
+
+
+def test_tracking_keeps_out_of_a_divider_it_cannot_build():
+    allowed = lambda slope, x: slope <= 0.3
+    _, slope, _ = tracking([TT, FAST_HOT, SLOW_HOT], REQUIRED, allowed)
+    assert slope <= 0.3
+    with pytest.raises(SizingError, match="no divider of XR"):
+        tracking([TT, FAST_HOT], REQUIRED, lambda slope, x: False)
+
+
+def test_tracking_reports_a_shortfall_as_a_negative_surplus():
+    tight = bias_row("ff_hot_lowv", 0.47, 0.85, 0.230, 0.200)
+    surplus, _, _ = tracking([TT, tight], REQUIRED, lambda slope, x: True)
+    assert surplus < 0
+
+
+def test_tracking_without_tt_fails():
+    with pytest.raises(SizingError, match="no operating point at tt"):
+        tracking([FAST_HOT, SLOW_HOT], REQUIRED, lambda slope, x: True)

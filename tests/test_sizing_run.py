@@ -44,6 +44,6 @@ def test_sizing_file_names_the_tables_and_every_prediction(sized, tmp_path):
                   "supply_ma", "nodes_v", "margin_mv", "amplitude_8fc_mv"):
         assert field in tt
     assert sum(tt["noise_share"].values()) == pytest.approx(1.0)
-    assert set(data["devices"]) == {"M0", "M1", "M5", "M6", "M7", "S0", "S1", "S2", "S_rst", "NOR_P0", "NOR_P1",
+    assert set(data["devices"]) == {"M0", "M1", "M5", "M6", "M7", "M8", "S0", "S1", "S2", "S_rst", "NOR_P0", "NOR_P1",
                                     "NOR_P2", "NOR_N0", "NOR_N1", "NOR_N2", "NOR_INVP", "NOR_INVN", "NOR_PB",
                                     "NOR_REF"}

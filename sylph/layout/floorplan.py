@@ -12,14 +12,18 @@ from sylph.layout.rules import LayoutError
 # ----------------------------------------------------------------------------
 
 # The transistor row, left to right. M5 sits against M0, past M0's dummy,
-# so that X is short; the gate dummies of M0 are cells of their own.
-TRANSISTOR_ROW = ("S2", "S1", "S0", "S_rst", "DM0L", "M0", "DM0R", "M5", "M6", "M1", "M7",
+# so that X is short; the gate dummies of M0 are cells of their own. M1 sits
+# on M0's other side: M5's current drops X along its track towards M0, and
+# the replica sets X at M1's source, so M1 there keeps the drop off M0's VDS.
+# M8, the replica of M0 in the bias of X, sits between M1 and M0's dummy.
+TRANSISTOR_ROW = ("S2", "S1", "S0", "S_rst", "M7", "M1", "M8", "DM0L", "M0", "DM0R", "M5", "M6",
                   "NOR_PB", "NOR_REF", "NOR_INVN", "NOR_INVP", "NOR_N0", "NOR_N1", "NOR_N2",
                   "NOR_P0", "NOR_P1", "NOR_P2")
 
 # The resistor row: the feedback units between their two dummy units, then
 # the bias resistors and the capacitors.
-RESISTOR_ROW = ("DRFL", "FEEDBACK", "DRFR", "R1", "R_b", "R_x", "R_aux6", "R_ref", "R_aux", "C_PB", "C_B")
+RESISTOR_ROW = ("DRFL", "FEEDBACK", "DRFR", "R1", "R_b", "R_x", "R_t", "R_8", "R_aux6", "R_ref", "R_aux", "C_PB",
+               "C_B")
 
 # Interleaving orders of the feedback units by units per segment (A, B, C)
 INTERLEAVE = {(1, 3, 6): "CBCACBCBCC"}
@@ -49,8 +53,9 @@ SPACED = ("OUT",)
 PIN_BELOW = {"IN": "M0"}
 ROLE_OF = {instance_name("M0"): "M0"}
 
-# M0's and M5's currents (1.1 to 1.4 mA) flow through X and S5.
-WIDE_NETS = ("X", "S5")
+# M0's and M5's currents (1.1 to 1.4 mA) flow through X and S5, and R1's
+# current reaches M1's drains along OUT.
+WIDE_NETS = ("X", "S5", "OUT")
 
 
 # ----------------------------------------------------------------------------

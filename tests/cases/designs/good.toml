@@ -19,6 +19,10 @@ current       = 0.20
 saturation_mv = 50.0
 swing_mv      = 50.0
 
+[saturation_allowance]
+M0_mv = 19.0
+M1_mv = 11.0
+
 [[crossing]]
 name = "ff_cold_highv"
 mos  = "mos_ff"
