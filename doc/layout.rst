@@ -13,15 +13,15 @@ The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.la
 
 .. image:: layout_floorplan.png
 
-The transistor row runs, left to right, S2, S1, S0, S_rst, M0 between its two dummies, M5 with M6 beside it, M1, M7 and the code-000 decode. M5 sits against M0's right dummy, so that X runs from M0 to M5 with no device between. The resistor row above holds the ten feedback units in the order C B C A C B C B C C between two dummy units, then R1, R_b, R_x, R_aux6, R_ref, R_aux and the two MIM capacitors. The rows are chosen by role in ``floorplan.py``, so a re-sized design draws without code changes, and an interleaving for other unit counts is spread so that each segment's share of the row follows its share of all units.
+The transistor row runs, left to right, S2, S1, S0, S_rst, M7, M1, M8, M0 between its two dummies, M5 with M6 beside it, and the code-000 decode. M5 sits against M0's right dummy, so that X runs from M0 to M5 with no device between. M1 sits on M0's other side, with M8 (the replica of M0 in the bias of X) between them (section 7). The resistor row above holds the ten feedback units in the order C B C A C B C B C C between two dummy units, then R1, R_b, R_x, R_t, R_8, R_aux6, R_ref, R_aux and the two MIM capacitors. The rows are chosen by role in ``floorplan.py``, so a re-sized design draws without code changes, and an interleaving for other unit counts is spread so that each segment's share of the row follows its share of all units.
 
 The layout is built as follows.
 
-- M0 is one 22-finger cell. Its dummies DM0L and DM0R are one-finger cells of the same finger width and length, 0.6 um from M0, with gate, source, drain and ring on VSS. Each dummy's gate drops to the ground bus on the side away from M0.
+- M0 is one cell of 18 fingers (22 before section 7). Its dummies DM0L and DM0R are one-finger cells of the same finger width and length, 0.6 um from M0, with gate, source, drain and ring on VSS. Each dummy's gate drops to the ground bus on the side away from M0.
 - M0's gate bar is tapped only at its two ends, over the outer VSS strips, so no gate drop runs between the X drops. Each tap is a 2 by 2 via array from Metal2 to Metal5, because the gate's series resistance adds its noise to M0's. M0 must have an even finger count, so that both outer strips are on VSS; the layout refuses an odd count.
 - IN runs in a Metal4 track of its own between two VSS guard tracks, which join the ground column at the block's left edge. No other net lies beside IN.
 - IN's pin sits on the block's lower edge, at the end of a Metal5 strap that drops from M0's left gate tap, so that no track lies in series between the detector and M0's gate. The other signal pins (OUT, FB, G0, G1, G2) sit at the left end of their tracks on the block's left edge, and VDD and VSS are labelled on their buses at the same edge.
-- In the channel above the transistor row, the lowest lanes hold IN between its VSS guards, X comes next, so that the drain drops of M0 and M5 cross few tracks, and OUT has an empty lane on each side.
+- In the channel above the transistor row, the lowest lanes hold IN between its VSS guards, X comes next, so that the drain drops of M0 and M5 cross few tracks, and OUT has an empty lane on each side. X, S5 and OUT run 1.5 um wide.
 - M5 and M6 abut, so that M6 lies in M5's n-well. One n+ ring on VDD in a common n-well surrounds both and joins the supply bus below it.
 - A closed p+ ring on VSS (Activ in pSD, 0.6 um wide, with a row of contacts, under Metal1) surrounds the block 1.5 um outside its drawn shapes, strapped to the ground bus every 20 um.
 - Each dummy unit of the feedback row has both ends and its body on VSS.
@@ -88,3 +88,31 @@ The worst bandwidth rises from 177.4 to 182.7 MHz (ss_hot_rhigh) and the worst p
 ===========
 
 R_aux and M6's degeneration R_aux6 are still two resistors of their own (4 by 5.5 um and 1 by 28.83 um), not one unit resistor, so their ratio moves with the end resistance. R_aux, R_aux6, the PB capacitor and the n-wells still take VDD at several points. Both stand in ``signoff/pending`` (sylph:layout_check:aux_unit, sylph:layout_check:vdd_point).
+
+7 Replica bias of X
+===================
+
+The bias of X was changed so that X follows VGS0 (``doc/sizing.rst``, section 3), and the layout changed with it. The changes are listed below.
+
+- M8, one finger of M0 at M0's length and finger width, and the resistors R_8 and R_t are new; M7 is now 5 fingers of 4 um.
+- The switches, S_rst, M1 and M7 use 4 um fingers, like M0 and M5. With 2 um fingers the higher IN of the new sizing made the switches 263 fingers long and the block 325 um wide (27066 um2, above the 20000 um2 stretch row). The switches are also 1.75 times wider than the 2% rule asks, to keep the bandwidth at the slow, cold, 1.14 V crossings (``doc/sizing.rst``, section 2).
+- M1 and M7 moved from the right of M6 to the left of M0. M5's current runs along X to M0, and the replica sets X at M1's source. With M1 right of M6, M0's drains sat 8 mV below M1's source at mos_ff, 85 C, 1.14 V, rppd bcs.
+- OUT runs 1.5 um wide. At 0.3 um its track held 122 Ohm between R1 and M1's drains, which took 8.4 mV from M1's VDS at the same crossing.
+
+Together the two wiring changes moved the extracted margins at mos_ff, 85 C, 1.14 V, rppd wcs from 69.4 to 71.9 mV (M0) and from 63.3 to 69.0 mV (M1) on one trial sizing (``signoff run --only drc,lvs,pex`` and the margin deck of ``sylph.crossings``). M0's sources still sit about 4 mV above VSS at that point, through the Metal1 and Metal3 ground bus, and that drop is held by the sizing's allowance.
+
+The capacitance of IN, X and OUT after the change is listed below, from ``python -m sylph.layout.parasitics`` on the netlist of the sign-off run named in ``doc/extraction.rst``.
+
+=====================  ============  ============
+figure                 before (fF)   after (fF)
+=====================  ============  ============
+IN                     342.5         341.6
+X                      158.2         178.0
+OUT                    79.7          104.5
+IN to OUT coupling     0.01          0.28
+IN to X coupling       3.81          3.67
+X to OUT coupling      59.17         79.37
+=====================  ============  ============
+
+IN keeps its capacitance: the switches are 1.75 times wider, and their 4 um fingers carry fewer strips for the same width. X and OUT gain 20 and 25 fF, most of it as coupling between them inside M1, which is now 108 um wide (44 um before). The block is 226.6 by 71.2 um (16124 um2).
+

@@ -4,7 +4,7 @@ Sizing of the 3.4 pF preamplifier
 
 ``sylph size designs/preamp_3p4.toml`` (also ``make size``) sizes the split-current cascode preamplifier from the detector capacitance, the charge range and the current budget, predicts every figure at the five sign-off corners and the ten crossings, and writes ``build/preamp/sizing.json``. It reads the device tables of ``doc/tables.rst`` and the limits and corners of ``signoff/preamp.limits.toml``. The sizing file names every table file that was read.
 
-The figures of sections 4 to 7 come from ``make size`` and ``make check-op`` on the code of the replica bias of X (issue 13), on this machine. ``make size`` took 73 s for 96 candidates. The comparison with the first cut in section 7 names its own runs.
+The figures of sections 4 to 7 come from ``make size`` and ``make check-op`` on the code of the replica bias of X (issue 13), on this machine. ``make size`` took 86 to 108 s for 96 candidates. The comparison with the first cut in section 7 names its own runs.
 
 1 Inputs
 ========
@@ -55,7 +55,8 @@ R_b          VB1 = X + VGS1 (with M1's body effect), over M7's current
 R_t, R_x     XR = VB1 - VGS7 = k (VGS8 + R_t I7) at tt, with k = R_x/(R_t + R_x); divider current
              at most 40 uA
 S0, S1, S2   Ron at most 2% of the segment at the sign-off corner where it is greatest, with the switch's
-             source on IN, plus 10% width
+             source on IN, plus 10% width; then widened by 1.25 to 3 times, the least factor that keeps
+             the predicted bandwidth at 180 MHz at every point, where that costs no gate at a corner
 S_rst        4 um fingers, at least 4 um, and Ron x gm0 of the off state at most 1/3 at every sign-off corner
 decode       NOR3 of G2..G0 and its inverse, 2 um / 0.13 um each; NOR_PB (pMOS 2 um) pulls PB to VDD and
              NOR_REF (nMOS 10 um) opens R_ref at code 000, so M5 and M6 carry no current
@@ -67,7 +68,7 @@ C_PB, C_B    cap_cmim 25 um x 25 um (0.94 pF)
 
 A candidate is refused when any of the following holds at any sign-off corner: bandwidth below 180 MHz, supply above 1.6 mA, VDS - vdsat of M0 below 67 mV, of M1 below 61 mV or of M5 below 50 mV, phase margin below 50 deg, jitter at 8 fC above 40 ps, the swing bound less than 50 mV above the 40 fC amplitude, a switch Ron above 2% of its segment, or S_rst's Ron x gm0 above 1/3. At the crossings the same gates give misses instead, which are printed and written to ``sizing.json``, so that a crossing that no candidate can meet still leaves a design to mend.
 
-The candidates are judged in three passes. Every candidate is predicted at tt. Those that pass get their switches and S_rst sized and the divider of XR chosen on an operating point at every point (section 3), and are predicted at tt, ss_hot_rhigh and ff_cold_rlow. Of those, the ten with the least saturation shortfall in 1 mV steps, then the fewest crossings where the switches lose their Ron, then the least jitter, are predicted at every point and the level of X is balanced twice more. The candidate with the least saturation shortfall, then the fewest misses, then the least worst-point jitter is chosen. The saturation margin comes first, because a cascode or input device out of saturation at a crossing is a design fault, while the switch misses at the slow, cold crossing are shared by every candidate.
+The candidates are judged in three passes. Every candidate is predicted at tt. Those that pass get their switches and S_rst sized and the divider of XR chosen on an operating point at every point (section 3), and are predicted at tt, ss_hot_rhigh and ff_cold_rlow. Of those, the ten with the least saturation shortfall in 1 mV steps, then the fewest crossings where the switches lose their Ron, then the least jitter, are predicted at every point and the level of X is balanced twice more. The candidate with the least saturation shortfall, then the fewest misses, then the least worst-point jitter is chosen. The saturation margin comes first, because a cascode or input device out of saturation at a crossing is a design fault, while the switch misses at the slow, cold crossing are shared by every candidate. Each finalist's switches are then widened where a point falls below 180 MHz (the rule above); a widening that costs a gate at a sign-off corner is not taken.
 
 3 Model
 =======
@@ -87,7 +88,7 @@ The model leaves out gmb, the induced gate noise, flicker noise and the wiring o
 4 Chosen design
 ===============
 
-The chosen candidate is L 0.13 um, gm/ID 11 /V at tt, I_M0 1.2 mA, I_R1 130 uA and M1 at gm/ID 22 /V, with the divider slope k 0.36 and X 0.286 V at tt. All ten finalists met every gate at the sign-off corners. M0 at gm/ID 11 has about 14 mV more headroom (VGS0 - vdsat0) at mos_ff, 85 C than at gm/ID 12, and M1 at gm/ID 22 about 8 mV less vdsat than at gm/ID 18. The devices are given below. The decode devices are 2 um / 0.13 um, one finger each, and NOR_REF is 10 um / 0.13 um in 5 fingers.
+The chosen candidate is L 0.13 um, gm/ID 11 /V at tt, I_M0 1.2 mA, I_R1 130 uA and M1 at gm/ID 22 /V, with the divider slope k 0.36 and X 0.286 V at tt, and its switches widened 1.75 times. All ten finalists met every gate at the sign-off corners. M0 at gm/ID 11 has about 14 mV more headroom (VGS0 - vdsat0) at mos_ff, 85 C than at gm/ID 12, and M1 at gm/ID 22 about 8 mV less vdsat than at gm/ID 18. The devices are given below. The decode devices are 2 um / 0.13 um, one finger each, and NOR_REF is 10 um / 0.13 um in 5 fingers.
 
 ======  ======  ========  =======  ========
 device  L (um)  wf (um)   fingers  W (um)
@@ -98,9 +99,9 @@ M5      0.5     4         40       160
 M6      0.5     4         2        8
 M7      0.13    4         5        20
 M8      0.13    4         1        4
-S0      0.13    4         41       164
-S1      0.13    4         14       56
-S2      0.13    4         7        28
+S0      0.13    4         72       288
+S1      0.13    4         24       96
+S2      0.13    4         12       48
 S_rst   0.13    4         7        28
 ======  ======  ========  =======  ========
 
@@ -128,29 +129,29 @@ The predictions at every point are listed below. T0 is the loop gain at 1 kHz, a
 ===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
 point                mA     MHz    T0    PM    mV rms  ps     mV 8fC  M0 mV  M1 mV  M5 mV
 ===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
-tt                   1.288  282.5  34.0  68.5  0.502   18.73  18.74   104.3  162.5  305
-ss_hot_rhigh         1.128  239.7  31.9  69.5  0.533   21.34  18.32   102.7  168.1  299
-ss_hot_rlow          1.315  269.3  29.8  70.7  0.521   21.57  16.74   100.3  177.1  297
-ff_cold_rhigh        1.274  307.9  41.2  64.9  0.480   15.65  21.60   112.8  162.3  312
-ff_cold_rlow         1.493  348.5  38.5  66.2  0.467   15.90  19.55   109.5  170.3  309
-ff_hot_lowv_rhigh    1.196  223.2  29.2  71.7  0.511   21.47  17.38   72.1   64.5   238
-ff_hot_lowv_rlow     1.396  252.3  27.5  72.6  0.500   21.73  15.90   70.0   73.6   235
-ss_cold_lowv_rhigh   1.006  186.4  39.6  67.8  0.570   14.59  32.36   125.3  271.1  355
-ss_cold_lowv_rlow    1.175  150.6  36.6  72.7  0.594   13.81  35.83   121.8  278.9  353
-ff_cold_highv        1.618  366.6  40.5  65.2  0.479   15.63  20.25   117.2  164.6  319
-ss_hot_lowv          1.031  224.6  30.1  70.5  0.519   21.80  17.67   94.3   172.9  289
-sf_rhigh             1.218  276.7  36.7  66.9  0.516   18.30  20.24   110.5  190.9  289
-sf_rlow              1.424  311.8  34.2  68.2  0.503   18.54  18.45   107.7  199.6  287
-fs_rhigh             1.175  263.2  34.7  68.3  0.507   18.81  19.36   102.8  129.0  323
-fs_rlow              1.373  297.6  32.5  69.4  0.495   19.07  17.62   100.4  137.2  320
+tt                   1.288  258.6  34.0  70.0  0.501   20.08  17.62   104.3  162.5  305
+ss_hot_rhigh         1.128  219.7  31.9  71.0  0.532   22.88  17.20   102.7  168.1  299
+ss_hot_rlow          1.315  246.8  29.8  72.1  0.519   23.10  15.73   100.3  177.1  297
+ff_cold_rhigh        1.274  282.9  41.2  66.6  0.480   16.82  20.30   112.8  162.3  312
+ff_cold_rlow         1.493  319.5  38.5  67.8  0.466   17.07  18.42   109.5  170.3  309
+ff_hot_lowv_rhigh    1.196  202.0  29.2  73.1  0.510   23.15  16.27   72.1   64.5   238
+ff_hot_lowv_rlow     1.396  228.1  27.5  74.0  0.500   23.37  14.91   70.0   73.6   235
+ss_cold_lowv_rhigh   1.006  207.4  39.6  67.4  0.539   15.86  27.02   125.3  271.1  355
+ss_cold_lowv_rlow    1.175  185.0  36.6  70.8  0.560   15.12  29.25   121.8  278.9  353
+ff_cold_highv        1.618  336.2  40.5  66.9  0.478   16.75  19.09   117.2  164.6  319
+ss_hot_lowv          1.031  207.1  30.1  71.8  0.517   23.34  16.57   94.3   172.9  289
+sf_rhigh             1.218  255.3  36.7  68.4  0.515   19.57  19.04   110.5  190.9  289
+sf_rlow              1.424  287.7  34.2  69.6  0.502   19.78  17.37   107.7  199.6  287
+fs_rhigh             1.175  240.2  34.7  69.8  0.507   20.27  18.16   102.8  129.0  323
+fs_rlow              1.373  271.1  32.5  70.9  0.494   20.50  16.57   100.4  137.2  320
 ===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
 
-At the sign-off corners the worst predictions are 1.493 mA (ff_cold_rlow), 239.7 MHz (ss_hot_rhigh), 64.9 deg (ff_cold_rhigh), 21.57 ps (ss_hot_rlow), 100.3 mV on M0 (ss_hot_rlow) and 162.3 mV on M1 (ff_cold_rhigh). Over the crossings M0 keeps 70.0 mV (ff_hot_lowv_rlow) and M1 64.5 mV (ff_hot_lowv_rhigh), against the 67 and 61 mV that the allowances ask for, and the swing bound keeps at least 51.5 mV above the 40 fC amplitude (ss_cold_lowv_rhigh). At tt, M0 gives 65% of the output noise power, the feedback resistance 10%, R_aux 9%, M5 5%, M1 5%, R1 3% and the bias nodes 4%. The jitter stretch row (20 ps) is predicted to be missed at the hot corners and crossings, by up to 1.8 ps.
+At the sign-off corners the worst predictions are 1.493 mA (ff_cold_rlow), 219.7 MHz (ss_hot_rhigh), 66.6 deg (ff_cold_rhigh), 23.10 ps (ss_hot_rlow), 100.3 mV on M0 (ss_hot_rlow) and 162.3 mV on M1 (ff_cold_rhigh). Over the crossings M0 keeps 70.0 mV (ff_hot_lowv_rlow) and M1 64.5 mV (ff_hot_lowv_rhigh), against the 67 and 61 mV that the allowances ask for, the bandwidth keeps 185.0 MHz (ss_cold_lowv_rlow), and the swing bound keeps at least 62.5 mV above the 40 fC amplitude (ss_cold_lowv_rhigh). At tt, M0 gives 65% of the output noise power, the feedback resistance 9%, R_aux 9%, M5 5%, M1 5%, R1 3% and the bias nodes 4%. The wider switches add about 0.14 pF to IN and 1.3 ps of jitter at tt. The jitter stretch row (20 ps) is predicted to be missed at tt and at the hot corners and crossings, by up to 3.4 ps.
 
 6 Misses at the crossings
 =========================
 
-The sized design misses three kinds of gate at the crossings, listed in ``signoff/pending`` as ``sylph:miss:sizing_crossings``. At mos_ss, -40 C and 1.14 V, IN sits at 0.63 to 0.65 V and the nMOS switches, with their gate at 1.14 V and their source on IN, are in weak inversion: their Ron is 127% and 250% of their segments at rppd wcs and bcs, and the bandwidth at rppd bcs is 150.6 MHz, below the sizing's 180 MHz. S_rst misses its rule there too (Ron x gm0 1.9 and 2.6). At mos_ss 85 C 1.14 V and at mos_sf with rppd bcs the switches keep 2.8% and 2.2% of their segments, and S_rst 0.35 at mos_ss 85 C 1.14 V. No width mends the first case (design review, finding 18). The supply current at mos_ff, -40 C, 1.26 V is 1.618 mA, above the sizing's 1.6 mA and below the 2.0 mA row.
+The sized design misses three kinds of gate at the crossings, listed in ``signoff/pending`` as ``sylph:miss:sizing_crossings``. At mos_ss, -40 C and 1.14 V, IN sits at 0.63 to 0.65 V and the nMOS switches, with their gate at 1.14 V and their source on IN, are in weak inversion: even 1.75 times wider, their Ron is 72% and 142% of their segments at rppd wcs and bcs, where the plan asks for 2%, though the bandwidth keeps 207.4 and 185.0 MHz. S_rst misses its rule there too (Ron x gm0 1.9 and 2.6), and keeps 0.35 at mos_ss 85 C 1.14 V. No width mends the switch share (design review, finding 18). The supply current at mos_ff, -40 C, 1.26 V is 1.618 mA, above the sizing's 1.6 mA and below the 2.0 mA row.
 
 7 Against the built netlist
 ===========================
@@ -167,10 +168,10 @@ tt              M1 gm      2.926 mS     2.943 mS    -0.6%
 tt              M1 fT      3.929 GHz    4.311 GHz   -8.8%
 tt              M5 ID      970.4 uA     971.4 uA    -0.1%
 tt              M5 gm      6.668 mS     6.524 mS    +2.2%
-tt              bandwidth  282.5 MHz    266.8 MHz   +5.9%
+tt              bandwidth  258.6 MHz    245.1 MHz   +5.5%
 ss_hot_rhigh    M1 fT      3.532 GHz    3.913 GHz   -9.7%
 ff_cold_rlow    M5 gm      8.26 mS      7.998 mS    +3.3%
-ff_cold_rlow    bandwidth  348.5 MHz    324.5 MHz   +7.4%
+ff_cold_rhigh   bandwidth  282.9 MHz    263.5 MHz   +7.4%
 ==============  =========  ===========  ==========  ========
 
 The figures after extraction and at the crossings are in ``doc/extraction.rst``. The table below compares the worst corners of the hand-sized first cut, the first sized design and this design, each measured by ``signoff run`` after extraction.
@@ -180,7 +181,7 @@ figure                 this design                 first sized (705ae2d)       f
 =====================  ==========================  ==========================  ==============================
 supply current         see doc/extraction.rst      1.312 mA at ff_cold_rlow    1.557 mA at ff_cold_rlow
 bandwidth              see doc/extraction.rst      177.4 MHz at ss_hot_rhigh   220.2 MHz at ss_hot_rhigh
-layout area            14453 um2                   13698 um2                   6723 um2
+layout area            16124 um2                   13698 um2                   6723 um2
 =====================  ==========================  ==========================  ==============================
 
 8 Equations
@@ -195,4 +196,4 @@ The tests check the units of both forms, the paper's case (C_M 100 fF, GBW 1 GHz
 
 ``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, garbled, missing, negative and unknown fields of the design file and its allowances, and the choice of the divider of XR: the same choice in either order of the points, a steeper slope than the least where tracking pays, no divider that cannot be built, a shortfall returned as a negative surplus, and no choice without tt. ``tests/test_sizing_run.py`` sizes the default design, checks that every gate is met at the sign-off corners and that the sizing file names its tables and holds every prediction, and keeps the crossing misses as a listed miss. ``tests/test_check_op.py`` holds a case just past each bound of the operating-point check in both senses, garbled and missing sizing files, runs the check on the built netlist, and holds the predicted VDS - vdsat of M0 and M1 within 3 mV of ngspice at tt and at mos_ff, 85 C, 1.14 V, rppd wcs. ``tests/test_schematic.py`` holds the generated schematic against the committed one and the xschem netlist against the sized devices.
 
-The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its fingers while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. In the sign-off run check-op caught it (gm0 28 to 31% under its prediction) and so did the bandwidth row (148.6 MHz at ss_hot_rhigh after extraction). The jitter entry stands in ``signoff/pending``, because the jitter bench does not exist yet.
+The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its finger width while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. On the code of commit fd939b7, ``make check-op`` on a copy with the patch missed 24 comparisons (gm0 32 to 35% under its prediction). After extraction the fault left the bandwidth at 161.9 MHz and the jitter at 27.3 ps at ss_hot_rhigh, inside both limits, so those two entries stand in ``signoff/pending``. The planted fault ``aux_resistor`` draws R_aux at half its length; ``make check-op`` on a copy missed 30 comparisons (M5's ID 36 to 38% above its prediction), and the supply current after extraction rose to 1.994 mA at ff_cold_rlow, inside the 2.0 mA row (``sylph:miss:aux_resistor_supply``).

@@ -187,7 +187,7 @@ def near_least(margins_by_point, window=MISMATCH_WINDOW_MV):
 
 def report(figures, margins, mismatch, worst):
     names = [name for bench in BENCHES for name in FIGURES[bench]]
-    lines = ["Every bench on the extracted layout, with VDS - vdsat of M0 and M1 (mV)", ""]
+    lines = ["Every bench on the netlist named below, with VDS - vdsat of M0 and M1 (mV)", ""]
     width = max(len(name) for name in figures) + 2
     lines.append(f"{'point':{width}}" + " ".join(f"{name:>14}" for name in names) + f" {'M0 mV':>8} {'M1 mV':>8}")
     for point in figures:

@@ -50,6 +50,9 @@ SWITCH_SHARE = 0.02
 # Switch widths are set on the operating point before X is balanced, which
 # moves IN by a few mV; they take 10% more width to keep the bound after it
 SWITCH_WIDTH_MARGIN = 1.1
+# In weak inversion at mos_ss, -40 C, 1.14 V no width keeps the 2% share, but
+# the bandwidth can be kept: the switches widen by these factors in turn
+SWITCH_SCALES = (1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0)
 RESET_MIN_W = 4.0
 # "Well below 1/gm0" is read as a factor of three
 RESET_RON_GM = 1 / 3
@@ -245,7 +248,7 @@ def fingers(width_um, finger_um, least=1):
     return max(least, int(round(width_um / finger_um)))
 
 
-def build(design, candidate, tt_devices, switch_ohm_m, tracking=None, reset_fingers=None):
+def build(design, candidate, tt_devices, switch_ohm_m, tracking=None, reset_fingers=None, switch_scale=1.0):
     """Device and resistor values of one candidate, sized at tt.
 
     tracking is the slope k of X against VGS8 and the level of X at tt; without it,
@@ -328,7 +331,7 @@ def build(design, candidate, tt_devices, switch_ohm_m, tracking=None, reset_fing
     for name, segment in (("S0", "A"), ("S1", "B"), ("S2", "C")):
         limit = SWITCH_SHARE * UNIT_OHM * SEGMENT_UNITS[segment]
         devices[name] = {"name": name, **SWITCH,
-                         "nf": math.ceil(SWITCH_WIDTH_MARGIN * ron_w / limit * 1e6 / SWITCH["wf"])}
+                         "nf": math.ceil(SWITCH_WIDTH_MARGIN * switch_scale * ron_w / limit * 1e6 / SWITCH["wf"])}
     devices["S_rst"] = {"name": "S_rst", **SWITCH, "nf": reset_fingers or fingers(RESET_MIN_W, SWITCH["wf"])}
     for name, (kind, width) in DECODE.items():
         devices[name] = {"name": name, "kind": kind, "l": 0.13, "wf": width, "nf": 1}
@@ -341,7 +344,7 @@ def build(design, candidate, tt_devices, switch_ohm_m, tracking=None, reset_fing
         "devices": devices, "resistors": resistors,
         "candidate": {"l_m0_um": length0, "gm_id_m0": gm_id0, "wf_m0_um": finger0, "i_m0_ma": 1e3 * current0,
                       "i_r1_ua": 1e6 * current_r1, "drop_aux_v": drop_aux, "gm_id_m1": gm_id1, "x_v": x,
-                      "x_slope": slope, "switch_ohm_m": switch_ohm_m},
+                      "x_slope": slope, "switch_ohm_m": switch_ohm_m, "switch_scale": switch_scale},
     }
 
 
@@ -440,11 +443,32 @@ def refined(design, candidate, sized, predictions, tt_devices, switch_ohm_m, dev
         choice = sized["candidate"]
         try:
             moved = build(design, candidate, tt_devices, choice["switch_ohm_m"],
-                          (choice["x_slope"], choice["x_v"] + step / 1e3), sized["devices"]["S_rst"]["nf"])
+                          (choice["x_slope"], choice["x_v"] + step / 1e3), sized["devices"]["S_rst"]["nf"],
+                          choice["switch_scale"])
         except SizingError:
             break
         sized, predictions = moved, evaluate(moved, design["points"], devices_at, [])
     return sized, predictions
+
+
+def widened(design, candidate, sized, predictions, tt_devices, devices_at):
+    """The design with its switches widened by the least factor of SWITCH_SCALES that
+    keeps the predicted bandwidth at the sizing's floor at every point, or by the
+    greatest factor where none does; the design itself where it needs none."""
+    floor = design["limits"]["bandwidth"] * (1 + design["margins"]["bandwidth"])
+    low = [prediction["point"] for prediction in predictions if prediction["bandwidth_mhz"] < floor]
+    if not low:
+        return sized
+    points = [point for point in design["points"] if point.name in low]
+    choice = sized["candidate"]
+    for scale in SWITCH_SCALES[1:]:
+        trial = build(design, candidate, tt_devices, choice["switch_ohm_m"], (choice["x_slope"], choice["x_v"]),
+                      sized["devices"]["S_rst"]["nf"], scale)
+        failed = []
+        met = all(prediction["bandwidth_mhz"] >= floor for prediction in evaluate(trial, points, devices_at, failed))
+        if met and not failed:
+            return trial
+    return trial
 
 
 def judged(predictions, design, failed=()):
@@ -566,6 +590,14 @@ def size(design, progress=print):
                 sized = build(design, candidate, tt, sized["candidate"]["switch_ohm_m"],
                               (sized["candidate"]["x_slope"], sized["candidate"]["x_v"]), needed)
             predictions = evaluate(sized, design["points"], devices_at, failed)
+            # Wider switches load IN and the segments; a width that costs a gate at
+            # a sign-off corner is not taken
+            wide = widened(design, candidate, sized, predictions, tt, devices_at)
+            if wide is not sized:
+                wide_failed = []
+                wide_predictions = evaluate(wide, design["points"], devices_at, wide_failed)
+                if not judged(wide_predictions, design, wide_failed)[0]:
+                    sized, predictions, failed = wide, wide_predictions, wide_failed
         except (SizingError, ModelError, LookupError_) as error:
             refused[str(candidate)] = str(error)
             continue

@@ -40,7 +40,7 @@ def aux_cell_file():
 def test_every_device_placed(built):
     builder, out, _ = built
     assert out.is_file()
-    assert len(cell().devices) == 37
+    assert len(cell().devices) == 40
     assert set(builder.placed) == {d.name for d in cell().devices} | {"DM0L", "DM0R", "DRFL", "DRFR"}
 
 

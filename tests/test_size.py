@@ -5,7 +5,10 @@
 import pytest
 
 from conftest import CASES
-from sylph.size import RESET_RON_GM, SLOPES, SizingError, judged, main, read_design, refusals, tracking, worst
+import sylph.size as size_module
+from sylph.model import Point
+from sylph.size import (RESET_RON_GM, SLOPES, SWITCH_SCALES, SizingError, judged, main, read_design, refusals, tracking,
+                        worst)
 
 GOOD = CASES / "designs" / "good.toml"
 
@@ -203,3 +206,59 @@ def test_tracking_reports_a_shortfall_as_a_negative_surplus():
 def test_tracking_without_tt_fails():
     with pytest.raises(SizingError, match="no operating point at tt"):
         tracking([FAST_HOT, SLOW_HOT], REQUIRED, lambda slope, x: True)
+
+
+# ----------------------------------------------------------------------------
+# Switch widening at the crossings where the bandwidth falls short
+# ----------------------------------------------------------------------------
+
+def widening(monkeypatch, bandwidth_of_scale, fail_at=()):
+    """widened() over a stand-in model whose bandwidth at ss_cold_lowv depends on the scale alone."""
+    def build(design, candidate, tt, switch_ohm_m, tracking=None, reset_fingers=None, switch_scale=1.0):
+        return {"candidate": {"switch_scale": switch_scale, "switch_ohm_m": switch_ohm_m, "x_slope": 0.36,
+                              "x_v": 0.286}, "devices": {"S_rst": {"nf": 7}}}
+
+    def evaluate(sized, points, devices_at, failed=None):
+        scale = sized["candidate"]["switch_scale"]
+        if scale in fail_at:
+            failed.append(("ss_cold_lowv", "no operating point"))
+            return []
+        return [{"point": point.name, "bandwidth_mhz": bandwidth_of_scale(scale)} for point in points]
+
+    monkeypatch.setattr(size_module, "build", build)
+    monkeypatch.setattr(size_module, "evaluate", evaluate)
+
+
+def low_design(design):
+    points = design["points"] + [Point("ss_cold_lowv", "mos_ss", "bcs", -40.0, 1.14, "crossing")]
+    return {**design, "points": points}
+
+
+def start(bandwidth):
+    return {"candidate": {"switch_scale": 1.0, "switch_ohm_m": 0.015, "x_slope": 0.36, "x_v": 0.286},
+            "devices": {"S_rst": {"nf": 7}}}, [prediction("tt"), prediction("ss_cold_lowv", "crossing",
+                                                                            bandwidth_mhz=bandwidth)]
+
+
+def test_no_widening_where_the_bandwidth_holds(design, monkeypatch):
+    widening(monkeypatch, lambda scale: 0.0)
+    sized, predictions = start(180.0)
+    assert size_module.widened(low_design(design), None, sized, predictions, None, None) is sized
+
+
+@pytest.mark.parametrize("floor_at, scale", [(180.0, 1.5), (179.99, 1.75)])
+def test_widening_takes_the_least_scale_that_holds(design, monkeypatch, floor_at, scale):
+    widening(monkeypatch, lambda value: {1.25: 170.0, 1.5: floor_at, 1.75: 185.0}.get(value, 200.0))
+    sized, predictions = start(150.0)
+    wide = size_module.widened(low_design(design), None, sized, predictions, None, None)
+    assert wide["candidate"]["switch_scale"] == scale
+
+
+def test_widening_stops_at_the_greatest_scale_and_skips_a_failed_prediction(design, monkeypatch):
+    widening(monkeypatch, lambda scale: 150.0)
+    sized, predictions = start(140.0)
+    wide = size_module.widened(low_design(design), None, sized, predictions, None, None)
+    assert wide["candidate"]["switch_scale"] == max(SWITCH_SCALES)
+    widening(monkeypatch, lambda scale: 200.0, fail_at=(1.25,))
+    wide = size_module.widened(low_design(design), None, sized, predictions, None, None)
+    assert wide["candidate"]["switch_scale"] == 1.5

@@ -21,7 +21,7 @@ Two commands do all the set-up, from the root of a clone.
 `signoff/pending` and calls `make test`.
 
 `sylph size designs/preamp_3p4.toml` (run by `make`) prints the sized devices
-and the predictions at every corner and crossing in about 20 s, and
+and the predictions at every corner and crossing in about 90 s, and
 `make check-op` holds them against ngspice on the built netlist
 (`doc/sizing.rst`).
 
@@ -43,8 +43,8 @@ OUT in an extracted netlist (`doc/layout.rst`).
 
 `make crossings` runs, outside CI, every bench on the extracted layout at the
 ten crossings of the design file and reads VDS - vdsat of M0 and M1, with 40
-fixed-seed mismatch samples at the crossing with the least margin
-(`doc/extraction.rst`).
+fixed-seed mismatch samples (MOS, rppd and MIM) at every crossing whose least
+margin lies within 10 mV of the least of all (`doc/extraction.rst`).
 
 `make jitter-ensemble` runs, outside CI, the transient-noise ensemble that
 cross-checks the .noise jitter: trnoise sources sized from the .noise spectrum
