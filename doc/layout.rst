@@ -114,5 +114,5 @@ IN to X coupling       3.81          3.67
 X to OUT coupling      59.17         79.37
 =====================  ============  ============
 
-IN keeps its capacitance: the switches are 1.75 times wider, and their 4 um fingers carry fewer strips for the same width. X and OUT gain 20 and 25 fF, most of it as coupling between them inside M1, which is now 108 um wide (44 um before). The block is 226.6 by 71.2 um (16124 um2).
+IN keeps its capacitance: the switches are 1.75 times wider, and their 4 um fingers carry fewer strips for the same width. X and OUT gain 20 and 25 fF, most of it as coupling between them inside M1, which is now 108 um wide (44 um before). The block is 226.6 by 71.2 um (16122 um2 in the sign-off run).
 

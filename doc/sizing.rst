@@ -177,11 +177,11 @@ ff_cold_rhigh   bandwidth  282.9 MHz    263.5 MHz   +7.4%
 The figures after extraction and at the crossings are in ``doc/extraction.rst``. The table below compares the worst corners of the hand-sized first cut, the first sized design and this design, each measured by ``signoff run`` after extraction.
 
 =====================  ==========================  ==========================  ==============================
-figure                 this design                 first sized (705ae2d)       first cut (d87b7f6)
+figure                 this design (d651630)       first sized (705ae2d)       first cut (d87b7f6)
 =====================  ==========================  ==========================  ==============================
-supply current         see doc/extraction.rst      1.312 mA at ff_cold_rlow    1.557 mA at ff_cold_rlow
-bandwidth              see doc/extraction.rst      177.4 MHz at ss_hot_rhigh   220.2 MHz at ss_hot_rhigh
-layout area            16124 um2                   13698 um2                   6723 um2
+supply current         1.420 mA at ff_cold_rlow    1.312 mA at ff_cold_rlow    1.557 mA at ff_cold_rlow
+bandwidth              180.8 MHz at ss_hot_rhigh   177.4 MHz at ss_hot_rhigh   220.2 MHz at ss_hot_rhigh
+layout area            16122 um2                   13698 um2                   6723 um2
 =====================  ==========================  ==========================  ==============================
 
 8 Equations
