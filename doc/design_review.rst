@@ -186,7 +186,7 @@ The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved fro
      - tests/test_crossings.py (points near the least, in either order); ``make crossings``.
    * - 21
      - M7 cut to 3 fingers adds 2.51 mV sd to X; M8's single finger adds 1.07 mV.
-     - M7 keeps its area: 5 fingers of 4 um at 30 uA, below M1's density, so its area and not its current sets its mismatch.
+     - M7 keeps its area: 5 fingers of 4 um at 30 uA whatever M1's size, so its area and not M1's current sets its mismatch. The bias takes the difference between M7's and M1's density into account.
      - The mismatch samples of ``make crossings``.
    * - 22
      - The change adds 40 to 68 uA of supply current, which takes mos_ff, -40 C, 1.26 V to 1.570 mA against the sizing's 1.6 mA.
@@ -201,7 +201,7 @@ The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved fro
      - None needed. R_8 and R_b join the VDD point of the pending row ``sylph:layout_check:vdd_point``.
      - The supply bench in ``signoff run`` and ``make crossings``.
    * - 25
-     - At code 000 M5 is off and VGS0 falls about 120 mV, while X stays set by M8. M1 leaves saturation at mos_ff, 85 C, 1.14 V (-55 and -51 mV), which the hand-sized bias did too (-58 and -48 mV), and its code-000 margin at tt falls from 67.8 to 40.1 mV.
+     - At code 000 M5 is off and VGS0 falls about 120 mV, while X stays set by M8. With the reviewer's trial values M1 leaves saturation at mos_ff, 85 C, 1.14 V (-55 and -51 mV), which the hand-sized bias did too (-58 and -48 mV), and its code-000 margin at tt falls from 67.8 to 40.1 mV. On the built design after extraction M1 has -51.1 and -45.8 mV there (``doc/extraction.rst``, section 4).
      - Not fixed. The 50 mV rule is read at the nominal code 111, where the specification holds. A triode M1 lowers the off-state gain, so code 000 is judged by the off-state hit.
      - The code bench (off_hit_mv) at every corner and crossing in ``make crossings``; the code-000 limit in tests/test_benches.py.
    * - 26

@@ -44,7 +44,7 @@ part         rule
 ===========  =========================================================================================
 M0           W from I_M0 and the table's ID/W at the candidate's gm/ID at tt, in an even count of 4 um fingers
 M1           L 0.13 um at the candidate's gm/ID at I_R1, 4 um fingers
-M7           5 fingers of 4 um at 30 uA, below M1's density, so that its area sets its mismatch
+M7           5 fingers of 4 um at 30 uA whatever M1's density, so that its area sets its mismatch
 M8           one finger of M0 at M0's density at tt, diode-connected, fed by R_8 from VDD
 R1           (VDD - VGS0) / I_R1 at tt
 X            slope and level of the divider of XR chosen at every point (section 3)
@@ -146,7 +146,7 @@ fs_rhigh             1.175  240.2  34.7  69.8  0.507   20.27  18.16   102.8  129
 fs_rlow              1.373  271.1  32.5  70.9  0.494   20.50  16.57   100.4  137.2  320
 ===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
 
-At the sign-off corners the worst predictions are 1.493 mA (ff_cold_rlow), 219.7 MHz (ss_hot_rhigh), 66.6 deg (ff_cold_rhigh), 23.10 ps (ss_hot_rlow), 100.3 mV on M0 (ss_hot_rlow) and 162.3 mV on M1 (ff_cold_rhigh). Over the crossings M0 keeps 70.0 mV (ff_hot_lowv_rlow) and M1 64.5 mV (ff_hot_lowv_rhigh), against the 67 and 61 mV that the allowances ask for, the bandwidth keeps 185.0 MHz (ss_cold_lowv_rlow), and the swing bound keeps at least 62.5 mV above the 40 fC amplitude (ss_cold_lowv_rhigh). At tt, M0 gives 65% of the output noise power, the feedback resistance 9%, R_aux 9%, M5 5%, M1 5%, R1 3% and the bias nodes 4%. The wider switches add about 0.14 pF to IN and 1.3 ps of jitter at tt. The jitter stretch row (20 ps) is predicted to be missed at tt and at the hot corners and crossings, by up to 3.4 ps.
+At the sign-off corners the worst predictions are 1.493 mA (ff_cold_rlow), 219.7 MHz (ss_hot_rhigh), 66.6 deg (ff_cold_rhigh), 23.10 ps (ss_hot_rlow), 100.3 mV on M0 (ss_hot_rlow) and 162.3 mV on M1 (ff_cold_rhigh). Over the crossings M0 keeps 70.0 mV (ff_hot_lowv_rlow) and M1 64.5 mV (ff_hot_lowv_rhigh), against the 67 and 61 mV that the allowances ask for, the bandwidth keeps 185.0 MHz (ss_cold_lowv_rlow), and the swing bound keeps at least 62.5 mV above the 40 fC amplitude (ss_cold_lowv_rhigh). At tt, M0 gives 65% of the output noise power, the feedback resistance 9%, R_aux 9%, M5 5%, M1 5%, R1 3% and the bias nodes 4%. The wider switches add 1.3 ps of predicted jitter at tt. The jitter stretch row (20 ps) is predicted to be missed at tt and at the hot corners and crossings, by up to 3.4 ps.
 
 6 Misses at the crossings
 =========================

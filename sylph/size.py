@@ -31,8 +31,9 @@ DROPS_AUX = (0.4,)
 CASCODE = {"l": 0.13, "wf": 4.0}
 GM_ID_M1 = (18.0, 22.0)
 
-# M7 runs below M1's density, so that its area and not its current sets its
-# mismatch, which moves X one for one
+# M7's size is fixed, so that its area and not M1's current sets its mismatch,
+# which moves X one for one; its density differs from M1's, and the bias
+# takes the difference into account
 REPLICA = {"nf": 5, "current": 30e-6}
 
 # X follows VGS0: XR = k (VGS8 + R_t I7) on the divider across M8, one finger of M0
