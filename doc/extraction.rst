@@ -70,7 +70,7 @@ linearity 25 fC   1.79% at ss_cold_lowv_rhigh        at most 5%
 
 The least margins are 63.0 mV on M1 at ff_hot_lowv_rhigh and 64.7 mV on M0 at ff_hot_lowv_rlow. Both fast, hot, 1.14 V crossings lie within 10 mV of the least, and 40 samples were drawn at each. At ff_hot_lowv_rhigh M0 keeps 56.2 mV at least (63.5 mV mean) and M1 53.3 mV (61.2 mV); at ff_hot_lowv_rlow M0 keeps 53.2 mV (60.6 mV) and M1 61.7 mV (69.7 mV). The smallest saturation margin is therefore 53.2 mV on M0 at ff_hot_lowv_rlow with mismatch, and 63.0 mV on M1 at ff_hot_lowv_rhigh without.
 
-The stretch jitter row (20 ps) is missed at six crossings, and the phase margin at the slow, cold crossings (56.5 and 59.7 deg) is the lowest of all points, because the widened switches load IN and the segments. No crossing is kept as a corner of its own, since none fails.
+The stretch jitter row (20 ps) is missed at seven crossings. The phase margin at the slow, cold crossings (56.5 and 59.7 deg) is the lowest of all points; before the switches were widened it was 58.3 and 63.9 deg there (make crossings on fd939b7). No crossing is kept as a corner of its own, since none fails.
 
 
 3 Saturation margins
@@ -100,12 +100,12 @@ On step 4, make crossings on commit fd939b7 met the margins at every crossing an
 
 A 25 fC hit on a channel at code 000 must stay below the pulse that an enabled channel gives for the least charge of the range (3 fC), so that a dead channel never looks like a hit. ``tests/test_benches.py`` holds this limit on the schematic at the five corners in CI, with a case just past it. On the code of commit d651630 it gave 3.33 against 6.47 mV at tt, 3.32 against 6.38 mV at ss_hot_rhigh, 2.89 against 5.84 mV at ss_hot_rlow, 3.50 against 7.36 mV at ff_cold_rhigh and 3.17 against 6.69 mV at ff_cold_rlow. After extraction the code bench gave 2.28 to 2.79 mV at the corners and 2.13 to 4.72 mV at the crossings; the 3 fC pulse is not measured at the crossings.
 
-At code 000 M5 is off and VGS0 falls by about 120 mV while X stays where M8 sets it, so M1 leaves saturation at the fast, hot, 1.14 V crossings (design review, finding 25). The margin deck of ``sylph.crossings`` at code 000 on the extracted netlist (``alterparam code=0``, supply 0.277 and 0.331 mA) gave M1 -51.1 mV at ff_hot_lowv_rhigh and -45.8 mV at ff_hot_lowv_rlow, and M0 88.4 and 90.0 mV. The 50 mV rule is read at the nominal code 111, where the specification holds, and code 000 is judged by the off-state hit.
+At code 000 M5 is off and VGS0 falls by about 120 mV while X stays where M8 sets it, so M1 leaves saturation at the fast, hot, 1.14 V crossings (design review, finding 25). The margin deck of ``sylph.crossings`` with ``alterparam code=0`` added before its operating point, on the extracted netlist (supply 0.277 and 0.331 mA), gave M1 -51.1 mV at ff_hot_lowv_rhigh and -45.8 mV at ff_hot_lowv_rlow, and M0 88.4 and 90.0 mV. The 50 mV rule is read at the nominal code 111, where the specification holds, and code 000 is judged by the off-state hit.
 
 5 Faults in the sign-off run
 ============================
 
-In the sign-off run of section 1 the faults check caught rf_segment_open and feedback_short (lvs), poly_spacing (drc), guard_ring (layout check), table_corner, least_for_greatest, input_w_halved and aux_resistor (``make check-op``), and input_w_halved_bandwidth: with M0's finger width halved the bandwidth fell to 149.72 MHz at ss_hot_rhigh, 0.28 MHz below the row. The row ``preamp:faults:input_w_halved_bandwidth`` therefore left ``signoff/pending``. input_w_halved_jitter stays open there: the fault raises the jitter to 29.2 ps at ss_hot_rhigh, inside the 40 ps row. The run ended SIGNOFF FAIL only because the pending row of the caught fault was still listed.
+In the sign-off run of section 1 the faults check caught rf_segment_open and feedback_short (lvs), poly_spacing (drc), guard_ring (layout check), table_corner (``make test-lookup``), least_for_greatest (``make test-size``), input_w_halved and aux_resistor (``make check-op``), and input_w_halved_bandwidth: with M0's finger width halved the bandwidth fell to 149.72 MHz at ss_hot_rhigh, 0.28 MHz below the row. The row ``preamp:faults:input_w_halved_bandwidth`` therefore left ``signoff/pending``. input_w_halved_jitter stays open there: the fault raises the jitter to 29.2 ps at ss_hot_rhigh, inside the 40 ps row. The run ended SIGNOFF FAIL only because the pending row of the caught fault was still listed.
 
 6 What the extraction leaves out
 ================================
