@@ -4,7 +4,7 @@ Sizing of the 3.4 pF preamplifier
 
 ``sylph size designs/preamp_3p4.toml`` (also ``make size``) sizes the split-current cascode preamplifier from the detector capacitance, the charge range and the current budget, predicts every figure at the five sign-off corners and the ten crossings, and writes ``build/preamp/sizing.json``. It reads the device tables of ``doc/tables.rst`` and the limits and corners of ``signoff/preamp.limits.toml``. The sizing file names every table file that was read.
 
-The figures of sections 4 to 7 come from ``make size`` and ``make check-op`` on the code of the replica bias of X (issue 13), on this machine. ``make size`` took 86 to 108 s for 96 candidates. The comparison with the first cut in section 7 names its own runs.
+The figures of sections 4 to 7 come from ``make size`` and ``make check-op`` on the code of commit d651630, on this machine. ``make size`` took 65 s for 96 candidates on the current code, which builds only the best pairs of the divider search; on d651630, which built every pair that raised the best so far, it took 86 to 108 s and chose the same design. The comparison with the first cut in section 7 names its own runs.
 
 1 Inputs
 ========

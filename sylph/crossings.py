@@ -147,6 +147,18 @@ def attempt(function, *args):
         return error
 
 
+def pooled(job, items, jobs):
+    """job over every item on jobs threads; every run goes on when another fails,
+    and the failures are raised together."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(job, items))
+    failures = [value for value in results if isinstance(value, CrossingError)]
+    if failures:
+        raise CrossingError(f"{len(failures)} of {len(results)} runs failed:\n"
+                            + "\n".join(str(error) for error in failures))
+    return results
+
+
 # ----------------------------------------------------------------------------
 # Points and the worst crossing
 # ----------------------------------------------------------------------------
@@ -233,36 +245,24 @@ def main(argv=None):
             raise CrossingError(f"unknown or no points: {', '.join(unknown) or args.points}")
         jobs = [(name, bench) for name in chosen for bench in BENCHES]
 
-        # Every run goes on when another fails; the failures are reported together
-        def bench_job(job):
-            return attempt(run_bench, points[job[0]], job[1], netlist, out / job[0] / job[1], pdk_root)
+        def run_job(job):
+            name, bench = job
+            if bench == "margins":
+                return attempt(run_margins, points[name], netlist, fingers, out / name / "margins", pdk_root)
+            if bench == "mismatch":
+                return attempt(run_margins, points[name], netlist, fingers, out / name / "mismatch", pdk_root,
+                               SAMPLES)
+            return attempt(run_bench, points[name], bench, netlist, out / name / bench, pdk_root)
 
-        def margin_job(name):
-            return attempt(run_margins, points[name], netlist, fingers, out / name / "margins", pdk_root)
-
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            results = list(pool.map(bench_job, jobs))
-            margin_results = list(pool.map(margin_job, chosen))
-        failures = [value for value in results + margin_results if isinstance(value, CrossingError)]
-        if failures:
-            raise CrossingError(f"{len(failures)} of {len(results) + len(margin_results)} runs failed:\n"
-                                + "\n".join(str(error) for error in failures))
+        done = pooled(run_job, jobs + [(name, "margins") for name in chosen], args.jobs)
+        results, margin_results = done[:len(jobs)], done[len(jobs):]
         figures = {name: {} for name in chosen}
         for (name, _), values in zip(jobs, results):
             figures[name].update(values)
         margins = dict(zip(chosen, margin_results))
         worst = least(margins)
         close = near_least(margins)
-
-        def mismatch_job(name):
-            return attempt(run_margins, points[name], netlist, fingers, out / name / "mismatch", pdk_root, SAMPLES)
-
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            sampled = list(pool.map(mismatch_job, close))
-        failures = [value for value in sampled if isinstance(value, CrossingError)]
-        if failures:
-            raise CrossingError("\n".join(str(error) for error in failures))
-        mismatch = dict(zip(close, sampled))
+        mismatch = dict(zip(close, pooled(run_job, [(name, "mismatch") for name in close], args.jobs)))
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -400,7 +400,7 @@ def tracking(rows, required, feasible):
     tt = next((row for row in rows if row["name"] == "tt"), None)
     if tt is None:
         raise SizingError("no operating point at tt to set the divider of XR from")
-    best = None
+    scanned = []
     for slope in SLOPES:
         for step in range(301):
             x = 0.1 + 0.001 * step
@@ -413,11 +413,14 @@ def tracking(rows, required, feasible):
                 at = slope * (row["vgs8"] + rho * row["head7"]) / (1 + slope * rho) + row["offset"]
                 surplus = min(surplus, 1e3 * (at - row["vdsat0"]) - required["M0"],
                               1e3 * (row["vgs0"] - at - row["vdsat1"]) - required["M1"])
-            if (best is None or surplus > best[0] + 1e-9) and feasible(slope, x):
-                best = (surplus, slope, x)
-    if best is None:
-        raise SizingError("no divider of XR within its current")
-    return best
+            scanned.append((surplus, slope, x))
+
+    # Only the best pairs are built; the first in scan order wins a tie
+    order = sorted(range(len(scanned)), key=lambda index: (-scanned[index][0], index))
+    for index in order:
+        if feasible(*scanned[index][1:]):
+            return scanned[index]
+    raise SizingError("no divider of XR within its current")
 
 
 def feasible(design, candidate, tt_devices, switch_ohm_m, slope, x):

@@ -96,6 +96,26 @@ def test_a_failed_run_is_returned_and_the_others_go_on():
     assert results[1] == {"ok": "code"}
 
 
+def test_pooled_runs_every_job_and_raises_the_failures_together():
+    from sylph.crossings import attempt, pooled
+
+    ran = []
+
+    def run(name):
+        ran.append(name)
+        if name in ("supply", "code"):
+            raise CrossingError(f"{name} failed")
+        return {"ok": name}
+
+    def job(name):
+        return attempt(run, name)
+
+    assert pooled(job, ["op", "ac"], 2) == [{"ok": "op"}, {"ok": "ac"}]
+    with pytest.raises(CrossingError, match="2 of 4 runs failed:\nsupply failed\ncode failed"):
+        pooled(job, ["supply", "op", "code", "ac"], 2)
+    assert sorted(ran) == ["ac", "ac", "code", "op", "op", "supply"]
+
+
 def test_mismatch_deck_draws_mos_rppd_and_mim_mismatch():
     point = {"name": "ff_hot_lowv_rhigh", "mos": "mos_ff", "res": "wcs", "cap": "typ", "temp": 85, "vdd": 1.14}
     plain = corner_head("margins", point)

@@ -21,7 +21,7 @@ Two commands do all the set-up, from the root of a clone.
 `signoff/pending` and calls `make test`.
 
 `sylph size designs/preamp_3p4.toml` (run by `make`) prints the sized devices
-and the predictions at every corner and crossing in about 90 s, and
+and the predictions at every corner and crossing in about 65 s, and
 `make check-op` holds them against ngspice on the built netlist
 (`doc/sizing.rst`).
 
