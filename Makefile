@@ -2,22 +2,47 @@
 # Makefile   build, test and sign-off of the preamplifier
 # ============================================================================
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# The first build makes .venv and installs the package into it. PDK_ROOT
+# defaults to /opt/pdk; give another with make PDK_ROOT=/path/to/pdks.
+SYSTEM_PYTHON ?= python3
+VENV    = .venv/.installed
+PYTHON ?= .venv/bin/python
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
 DESIGN  = preamp
+DESIGN_FILE = designs/preamp_3p4.toml
 SIZING  = build/$(DESIGN)/sizing.json
 SCHEMATIC = xschem/$(DESIGN).sch
 NETLIST = build/netlist/$(DESIGN).spice
 GDS     = build/gds/$(DESIGN).gds
 JOBS    ?= 2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+TOOLS   = ngspice xschem magic
 
-.PHONY: all size schematic netlist layout check-op tables plots lookup-proof test test-lookup test-size \
+.PHONY: all preflight venv size schematic netlist layout check-op tables plots lookup-proof test test-lookup test-size \
         layout-check floorplan-picture signoff characterise crossings jitter-ensemble first-cut design-cases clean
 
 all: size schematic netlist layout
+
+# ----------------------------------------------------------------------------
+# Kit, tools and the Python environment, before anything is written
+# ----------------------------------------------------------------------------
+
+preflight:
+	@$(SYSTEM_PYTHON) -m sylph.preflight --tools "$(TOOLS)"
+
+venv: $(VENV)
+
+# The stamp has no prerequisite, so that a copy of the tree does not reinstall;
+# remove .venv after a change of pyproject.toml
+$(VENV): | preflight
+	$(SYSTEM_PYTHON) -m venv .venv
+	.venv/bin/python -m pip install -q --upgrade pip
+	.venv/bin/python -m pip install -q -e ".[test]"
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Sizing, schematic, netlist and layout, each from the step before
@@ -25,8 +50,9 @@ all: size schematic netlist layout
 
 size: $(SIZING)
 
-$(SIZING): designs/preamp_3p4.toml signoff/preamp.limits.toml $(wildcard sylph/*.py) $(wildcard tests/cases/gmid/*.csv.gz)
-	$(PYTHON) -m sylph.size designs/preamp_3p4.toml --out $@
+$(SIZING): $(DESIGN_FILE) signoff/preamp.limits.toml $(wildcard sylph/*.py) $(wildcard tests/cases/gmid/*.csv.gz) \
+           | preflight $(VENV)
+	$(PYTHON) -m sylph.size $(DESIGN_FILE) --out $@
 
 schematic: $(SCHEMATIC)
 
@@ -41,7 +67,8 @@ netlist: $(NETLIST) build/netlist/$(DESIGN).devices
 $(NETLIST): $(SCHEMATIC)
 	@mkdir -p $(@D) build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" \
-	    -o $(CURDIR)/$(@D) $(SCHEMATIC) </dev/null
+	    -o $(CURDIR)/$(@D) $(SCHEMATIC) </dev/null || \
+	    { echo "netlist: xschem failed on $(SCHEMATIC) with the rcfile $(XSCHEMRC)" >&2; exit 1; }
 	@if grep -nE 'IS MISSING|\bnet[0-9]+\b' $@; then echo "netlist: $@ holds an unconnected pin or an unnamed net" >&2; exit 1; fi
 	@grep -q '^\.subckt $(DESIGN) IN OUT FB G0 G1 G2 VDD VSS$$' $@ || \
 	    { echo "netlist: $@ lacks the subcircuit line of $(DESIGN) with its pins in order" >&2; exit 1; }
@@ -72,18 +99,21 @@ check-op: $(SIZING) $(NETLIST)
 # ----------------------------------------------------------------------------
 
 # Regenerates the cache in tests/cases/gmid; commit the result
-tables:
+tables: | preflight $(VENV)
 	$(PYTHON) -m sylph.tables --jobs $(JOBS)
 
-plots:
+plots: | preflight $(VENV)
 	$(PYTHON) -m sylph.plots --out build/plots
 
-lookup-proof:
+lookup-proof: | preflight $(VENV)
 	$(PYTHON) -m sylph.proof --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
+
+# Sign-off needs its command on PATH as well
+test signoff characterise crossings: TOOLS += signoff
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -93,10 +123,10 @@ test: all
 	$(MAKE) check-op
 	$(MAKE) signoff
 
-test-lookup:
+test-lookup: | preflight $(VENV)
 	$(PYTHON) -m pytest -q tests/test_lookup.py
 
-test-size:
+test-size: | preflight $(VENV)
 	$(PYTHON) -m pytest -q tests/test_size.py
 
 signoff: all
@@ -117,17 +147,17 @@ jitter-ensemble: all
 	$(PYTHON) -m sylph.jitter_ensemble --jobs $(JOBS)
 
 # Design-time figures of the hand-sized first cut (schematic, tt), not run by signoff
-first-cut:
+first-cut: | preflight
 	@mkdir -p build/first_cut
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/first_cut/
 	cd build/first_cut && ngspice -b ../../benches/design/first_cut.sp > first_cut.log 2>&1
 	grep -E '^[a-z_0-9]+ +=' build/first_cut/first_cut.log
 
-# Cases of the second review of the plan (schematic), not run by signoff.
-# Each corner is NAME:MOS:RES:CAP:TEMP.
+# Code-000 hit and 40 fC swing of the first cut (schematic), not run by
+# signoff. Each corner is NAME:MOS:RES:CAP:TEMP.
 DESIGN_CORNERS = tt:tt:typ:typ:27 ss_hot_rhigh:ss:wcs:wcs:85 ff_cold_rhigh:ff:wcs:bcs:-40
 
-design-cases:
+design-cases: | preflight
 	@mkdir -p build/design
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/
 	sed -e 's/^\.subckt preamp \(.*\)$$/.subckt preamp \1 G3/' \

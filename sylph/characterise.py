@@ -90,7 +90,7 @@ def table(sweep, codes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.characterise",
+    parser = argparse.ArgumentParser(prog="sylph characterise",
                                      description="Every gain code and detector capacitance at tt, after extraction.")
     parser.add_argument("--out", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--cores", type=int, default=2)

@@ -175,7 +175,7 @@ def check(sizing, netlist, work, pdk_root, workers=2):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.check_op",
+    parser = argparse.ArgumentParser(prog="sylph check-op",
                                      description="Hold the sizing's predictions against the built netlist.")
     parser.add_argument("--sizing", default=str(ROOT / "build" / "preamp" / "sizing.json"))
     parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "preamp.spice"))

@@ -215,7 +215,7 @@ def report(figures, margins, mismatch, worst):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.crossings",
+    parser = argparse.ArgumentParser(prog="sylph crossings",
                                      description="Run every bench on the extracted layout at the crossings.")
     parser.add_argument("--sizing", default=str(ROOT / "build" / "preamp" / "sizing.json"))
     parser.add_argument("--netlist", default=str(ROOT / "build" / "signoff" / "preamp" / "netlists" / "preamp.spice"))

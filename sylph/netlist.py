@@ -166,7 +166,7 @@ def device_table(subcircuit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.netlist",
+    parser = argparse.ArgumentParser(prog="sylph netlist",
                                      description="Reads a cell's subcircuit and prints its device list.")
     parser.add_argument("netlist")
     parser.add_argument("cell")

@@ -66,7 +66,7 @@ def draw(device, out, cache=CACHE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.plots", description="Draw the gm/ID charts.")
+    parser = argparse.ArgumentParser(prog="sylph plots", description="Draw the gm/ID charts.")
     parser.add_argument("--out", default=str(ROOT / "build" / "plots"))
     args = parser.parse_args(argv)
     try:

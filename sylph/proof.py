@@ -179,7 +179,7 @@ def report(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.proof",
+    parser = argparse.ArgumentParser(prog="sylph proof",
                                      description="Hold the lookup against direct ngspice operating points.")
     parser.add_argument("--work", default=str(ROOT / "build" / "tables" / "proof"))
     parser.add_argument("--report", default=str(ROOT / "build" / "tables" / "proof.txt"))

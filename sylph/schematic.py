@@ -60,7 +60,7 @@ def text(sizing_path, instance_list):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.schematic",
+    parser = argparse.ArgumentParser(prog="sylph schematic",
                                      description="Write the xschem schematic of the sized preamplifier.")
     parser.add_argument("--sizing", default="build/preamp/sizing.json")
     parser.add_argument("--out", default=str(ROOT / "xschem" / "preamp.sch"))

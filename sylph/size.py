@@ -6,14 +6,16 @@ import argparse
 import itertools
 import json
 import math
+import re
 import sys
 import time
 import tomllib
 from pathlib import Path
 
 from sylph.lookup import LookupError_
-from sylph.model import NMOS, PMOS, Devices, ModelError, Point, operating_point, predict, rppd_length, rppd_ohm
-from sylph.tables import ROOT
+from sylph.model import (NMOS, PMOS, RPPD_SHEET, Devices, ModelError, Point, operating_point, predict, rppd_length,
+                         rppd_ohm)
+from sylph.tables import CORNERS, ROOT
 
 # ----------------------------------------------------------------------------
 # Sizing rules
@@ -128,13 +130,20 @@ def read_design(path, root=ROOT):
     for name, value in allowance.items():
         if value < 0:
             raise SizingError(f"{path}: saturation allowance {name} {value} is negative")
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", design["name"]):
+        raise SizingError(f"{path}: name {design['name']!r} is not a cell name (a letter, then letters, digits "
+                          f"or underscores)")
     if len(design["code"]) != 3 or set(design["code"]) - {"0", "1"} or design["code"] == "000":
         raise SizingError(f"{path}: code {design['code']!r} is not a gain code from 001 to 111")
     for name in ("c_det_pf", "charge_min_fc", "charge_max_fc", "jitter_charge_fc", "load_ff", "current_budget_ma"):
         if design[name] <= 0:
             raise SizingError(f"{path}: {name} {design[name]} is not positive")
+    if design["charge_min_fc"] >= design["charge_max_fc"]:
+        raise SizingError(f"{path}: charge range is reversed or empty (charge_min_fc {design['charge_min_fc']:g} fC, "
+                          f"charge_max_fc {design['charge_max_fc']:g} fC)")
     if not design["charge_min_fc"] <= design["jitter_charge_fc"] <= design["charge_max_fc"]:
-        raise SizingError(f"{path}: jitter_charge_fc lies outside the charge range")
+        raise SizingError(f"{path}: jitter_charge_fc {design['jitter_charge_fc']:g} fC lies outside the charge range "
+                          f"{design['charge_min_fc']:g} to {design['charge_max_fc']:g} fC")
 
     spec = read_spec(root / design["spec"])
     if design["current_budget_ma"] > spec["limits"]["supply_current"]:
@@ -148,10 +157,34 @@ def read_design(path, root=ROOT):
     names = [point.name for point in spec["corners"] + crossings]
     if len(set(names)) != len(names):
         raise SizingError(f"{path}: a corner or crossing name is used twice")
+    for point in spec["corners"] + crossings:
+        check_point(point, f"{path} crossing" if point.kind == "crossing" else f"{design['spec']} corner")
     required = {"M0": margins["saturation_mv"] + allowance["M0_mv"],
                 "M1": margins["saturation_mv"] + allowance["M1_mv"], "M5": margins["saturation_mv"]}
     return {**design, "margins": margins, "saturation_required_mv": required,
             "points": spec["corners"] + crossings, "limits": spec["limits"], "path": str(path)}
+
+
+# MOS corners and temperatures that the tables hold; rppd and MIM corners of the kit
+TABLE_POINTS = frozenset(CORNERS)
+CAP_CORNERS = ("typ", "bcs", "wcs")
+
+
+def check_point(point, where):
+    """Refuse a corner or crossing that the tables or the kit cannot evaluate, naming it."""
+    held = sorted({mos for mos, _ in TABLE_POINTS})
+    if point.mos not in held:
+        raise SizingError(f"{where} {point.name}: unknown MOS corner {point.mos!r}; the tables hold {', '.join(held)}")
+    if (point.mos, point.temp) not in TABLE_POINTS:
+        temps = sorted(temp for mos, temp in TABLE_POINTS if mos == point.mos)
+        raise SizingError(f"{where} {point.name}: no table of {point.mos} at {point.temp:g} C; "
+                          f"the tables hold {', '.join(f'{temp} C' for temp in temps)}")
+    if point.res not in RPPD_SHEET:
+        raise SizingError(f"{where} {point.name}: unknown rppd corner {point.res!r}; known are {', '.join(RPPD_SHEET)}")
+    if point.cap not in CAP_CORNERS:
+        raise SizingError(f"{where} {point.name}: unknown MIM corner {point.cap!r}; known are {', '.join(CAP_CORNERS)}")
+    if not point.vdd > 0:
+        raise SizingError(f"{where} {point.name}: VDD {point.vdd:g} V is not positive")
 
 
 def read_spec(path):
@@ -692,20 +725,28 @@ def report(result, design):
     return "\n".join(lines) + "\n"
 
 
+def default_output(design):
+    return ROOT / "build" / design["name"] / "sizing.json"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sylph size", description="Size the preamplifier from a design file.")
-    parser.add_argument("design")
-    parser.add_argument("--out", default=str(ROOT / "build" / "preamp" / "sizing.json"))
+    parser = argparse.ArgumentParser(
+        prog="sylph size", description="Size the preamplifier from a design file, predict it at every corner and "
+                                       "crossing, and write the sizing as JSON.")
+    parser.add_argument("design", help="design file (TOML), for example designs/preamp_3p4.toml")
+    parser.add_argument("--out", help="sizing file to write (default: build/NAME/sizing.json, NAME being the "
+                                      "design file's [design] name)")
     args = parser.parse_args(argv)
     try:
         design = read_design(args.design)
+        out = Path(args.out) if args.out else default_output(design)
         result = size(design)
     except (SizingError, LookupError_, ModelError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
-    write_json(result, design, args.out)
+    write_json(result, design, out)
     print(report(result, design), end="")
-    print(f"size: wrote {args.out} in {result['seconds']:.1f} s")
+    print(f"size: wrote {out} in {result['seconds']:.1f} s")
     return 0
 
 

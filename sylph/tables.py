@@ -310,7 +310,7 @@ def generate(job_list, out, work, pdk_root, workers, progress=print):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.tables",
+    parser = argparse.ArgumentParser(prog="sylph tables",
                                      description="Sweep the sg13_lv devices into gm/ID tables.")
     parser.add_argument("--out", default=str(CACHE))
     parser.add_argument("--work", default=str(ROOT / "build" / "tables"))

@@ -132,6 +132,14 @@ def test_good_design_file_reads(design):
     ("[saturation_allowance]\nM0_mv = 19.0\nM1_mv = 11.0\n", "", r"\[saturation_allowance\]: field M0_mv missing"),
     ("[design]", "[design", "not TOML"),
     ('spec              = "signoff/preamp.limits.toml"', 'spec = "signoff/absent.toml"', "not found"),
+    ('mos  = "mos_ff"', 'mos  = "mos_xx"', "crossing ff_cold_highv: unknown MOS corner 'mos_xx'"),
+    ("temp = -40", "temp = 0", "crossing ff_cold_highv: no table of mos_ff at 0 C"),
+    ('res  = "bcs"', 'res  = "low"', "crossing ff_cold_highv: unknown rppd corner 'low'"),
+    ("vdd  = 1.26", "vdd  = 0.0", "crossing ff_cold_highv: VDD 0 V is not positive"),
+    ("charge_max_fc     = 40.0", "charge_max_fc = 2.0", "charge range is reversed or empty"),
+    ("charge_min_fc     = 3.0", "charge_min_fc = 40.0", "charge range is reversed or empty"),
+    ("jitter_charge_fc  = 8.0", "jitter_charge_fc = 41.0", "jitter_charge_fc 41 fC lies outside the charge range"),
+    ('name              = "preamp"', 'name = "pre.amp"', "name 'pre.amp' is not a cell name"),
 ])
 def test_garbled_design_file_fails(tmp_path, old, new, message):
     text = GOOD.read_text()
@@ -140,6 +148,35 @@ def test_garbled_design_file_fails(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(SizingError, match=message):
         read_design(path)
+
+
+def test_unknown_corner_of_the_specification_is_named(tmp_path):
+    spec = (CASES.parent.parent / "signoff" / "preamp.limits.toml").read_text()
+    assert 'process = "ss"' in spec
+    (tmp_path / "limits.toml").write_text(spec.replace('process = "ss"', 'process = "xx"', 1))
+    path = tmp_path / "design.toml"
+    path.write_text(GOOD.read_text().replace('"signoff/preamp.limits.toml"', f'"{tmp_path / "limits.toml"}"'))
+    with pytest.raises(SizingError, match="corner ss_hot_rhigh: unknown MOS corner 'mos_xx'"):
+        read_design(path)
+
+
+def test_bad_corner_fails_before_the_search(tmp_path, capsys, monkeypatch):
+    def search(*arguments, **keywords):
+        raise AssertionError("the search ran on a design file with an unknown corner")
+
+    monkeypatch.setattr(size_module, "size", search)
+    path = tmp_path / "design.toml"
+    path.write_text(GOOD.read_text().replace('mos  = "mos_ff"', 'mos  = "mos_xx"'))
+    assert main([str(path), "--out", str(tmp_path / "sizing.json")]) == 1
+    assert "crossing ff_cold_highv: unknown MOS corner 'mos_xx'" in capsys.readouterr().err
+    assert not (tmp_path / "sizing.json").exists()
+
+
+def test_default_output_follows_the_design_name(tmp_path):
+    path = tmp_path / "other.toml"
+    path.write_text(GOOD.read_text().replace('name              = "preamp"', 'name = "preamp_1p8"'))
+    assert size_module.default_output(read_design(path)) == size_module.ROOT / "build" / "preamp_1p8" / "sizing.json"
+    assert size_module.default_output(read_design(GOOD)) == size_module.ROOT / "build" / "preamp" / "sizing.json"
 
 
 def test_missing_design_file_fails_on_the_command_line(tmp_path, capsys):

@@ -30,7 +30,7 @@ def build(subcircuit, out, cell_dir, generate=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.layout", description="Draws the preamplifier layout.")
+    parser = argparse.ArgumentParser(prog="sylph layout", description="Draws the preamplifier layout.")
     parser.add_argument("--sizing", default="build/preamp/sizing.json")
     parser.add_argument("--cell", default="preamp")
     parser.add_argument("--cells", default="build/cells", help="folder of generated device cells")

@@ -14,11 +14,25 @@ Two commands do all the set-up, from the root of a clone.
 
 | command | what it does |
 |---|---|
-| `make` | builds the default 3.4 pF design: sizes it (`build/preamp/sizing.json`), writes the schematic (`xschem/preamp.sch`), netlists it with xschem (`build/netlist/preamp.spice`) and draws the layout (`build/gds/preamp.gds`) |
-| `make test` | runs every test (pytest), prints the lookup proof and the static noise case, runs the layout check, `make check-op` and then `signoff run signoff/preamp.toml` |
+| `make` | checks the kit and the tools (`sylph preflight`), creates `.venv` and installs the package with its dependencies into it, then builds the default 3.4 pF design: sizes it (`build/preamp/sizing.json`), writes the schematic (`xschem/preamp.sch`), netlists it with xschem (`build/netlist/preamp.spice`) and draws the layout (`build/gds/preamp.gds`) |
+| `make test` | does the same, then runs every test (pytest), prints the lookup proof and the static noise case, runs the layout check, `make check-op` and then `signoff run signoff/preamp.toml` |
 
-`.ci/run` installs the Python packages into `.venv` inside the clone, prints
+The kit is read from `$PDK_ROOT/ihp-sg13g2`, and `PDK_ROOT` defaults to
+`/opt/pdk`. A kit elsewhere is given as `make PDK_ROOT=/path/to/pdks` or by
+exporting `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` for every tool.
+When the kit, a kit file, ngspice, xschem, magic (and signoff for `make test`)
+or Python 3.11 is missing, `make` stops at the preflight with a message that
+names it, before anything is written. The environment is made once. After a
+change of `pyproject.toml`, remove `.venv` and run `make` again.
+
+`.ci/run` installs the system packages that it needs, prints
 `signoff/pending` and calls `make test`.
+
+The command `sylph` (or `python -m sylph`) lists its subcommands with
+`sylph --help`, and `sylph COMMAND --help` describes each one's arguments.
+`sylph size DESIGN.toml` writes `build/NAME/sizing.json`, NAME being the
+design's `[design] name`, unless `--out` names another file. It checks the
+design file, with every corner and crossing, before the search starts.
 
 `sylph size designs/preamp_3p4.toml` (run by `make`) prints the sized devices
 and the predictions at every corner and crossing in about 65 s, and
