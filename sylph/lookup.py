@@ -1,5 +1,5 @@
 # ============================================================================
-# lookup.py   interpolation of the gm/ID tables in L, VDS and gm/ID
+# lookup.py   gm/ID table interpolation in L, VDS and gm/ID
 # ============================================================================
 
 import math

@@ -1,5 +1,5 @@
 # ============================================================================
-# check.py   dummies, feedback row, guard ring and n-well in the GDS
+# check.py   dummies, feedback row, rings and n-well in the GDS
 # ============================================================================
 
 import argparse
@@ -450,7 +450,7 @@ def letters(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.layout_check",
+    parser = argparse.ArgumentParser(prog="sylph layout-check",
                                      description="Check dummies, feedback interleaving and guard ring in the GDS.")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "preamp.gds"))
     parser.add_argument("--cell", default="preamp")
