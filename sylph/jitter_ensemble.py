@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import numbers
 import os
 import sys
 import time
@@ -159,6 +160,24 @@ def run_ensemble(netlist, sizing, fit, folder, pdk_root, pulses=PULSES, period=P
 
 
 # ----------------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------------
+
+def number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+
+
+def within(error, bound):
+    """True where the relative error is a number of magnitude at most bound; a
+    missing, garbled or NaN error is a miss."""
+    return number(error) and bool(abs(error) <= bound)
+
+
+def percent(error):
+    return f"{100 * error:+6.1f}%" if number(error) else f"{'none':>7}"
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -173,16 +192,16 @@ def report(rows, jitter_by_corner, worst):
              f"{'corner':14} {'fC':>5} {'pulses':>6} {'.noise ps':>9} {'ensemble ps':>11} {'+/- ps':>6} "
              f"{'error':>7} {'bound':>5} {'mean delay ps':>13} {'noiseless':>9} {'wall s':>7}  verdict"]
     for row in rows:
-        verdict = "met" if abs(row["error"]) <= ENSEMBLE_BOUND else "MISS"
+        verdict = "met" if within(row.get("error"), ENSEMBLE_BOUND) else "MISS"
         lines.append(f"{row['corner']:14} {1e15 * row['charge_c']:5.1f} {row['pulses']:6d} {row['noise_ps']:9.2f} "
-                     f"{row['sigma_ps']:11.2f} {row['standard_error_ps']:6.2f} {100 * row['error']:+6.1f}% "
+                     f"{row['sigma_ps']:11.2f} {row['standard_error_ps']:6.2f} {percent(row.get('error'))} "
                      f"{100 * ENSEMBLE_BOUND:4.0f}% {row['mean_delay_ps']:13.1f} {row['noiseless_delay_ps']:9.1f} "
                      f"{row['wall_s']:7.0f}  {verdict}")
     return "\n".join(lines) + "\n"
 
 
 def misses(rows):
-    return [row for row in rows if not abs(row["error"]) <= ENSEMBLE_BOUND]
+    return [row for row in rows if not within(row.get("error"), ENSEMBLE_BOUND)]
 
 
 def main(argv=None):

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, expect_met
-from sylph.jitter_ensemble import (STATIC_BOUND, crossings, ensemble_sigma, read_waveform, run_static,
-                                   static_sigma)
+from sylph.jitter_ensemble import (ENSEMBLE_BOUND, STATIC_BOUND, crossings, ensemble_sigma, misses, read_waveform,
+                                   report, run_static, static_sigma, within)
 from sylph.noise_sources import (FIT_BOUND, NoiseError, check_fit, fit, gate_source_netlist, interpolation_loss,
                                  read_spectrum, run_fit, time_steps, trnoise_amplitude, worst_corner)
 from sylph.spice import SpiceError, run_deck
@@ -35,12 +35,14 @@ def spectrum():
 # Fit and source sizing
 # ----------------------------------------------------------------------------
 
+# pytest.approx adds an absolute tolerance of 1e-12, which is larger than a
+# density or a time here, so abs=0 is given with every small value
 def test_fit_recovers_two_white_densities():
     frequency, transfer_in, transfer_gate = spectrum()
     output = 5e-24 * transfer_in + 1.5e-18 * transfer_gate
     result = fit(frequency, output, transfer_in, transfer_gate)
-    assert result["current_density"] == pytest.approx(5e-24, rel=1e-6)
-    assert result["gate_density"] == pytest.approx(1.5e-18, rel=1e-6)
+    assert result["current_density"] == pytest.approx(5e-24, rel=1e-6, abs=0)
+    assert result["gate_density"] == pytest.approx(1.5e-18, rel=1e-6, abs=0)
     assert abs(result["error"]) < 1e-9
     assert sum(decade["share"] for decade in result["decades"]) == pytest.approx(1, rel=1e-6)
     check_fit(result)
@@ -71,7 +73,7 @@ def test_fit_with_no_source_fails():
 
 
 def test_trnoise_amplitude_gives_the_density_back():
-    assert trnoise_amplitude(2e-34, 1e-12) == pytest.approx(1e-11, rel=1e-12)
+    assert trnoise_amplitude(2e-34, 1e-12) == pytest.approx(1e-11, rel=1e-12, abs=0)
     with pytest.raises(NoiseError):
         trnoise_amplitude(1e-24, 0)
 
@@ -87,7 +89,7 @@ def test_time_steps_never_coincide_and_meet_the_loss_bound():
     frequency, transfer_in, transfer_gate = spectrum()
     result = {"current_density": 5e-24, "gate_density": 1.5e-18}
     steps = time_steps(frequency, transfer_in, transfer_gate, result)
-    assert steps["step_in"] == pytest.approx(50e-12)
+    assert steps["step_in"] == pytest.approx(50e-12, abs=0)
     assert steps["step_gate"] / steps["step_in"] == pytest.approx(0.618034, rel=1e-5)
     assert steps["loss"] <= 0.01
     with pytest.raises(NoiseError, match="halvings"):
@@ -158,7 +160,7 @@ def write_spectrum(folder, rows=351):
 def test_spectrum_files_read_back(tmp_path):
     write_spectrum(tmp_path)
     frequency, output, transfer_in, _ = read_spectrum(tmp_path)
-    assert len(frequency) == 351 and output[0] == pytest.approx(5e-24 * transfer_in[0] + 1.5e-18, rel=1e-6)
+    assert len(frequency) == 351 and output[0] == pytest.approx(5e-24 * transfer_in[0] + 1.5e-18, rel=1e-6, abs=0)
 
 
 def test_missing_noise_output_fails(tmp_path):
@@ -216,8 +218,8 @@ def test_a_pulse_without_crossing_fails():
 def test_ensemble_sigma_needs_its_pulse_count():
     draw = np.random.default_rng(7).normal(0, 20e-12, 200)
     sigma, error = ensemble_sigma(draw)
-    assert sigma == pytest.approx(np.std(draw, ddof=1))
-    assert error == pytest.approx(sigma / math.sqrt(398))
+    assert sigma == pytest.approx(np.std(draw, ddof=1), abs=0)
+    assert error == pytest.approx(sigma / math.sqrt(398), abs=0)
     with pytest.raises(NoiseError, match="199 pulses"):
         ensemble_sigma(draw[:199])
 
@@ -238,6 +240,43 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
     (tmp_path / "static.txt").write_text("0 0.6\n1e-12 0.6 0.1\n" * 100)
     with pytest.raises(NoiseError):
         read_waveform(tmp_path / "static.txt")
+
+
+# ----------------------------------------------------------------------------
+# Static and ensemble bounds
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bound, written", [(STATIC_BOUND, 0.10), (ENSEMBLE_BOUND, 0.20)], ids=["static", "ensemble"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bound_just_inside_is_met_and_just_past_is_a_miss(bound, written, sign):
+    assert bound == written
+    assert within(sign * (written - 1e-4), bound)
+    assert within(np.float64(sign * (written - 1e-4)), bound)
+    assert not within(sign * (written + 1e-4), bound)
+    assert not within(np.float64(sign * (written + 1e-4)), bound)
+
+
+@pytest.mark.parametrize("error", [math.nan, np.nan, math.inf, None, "0.05", True],
+                         ids=["nan", "numpy-nan", "inf", "missing", "text", "bool"])
+def test_a_missing_or_garbled_error_is_a_miss(error):
+    assert not within(error, STATIC_BOUND)
+    assert not within(error, ENSEMBLE_BOUND)
+
+
+def ensemble_row(corner, error):
+    row = {"corner": corner, "charge_c": 8e-15, "pulses": 200, "noise_ps": 20.0, "sigma_ps": 20.0,
+           "standard_error_ps": 1.0, "mean_delay_ps": 700.0, "noiseless_delay_ps": 700.0, "wall_s": 10.0}
+    return row if error is None else {**row, "error": error}
+
+
+def test_ensemble_report_and_misses_at_the_bound():
+    errors = {"inside_plus": 0.1999, "inside_minus": -0.1999, "past_plus": 0.2001, "past_minus": -0.2001,
+              "nan": math.nan, "missing": None}
+    rows = [ensemble_row(corner, error) for corner, error in errors.items()]
+    assert [row["corner"] for row in misses(rows)] == ["past_plus", "past_minus", "nan", "missing"]
+    verdicts = {line.split()[0]: line.split()[-1] for line in report(rows, {"tt": 20.0}, "tt").splitlines()[4:]}
+    assert verdicts == {"inside_plus": "met", "inside_minus": "met", "past_plus": "MISS", "past_minus": "MISS",
+                        "nan": "MISS", "missing": "MISS"}
 
 
 # ----------------------------------------------------------------------------
@@ -294,6 +333,6 @@ def test_preamp_static_sigma_matches_noise(tmp_path):
              f".noise {1e3 * static['noise_v']:.4f} mV: {100 * static['error']:+.1f}% "
              f"(bound {100 * STATIC_BOUND:.0f}%), {static['wall_s']:.0f} s"]
     REPORT.write_text("\n".join(lines) + "\n")
-    failures = [] if abs(static["error"]) <= STATIC_BOUND else [
+    failures = [] if within(static["error"], STATIC_BOUND) else [
         f"static sigma {1e3 * static['sigma_v']:.4f} mV against .noise {1e3 * static['noise_v']:.4f} mV"]
     expect_met("noise_static", failures)
