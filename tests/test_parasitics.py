@@ -9,13 +9,18 @@ from sylph.layout.parasitics import ParasiticsError, main, read_capacitors, summ
 SMALL = "tests/cases/parasitics/small.spice"
 
 
+def femto(value):
+    # pytest.approx allows 1e-12 absolute by default, more than any of these values
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
 def test_totals_and_coupling_by_hand(root):
     totals, coupling = summary(read_capacitors(root / SMALL))
-    assert totals["IN"] == pytest.approx(2.5e-15 + 12e-15 + 0.75e-15)
-    assert totals["X"] == pytest.approx(4.0e-15 + 3.5e-15 + 0.75e-15)
-    assert totals["OUT"] == pytest.approx(2.5e-15 + 4.0e-15)
-    assert coupling[("IN", "OUT")] == pytest.approx(2.5e-15)
-    assert coupling[("IN", "X")] == pytest.approx(0.75e-15)
+    assert totals["IN"] == femto(2.5e-15 + 12e-15 + 0.75e-15)
+    assert totals["X"] == femto(4.0e-15 + 3.5e-15 + 0.75e-15)
+    assert totals["OUT"] == femto(2.5e-15 + 4.0e-15)
+    assert coupling[("IN", "OUT")] == femto(2.5e-15)
+    assert coupling[("IN", "X")] == femto(0.75e-15)
 
 
 def test_report_names_the_largest_coupling_first(root, capsys):
