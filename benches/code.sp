@@ -1,5 +1,5 @@
 * ============================================================================
-* code.sp   code 000, a code change and the coupling of G0 into OUT
+* code.sp   code 000, a code change and G0 coupling
 * ============================================================================
 
 .include dut.inc

@@ -1,5 +1,5 @@
 * ============================================================================
-* dut.inc   preamplifier at the nominal gain code, FB joined to OUT
+* dut.inc   preamplifier at the nominal code, FB joined to OUT
 * ============================================================================
 
 * Gain code as G2 G1 G0 = binary of code; the nominal code is 111

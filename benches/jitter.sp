@@ -1,5 +1,5 @@
 * ============================================================================
-* jitter.sp   output noise over the slope of the 8 fC pulse at 40%
+* jitter.sp   output noise over the 8 fC slope at 40%
 * ============================================================================
 
 .include dut.inc

@@ -1,5 +1,5 @@
 * ============================================================================
-* loop.sp   loop gain between OUT and FB by Tian's double injection
+* loop.sp   loop gain between OUT and FB, Tian's probe
 * ============================================================================
 
 .include dut.inc

@@ -1,5 +1,5 @@
 * ============================================================================
-* supply.sp   OUT after a 10 mV step on VDD, and VDD to OUT
+* supply.sp   VDD step and transfer from VDD to OUT
 * ============================================================================
 
 .include dut.inc

@@ -1,5 +1,5 @@
 * ============================================================================
-* code000.sp   hit response at code 000 against the reset switch width
+* code000.sp   code 000 hit against the reset switch width
 * ============================================================================
 
 .include corner.inc

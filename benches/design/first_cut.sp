@@ -1,5 +1,5 @@
 * ============================================================================
-* first_cut.sp   device figures and loop gain of the first cut, schematic
+* first_cut.sp   device figures and loop gain of the first cut
 * ============================================================================
 
 .lib cornerMOSlv.lib mos_tt

@@ -1,5 +1,5 @@
 * ============================================================================
-* fit.sp   output noise, the two source transfers and the pulse slope
+* fit.sp   output noise, source transfers and pulse slope
 * ============================================================================
 
 * The head written by sylph.noise_sources sets the corner, the charge (qin)

@@ -1,5 +1,5 @@
 * ============================================================================
-* static.sp   output of the preamplifier with the noise sources, no signal
+* static.sp   output with the noise sources and no signal
 * ============================================================================
 
 * The head written by sylph.jitter_ensemble sets the corner, the source
