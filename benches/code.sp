@@ -12,11 +12,21 @@
 * code_step_fc and code_coupling_fc_per_mv are output excursions divided by
 * the 8 fC gain at code 111: the first for G0 falling at 5 ns, the second
 * for the peak of V(OUT)/V(G0) over frequency and 1 mV on G0.
+*
+* strict_errorhandling ends ngspice with exit 1 on a failed analysis, which
+* would otherwise leave an empty or partial plot. A test on a missing vector
+* is false, so each check holds for a good figure and stops in its else.
 .control
+set strict_errorhandling
 tran 5p 14n
 meas tran base find v(out) at=1.9n
 meas tran top max v(out) from=2n to=14n
 let gain_v_per_fc = (top - base)/8
+if gain_v_per_fc > 0 and gain_v_per_fc < 1e300
+else
+  echo Error: gain_v_per_fc cannot be computed
+  quit 1
+end
 
 * ----------------------------------------------------------------------------
 * Coupling from G0 into OUT, no charge
@@ -28,6 +38,12 @@ ac dec 50 1e6 1e10
 let coupling = abs(v(out))
 let coupling_peak = vecmax(coupling)
 let code_coupling_fc_per_mv = coupling_peak*1e-3/tran1.gain_v_per_fc
+
+if abs(code_coupling_fc_per_mv) < 1e300
+else
+  echo Error: code_coupling_fc_per_mv cannot be computed
+  quit 1
+end
 print code_coupling_fc_per_mv
 
 * ----------------------------------------------------------------------------
@@ -42,6 +58,12 @@ meas tran settled_before find v(out) at=4.9n
 let change = abs(v(out) - settled_before)
 meas tran change_peak max change from=5n to=30n
 let code_step_fc = change_peak/tran1.gain_v_per_fc
+
+if abs(code_step_fc) < 1e300
+else
+  echo Error: code_step_fc cannot be computed
+  quit 1
+end
 print code_step_fc
 
 * ----------------------------------------------------------------------------
@@ -54,12 +76,25 @@ alterparam qin = 25f
 reset
 op
 let idd_off_ma = -i(vsup)*1e3
+
+if abs(idd_off_ma) < 1e300
+else
+  echo Error: idd_off_ma cannot be computed
+  quit 1
+end
 print idd_off_ma
+
 tran 5p 14n
 meas tran off_base find v(out) at=1.9n
 let off_excursion = abs(v(out) - off_base)
 meas tran off_peak max off_excursion from=2n to=14n
 let off_hit_mv = off_peak*1e3
+
+if abs(off_hit_mv) < 1e300
+else
+  echo Error: off_hit_mv cannot be computed
+  quit 1
+end
 print off_hit_mv
 .endc
 

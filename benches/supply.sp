@@ -11,7 +11,12 @@
 
 * supply_step_mv is the greatest excursion of OUT from its level before the
 * step; supply_dc_mv is where OUT has settled 25 ns after it.
+*
+* strict_errorhandling ends ngspice with exit 1 on a failed analysis, which
+* would otherwise leave an empty or partial plot. A test on a missing vector
+* is false, so each check holds for a good figure and stops in its else.
 .control
+set strict_errorhandling
 alterparam vdd_step = 10m
 alterparam qin = 0
 reset
@@ -22,6 +27,14 @@ meas tran peak max excursion from=5n to=30n
 meas tran settled find v(out) at=30n
 let supply_step_mv = peak*1e3
 let supply_dc_mv = (settled - before)*1e3
+
+foreach figure supply_step_mv supply_dc_mv
+  if abs($figure) < 1e300
+  else
+    echo Error: $figure cannot be computed
+    quit 1
+  end
+end
 print supply_step_mv supply_dc_mv
 
 * ----------------------------------------------------------------------------
@@ -38,6 +51,14 @@ ac dec 50 1e3 1e10
 let transfer = abs(v(out))
 let supply_gain_1k = transfer[0]
 meas ac supply_gain_peak max transfer
+
+foreach figure supply_gain_1k supply_gain_peak
+  if abs($figure) < 1e300
+  else
+    echo Error: $figure cannot be computed
+    quit 1
+  end
+end
 print supply_gain_1k supply_gain_peak
 .endc
 

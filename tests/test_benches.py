@@ -3,11 +3,12 @@
 # ============================================================================
 
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
-from conftest import BENCHES, CASES, ROOT, expect_met, run_bench
+from conftest import BENCHES, CASES, NUMBER, ROOT, expect_met, run_bench
 
 LINEAR = CASES / "benches" / "linear_preamp.spice"
 NETLIST = ROOT / "build" / "netlist" / "preamp.spice"
@@ -176,13 +177,90 @@ def test_loop_probe_against_open_and_closed_loop(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# A figure that cannot be computed fails the run
+# Figures printed, and the stop on a figure that cannot be computed
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", ["charge.sp", "jitter.sp", "loop.sp", "ac.sp"])
-def test_bench_on_a_dead_output_fails(tmp_path, bench):
+# Every name = value line of a good run, meas results included, since signoff
+# reads each one as a figure
+CHARGES = [3, 4, 6, 8, 10, 12, 15, 20, 25, 30, 35, 40]
+PRINTS = {
+    "op": ["idd_ma", "v_in", "v_out", "v_x", "v_vb1", "v_xr", "v_pb", "v_s5", "v_s6"],
+    "ac": ["zdb_1k", "f_cut", "bw_mhz", "zt_kohm"],
+    "loop": ["f_unity", "phase_unity", "pm_deg", "ugf_mhz", "loop_gain_1k"],
+    "charge": ["base", "top", "t10", "t90", *[f"amp_{charge}fc_mv" for charge in CHARGES], "gain_mv_per_fc",
+               "linearity_25fc_pct", "linearity_40fc_pct", "rise_8fc_ns"],
+    "jitter": ["noise_mv", "base", "top", "t40", "slope", "slope_mv_per_ns", "jitter_8fc_ps"],
+    "mc": ["baseline_mv"],
+    "supply": ["before", "peak", "settled", "supply_step_mv", "supply_dc_mv", "supply_gain_1k", "supply_gain_peak"],
+    "code": ["base", "top", "code_coupling_fc_per_mv", "settled_before", "change_peak", "code_step_fc",
+             "idd_off_ma", "off_base", "off_peak", "off_hit_mv"],
+}
+
+# The linear stand-in has no inner nets and no loop, so op and loop run on the netlist
+GOOD_RUNS = [("op", NETLIST), ("loop", NETLIST), ("ac", LINEAR), ("charge", LINEAR), ("jitter", LINEAR),
+             ("mc", LINEAR), ("supply", LINEAR), ("code", LINEAR)]
+
+
+@pytest.mark.parametrize("bench, netlist", GOOD_RUNS, ids=[f"{bench}-{netlist.stem}" for bench, netlist in GOOD_RUNS])
+def test_bench_prints_its_figures_and_no_others(tmp_path, bench, netlist):
+    figures = run_bench(tmp_path, deck(f"{bench}.sp"), netlist)
+    assert set(figures) == set(PRINTS[bench])
+    assert all(math.isfinite(value) for value in figures.values())
+
+
+def stopped(folder, bench, netlist, monkeypatch):
+    """Exit code and log of a bench run that must fail."""
+    codes = []
+    run = subprocess.run
+
+    def recorded(*args, **kwargs):
+        done = run(*args, **kwargs)
+        codes.append(done.returncode)
+        return done
+
+    monkeypatch.setattr(subprocess, "run", recorded)
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        run_bench(tmp_path, deck(bench), CASES / "benches" / "dead_preamp.spice")
+        run_bench(folder, deck(f"{bench}.sp"), netlist)
+    return codes[0], (folder / "run.log").read_text()
+
+
+def unable(name):
+    return f"Error: {name} cannot be computed"
+
+
+# A failed analysis ends ngspice itself
+FATAL = "ERROR: fatal error in ngspice, exit(1)"
+FIRST = {"op": "idd_ma", "ac": "bw_mhz", "loop": "pm_deg", "charge": "amp_3fc_mv", "jitter": "noise_mv",
+         "mc": "baseline_mv", "supply": "supply_step_mv", "code": "code_coupling_fc_per_mv"}
+
+# stand-in, bench, the error line, and the figure that must not be printed
+STOPS = [
+    ("dead", "op", unable("v_x"), "v_x"),
+    ("dead", "ac", unable("bw_mhz"), "bw_mhz"),
+    ("dead", "loop", unable("pm_deg"), "pm_deg"),
+    ("dead", "charge", unable("amp_3fc_mv"), "amp_3fc_mv"),
+    ("dead", "jitter", unable("noise_mv"), "noise_mv"),
+    ("dead", "code", unable("gain_v_per_fc"), "code_coupling_fc_per_mv"),
+    ("inverted", "charge", unable("amp_3fc_mv"), "amp_3fc_mv"),
+    ("inverted", "jitter", unable("amp_8fc"), "slope_mv_per_ns"),
+    ("inverted", "code", unable("gain_v_per_fc"), "code_coupling_fc_per_mv"),
+    ("early", "charge", unable("rise_8fc_ns"), "rise_8fc_ns"),
+    ("early", "jitter", unable("slope_mv_per_ns"), "slope_mv_per_ns"),
+    ("wideband", "ac", unable("bw_mhz"), "bw_mhz"),
+    *[("no_solution", bench, FATAL, figure) for bench, figure in FIRST.items()],
+    ("stalled", "charge", FATAL, "amp_3fc_mv"),
+    ("stalled", "jitter", FATAL, "slope_mv_per_ns"),
+    ("stalled", "supply", FATAL, "supply_step_mv"),
+    ("stalled", "code", FATAL, "code_coupling_fc_per_mv"),
+]
+
+
+@pytest.mark.parametrize("stand_in, bench, line, figure", STOPS, ids=[f"{stop[0]}-{stop[1]}" for stop in STOPS])
+def test_bench_stops_on_a_figure_it_cannot_compute(tmp_path, monkeypatch, stand_in, bench, line, figure):
+    code, log = stopped(tmp_path, bench, CASES / "benches" / f"{stand_in}_preamp.spice", monkeypatch)
+    assert code != 0
+    assert line in log
+    assert figure not in dict(NUMBER.findall(log))
 
 
 # ----------------------------------------------------------------------------

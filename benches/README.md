@@ -5,8 +5,7 @@ the nominal code 111, FB joined to OUT through the idle loop probe, 100 fF on
 OUT) and `detector.inc` (3.4 pF and the triangular charge pulse; 1.8 pF and
 3.8 pF through the parameter `cdet`). `signoff` supplies the models, corner,
 temperature and extracted cell, and judges every figure printed as
-`name = value`. A figure that cannot be computed (no crossing, no peak, a
-failed measure) stops the deck with an ngspice error, which voids the run.
+`name = value`.
 
 The benches are listed below.
 
@@ -20,6 +19,36 @@ The benches are listed below.
 | mc | `mc.sp` | `baseline_mv`, DC level of OUT, one value per mismatch sample |
 | supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, `supply_dc_mv`, and `supply_gain_1k` and `supply_gain_peak` (V/V) of the transfer from VDD to OUT |
 | code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` for G0 falling, `code_coupling_fc_per_mv` from G0 |
+
+A bench deck stops on a figure that it cannot compute, and never prints such a
+figure as 0. Each of the eight decks sets `strict_errorhandling`, so a failed
+analysis (no operating point, a transient that stops short) ends ngspice at
+once with exit 1 and the line `ERROR: fatal error in ngspice, exit(1)`. Each
+figure is checked before it is printed, and one that is missing or not finite,
+or not positive where the table below requires it, ends the deck with
+`Error: NAME cannot be computed` and exit 1, where NAME is the figure or the
+vector named in the table. Figures printed before the stop stay in the log, and the
+exit code voids the run. A figure measured as zero, such as the supply
+transfer of a netlist with no path from VDD to OUT, is printed. The table
+below lists what makes a figure go missing and which values must be positive.
+
+| deck | a figure goes missing when | must be positive |
+|---|---|---|
+| op | the netlist lacks one of the nets X, VB1, XR, PB, S5 and S6 | |
+| ac | V(OUT) is zero, so it has no level in dB, or it has no -3 dB point below 10 GHz | |
+| loop | the loop gain does not fall through 1 | |
+| charge | the 8 fC pulse has no 10% or 90% rising crossing after 2 ns | every amplitude, `rise_8fc_ns` |
+| jitter | the 8 fC pulse has no 40% rising crossing after 2 ns | `noise_mv`, the 8 fC amplitude (`amp_8fc`), `slope_mv_per_ns`, `jitter_8fc_ps` |
+| mc | | |
+| supply | | |
+| code | | the gain at 8 fC and code 111 (`gain_v_per_fc`), which divides the charge equivalents |
+
+`tests/test_benches.py` runs the decks on the stand-ins in
+`tests/cases/benches` (an output held at 0.5 V, an output of reversed
+polarity, no operating point, a transient that stops at 3 ns, an output that
+rises before the pulse, no pole below 10 GHz) and requires the exit code, the
+error line and the absence of the figure. It also requires the set of figures that each deck prints on the
+linear stand-in, or on the netlist for op and loop.
 
 `signoff run` runs every bench that a row of the specification uses, at the
 five corners on the extracted layout (`mc` over 40 fixed-seed mismatch samples
