@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from sylph.spice import one_thread
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 PENDING = ROOT / "signoff" / "pending"
@@ -64,7 +66,7 @@ def run_bench(folder, deck_text, netlist, corner=("mos_tt", "typ", "typ", 27), v
     """Run a bench deck in ngspice with a netlist for preamp; figures printed as name = value."""
     folder.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    one_thread(f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     for name in ("dut.inc", "detector.inc"):
         shutil.copy(BENCHES / name, folder)
     mos, res, cap, temp = corner

@@ -45,11 +45,11 @@ def test_detector_pulse_has_its_charge_polarity_and_length(tmp_path, cdet, charg
     times, current = np.loadtxt(tmp_path / "pulse.dat", unpack=True)
     # i(VIN) flows from IN through VIN to ground, so a pulse drawn out of IN reads negative
     drawn = -current
-    assert np.trapezoid(drawn, times) == pytest.approx(charge, rel=0.01)
+    assert np.trapezoid(drawn, times) == pytest.approx(charge, rel=0.01, abs=0)
     assert drawn.min() > -1e-3 * drawn.max()
     active = times[drawn > 1e-3 * drawn.max()]
     assert active[0] == pytest.approx(2e-9, abs=5e-12) and active[-1] == pytest.approx(3.2e-9, abs=5e-12)
-    assert drawn.max() == pytest.approx(2 * charge / 1.2e-9, rel=0.01)
+    assert drawn.max() == pytest.approx(2 * charge / 1.2e-9, rel=0.01, abs=0)
     assert times[np.argmax(drawn)] == pytest.approx(2.6e-9, abs=5e-12)
 
 
