@@ -205,7 +205,7 @@ def misses(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.jitter_ensemble",
+    parser = argparse.ArgumentParser(prog="sylph jitter-ensemble",
                                      description="Hold the .noise jitter against a transient-noise ensemble.")
     parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "preamp.spice"))
     parser.add_argument("--sizing", default=str(ROOT / "build" / "preamp" / "sizing.json"))

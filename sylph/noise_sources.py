@@ -317,7 +317,7 @@ def worst_corner(jitter_by_corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sylph.noise_sources",
+    parser = argparse.ArgumentParser(prog="sylph noise-sources",
                                      description="Size trnoise sources from the .noise spectrum of OUT.")
     parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "preamp.spice"))
     parser.add_argument("--sizing", default=str(ROOT / "build" / "preamp" / "sizing.json"))
