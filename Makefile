@@ -11,6 +11,10 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+# Magic and pip need a HOME; an unset or empty one gets a folder in the build
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
 
 DESIGN  = preamp
 DESIGN_FILE = designs/preamp_3p4.toml

@@ -11,6 +11,7 @@ import pytest
 from sylph import layout
 from conftest import ROOT
 from sylph.circuit import read, subcircuit
+from sylph.layout.cells import cell_key, generate_cells
 from sylph.netlist import Device
 
 # Written by make before the tests run
@@ -135,6 +136,17 @@ def test_no_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(layout.LayoutError, match="no Magic set-up"):
         layout.build(cell(), tmp_path / "x.gds", tmp_path / "cells")
+
+
+@pytest.mark.parametrize("home", [None, ""])
+def test_device_cells_without_a_home(monkeypatch, tmp_path, home):
+    if home is None:
+        monkeypatch.delenv("HOME", raising=False)
+    else:
+        monkeypatch.setenv("HOME", home)
+    device = cell().device("XM8")
+    generate_cells([device], tmp_path / "cells")
+    assert (tmp_path / "cells" / f"{cell_key(device)[0]}.gds").is_file()
 
 
 # ----------------------------------------------------------------------------

@@ -67,6 +67,9 @@ def generate_cells(devices, cell_dir):
     names = write_cell_list(devices, list_file)
     env = dict(os.environ, SYLPH_CELL_LIST=str(list_file.resolve()),
                SYLPH_CELL_DIR=str(cell_dir.resolve()), PDK="ihp-sg13g2")
+    # Magic 8.3 crashes (signal 11) without a HOME, so it gets the cell folder
+    if not env.get("HOME"):
+        env["HOME"] = str(cell_dir.resolve())
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(MAGIC_SCRIPT)],
                             env=env, cwd=cell_dir, capture_output=True, text=True, timeout=300)
     (cell_dir / "magic.log").write_text(result.stdout + result.stderr)
