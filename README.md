@@ -63,8 +63,8 @@ margin lies within 10 mV of the least of all (`doc/extraction.rst`).
 `make jitter-ensemble` runs, outside CI, the transient-noise ensemble that
 cross-checks the .noise jitter: trnoise sources sized from the .noise spectrum
 (`python -m sylph.noise_sources`), 200 pulses at tt and at the worst jitter
-corner, and 5.6 and 25.7 fC at tt, in about 25 min on two cores
-(`doc/jitter.rst`).
+corner, and 5.6 and 25.7 fC at tt, in 1168 s (19.5 min) wall on two cores in
+the run of `doc/jitter.rst` (commit b542cfb).
 
 Two more targets run design-time decks at schematic level, outside sign-off:
 `make first-cut` (device figures and loop gain at tt, `doc/first_cut.rst`) and
