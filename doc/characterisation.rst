@@ -4,7 +4,7 @@ Characterisation of the preamplifier
 
 The sized preamplifier of ``doc/sizing.rst`` is measured by the benches under ``benches/`` on the rc-extracted layout. ``signoff run signoff/preamp.toml`` runs every bench that a row of the specification uses at the five sign-off corners, and the baseline over 40 fixed-seed mismatch samples at tt. ``make characterise`` runs every gain code and the three detector capacitances at tt through ``signoff sim``, outside CI.
 
-The sign-off figures below come from ``signoff run signoff/preamp.toml --only spec`` at commit db65f0e (same design and benches as that commit), which took 417 s wall on this machine. The characterisation table comes from ``make characterise`` at the same commit.
+The sign-off figures of sections 1 and 4 come from the CI run, which is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23 (spec check 996 s, faults check 458 s). Sections 3 and 5 name their own runs.
 
 1 Specification rows after extraction
 =====================================
@@ -14,28 +14,28 @@ Every binding row is met at the five corners. The figures at each corner are lis
 ================  ======  ======  =====  =====  =====  =====  ======
 corner            mA      MHz     deg    ps     lin25  lin40  rise
 ================  ======  ======  =====  =====  =====  =====  ======
-tt                1.136   205.8   71.6   20.97  1.09   2.07   0.719
-ss_hot_rhigh      0.999   177.4   72.3   23.81  1.13   2.16   0.759
-ss_hot_rlow       1.154   198.4   73.0   23.92  0.94   1.80   0.713
-ff_cold_rhigh     1.129   222.4   69.1   17.67  1.20   2.31   0.723
-ff_cold_rlow      1.312   250.6   69.8   17.84  1.01   1.93   0.682
+tt                1.231   207.6   67.4   21.79  1.08   2.08   0.752
+ss_hot_rhigh      1.083   180.8   68.0   25.02  1.21   2.32   0.800
+ss_hot_rlow       1.253   204.5   68.8   24.78  1.06   2.01   0.743
+ff_cold_rhigh     1.221   219.7   64.8   18.40  1.09   2.10   0.757
+ff_cold_rlow      1.420   249.0   65.6   18.33  0.94   1.80   0.709
 ================  ======  ======  =====  =====  =====  =====  ======
 
-The columns are the supply current (limit 2.0 mA), the bandwidth (at least 150 MHz), the phase margin (at least 50 deg), the jitter at 8 fC (at most 40 ps, stretch 20 ps), the linearity over 3 to 25 fC (at most 5%) and 3 to 40 fC (stretch 5%), and the 10% to 90% rise of the 8 fC pulse in ns (stretch 1.5 ns). The baseline sigma over 40 mismatch samples at tt is 1.24 mV (at most 5 mV). The area is 13698 um2 (stretch 20000 um2).
+The columns are the supply current (limit 2.0 mA), the bandwidth (at least 150 MHz), the phase margin (at least 50 deg), the jitter at 8 fC (at most 40 ps, stretch 20 ps), the linearity over 3 to 25 fC (at most 5%) and 3 to 40 fC (stretch 5%), and the 10% to 90% rise of the 8 fC pulse in ns (stretch 1.5 ns). The baseline sigma over 40 mismatch samples at tt is 1.155 mV (at most 5 mV). The area is 16122 um2 (stretch 20000 um2).
 
-The stretch row for jitter is missed at tt and at both slow corners (20.97, 23.81 and 23.92 ps against 20 ps). The other stretch rows are met. The worst jitter after extraction is 1.9 ps above the sizing's prediction at ss_hot_rlow (21.97 ps on the schematic model), and the bandwidth is 19% below it (219.3 MHz predicted at ss_hot_rhigh), because the layout adds 1020 fF of wiring.
+The stretch row for jitter is missed at tt and at both slow corners (21.79, 25.02 and 24.78 ps against 20 ps). The other stretch rows are met. The worst jitter after extraction, 25.02 ps at ss_hot_rhigh, lies 2.14 ps above the sizing's prediction there (22.88 ps), and the worst bandwidth, 180.8 MHz at ss_hot_rhigh, lies 17.7% below it (219.7 MHz). The CI run counts 1139 fF of wiring capacitance in the extracted layout. ``doc/extraction.rst`` sets every figure on the schematic beside the extracted one.
 
 2 Benches
 =========
 
-Each bench and the figures it prints are listed in ``benches/README.md``. The definitions are those of the specification. The loop bench uses Tian's double injection between OUT and FB: a 1 V series source gives Tv = -v(OUT)/v(FB), a 1 A current into FB gives Ti = i_a/(1 - i_a) with i_a the current from FB into OUT, and T = (Tv Ti - 1)/(2 + Tv + Ti). The charge bench fits the amplitudes by least squares through the origin. The jitter bench divides the .noise sigma of OUT from 1 kHz to 10 GHz by the slope of the 8 fC pulse at 40% of its amplitude on the leading edge. A figure that cannot be computed stops the deck with an ngspice error, which voids the run, and a test holds every deck to that on an output that never moves.
+Each bench and the figures it prints are listed in ``benches/README.md``. The definitions are those of the specification. The loop bench uses Tian's double injection between OUT and FB: a 1 V series source gives Tv = -v(OUT)/v(FB), a 1 A current into FB gives Ti = i_a/(1 - i_a) with i_a the current from FB into OUT, and T = (Tv Ti - 1)/(2 + Tv + Ti). The charge bench fits the amplitudes by least squares through the origin. The jitter bench divides the .noise sigma of OUT from 1 kHz to 10 GHz by the slope of the 8 fC pulse at 40% of its amplitude on the leading edge. A figure that cannot be computed stops the deck with an ngspice error, which voids the run. Every one of the eight decks (op, ac, loop, charge, jitter, mc, supply and code) stops so, and ``tests/test_benches.py`` holds each of them to it on a stand-in for the preamplifier.
 
 The detector model draws its charge out of IN as a triangle of 1.2 ns base. A test integrates the pulse for 3, 8 and 40 fC at 1.8, 3.4 and 3.8 pF, and holds the charge within 1%, the sign, the start and end at 2.0 and 3.2 ns, and the peak of 2Q/1.2 ns at 2.6 ns.
 
 3 Second calculations
 =====================
 
-Each kind of figure is compared once with a hand calculation or a second simulation in ``tests/test_benches.py``. The comparisons are listed below, with the figures of a run of those tests at commit db65f0e.
+Each kind of figure is compared once with a hand calculation or a second simulation in ``tests/test_benches.py``. The comparisons are listed below, with the figures that its decks and functions gave on the code of commit 419b95c (the schematic netlist ``build/netlist/preamp.spice`` after ``make``, through ``run_bench`` of ``tests/conftest.py``, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,8 @@ Each kind of figure is compared once with a hand calculation or a second simulat
      - tolerance
    * - loop gain at 1 kHz (tt, schematic)
      - open- over closed-loop transimpedance, minus 1, with the loop broken by a choke
-     - 34.28
-     - 35.44
+     - 34.63
+     - 35.77
      - 10%
    * - rise_8fc_ns (single pole)
      - exact response of the pole
@@ -82,12 +82,12 @@ The single pole stands in for the preamplifier (``tests/cases/benches/linear_pre
 4 Planted fault
 ===============
 
-The planted fault ``aux_resistor`` (``tests/faults/aux_resistor.patch``) builds R_aux at half its length. The plan expects the supply_current row to catch it. In the sign-off run at commit db65f0e it did not: the supply current rose to 1.616 mA at tt and 1.874 mA at ff_cold_rlow after extraction, inside the 2.0 mA limit, because the sized design draws 0.25 mA less than the hand-sized first cut at that corner. This stands in ``signoff/pending`` as the listed miss ``sylph:miss:aux_resistor_supply``. The ``[[fault]]`` entry runs ``make check-op`` instead, which catches the fault (M5 carries 1533 uA at tt against 972 uA predicted). The jitter entry of input_w_halved is not caught either (27.9 ps at ss_hot_rlow against 40 ps) and stands in ``signoff/pending`` with that figure.
+The planted fault ``aux_resistor`` (``tests/faults/aux_resistor.patch``) builds R_aux at half its length. The plan expects the supply_current row to catch it, and it does not. With the fault the supply current after extraction rose to 1.720 mA at tt and 1.994 mA at ff_cold_rlow (``signoff sim`` op on the code of commit fd939b7), inside the 2.0 mA limit. This stands in ``signoff/pending`` as the listed miss ``sylph:miss:aux_resistor_supply``. The ``[[fault]]`` entry runs ``make check-op``, which in the CI run caught the fault with 30 misses (M5 carries 1531 uA at tt against 970 uA predicted). The jitter entry of input_w_halved is not caught either (29.19 ps at ss_hot_rhigh against 40 ps in the CI run) and stands in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter``. ``doc/extraction.rst``, section 5, lists every fault of the CI run.
 
 5 Every code and detector
 =========================
 
-``make characterise`` ran the ac, loop, charge and jitter benches for every gain code from 001 to 111 at 1.8, 3.4 and 3.8 pF, and the code and supply benches at the three capacitances, all at tt on the rc-extracted layout. The sweep took about 80 min wall with two runs at once, most of it in the charge bench (about 5 min a run). Only code 111 at 3.4 pF is specified. The figures of the sweep are listed below.
+``make characterise JOBS=2`` on the code of commit 419b95c (2026-12-23) ran the ac, loop, charge and jitter benches for every gain code from 001 to 111 at 1.8, 3.4 and 3.8 pF, and the code and supply benches at the three capacitances, all at tt on the rc-extracted layout. It took 6399 s wall with two runs at once, 83 min of it in the charge bench, while the CI run used the same machine for its first 33 min. Only code 111 at 3.4 pF is specified, and there the sweep gives the tt figures of section 1. The figures of the sweep are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -107,260 +107,260 @@ The planted fault ``aux_resistor`` (``tests/faults/aux_resistor.patch``) builds 
      - jitter ps
    * - 1.8pF
      - 001
-     - 4.884
-     - 174.1
-     - 71.98
-     - 178.3
-     - 2.743
-     - 1.531
-     - 3.084
-     - 0.6892
-     - 0.3956
-     - 12.99
-   * - 1.8pF
-     - 010
-     - 14.83
-     - 32.04
-     - 84.89
-     - 137.7
-     - 3.37
-     - 1.434
-     - 2.918
-     - 0.75
-     - 0.3977
-     - 11.44
-   * - 1.8pF
-     - 011
-     - 3.648
-     - 273
-     - 67.71
-     - 196.4
-     - 2.571
-     - 1.558
-     - 3.124
-     - 0.6727
-     - 0.401
+     - 4.882
+     - 204.1
+     - 65.88
+     - 160.7
+     - 2.756
+     - 1.659
+     - 3.395
+     - 0.7263
+     - 0.4001
      - 13.76
    * - 1.8pF
-     - 100
-     - 29.77
-     - 15.42
-     - 91.28
-     - 127.7
-     - 3.556
-     - 1.339
-     - 2.724
-     - 0.775
-     - 0.3962
-     - 11.08
-   * - 1.8pF
-     - 101
-     - 4.179
-     - 233.7
-     - 69.25
-     - 185.6
-     - 2.678
-     - 1.542
-     - 3.098
-     - 0.6835
-     - 0.4002
-     - 13.37
-   * - 1.8pF
-     - 110
-     - 9.871
-     - 53.96
-     - 79.15
-     - 148.2
-     - 3.243
-     - 1.483
-     - 3.011
-     - 0.7356
-     - 0.4031
+     - 010
+     - 14.81
+     - 31.68
+     - 79.32
+     - 118.3
+     - 3.393
+     - 1.593
+     - 3.325
+     - 0.7969
+     - 0.3935
      - 11.86
    * - 1.8pF
+     - 011
+     - 3.652
+     - 275.9
+     - 62.6
+     - 178.5
+     - 2.531
+     - 1.643
+     - 3.333
+     - 0.7056
+     - 0.4029
+     - 14.71
+   * - 1.8pF
+     - 100
+     - 29.7
+     - 14.89
+     - 85.41
+     - 106.9
+     - 3.637
+     - 1.528
+     - 3.203
+     - 0.8314
+     - 0.3938
+     - 11.43
+   * - 1.8pF
+     - 101
+     - 4.18
+     - 247.6
+     - 63.3
+     - 169.2
+     - 2.658
+     - 1.651
+     - 3.363
+     - 0.7183
+     - 0.4045
+     - 14.29
+   * - 1.8pF
+     - 110
+     - 9.863
+     - 53.91
+     - 73.58
+     - 130.4
+     - 3.219
+     - 1.624
+     - 3.37
+     - 0.7772
+     - 0.3987
+     - 12.43
+   * - 1.8pF
      - 111
-     - 3.237
-     - 312.4
-     - 65.48
-     - 203.1
-     - 2.515
-     - 1.561
-     - 3.124
-     - 0.6683
-     - 0.4053
-     - 14.14
+     - 3.242
+     - 305.6
+     - 60.58
+     - 185.6
+     - 2.453
+     - 1.631
+     - 3.294
+     - 0.6999
+     - 0.4068
+     - 15.23
    * - 3.4pF
      - 001
-     - 4.884
-     - 111.9
-     - 77.08
-     - 118.3
-     - 2.03
-     - 1.028
-     - 1.964
-     - 0.747
-     - 0.4124
-     - 19.71
+     - 4.882
+     - 125.7
+     - 71.78
+     - 109.8
+     - 2.036
+     - 1.054
+     - 2.032
+     - 0.7871
+     - 0.4055
+     - 20.26
    * - 3.4pF
      - 010
-     - 14.83
+     - 14.81
      - 28.39
-     - 92.64
-     - 83.3
-     - 2.465
-     - 0.8639
-     - 1.659
-     - 0.8341
-     - 0.4207
-     - 18.02
+     - 86.49
+     - 74.24
+     - 2.457
+     - 0.9129
+     - 1.774
+     - 0.8849
+     - 0.406
+     - 18.32
    * - 3.4pF
      - 011
-     - 3.648
-     - 173.2
-     - 73.43
-     - 133.1
-     - 1.913
-     - 1.075
-     - 2.05
-     - 0.7252
-     - 0.4153
-     - 20.55
+     - 3.652
+     - 180.6
+     - 69.02
+     - 124.5
+     - 1.889
+     - 1.079
+     - 2.072
+     - 0.7599
+     - 0.406
+     - 21.26
    * - 3.4pF
      - 100
-     - 29.77
-     - 13.7
-     - 102.5
-     - 74.01
-     - 2.605
-     - 0.7634
-     - 1.466
-     - 0.8752
-     - 0.4216
-     - 17.66
+     - 29.7
+     - 13.41
+     - 95.71
+     - 64.49
+     - 2.624
+     - 0.83
+     - 1.617
+     - 0.9358
+     - 0.4084
+     - 17.91
    * - 3.4pF
      - 101
-     - 4.179
-     - 147.3
-     - 74.62
-     - 125
-     - 1.987
-     - 1.045
-     - 1.996
-     - 0.7392
-     - 0.4157
-     - 20.12
+     - 4.18
+     - 157.7
+     - 69.63
+     - 117.3
+     - 1.974
+     - 1.064
+     - 2.048
+     - 0.7761
+     - 0.4081
+     - 20.81
    * - 3.4pF
      - 110
-     - 9.871
+     - 9.863
      - 46.22
-     - 85.85
-     - 93.13
-     - 2.376
-     - 0.918
-     - 1.762
-     - 0.8114
-     - 0.4236
-     - 18.48
+     - 80.17
+     - 84.81
+     - 2.343
+     - 0.9596
+     - 1.861
+     - 0.8557
+     - 0.4083
+     - 18.88
    * - 3.4pF
      - 111
-     - 3.237
-     - 205.8
-     - 71.56
-     - 139.3
-     - 1.877
-     - 1.086
-     - 2.069
-     - 0.7193
-     - 0.4184
-     - 20.97
+     - 3.242
+     - 207.6
+     - 67.37
+     - 131
+     - 1.84
+     - 1.083
+     - 2.078
+     - 0.7522
+     - 0.4086
+     - 21.79
    * - 3.8pF
      - 001
-     - 4.884
-     - 103.4
-     - 77.95
-     - 109.1
-     - 1.908
-     - 0.9502
-     - 1.802
-     - 0.7589
-     - 0.4153
-     - 21.4
+     - 4.882
+     - 114.9
+     - 72.77
+     - 101.8
+     - 1.913
+     - 0.9659
+     - 1.847
+     - 0.7997
+     - 0.4066
+     - 21.9
    * - 3.8pF
      - 010
-     - 14.83
-     - 27.54
-     - 93.94
-     - 75.15
-     - 2.315
-     - 0.7817
-     - 1.49
-     - 0.8528
-     - 0.4248
-     - 19.7
+     - 14.81
+     - 27.6
+     - 87.64
+     - 67.61
+     - 2.303
+     - 0.821
+     - 1.58
+     - 0.9042
+     - 0.4085
+     - 19.96
    * - 3.8pF
      - 011
-     - 3.648
-     - 157.8
-     - 74.45
-     - 123.2
-     - 1.8
-     - 0.9955
-     - 1.887
-     - 0.7358
-     - 0.4176
-     - 22.25
+     - 3.652
+     - 165.1
+     - 70.16
+     - 115.8
+     - 1.779
+     - 0.9945
+     - 1.895
+     - 0.771
+     - 0.4067
+     - 22.9
    * - 3.8pF
      - 100
-     - 29.77
-     - 13.31
-     - 104.7
-     - 65.71
-     - 2.449
-     - 0.6804
-     - 1.297
-     - 0.8985
-     - 0.4262
-     - 19.34
+     - 29.7
+     - 13.07
+     - 97.61
+     - 58
+     - 2.46
+     - 0.7365
+     - 1.421
+     - 0.9596
+     - 0.4115
+     - 19.56
    * - 3.8pF
      - 101
-     - 4.179
-     - 134.8
-     - 75.57
-     - 115.6
-     - 1.869
-     - 0.9664
-     - 1.833
-     - 0.7505
-     - 0.4183
-     - 21.82
+     - 4.18
+     - 143.8
+     - 70.73
+     - 109
+     - 1.857
+     - 0.9778
+     - 1.866
+     - 0.788
+     - 0.409
+     - 22.45
    * - 3.8pF
      - 110
-     - 9.871
+     - 9.863
      - 44.51
-     - 86.93
-     - 84.81
-     - 2.232
-     - 0.836
-     - 1.593
-     - 0.8278
-     - 0.4273
-     - 20.15
+     - 81.22
+     - 77.84
+     - 2.198
+     - 0.8679
+     - 1.669
+     - 0.8726
+     - 0.4103
+     - 20.52
    * - 3.8pF
      - 111
-     - 3.237
-     - 188.3
-     - 72.68
-     - 129.2
-     - 1.766
-     - 1.009
-     - 1.909
-     - 0.7295
-     - 0.4205
-     - 22.67
+     - 3.242
+     - 190.8
+     - 68.61
+     - 122
+     - 1.733
+     - 0.9991
+     - 1.903
+     - 0.7629
+     - 0.4091
+     - 23.44
 
-The codes with a single large segment keep their phase margin but have a low -3 dB point of V(OUT)/I(IN), 13.3 to 15.4 MHz at code 100 (29.8 kOhm), while the 8 fC pulse still rises in under 0.9 ns. Jitter stays below 23 ps at every code and capacitance, and linearity to 40 fC below 3.2%.
+The codes with a single large segment keep their phase margin but have a low -3 dB point of V(OUT)/I(IN), 13.1 to 14.9 MHz at code 100 (29.7 kOhm), while the 8 fC pulse still rises in under 0.96 ns. The least phase margin is 60.6 deg (code 111 at 1.8 pF). Jitter stays below 23.5 ps at every code and capacitance, and linearity to 40 fC below 3.4%.
 
-The code and supply benches gave the figures below. At code 000 the block draws 0.194 mA and a 25 fC hit moves OUT by 3.0 to 4.7 mV. A change of G0 at code 111 puts a step on OUT equal to 98 to 122 fC at the input, through the overlap of S0 (166 um), so the code must stay static during acquisition. A 1 mV signal on G0 couples 0.36 to 0.41 fC into the channel. A 10 mV step on VDD moves OUT by 3.3 to 4.1 mV at its peak and by 0.93 mV when settled.
+The code and supply benches gave the figures below. At code 000 the block draws 0.292 mA and a 25 fC hit moves OUT by 2.5 to 3.8 mV. A change of G0 at code 111 puts a step on OUT equal to 115 to 155 fC at the input, through the overlap of S0 (288 um), so the code must stay static during acquisition. A 1 mV signal on G0 couples 0.62 to 0.71 fC into the channel. A 10 mV step on VDD moves OUT by 3.8 to 4.7 mV at its peak and by 1.12 mV when settled.
 
 .. list-table::
    :header-rows: 1
@@ -374,23 +374,23 @@ The code and supply benches gave the figures below. At code 000 the block draws 
      - supply_step_mv
      - supply_dc_mv
    * - 1.8pF
-     - 0.1944
-     - 4.668
-     - 98.42
-     - 0.4118
-     - 3.308
-     - 0.929
+     - 0.2918
+     - 3.793
+     - 115.1
+     - 0.7142
+     - 3.765
+     - 1.116
    * - 3.4pF
-     - 0.1944
-     - 3.224
-     - 118.3
-     - 0.3673
-     - 3.932
-     - 0.9271
+     - 0.2918
+     - 2.666
+     - 148.3
+     - 0.6335
+     - 4.508
+     - 1.117
    * - 3.8pF
-     - 0.1944
-     - 2.994
-     - 121.5
-     - 0.36
-     - 4.076
-     - 0.9266
+     - 0.2918
+     - 2.482
+     - 155.3
+     - 0.6203
+     - 4.676
+     - 1.117
