@@ -4,7 +4,7 @@ Sizing of the 3.4 pF preamplifier
 
 ``sylph size designs/preamp_3p4.toml`` (also ``make size``) sizes the split-current cascode preamplifier from the detector capacitance, the charge range and the current budget, predicts every figure at the five sign-off corners and the ten crossings, and writes ``build/preamp/sizing.json``. It reads the device tables of ``doc/tables.rst`` and the limits and corners of ``signoff/preamp.limits.toml``. The sizing file names every table file that was read.
 
-The figures of sections 4 to 7 come from ``make size`` and ``make check-op`` on the code of commit d651630, on this machine. ``make size`` took 65 s for 96 candidates on the current code, which builds only the best pairs of the divider search; on d651630, which built every pair that raised the best so far, it took 86 to 108 s and chose the same design. The comparison with the first cut in section 7 names its own runs.
+The figures of sections 4 to 6 come from ``make size`` on the code of commit 419b95c, which took 48.9 s wall for 96 candidates (``make`` in a clone of that commit, 2026-12-23). The operating-point check of section 7 comes from ``make check-op`` in the CI run, which is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23, and whose sizing took 49.0 s and printed the same design and predictions. On commit d651630, whose divider search built every pair that raised the best so far, ``make size`` took 86 to 108 s and chose the same design. The comparison with the first cut in section 7 names its own runs.
 
 1 Inputs
 ========
@@ -37,7 +37,7 @@ The ten crossings are mos_ff at 85 C and 1.14 V and mos_ss at -40 C and 1.14 V, 
 2 Procedure
 ===========
 
-Each candidate fixes M0's length, gm/ID at tt and current, I_R1 and M1's gm/ID. The grid is L 0.13 and 0.15 um, gm/ID 10, 10.5, 11 and 12 /V, I_M0 1.1 to 1.3 mA, I_R1 130 and 160 uA and M1's gm/ID 18 and 22 /V, with 4 um fingers for M0 and 0.4 V across R_aux. The rest of each candidate follows the rules below.
+Each candidate fixes M0's length, gm/ID at tt and target current I_M0, I_R1 and M1's gm/ID. I_M0 sets M0's width, and I_M0 less I_R1 is the current for which M5, M6 and R_aux are sized. The grid is L 0.13 and 0.15 um, gm/ID 10, 10.5, 11 and 12 /V, I_M0 1.1, 1.2 and 1.3 mA, I_R1 130 and 160 uA and M1's gm/ID 18 and 22 /V, with 4 um fingers for M0 and 0.4 V across R_aux. The rest of each candidate follows the rules below.
 
 ===========  =========================================================================================
 part         rule
@@ -88,7 +88,7 @@ The model leaves out gmb, the induced gate noise, flicker noise and the wiring o
 4 Chosen design
 ===============
 
-The chosen candidate is L 0.13 um, gm/ID 11 /V at tt, I_M0 1.2 mA, I_R1 130 uA and M1 at gm/ID 22 /V, with the divider slope k 0.36 and X 0.286 V at tt, and its switches widened 1.75 times. All ten finalists met every gate at the sign-off corners. M0 at gm/ID 11 has about 14 mV more headroom (VGS0 - vdsat0) at mos_ff, 85 C than at gm/ID 12, and M1 at gm/ID 22 about 8 mV less vdsat than at gm/ID 18. The devices are given below. The decode devices are 2 um / 0.13 um, one finger each, and NOR_REF is 10 um / 0.13 um in 5 fingers.
+The chosen candidate is L 0.13 um, gm/ID 11 /V at tt, a target I_M0 of 1.2 mA, I_R1 130 uA and M1 at gm/ID 22 /V, with the divider slope k 0.36 and X 0.286 V at tt, and its switches widened 1.75 times. The DC solution of section 3 puts 1103 uA through M0 and 970 uA through M5 at tt (section 7). All ten finalists met every gate at the sign-off corners. M0 at gm/ID 11 has about 14 mV more headroom (VGS0 - vdsat0) at mos_ff, 85 C than at gm/ID 12, and M1 at gm/ID 22 about 8 mV less vdsat than at gm/ID 18. The devices are given below. The decode devices are 2 um / 0.13 um, one finger each, and NOR_REF is 10 um / 0.13 um in 5 fingers.
 
 ======  ======  ========  =======  ========
 device  L (um)  wf (um)   fingers  W (um)
@@ -177,7 +177,7 @@ ff_cold_rhigh   bandwidth  282.9 MHz    263.5 MHz   +7.4%
 The figures after extraction and at the crossings are in ``doc/extraction.rst``. The table below compares the worst corners of the hand-sized first cut, the first sized design and this design, each measured by ``signoff run`` after extraction.
 
 =====================  ==========================  ==========================  ==============================
-figure                 this design (d651630)       first sized (705ae2d)       first cut (d87b7f6)
+figure                 this design (CI run)        first sized (705ae2d)       first cut (d87b7f6)
 =====================  ==========================  ==========================  ==============================
 supply current         1.420 mA at ff_cold_rlow    1.312 mA at ff_cold_rlow    1.557 mA at ff_cold_rlow
 bandwidth              180.8 MHz at ss_hot_rhigh   177.4 MHz at ss_hot_rhigh   220.2 MHz at ss_hot_rhigh
@@ -196,4 +196,4 @@ The tests check the units of both forms, the paper's case (C_M 100 fF, GBW 1 GHz
 
 ``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, garbled, missing, negative and unknown fields of the design file and its allowances, and the choice of the divider of XR: the same choice in either order of the points, a steeper slope than the least where tracking pays, no divider that cannot be built, a shortfall returned as a negative surplus, and no choice without tt. ``tests/test_sizing_run.py`` sizes the default design, checks that every gate is met at the sign-off corners and that the sizing file names its tables and holds every prediction, and keeps the crossing misses as a listed miss. ``tests/test_check_op.py`` holds a case just past each bound of the operating-point check in both senses, garbled and missing sizing files, runs the check on the built netlist, and holds the predicted VDS - vdsat of M0 and M1 within 3 mV of ngspice at tt and at mos_ff, 85 C, 1.14 V, rppd wcs. ``tests/test_schematic.py`` holds the generated schematic against the committed one and the xschem netlist against the sized devices.
 
-The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its finger width while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. On the code of commit fd939b7, ``make check-op`` on a copy with the patch missed 24 comparisons (gm0 32 to 35% under its prediction). After extraction the fault left the bandwidth at 161.9 MHz and the jitter at 27.3 ps at ss_hot_rhigh, inside both limits, so those two entries stand in ``signoff/pending``. The planted fault ``aux_resistor`` draws R_aux at half its length; ``make check-op`` on a copy missed 30 comparisons (M5's ID 36 to 38% above its prediction), and the supply current after extraction rose to 1.994 mA at ff_cold_rlow, inside the 2.0 mA row (``sylph:miss:aux_resistor_supply``).
+The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its finger width while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. In the faults check of the CI run, ``make check-op`` on the patched copy missed 24 comparisons (gm0 24.3 to 26.0% under its prediction, which the check prints as errors of +32.1 to +35.2%), and after extraction the bandwidth fell to 149.72 MHz at ss_hot_rhigh, below the 150 MHz row. The jitter rose to 29.19 ps at ss_hot_rhigh (21.15 to 29.19 ps over the five corners), inside the 40 ps row, so only the jitter entry stands in ``signoff/pending`` (``preamp:faults:input_w_halved_jitter``). The planted fault ``aux_resistor`` draws R_aux at half its length. In the same faults check ``make check-op`` on the patched copy missed 30 comparisons (M5's ID 53.5 to 62.4% above its prediction, printed as -34.9 to -38.4%). On the code of commit fd939b7 the supply current after extraction rose to 1.994 mA at ff_cold_rlow, inside the 2.0 mA row (``sylph:miss:aux_resistor_supply``).
