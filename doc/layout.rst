@@ -4,7 +4,7 @@ Layout of the 3.4 pF preamplifier
 
 ``make layout`` (``python -m sylph.layout``) draws the preamplifier from ``sizing.json``. The device cells come from Magic's SG13G2 generators, and klayout.db places and wires them. The code is a package whose files follow the steps: ``cells.py`` runs the generators and reads each cell's terminals, ``floorplan.py`` orders the devices by role, ``routing.py`` places the rows, wires the channels and draws the guard rings, and ``check.py`` is the layout check (``python -m sylph.layout_check``). Every device instance carries its name as GDS property 1, which the check and the floorplan picture read.
 
-The figures below come from ``signoff run signoff/preamp.toml`` on the code of commit 669d352 (the new layout, 17 min 53 s wall) and from a sign-off run on a clean clone of commit 4f0bcc9, whose layout is the first one (that run was stopped after its op, ac and loop benches, and its extracted netlist was kept). ``python -m sylph.layout.parasitics`` read the two extracted netlists.
+The figures of sections 4 and 5 come from ``signoff run signoff/preamp.toml`` on the code of commit 669d352 (the layout called new there, before the changes of section 7, 17 min 53 s wall) and from a sign-off run on a clean clone of commit 4f0bcc9, whose layout is the first one (that run was stopped after its op, ac and loop benches, and its extracted netlist was kept). ``python -m sylph.layout.parasitics`` read the two extracted netlists. Sections 3 and 7 name their own runs. The CI run is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23.
 
 1 Floorplan
 ===========
@@ -34,14 +34,14 @@ Before the layout relied on the dummies, ``signoff run signoff/preamp.toml --onl
 3 Layout check
 ==============
 
-``make layout-check`` runs in ``make test`` and prints what it found. On the new layout it reads as follows.
+``make layout-check`` runs in ``make test`` and prints what it found. On the layout of commit 419b95c (``make layout-check`` after ``make`` in a clone of that commit, 2026-12-23, 0.6 s) it reads as follows. The CI run of the same commit printed the same lines.
 
 ::
 
-    devices: 41 named instances in preamp
+    devices: 44 named instances in preamp
     dummies of M0: DM0L 0.6 um left, DM0R 0.6 um right, nmos_w4_l0p13_nf1
     feedback row: D C B C A C B C B C C D, rppd_w1_l19p19
-    guard ring: closed, 235.3 x 68.4 um, on VSS, encloses 41 devices, 1776 contacts
+    guard ring: closed, 226.3 x 71.0 um, on VSS, encloses 44 devices, 1738 contacts
     n-well of M5 and M6: XM5, XM6 in one n-well, n+ ring 44.0 x 9.3 um, on VDD
     layout check: pass
 
@@ -82,7 +82,7 @@ ff_cold_rhigh    1.129 / 1.134    222.4 / 230.6    69.1 / 67.5      148.9 / 152.
 ff_cold_rlow     1.312 / 1.319    250.6 / 259.2    69.8 / 68.4      167.5 / 170.8    36.99 / 37.13
 ===============  ===============  ===============  ===============  ===============  ===============
 
-The worst bandwidth rises from 177.4 to 182.7 MHz (ss_hot_rhigh) and the worst phase margin falls from 69.1 to 67.5 deg (ff_cold_rhigh), against limits of 150 MHz and 50 deg. The supply current rises by 4 to 7 uA. The jitter at 8 fC falls from 20.97 to 20.21 ps at tt and from 23.92 to 23.14 ps at ss_hot_rlow (stretch 20 ps still missed at tt and at both slow corners). The area grows from 13698 to 16158 um2 with the guard rings, the dummies and the wider channel. In that run lock, drc, lvs, pex and spec passed (7 of 7 rows, 548 s). The faults check caught guard_ring (layout check), rf_segment_open and feedback_short (lvs), poly_spacing (drc), table_corner, least_for_greatest, input_w_halved and aux_resistor. It did not catch input_w_halved_bandwidth (150.6 MHz at ss_hot_rhigh, 0.6 MHz above the limit) or input_w_halved_jitter (26.8 ps at ss_hot_rlow), and both stand in ``signoff/pending`` with these figures. The run ended SIGNOFF FAIL, because the row for input_w_halved_bandwidth was written after it; the fault now halves M0's finger width instead of its finger count, because the layout refuses an odd count.
+The worst bandwidth rises from 177.4 to 182.7 MHz (ss_hot_rhigh) and the worst phase margin falls from 69.1 to 67.5 deg (ff_cold_rhigh), against limits of 150 MHz and 50 deg. The supply current rises by 4 to 7 uA. The jitter at 8 fC falls from 20.97 to 20.21 ps at tt and from 23.92 to 23.14 ps at ss_hot_rlow (stretch 20 ps still missed at tt and at both slow corners). The area grows from 13698 to 16158 um2 with the guard rings, the dummies and the wider channel. In that run lock, drc, lvs, pex and spec passed (7 of 7 rows, 548 s). The faults check caught guard_ring (layout check), rf_segment_open and feedback_short (lvs), poly_spacing (drc), table_corner, least_for_greatest, input_w_halved and aux_resistor. It did not catch input_w_halved_bandwidth (150.6 MHz at ss_hot_rhigh, 0.6 MHz above the limit) or input_w_halved_jitter (26.8 ps at ss_hot_rlow) on that layout. The run ended SIGNOFF FAIL, because the pending row for input_w_halved_bandwidth was written after it. The fault now halves M0's finger width instead of its finger count, because the layout refuses an odd count. On the present design the bandwidth row catches it (149.72 MHz at ss_hot_rhigh), and only input_w_halved_jitter stands in ``signoff/pending`` (29.2 ps at ss_hot_rhigh, against 40 ps), both from the CI run of commit 419b95c (``doc/extraction.rst``, section 5).
 
 6 Not built
 ===========
@@ -114,5 +114,5 @@ IN to X coupling       3.81          3.67
 X to OUT coupling      59.17         79.37
 =====================  ============  ============
 
-IN keeps its capacitance: the switches are 1.75 times wider, and their 4 um fingers carry fewer strips for the same width. X and OUT gain 20 and 25 fF, most of it as coupling between them inside M1, which is now 108 um wide (44 um before). The block is 226.6 by 71.2 um (16122 um2 in the sign-off run).
+IN keeps its capacitance: the switches are 1.75 times wider, and their 4 um fingers carry fewer strips for the same width. X and OUT gain 20 and 25 fF, most of it as coupling between them inside M1, which is now 108 um wide (44 um before). The block is 226.55 by 71.17 um (``make layout`` on commit 419b95c), and its area is 16122 um2 in the CI run of that commit.
 
