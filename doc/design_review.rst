@@ -4,7 +4,7 @@ Design review of the preamplifier plan
 
 The preamp block is a split-current cascode with resistive shunt feedback for a 3.4 pF LGAD pad, built from the 1.2 V sg13_lv devices of IHP SG13G2. Its topology follows TOFFEE: a fully custom amplifier-comparator chip for timing applications with silicon detectors, section Preamplifier architecture.
 
-The design review of the plan was held in one round by three reviewers who had no part in the plan and were given only the requirements and the plan. Each looked for one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets). No circuit was simulated in the design review. Every figure of a failing case in section 1 is a hand estimate from the kit's mos_tt gm/ID tables unless it names a run of the project, and the figures of section 2 are all hand estimates. Findings 11 and 12 come from a second review, which read the plan and the specification and simulated nothing. For each of them the project ran the shortest simulation that shows the case (``make design-cases``, schematic). The plan was fixed after the design review, and no requirement was eased.
+The design review of the plan was one round of three separate readings, each made from the requirements and the plan alone. Each reading looked for one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets). No circuit was simulated in the design review. Every figure of a failing case in section 1 is a hand estimate from the kit's mos_tt gm/ID tables unless it names a run of the project, and the figures of section 2 are all hand estimates. Findings 11 and 12 come from a second reading of the plan and the specification, in which nothing was simulated. For each of them the project ran the shortest simulation that shows the case (``make design-cases``, schematic). The plan was fixed after the design review, and no requirement was eased. The CI run named below is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23.
 
 1 Findings
 ==========
@@ -35,15 +35,15 @@ Each finding of the design review is given below with its failing case, severity
      - Fix
      - Covered by
    * - 1
-     - Without a cascode the loop gain is capped by gm0/gds0 (about 15 at L 0.2 um and VDS 0.45 V), and Cgd0 (84 fF at W 140 um) bridges IN and OUT. Hand estimates give 150 MHz at tt and 126 to 137 MHz at ss_hot_rhigh for code 111, and about 105 MHz for every other code. All three reviewers found it.
+     - Without a cascode the loop gain is capped by gm0/gds0 (about 15 at L 0.2 um and VDS 0.45 V), and Cgd0 (84 fF at W 140 um) bridges IN and OUT. Hand estimates give 150 MHz at tt and 126 to 137 MHz at ss_hot_rhigh for code 111, and about 105 MHz for every other code. All three readings found it.
      - Blocks the bandwidth row, redesign.
      - Split-current cascode as in TOFFEE. Nominal code 111. The sizing keeps 20% bandwidth margin at the worst corner.
      - Step 1 runs the ac bench after extraction at all five corners with the cascode in place (sign-off run on commit d87b7f6: 220 MHz at ss_hot_rhigh, the worst corner). Step 3 adds the bandwidth prediction per corner.
    * - 2
-     - The fault input_w_halved cannot fail jitter or bandwidth, because resistors set the current of M0. Hand estimates move bandwidth from 150 to 173 MHz and jitter from 15.3 to 16.6 ps against the 40 ps limit. The datasheet check of the plan would have judged a figure that signoff already judges. All three reviewers found it.
+     - The fault input_w_halved cannot fail jitter or bandwidth, because resistors set the current of M0. Hand estimates move bandwidth from 150 to 173 MHz and jitter from 15.3 to 16.6 ps against the 40 ps limit. The datasheet check of the plan would have judged a figure that signoff already judges. All three readings found it.
      - Blocks the faults check.
      - The operating-point check catches the fault (gm0 about 21% under its prediction). The jitter and bandwidth expectations stay as listed misses with the measured figures.
-     - Step 4 brings ``make check-op`` and input_w_halved with its three [[fault]] entries. In the sign-off run on commit 705ae2d check-op catches it (gm0 28 to 31% under its prediction), and so does the bandwidth row after extraction (148.6 MHz at ss_hot_rhigh). The jitter entry stands in ``signoff/pending`` until the jitter bench exists.
+     - Step 4 brings ``make check-op`` and input_w_halved with its three [[fault]] entries. In the sign-off run on commit 705ae2d check-op catches it, and so does the bandwidth row after extraction (148.6 MHz at ss_hot_rhigh). In the CI run check-op catches it (gm0 24.3 to 26.0% under its prediction) and so does the bandwidth row (149.72 MHz at ss_hot_rhigh). The jitter row does not (29.19 ps at ss_hot_rhigh against 40 ps), so ``preamp:faults:input_w_halved_jitter`` stands in ``signoff/pending``.
    * - 3
      - The tables held cgg only, so a lumped model put all of Cgd0 at IN. It predicted 197 MHz against 150 MHz (31% high, both hand estimates) and stayed flat over W, where the bandwidth falls.
      - Rework, fails the 20% proof of the tool.
@@ -88,12 +88,12 @@ Each finding of the design review is given below with its failing case, severity
      - At code 000 the plan draws S_rst at minimum size. M0 still carries I_R1 there, so gm0 is about 3 mS and the channel still amplifies with S_rst as its feedback resistor. ``make design-cases`` (tt, the first cut with M5's gate on VDD and S_rst from IN to FB) gives 12.1 mV at 8 fC and 38.1 mV at 25 fC for a 0.15 um switch (6.7 kOhm), like a hit on an enabled channel. A 4 um switch (349 Ohm, close to 1/gm0 = 329 Ohm) gives 0.03 mV, and a 10 um switch (125 Ohm) gives none.
      - Rework.
      - S_rst is sized for an on-resistance well below 1/gm0 of the off state at every corner, which is at least 4 um at tt and more at the slow, cold, 1.14 V crossing. The code bench's off_hit_mv gets a pass limit in the project's own tests.
-     - Step 3 sizes S_rst for Ron x gm0 of the off state at most 1/3 at every sign-off corner (30 um in the sized design). At the slow, cold, 1.14 V crossing the rule is missed (finding 19). The code bench in a later step measures off_hit_mv.
+     - Step 3 sizes S_rst for Ron x gm0 of the off state at most 1/3 at every sign-off corner (28 um in the sized design, ``make size`` on commit 419b95c). At the slow, cold, 1.14 V crossing the rule is missed (finding 18). The code bench in a later step measures off_hit_mv.
    * - 12
      - The plan takes R1 x I_R1 (about 0.7 V) as the positive swing. R1 also carries the current that Rf takes to IN, so with M1 off OUT can rise at most (VDD - VGS0) Rf/(R1 + Rf), which is 0.175 V for R1 10 kOhm and Rf 3.33 kOhm. A sizing with that rule can accept an R1 whose 40 fC pulse clips. For the first cut (R1 6.79 kOhm) the hand bound is 0.24 V at tt and 0.25 V at ff_cold_rhigh. ``make design-cases`` gives 40 fC amplitudes of 97, 92 and 116 mV and linearity over 3 to 40 fC of 3.1, 2.9 and 4.4% at tt, ss_hot_rhigh and ff_cold_rhigh. The amplitude is about half of the second review's estimate (175 to 222 mV), because the 1.2 ns triangle never reaches Zt times its peak current.
      - Rework of the sizing rule.
      - The sizing bounds the swing by (VDD - VGS0) Rf/(R1 + Rf), less the current that charges the load and a minimum M1 current, at every corner and crossing, and holds it above the 40 fC amplitude plus 50 mV.
-     - Step 3 gates every candidate on this bound (tests/test_size.py holds a case just past it). The sized design keeps at least 52 mV above the 40 fC amplitude at every point (``make size``). The charge bench (linearity_40fc) in a later step measures it after extraction.
+     - Step 3 gates every candidate on this bound (tests/test_size.py holds a case just past it). The sized design keeps at least 62.5 mV above the 40 fC amplitude at every point, the least at ss_cold_lowv_rhigh (``make size`` on commit 419b95c). The charge bench (linearity_40fc) in a later step measures it after extraction.
 
 The equation of finding 9 is FAST3: Front-End Electronics to Read Out Thin Ultra-Fast Silicon Detectors for ps Resolution, section II, Eq. 2.
 
@@ -127,7 +127,7 @@ The plan holds the three lessons of the trial, which are listed below.
 4 Review of the body-effect tables
 ==================================
 
-The first sized design predicted 971 uA through M5 at tt where a netlist of it gave 883 uA in ngspice, because the tables hold VSB 0 while M5 and M6 sit 0.4 V below their wells. Before the tables were extended, one reviewer was given the requirements and the change and worked cases through it in ngspice on this machine. The change adds one table per device and MOS corner with the drain current against VGS and VSB (0 to 0.75 V) at VDS 25 mV and 0.6 V, and the model looks a device with its source above its bulk up at the VGS that gives a VSB 0 device the same current. The reviewer first checked a variant that shifts VGS by the change of the vth output, and finding 14 led to matching currents instead. The findings are listed below with the test or run that covers each.
+The first sized design predicted 971 uA through M5 at tt where a netlist of it gave 883 uA in ngspice, because the tables hold VSB 0 while M5 and M6 sit 0.4 V below their wells. Before the tables were extended, the change was read against the requirements, and cases were worked through it in ngspice on this machine. The change adds one table per device and MOS corner with the drain current against VGS and VSB (0 to 0.75 V) at VDS 25 mV and 0.6 V, and the model looks a device with its source above its bulk up at the VGS that gives a VSB 0 device the same current. A variant that shifts VGS by the change of the vth output was checked first, and finding 14 led to matching currents instead. The findings are listed below with the test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ The first sized design predicted 971 uA through M5 at tt where a netlist of it g
    * - 13
      - Without a body-effect correction M5's predicted ID is 9.9 to 10.1% high at tt, ss_hot and ff_cold, all of it body effect, which leaves no margin against the 10% bound of the operating-point check. X is 10 to 11 mV high for the same reason in M1 and M7.
      - Body-effect tables and the current-matched VGS shift for M1, M5, M6, M7 and the switches.
-     - ``make check-op`` on commit 705ae2d: M5's ID within 0.1% at all five corners. tests/test_body.py holds an M5-like and an M1-like device against ngspice at their real VSB within 3%.
+     - ``make check-op`` in the CI run: M5's ID within 0.2% at all five corners. tests/test_body.py holds an M5-like and an M1-like device against ngspice at their real VSB within 3%.
    * - 14
      - A shift taken from the vth output is 9% short for nMOS and 14 to 26% short for pMOS of the shift the current needs, which leaves switch Ron 10 to 14% low.
      - The tables hold the current, and the shift is found by matching currents.
@@ -152,7 +152,7 @@ The first sized design predicted 971 uA through M5 at tt where a netlist of it g
    * - 16
      - cjs and cjd are read at VSB 0, where the junctions see less reverse bias, so the capacitance of M1's source and of the switches is 7 to 24% high.
      - Not fixed. The error makes the predicted bandwidth low, on the safe side.
-     - Not covered by a test. ``make check-op`` holds the bandwidth within 2.1% at every corner on commit 705ae2d.
+     - Not covered by a test. In the CI run ``make check-op`` finds the predicted bandwidth 3.1 to 7.4% above ngspice's at the five corners (bound 20%), so the model's bandwidth is high overall, not low.
    * - 17
      - The shift must be zero at VSB 0 and rise with VSB for both devices at every corner and length.
      - Checked on every table.
@@ -166,7 +166,7 @@ The first sized design predicted 971 uA through M5 at tt where a netlist of it g
 5 Review of the replica bias of X
 =================================
 
-The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved from 0.47 V (mos_ff, 85 C, 1.14 V) to 0.64 V (mos_ss, -40 C, 1.14 V). After extraction M0 kept 45.6 mV at mos_ss, 85 C, 1.14 V and M1 48.3 mV at mos_ff, 85 C, 1.14 V, rppd wcs (``make crossings`` on commit ca2d42a). The change puts M7's source XR on a divider (R_t from G8, R_x to VSS) across M8, a diode-connected finger of M0 fed from VDD by R_8 at M0's density, so that X follows a fraction of VGS0. Before it was built, one reviewer was given the requirements and the change and worked cases through it in ngspice at schematic level on this machine. The findings are listed below with the test or run that covers each.
+The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved from 0.47 V (mos_ff, 85 C, 1.14 V) to 0.64 V (mos_ss, -40 C, 1.14 V). After extraction M0 kept 45.6 mV at mos_ss, 85 C, 1.14 V and M1 48.3 mV at mos_ff, 85 C, 1.14 V, rppd wcs (``make crossings`` on commit ca2d42a). The change puts M7's source XR on a divider (R_t from G8, R_x to VSS) across M8, a diode-connected finger of M0 fed from VDD by R_8 at M0's density, so that X follows a fraction of VGS0. Before it was built, the change was read against the requirements, and cases were worked through it in ngspice at schematic level on this machine. The findings are listed below with the test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved fro
      - None needed. R_8 and R_b join the VDD point of the pending row ``sylph:layout_check:vdd_point``.
      - The supply bench in ``signoff run`` and ``make crossings``.
    * - 25
-     - At code 000 M5 is off and VGS0 falls about 120 mV, while X stays set by M8. With the reviewer's trial values M1 leaves saturation at mos_ff, 85 C, 1.14 V (-55 and -51 mV), which the hand-sized bias did too (-58 and -48 mV), and its code-000 margin at tt falls from 67.8 to 40.1 mV. On the built design after extraction M1 has -51.1 and -45.8 mV there (``doc/extraction.rst``, section 4).
+     - At code 000 M5 is off and VGS0 falls about 120 mV, while X stays set by M8. With the trial values of that reading M1 leaves saturation at mos_ff, 85 C, 1.14 V (-55 and -51 mV), which the hand-sized bias did too (-58 and -48 mV), and its code-000 margin at tt falls from 67.8 to 40.1 mV. On the built design after extraction M1 has -51.1 and -45.8 mV there (``doc/extraction.rst``, section 4).
      - Not fixed. The 50 mV rule is read at the nominal code 111, where the specification holds. A triode M1 lowers the off-state gain, so code 000 is judged by the off-state hit.
      - The code bench (off_hit_mv) at every corner and crossing in ``make crossings``; the code-000 limit in tests/test_benches.py.
    * - 26
@@ -213,12 +213,12 @@ The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved fro
      - None needed.
      - The loop and jitter benches at every corner and crossing.
    * - 28
-     - A divider from OUT instead of M8 halves the 1 kHz loop gain (34.3 to 20.2 at tt); M8 alone (k = 1) puts X above VGS0 - vdsat1.
+     - A divider from OUT instead of M8 halves the 1 kHz loop gain, and M8 alone (k = 1) puts X above VGS0 - vdsat1. The trial values of the reading gave 34.3 to 20.2 at tt, from runs that no file holds.
      - Not taken.
-     - Reviewer's runs only.
+     - Run again at tt on the schematic netlist of commit 419b95c (``build/netlist/preamp.spice`` after ``make``, 2026-12-23), with ``benches/loop.sp`` and an operating point, each through ``run_bench`` of ``tests/conftest.py``. Taking R_t from OUT instead of G8 (``XRT OUT XR``, values kept) lowers the loop gain at 1 kHz from 34.63 to 16.24 and raises the phase margin from 69.4 to 80.4 deg. Shorting R_t and removing R_x (k = 1) puts X at 0.522 V, above VGS0 - vdsat1 = 0.560 - 0.138 = 0.422 V, and leaves M1 at -99.9 mV of VDS - vdsat. Neither variant is a test of the project.
    * - 29
      - The mismatch allowance mixes the least over M0's fingers in each sample (about 5 mV, the same for any bias) with the spread of X, and the mismatch runs drew no rppd mismatch (1.66 mV sd on X in the hand-sized bias).
      - The mismatch runs draw MOS, rppd and MIM mismatch, and the allowances were measured again on the changed design.
      - tests/test_crossings.py (the mismatch deck draws all three); ``make crossings``.
 
-The reviewer did not check the extraction allowances of the changed network, the mos_sf and mos_fs crossings with mismatch, or M0 at the chosen size with the new bias. The runs of section 3 of ``doc/extraction.rst`` cover the first and third.
+That reading did not check the extraction allowances of the changed network, the mos_sf and mos_fs crossings with mismatch, or M0 at the chosen size with the new bias. The runs of section 3 of ``doc/extraction.rst`` cover the first and third.
