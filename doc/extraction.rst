@@ -4,7 +4,7 @@ Figures after extraction and the crossings
 
 Every figure of the preamplifier is measured on the rc-extracted layout that ``signoff run`` writes (Magic's extraction with wire resistance and capacitance and gate-poly resistance). ``signoff run signoff/preamp.toml`` runs the rows of the specification at the five sign-off corners, and the supply and code benches as stretch rows without a bound that gate nothing. ``make crossings`` (``python -m sylph.crossings``) runs every bench on the same extracted netlist at the ten crossings of ``designs/preamp_3p4.toml``, reads VDS - vdsat of every finger of M0 and M1, and draws 40 fixed-seed mismatch samples (seed 1; MOS, rppd and MIM) at every crossing whose least margin lies within 10 mV of the least of all, outside CI.
 
-The figures of sections 1 and 2 come from the following runs on the code of commit d651630 (the replica bias of X with the switches widened 1.75 times). ``signoff run signoff/preamp.toml`` took 22 min 16 s wall and passed lock, drc, lvs, pex and spec (7 of 7 rows, 687 s); its faults check is described in section 5. The extracted netlist of that run was copied to ``build/xnet/preamp.spice``, and ``python -m sylph.crossings --netlist build/xnet/preamp.spice --jobs 3`` (the second step of ``make crossings``) ran on it. ``python -m sylph.crossings --points corner`` ran every bench at the five sign-off corners, once on the netlist that xschem writes (``build/netlist/preamp.spice``, schematic) and once on the extracted netlist. The runs of section 3 name their own commits.
+The figures of sections 1 and 2 come from the following runs on the code of commit d651630 (the replica bias of X with the switches widened 1.75 times). ``signoff run signoff/preamp.toml`` took 22 min 16 s wall and passed lock, drc, lvs, pex and spec (7 of 7 rows, 687 s); its faults check is described in section 5. The extracted netlist of that run was copied to ``build/xnet/preamp.spice``, and ``python -m sylph.crossings --netlist build/xnet/preamp.spice --jobs 3`` (the second step of ``make crossings``) ran on it. ``python -m sylph.crossings --points corner`` ran every bench at the five sign-off corners, once on the netlist that xschem writes (``build/netlist/preamp.spice``, schematic) and once on the extracted netlist. The runs of section 3 name their own commits. The CI run is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23 (make test 1748 s wall). Its sizing, layout and ``signoff run`` give the design of d651630 again: the same sizing, a block of 16122 um2, and the spec figures of the extracted column of section 1 within one step of the last digit shown.
 
 1 Every figure at the sign-off corners
 ======================================
@@ -76,36 +76,63 @@ The stretch jitter row (20 ps) is missed at seven crossings. The phase margin at
 3 Saturation margins
 ====================
 
-The plan asks both M0 and M1 to keep 50 mV of VDS - vdsat at every corner and crossing after extraction, also over 40 mismatch samples at the worst crossing. The hand-sized bias, with X fixed by a resistor ratio, missed it: after extraction M0 kept 45.6 mV at ss_hot_lowv and M1 48.3 mV at ff_hot_lowv_rhigh, and 40 samples at ss_hot_lowv left M0 34.7 mV (``make crossings`` on commit ca2d42a). The design was mended with the first remedy of the plan, a bias for X that follows VGS0 from a replica of the input device (``doc/sizing.rst``, section 3; design review, section 5), and the sizing now sizes to 50 mV plus an allowance per device, learned from these runs.
+M0 and M1 must each keep 50 mV of VDS - vdsat at every corner and crossing after extraction, and over 40 mismatch samples at the crossings where the margins are least. X is set by the replica bias of ``doc/sizing.rst``, section 3, and the sizing holds each device's predicted margin at 50 mV plus an allowance for the wiring and for mismatch, 17 mV for M0 and 11 mV for M1 (``[saturation_allowance]`` in the design file). The margins are least at the two fast, hot, 1.14 V crossings, where they are listed below in mV. The predictions come from ``make size`` on commit 419b95c and the other columns from the crossings run of section 2.
 
-Each step is listed below. The margins are the least over the fingers of each device, on the extracted netlist of ``signoff run --only drc,lvs,pex``, from the margin deck of ``sylph.crossings`` run at the named crossings; the samples draw MOS, rppd and MIM mismatch except in the runs of ca2d42a and of step 1, which drew MOS mismatch alone. rhigh and rlow are ff_hot_lowv_rhigh and ff_hot_lowv_rlow.
+==================  ======  ==========  ==========  =================  =================
+crossing            device  predicted   extracted   least of samples   mean of samples
+==================  ======  ==========  ==========  =================  =================
+ff_hot_lowv_rhigh   M0      72.1        67.3        56.2               63.5
+ff_hot_lowv_rhigh   M1      64.5        63.0        53.3               61.2
+ff_hot_lowv_rlow    M0      70.0        64.7        53.2               60.6
+ff_hot_lowv_rlow    M1      73.6        71.6        61.7               69.7
+==================  ======  ==========  ==========  =================  =================
 
-========================================================  ====================  ====================  ====================
-step                                                      rhigh M0 / M1 (mV)    rlow M0 / M1 (mV)     40 samples, least
-========================================================  ====================  ====================  ====================
-hand-sized bias (ca2d42a)                                 59.8 / 48.3           51.0 / 61.3           M0 34.7 (ss_hot_lowv)
-1: replica bias, allowances 19 and 11 mV, M7 3 x 2 um     63.4 / 56.0           60.7 / 62.1           M0 50.6, M1 42.6 (rhigh)
-2: allowances 21 and 17 mV, M7 10 x 2 um, M1 gm/ID 22     69.4 / 63.3           64.8 / 72.2           M0 53.6, M1 54.6 (rhigh)
-2 with M1 beside M0 and OUT 1.5 um wide                   71.9 / 69.0           67.8 / 79.1           not run
-3: 4 um fingers, M7 5 x 4 um at 30 uA                     69.9 / 68.6           66.4 / 78.3           M0 56.9, M1 70.8 (rlow)
-4: allowances learned again, 17 and 11 mV (fd939b7)       67.3 / 63.4           64.6 / 72.0           M0 54.7 (rlow), M1 54.3 (rhigh)
-========================================================  ====================  ====================  ====================
+The wiring takes 4.8 to 5.3 mV from M0 and 1.5 to 2.0 mV from M1, and mismatch takes a further 11.1 to 11.5 mV from M0 and 9.7 to 9.9 mV from M1 (the extracted margin less the least sample). Where each margin is least, the two together take 16.8 mV from M0 (ff_hot_lowv_rlow), within its allowance, and 11.2 mV from M1 (ff_hot_lowv_rhigh), 0.2 mV more than its allowance. M1 still keeps 53.3 mV there, because its prediction lies 3.5 mV above the 61 mV that the sizing asks for. M1 sits beside M0 and OUT runs 1.5 um wide, so that X and OUT lose little along their tracks (``doc/layout.rst``, section 7).
 
-Step 1 missed on M1 with mismatch, because M7 at 3 fingers of 2 um moved X by its own mismatch. Step 2 met the margins, but its higher VGS0 made the switches 263 fingers of 2 um long and the block 27066 um2, above the 20000 um2 stretch row. Its layout showed where extraction takes the margin at mos_ff, 85 C, 1.14 V, rppd bcs: M0's drains sat 8 mV below M1's source along X, OUT at M1's drains 8.4 mV below R1's end along a 0.3 um track (122 Ohm), and M0's sources 4.4 mV above VSS. Moving M1 beside M0 and widening OUT gave back 2.5 mV to M0 and 5.7 mV to M1 (``doc/layout.rst``, section 7). Step 3 used 4 um fingers for the switches and the cascode; it met the margins with 15821 um2. On step 3's layout extraction took 6.1 to 6.5 mV from M0 and 0.9 to 1.7 mV from M1, less than the first allowances assumed, so step 4 learned them again from step 3 and the runs of step 2: 17 mV for M0 (6.5 mV of wiring and 9.5 to 9.9 mV of mismatch) and 11 mV for M1 (1.7 mV and 9.1 mV). With these the sizing chose gm/ID 11 instead of 10.5 and I_R1 130 instead of 160 uA, with 1.3 ps less predicted jitter at tt.
+The bias and the allowances were reached in the steps listed below. Each was measured with the margin deck of ``sylph.crossings`` on an extracted netlist of ``signoff run``, in mV, where rhigh and rlow are ff_hot_lowv_rhigh and ff_hot_lowv_rlow. Steps 1 to 3 have no commit of their own, because their changes were committed together as fd939b7. The samples of ca2d42a and of step 1 drew MOS mismatch alone, and the others drew MOS, rppd and MIM mismatch.
 
-On step 4, make crossings on commit fd939b7 met the margins at every crossing and with mismatch, but left the bandwidth at 146.1 MHz at ss_cold_lowv_rlow. The switches were then widened 1.75 times (``doc/sizing.rst``, section 2), which changes no operating point, and the runs of section 2 are on that design.
+======================================================  =============  =============  =================================  ===============================================
+step                                                    rhigh M0/M1    rlow M0/M1     least of 40 samples                result
+======================================================  =============  =============  =================================  ===============================================
+hand-sized bias, X set by a resistor ratio (ca2d42a)    59.8 / 48.3    51.0 / 61.3    M0 34.7 (ss_hot_lowv)              M1 missed, and M0 at ss_hot_lowv (45.6)
+1 replica bias, allowances 19 and 11 mV, M7 3 x 2 um    63.4 / 56.0    60.7 / 62.1    M0 50.6, M1 42.6 (rhigh)           M1 missed with mismatch, through M7's own
+2 allowances 21 and 17 mV, M7 10 x 2 um, M1 gm/ID 22    69.4 / 63.3    64.8 / 72.2    M0 53.6, M1 54.6 (rhigh)           met, block 27066 um2 (stretch row 20000 um2)
+2 with M1 beside M0 and OUT 1.5 um wide                 71.9 / 69.0    67.8 / 79.1    not run                            2.5 mV back to M0 and 5.7 mV to M1
+3 4 um fingers, M7 5 x 4 um at 30 uA                    69.9 / 68.6    66.4 / 78.3    M0 56.9, M1 70.8 (rlow)            met, block 15821 um2
+4 allowances learned again, 17 and 11 mV (fd939b7)      67.3 / 63.4    64.6 / 72.0    M0 54.7 (rlow), M1 54.3 (rhigh)    met, bandwidth 146.1 MHz at ss_cold_lowv_rlow
+5 switches widened 1.75 times (d651630)                 67.3 / 63.0    64.7 / 71.6    M0 53.2 (rlow), M1 53.3 (rhigh)    met at every point (section 2)
+======================================================  =============  =============  =================================  ===============================================
+
+The allowances of step 4 are the model's margin less the extracted one, plus the extracted margin less the least sample, taken from the runs of steps 2 and 3. They hold 6.5 mV of wiring and 9.5 to 9.9 mV of mismatch for M0, and 1.7 mV of wiring and 9.1 mV of mismatch for M1.
 
 4 The code-000 hit
 ==================
 
-A 25 fC hit on a channel at code 000 must stay below the pulse that an enabled channel gives for the least charge of the range (3 fC), so that a dead channel never looks like a hit. ``tests/test_benches.py`` holds this limit on the schematic at the five corners in CI, with a case just past it. On the code of commit d651630 it gave 3.33 against 6.47 mV at tt, 3.32 against 6.38 mV at ss_hot_rhigh, 2.89 against 5.84 mV at ss_hot_rlow, 3.50 against 7.36 mV at ff_cold_rhigh and 3.17 against 6.69 mV at ff_cold_rlow. After extraction the code bench gave 2.28 to 2.79 mV at the corners and 2.13 to 4.72 mV at the crossings; the 3 fC pulse is not measured at the crossings.
+A 25 fC hit on a channel at code 000 must stay below the pulse that an enabled channel gives for the least charge of the range (3 fC), so that a dead channel never looks like a hit. ``tests/test_benches.py`` holds this limit on the schematic at the five corners in CI, with a case just past it. On the code of commit d651630 it gave 3.33 against 6.47 mV at tt, 3.32 against 6.38 mV at ss_hot_rhigh, 2.89 against 5.84 mV at ss_hot_rlow, 3.50 against 7.36 mV at ff_cold_rhigh and 3.17 against 6.69 mV at ff_cold_rlow. After extraction the code bench gave 2.29 to 2.79 mV at the corners (section 1, and 2.285 to 2.794 mV in the CI run) and 2.13 to 4.72 mV at the crossings; the 3 fC pulse is not measured at the crossings.
 
 At code 000 M5 is off and VGS0 falls by about 120 mV while X stays where M8 sets it, so M1 leaves saturation at the fast, hot, 1.14 V crossings (design review, finding 25). The margin deck of ``sylph.crossings`` with ``alterparam code=0`` added before its operating point, on the extracted netlist (supply 0.277 and 0.331 mA), gave M1 -51.1 mV at ff_hot_lowv_rhigh and -45.8 mV at ff_hot_lowv_rlow, and M0 88.4 and 90.0 mV. The 50 mV rule is read at the nominal code 111, where the specification holds, and code 000 is judged by the off-state hit.
 
 5 Faults in the sign-off run
 ============================
 
-In the sign-off run of section 1 the faults check caught rf_segment_open and feedback_short (lvs), poly_spacing (drc), guard_ring (layout check), table_corner (``make test-lookup``), least_for_greatest (``make test-size``), input_w_halved and aux_resistor (``make check-op``), and input_w_halved_bandwidth: with M0's finger width halved the bandwidth fell to 149.72 MHz at ss_hot_rhigh, 0.28 MHz below the row. The row ``preamp:faults:input_w_halved_bandwidth`` therefore left ``signoff/pending``. input_w_halved_jitter stays open there: the fault raises the jitter to 29.2 ps at ss_hot_rhigh, inside the 40 ps row. The run ended SIGNOFF FAIL only because the pending row of the caught fault was still listed.
+The faults check of the CI run (458 s) gave the results below. The sign-off run of section 1 gave the same, and it ended SIGNOFF FAIL only because the pending row of the caught bandwidth fault was still listed then.
+
+=========================  =================================  ==============================================================
+fault                      caught by                          figure in the CI run
+=========================  =================================  ==============================================================
+rf_segment_open            lvs                                12 rppd in the layout against 11 in the schematic
+feedback_short             lvs                                ports OUT and FB shorted
+poly_spacing               drc                                4 SalBlock-to-contact spacings below 0.20 um
+guard_ring                 ``make layout-check``              guard ring: FAIL
+table_corner               ``make test-lookup``               ID/W at mos_ss not below mos_tt
+least_for_greatest         ``make test-size``                 greatest value not picked
+input_w_halved             ``make check-op``                  24 misses, gm0 24.3 to 26.0% under its prediction
+input_w_halved_bandwidth   spec:bandwidth                     149.72 MHz at ss_hot_rhigh, 0.28 MHz below the row
+input_w_halved_jitter      not caught                         29.19 ps at ss_hot_rhigh, inside the 40 ps row
+aux_resistor               ``make check-op``                  30 misses, M5's ID 53.5 to 62.4% above its prediction
+=========================  =================================  ==============================================================
+
+input_w_halved_jitter stands in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter``, and the CI run ended SIGNOFF OPEN on it alone.
 
 6 What the extraction leaves out
 ================================
