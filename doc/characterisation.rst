@@ -82,7 +82,7 @@ The single pole stands in for the preamplifier (``tests/cases/benches/linear_pre
 4 Planted fault
 ===============
 
-The planted fault ``aux_resistor`` (``tests/faults/aux_resistor.patch``) builds R_aux at half its length. The plan expects the supply_current row to catch it, and it does not. With the fault the supply current after extraction rose to 1.720 mA at tt and 1.994 mA at ff_cold_rlow (``signoff sim`` op on the code of commit fd939b7), inside the 2.0 mA limit. This stands in ``signoff/pending`` as the listed miss ``sylph:miss:aux_resistor_supply``. The ``[[fault]]`` entry runs ``make check-op``, which in the CI run caught the fault with 30 misses (M5 carries 1531 uA at tt against 970 uA predicted). The jitter entry of input_w_halved is not caught either (29.19 ps at ss_hot_rhigh against 40 ps in the CI run) and stands in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter``. ``doc/extraction.rst``, section 5, lists every fault of the CI run.
+The planted fault ``aux_resistor`` (``tests/faults/aux_resistor.patch``) builds R_aux at half its length. Two ``[[fault]]`` entries apply it. The entry ``aux_resistor_supply`` expects the supply_current row to fail, and it does not. With the fault the supply current after extraction rose to 1.713 mA at tt and 1.984 mA at ff_cold_rlow (``signoff sim`` op at the five corners on commit 419b95c, and the same 1.984 mA in the faults check of ``.ci/run`` on a clean clone of 36eb888), inside the 2.0 mA limit. That entry stands in ``signoff/pending`` as ``preamp:faults:aux_resistor_supply``. The entry ``aux_resistor`` runs ``make check-op``, which in the CI run of 419b95c caught the fault with 30 misses (M5 carries 1531 uA at tt against 970 uA predicted). The jitter entry of input_w_halved is not caught either (29.19 ps at ss_hot_rhigh against 40 ps in the CI run) and stands in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter``. ``doc/extraction.rst``, section 5, lists every fault of the CI run.
 
 5 Every code and detector
 =========================

@@ -108,7 +108,7 @@ The design review found the following points sound in its hand estimates.
 - Jitter is 14 to 16 ps at tt, with an output noise of 0.29 to 0.34 mV.
 - Linearity is within 2% up to 40 fC at code 111, where 40 fC gives about 70 mV.
 - Area is about 5000 um2, and CI takes about 25 minutes.
-- The fault aux_resistor takes the supply current to about 2.2 mA and is caught.
+- The fault aux_resistor takes the supply current to about 2.2 mA and is caught. The sized design does not bear this out. After extraction the fault gives 1.984 mA at ff_cold_rlow, inside the 2.0 mA row, so its supply_current entry stands in ``signoff/pending`` and ``make check-op`` catches the fault (``doc/extraction.rst``, section 5).
 - The LVS, DRC and layout-check faults are caught as planned.
 
 The cascode adds the open risk, which is also the tightest margin of the design. The sum of vdsat of M0 and vdsat of M1 must fit under VGS0, which falls to about 0.36 V at ff and 85 C. The first cut and the sizing must show that margin at every corner and crossing.

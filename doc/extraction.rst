@@ -132,7 +132,7 @@ input_w_halved_jitter      not caught                         29.19 ps at ss_hot
 aux_resistor               ``make check-op``                  30 misses, M5's ID 53.5 to 62.4% above its prediction
 =========================  =================================  ==============================================================
 
-input_w_halved_jitter stands in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter``, and the CI run ended SIGNOFF OPEN on it alone.
+input_w_halved_jitter stands in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter``, and the CI run ended SIGNOFF OPEN on it alone. The entry aux_resistor_supply, which applies the aux_resistor patch and expects spec:supply_current to fail, was added after that run. In ``.ci/run`` on a clean clone of commit 36eb888 it was not caught (1.984 mA at ff_cold_rlow, inside the 2.0 mA row), and it stands in ``signoff/pending`` as ``preamp:faults:aux_resistor_supply``.
 
 6 What the extraction leaves out
 ================================

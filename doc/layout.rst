@@ -9,7 +9,7 @@ The figures of sections 4 and 5 come from ``signoff run signoff/preamp.toml`` on
 1 Floorplan
 ===========
 
-The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.layout.picture``, generated, committed as ``doc/layout_floorplan.png``).
+The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.layout.picture``, generated, committed as ``doc/layout_floorplan.png``), here from the layout of commit 419b95c.
 
 .. image:: layout_floorplan.png
 

@@ -189,11 +189,11 @@ layout area            16122 um2                   13698 um2                   6
 
 ``sylph.equations`` holds the Miller capacitor and output-device bound of the FAST3 front-end paper (section II, Eq. 1 and Eq. 2) and the TOFFEE jitter budget. Eq. 1 is C_M = gm20/f_p, with f_p read as an angular frequency. Eq. 2 as printed, C_M GBW K_pm/(4 beta I_d), has the unit of a resistance, so the tool uses the consistent reading: the output device needs gm = K_pm 2 pi GBW C_M, and with the square law W/L is at least gm^2/(4 beta I_d), beta = mu Cox/2. The jitter budget is sigma_t^2 = (N/(dV/dt))^2 + (bin/sqrt 12)^2 + sigma_walk^2.
 
-The tests check the units of both forms, the paper's case (C_M 100 fF, GBW 1 GHz, K_pm 2 gives gm 1.257 mS and, at 1 mA with beta 155 uA/V^2 from the tt table at L 1 um and VGS 0.7 V, W/L 2.55), and, by ngspice, that a diode-connected device of the bound's W/L at L 1 um and 200 uA reaches the required gm (1.284 mS against 1.257 mS). The jitter budget is held against a hand calculation.
+``tests/test_equations.py`` passes quantities with units (ampere, volt, second and metre) through each function of ``sylph.equations`` and checks the unit of each result, scales each input and checks the power by which the result scales, and holds each bound against the circuit it stands for (the 3 dB point of a gm and C node, the phase margin of a two-pole loop, a square-law device). It also checks the paper's case (C_M 100 fF, GBW 1 GHz, K_pm 2 gives gm 1.257 mS and, at 1 mA with beta 155 uA/V^2 from the tt table at L 1 um and VGS 0.7 V, W/L 2.55), and, by ngspice, that a diode-connected device of the bound's W/L at L 1 um and 200 uA reaches the required gm (1.284 mS against 1.257 mS). The jitter budget is held against a hand calculation.
 
 9 Tests and planted faults
 ==========================
 
-``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, garbled, missing, negative and unknown fields of the design file and its allowances, and the choice of the divider of XR: the same choice in either order of the points, a steeper slope than the least where tracking pays, no divider that cannot be built, a shortfall returned as a negative surplus, and no choice without tt. ``tests/test_sizing_run.py`` sizes the default design, checks that every gate is met at the sign-off corners and that the sizing file names its tables and holds every prediction, and keeps the crossing misses as a listed miss. ``tests/test_check_op.py`` holds a case just past each bound of the operating-point check in both senses, garbled and missing sizing files, runs the check on the built netlist, and holds the predicted VDS - vdsat of M0 and M1 within 3 mV of ngspice at tt and at mos_ff, 85 C, 1.14 V, rppd wcs. ``tests/test_schematic.py`` holds the generated schematic against the committed one and the xschem netlist against the sized devices.
+``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, garbled, missing, negative and unknown fields of the design file and its allowances, and the choice of the divider of XR: the same choice in either order of the points, a steeper slope than the least where tracking pays, no divider that cannot be built, a shortfall returned as a negative surplus, and no choice without tt. ``tests/test_sizing_run.py`` sizes the default design and holds every prediction against gates written out in the test from ``signoff/preamp.limits.toml`` and ``designs/preamp_3p4.toml`` (a test holds those numbers against the two files), not through the sizing's own judge. Every gate must hold at each sign-off corner. At the crossings the test derives the misses itself, they must equal the sizing's, and they stay in as the listed miss ``sylph:miss:sizing_crossings``. The written ``sizing.json`` is evaluated again with the model at its own points and must give the same figures. ``tests/test_check_op.py`` holds a case just past each bound of the operating-point check in both senses, garbled and missing sizing files, runs the check on the built netlist, and holds the predicted VDS - vdsat of M0 and M1 within 3 mV of ngspice at tt and at mos_ff, 85 C, 1.14 V, rppd wcs. ``tests/test_schematic.py`` holds the generated schematic against the committed one and the xschem netlist against the sized devices.
 
-The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its finger width while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. In the faults check of the CI run, ``make check-op`` on the patched copy missed 24 comparisons (gm0 24.3 to 26.0% under its prediction, which the check prints as errors of +32.1 to +35.2%), and after extraction the bandwidth fell to 149.72 MHz at ss_hot_rhigh, below the 150 MHz row. The jitter rose to 29.19 ps at ss_hot_rhigh (21.15 to 29.19 ps over the five corners), inside the 40 ps row, so only the jitter entry stands in ``signoff/pending`` (``preamp:faults:input_w_halved_jitter``). The planted fault ``aux_resistor`` draws R_aux at half its length. In the same faults check ``make check-op`` on the patched copy missed 30 comparisons (M5's ID 53.5 to 62.4% above its prediction, printed as -34.9 to -38.4%). On the code of commit fd939b7 the supply current after extraction rose to 1.994 mA at ff_cold_rlow, inside the 2.0 mA row (``sylph:miss:aux_resistor_supply``).
+The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its finger width while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. In the faults check of the CI run, ``make check-op`` on the patched copy missed 24 comparisons (gm0 24.3 to 26.0% under its prediction, which the check prints as errors of +32.1 to +35.2%), and after extraction the bandwidth fell to 149.72 MHz at ss_hot_rhigh, below the 150 MHz row. The jitter rose to 29.19 ps at ss_hot_rhigh (21.15 to 29.19 ps over the five corners), inside the 40 ps row, so only the jitter entry stands in ``signoff/pending`` (``preamp:faults:input_w_halved_jitter``). The planted fault ``aux_resistor`` draws R_aux at half its length. In the same faults check ``make check-op`` on the patched copy missed 30 comparisons (M5's ID 53.5 to 62.4% above its prediction, printed as -34.9 to -38.4%). Its second entry, ``aux_resistor_supply``, expects the supply_current row to fail. After extraction the supply current rose to 1.984 mA at ff_cold_rlow (``signoff sim`` op on commit 419b95c with the patch applied), inside the 2.0 mA row, so that entry stands in ``signoff/pending`` as ``preamp:faults:aux_resistor_supply``.
