@@ -3,7 +3,7 @@
 # ============================================================================
 
 # Runs under the system python3 before the project's environment exists, so
-# it imports nothing outside the standard library.
+# it imports only the standard library and sylph.spice, which needs no more.
 
 import argparse
 import os
@@ -11,7 +11,8 @@ import shutil
 import sys
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from sylph.spice import KIT
+
 PYTHON_LEAST = (3, 11)
 TOOLS = ("ngspice", "xschem", "magic")
 

@@ -56,15 +56,6 @@ def fixed_seed_prefix(unshare="unshare"):
     return [unshare, "--pid", "--fork"]
 
 
-def one_thread(init, folder):
-    """Copy the kit's .spiceinit into a run folder, limited to one thread.
-
-    ngspice 45 runs the OSDI models on two threads whatever OMP_NUM_THREADS says,
-    so the limit is set in ngspice itself."""
-    text = Path(init).read_text()
-    (Path(folder) / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
-
-
 def run_deck(folder, name, text, pdk_root, timeout, fixed_seed=False, unshare="unshare"):
     """Write NAME.sp in its own folder beside the kit's .spiceinit, run it on one
     thread, and return the log; a failed run raises with the log's path."""
@@ -73,7 +64,9 @@ def run_deck(folder, name, text, pdk_root, timeout, fixed_seed=False, unshare="u
     init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise SpiceError(f"kit .spiceinit {init} not found")
-    one_thread(init, folder)
+    # ngspice 45 runs the OSDI models on two threads whatever OMP_NUM_THREADS
+    # says, so the copy of the kit's .spiceinit sets the limit itself
+    (folder / ".spiceinit").write_text(init.read_text().rstrip("\n") + "\nset num_threads=1\n")
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
     log = folder / f"{name}.log"

@@ -4,13 +4,11 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from sylph.spice import one_thread
+from sylph.spice import SpiceError, bench_folder, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -64,19 +62,13 @@ NUMBER = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 def run_bench(folder, deck_text, netlist, corner=("mos_tt", "typ", "typ", 27), vdd=1.2):
     """Run a bench deck in ngspice with a netlist for preamp; figures printed as name = value."""
-    folder.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    one_thread(f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    for name in ("dut.inc", "detector.inc"):
-        shutil.copy(BENCHES / name, folder)
     mos, res, cap, temp = corner
     title, _, rest = deck_text.partition("\n")
     head = [title, f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib res_{res}", f".lib cornerCAP.lib cap_{cap}",
             f".temp {temp}", f".param vdd={vdd}", f".include {Path(netlist).resolve()}"]
-    (folder / "run.sp").write_text("\n".join(head) + "\n" + rest)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                         env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1"))
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"ngspice failed on {folder / 'run.sp'}: see {folder / 'run.log'}")
-    return {name: float(value) for name, value in NUMBER.findall(run.stdout)}
+    try:
+        log = run_deck(bench_folder(folder), "run", "\n".join(head) + "\n" + rest, pdk_root, timeout=600)
+    except SpiceError as error:
+        raise RuntimeError(f"ngspice failed on {folder / 'run.sp'}: {error}")
+    return {name: float(value) for name, value in NUMBER.findall(log)}

@@ -204,7 +204,7 @@ def test_miller_capacitance_of_a_node_from_its_3db_frequency():
 
 @pytest.mark.parametrize("pm_factor, phase_margin", [(2.0, 65.53), (3.0, 72.37)])
 def test_output_pole_of_the_required_gm_gives_the_phase_margin_of_its_factor(pm_factor, phase_margin):
-    # Integrator of unity gain at GBW with a second pole at gm / C_M; by hand,
+    # Integrator of unity gain at GBW with a second pole at gm / C_M; in closed form,
     # x^2 (1 + x^2 / K^2) = 1 at the crossing x = f / GBW and PM = 90 - atan(x / K)
     gbw, miller = 1e9, 100e-15
     pole = required_gm(gbw, miller, pm_factor) / miller
