@@ -9,6 +9,7 @@ import numpy as np
 
 from sylph.body import BodyError, body_table
 from sylph.lookup import Lookup, LookupError_
+from sylph.switches import SwitchError, switch_table
 
 BOLTZMANN = 1.380649e-23
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -76,6 +77,18 @@ class Devices:
         self.point = point
         self.lookups = {device: Lookup(device, point.mos, int(point.temp), **arguments) for device in (NMOS, PMOS)}
         self.body = {device: body_table(device, point.mos, int(point.temp), **arguments) for device in (NMOS, PMOS)}
+        self.switches = {device: switch_table(device, point.mos, int(point.temp), **arguments)
+                         for device in (NMOS, PMOS)}
+
+    def switch(self, device, node, gate):
+        """Conductance and capacitances per metre of a switch at VDS 0, its source and
+        drain on node and its gate on gate, both against VSS."""
+        vdd = self.point.vdd
+        source, drive = (node, gate) if device == NMOS else (vdd - node, vdd - gate)
+        try:
+            return self.switches[device](source, drive)
+        except SwitchError as error:
+            raise ModelError(f"switch at {self.point.name}: {error}")
 
     def at(self, device, size, vgs, vds, vsb=0.0):
         """Figures of a device; with its source vsb above its bulk, those of a VSB 0
@@ -193,17 +206,33 @@ def operating_point(design, point, devices=None):
 
 IN, X, OUT = 0, 1, 2
 SEGMENTS = {"S0": "A", "S1": "B", "S2": "C"}
+CODE_BIT = {"S0": 2, "S1": 1, "S2": 0}
 
 
-def switch(devices, design, name, vgs, vsb, off=False):
-    size = design["devices"][name]
-    width = size["wf"] * size["nf"] * 1e-6
-    if off:
-        table = devices.lookups[NMOS].table(size["wf"])
-        caps = {item: table.point(f"{item}_w", size["l"], 0.025, 0.0) * width for item in ("cgs", "cgd", "cjs", "cjd")}
-        return {"ron": math.inf, **caps}
-    figures = devices.at(NMOS, size, vgs, 0.025, vsb)
-    return {"ron": 0.025 / figures["id"], **{item: figures[item] for item in ("cgs", "cgd", "cjs", "cjd")}}
+def switch_parts(design, name):
+    """The nMOS and pMOS devices of a segment switch that the design holds: the nMOS
+    under the switch's own name, the pMOS under the name with a P."""
+    devices = design["devices"]
+    parts = [(device, devices[part]) for device, part in ((NMOS, name), (PMOS, name + "P")) if part in devices]
+    if not parts:
+        raise ModelError(f"switch {name} has neither an nMOS {name} nor a pMOS {name}P")
+    return parts
+
+
+def switch(devices, parts, node, on):
+    """Ron and capacitances of a switch whose source sits on node; an nMOS part's gate
+    is at VDD when on and VSS when off, a pMOS part's the other way round."""
+    vdd = devices.point.vdd
+    conductance = 0.0
+    caps = dict.fromkeys(("cgs", "cgd", "cjs", "cjd"), 0.0)
+    for device, size in parts:
+        gate = (vdd if on else 0.0) if device == NMOS else (0.0 if on else vdd)
+        figures = devices.switch(device, node, gate)
+        width = size["wf"] * size["nf"] * 1e-6
+        conductance += figures["g_w"] * width
+        for item in caps:
+            caps[item] += figures[f"{item}_w"] * width
+    return {"ron": 1 / conductance if on else math.inf, **caps}
 
 
 def network(design, op, devices):
@@ -227,15 +256,15 @@ def network(design, op, devices):
     def capacitance(a, b, value):
         stamp(c, a, b, value)
 
-    # Feedback segments at code 111, each through its switch on the IN side
-    drive = point.vdd - op["nodes"]["IN"]
+    # Feedback segments at the design's code, each through its switch on the IN side
+    vin = op["nodes"]["IN"]
     segments = {}
     for name, segment in SEGMENTS.items():
-        on = design["code"][{"S0": 2, "S1": 1, "S2": 0}[name]] == "1"
+        on = design["code"][CODE_BIT[name]] == "1"
         units = [unit for unit in design["resistors"] if unit.startswith(f"RF{segment}")]
         value = sum(ohm[unit] for unit in units)
         cap = sum(rppd_cap(design["resistors"][unit]["w"], design["resistors"][unit]["l"]) for unit in units)
-        state = switch(devices, design, name, drive, op["nodes"]["IN"], off=not on)
+        state = switch(devices, switch_parts(design, name), vin, on)
         segments[name] = {"ohm": value, "ron": state["ron"], "on": on}
         capacitance(OUT, None, cap / 2)
         if on:
@@ -243,7 +272,7 @@ def network(design, op, devices):
             capacitance(IN, None, cap / 2 + state["cgs"] + state["cgd"] + state["cjs"] + state["cjd"])
         else:
             capacitance(IN, None, state["cgs"] + state["cjs"])
-    reset = switch(devices, design, "S_rst", 0.0, 0.0, off=True)
+    reset = switch(devices, [(NMOS, design["devices"]["S_rst"])], vin, False)
     capacitance(IN, None, reset["cgs"] + reset["cjs"])
     capacitance(OUT, None, reset["cgd"] + reset["cjd"])
     feedback = 1 / g[IN, IN] if g[IN, IN] else math.inf
@@ -264,7 +293,7 @@ def network(design, op, devices):
     capacitance(X, None, m0["cjd"] + m1["cgs"] + m1["cjs"] + m5["cjd"] + m5["cgd"])
     capacitance(OUT, None, design["c_load"] + m1["cgd"] + m1["cjd"]
                 + rppd_cap(design["resistors"]["R1"]["w"], design["resistors"]["R1"]["l"]) / 2)
-    return g, c, {"segments": segments, "feedback_ohm": feedback}
+    return g, c, {"segments": segments, "feedback_ohm": feedback, "c_in": c[IN, IN] - design["c_det"]}
 
 
 def solve(g, c, frequencies, rhs):
@@ -350,7 +379,10 @@ def output_noise(design, op, g, c, parts):
     return power, math.sqrt(sum(power.values()))
 
 
-def detector_pulse(charge, times, base=1.2e-9):
+PULSE_BASE = 1.2e-9
+
+
+def detector_pulse(charge, times, base=PULSE_BASE):
     """Triangular current drawn out of IN: rise and fall of half the base each."""
     peak = 2 * charge / base
     half = base / 2
@@ -401,6 +433,13 @@ def predict(design, point, devices=None):
     amplitude_max = amplitude * design["charge_max"] / design["charge_jitter"]
     slope_max = float(np.max(np.gradient(out, times))) * design["charge_max"] / design["charge_jitter"]
 
+    # Drop across the switches at the peak current of the largest charge, which
+    # splits over the segments that are on
+    peak = 2 * design["charge_max"] / PULSE_BASE
+    closed = [part for part in parts["segments"].values() if part["on"]]
+    total = sum(1 / (part["ohm"] + part["ron"]) for part in closed)
+    drop = max(peak / total / (part["ohm"] + part["ron"]) * part["ron"] for part in closed)
+
     # Swing: R1 also feeds Rf, the load and a minimum M1 current
     ohm = op["ohm"]
     minimum = 0.1 * op["current_r1"] + design["c_load"] * slope_max
@@ -427,7 +466,9 @@ def predict(design, point, devices=None):
         "swing_margin_mv": 1e3 * (swing - amplitude_max),
         "feedback_ohm": parts["feedback_ohm"],
         "switch_ron_ohm": {name: part["ron"] for name, part in parts["segments"].items() if part["on"]},
-        "switch_share": max(part["ron"] / part["ohm"] for part in parts["segments"].values() if part["on"]),
+        "switch_share": max(part["ron"] / part["ohm"] for part in closed),
+        "switch_drop_mv": 1e3 * drop,
+        "c_in_ff": 1e15 * parts["c_in"],
         "nodes_v": op["nodes"],
         "vds_v": op["vds"],
         "vdsat_v": {name: figures["vdsat"] for name, figures in op["devices"].items()},

@@ -12,6 +12,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from scipy.optimize import linprog
+
 from sylph.lookup import LookupError_
 from sylph.model import (NMOS, PMOS, RPPD_SHEET, Devices, ModelError, Point, operating_point, predict, rppd_length,
                          rppd_ohm)
@@ -21,12 +23,16 @@ from sylph.tables import CORNERS, ROOT
 # Sizing rules
 # ----------------------------------------------------------------------------
 
-# M0 candidates
+# M0 candidates: currents in steps from a share of the current ceiling up to it,
+# inversion levels over moderate inversion; the gates refuse what cannot be built
 LENGTHS_M0 = (0.13, 0.15)
-GM_ID_M0 = (10.0, 10.5, 11.0, 12.0)
+GM_ID_M0_RANGE = (9.0, 14.0, 1.0)
 FINGER_WIDTHS_M0 = (4.0,)
-CURRENTS_M0 = (1.1e-3, 1.2e-3, 1.3e-3)
-CURRENTS_R1 = (130e-6, 160e-6)
+CURRENT_STEP = 0.1e-3
+CURRENT_FLOOR_SHARE = 0.5
+FINE_STEPS = 4
+# I_R1 as a share of I_M0: R1 sets the gain and swing, M5 carries the rest
+SHARES_R1 = (0.1, 0.13)
 DROPS_AUX = (0.4,)
 
 # Cascode and its replica: weak to moderate inversion at I_R1
@@ -47,15 +53,16 @@ DIVIDER_MAX = 40e-6
 AUX = {"l": 0.5, "wf": 4.0, "id_w": 7.0}
 RATIO = 20
 
-# Switches: Ron at most 2% of the segment at the point of least drive
+# Switches: Ron at most 2% of the segment at every point. The kind is nMOS (gate
+# on the code line), pMOS (gate on the line's inverse, bulk on VDD) or both in
+# parallel, with the widths that meet the share with the least capacitance on IN.
 SWITCH = {"l": 0.13, "wf": 4.0}
 SWITCH_SHARE = 0.02
-# Switch widths are set on the operating point before X is balanced, which
-# moves IN by a few mV; they take 10% more width to keep the bound after it
+# Widths are set on the operating point before X is balanced, which moves IN
+# by a few mV; they take 10% more width to keep the bound after it
 SWITCH_WIDTH_MARGIN = 1.1
-# In weak inversion at mos_ss, -40 C, 1.14 V no width keeps the 2% share, but
-# the bandwidth can be kept: the switches widen by these factors in turn
-SWITCH_SCALES = (1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0)
+SWITCH_MAX_FINGERS = 400
+INVERTER = {"l": 0.13, "wf": 2.0, "nf": 1}
 RESET_MIN_W = 4.0
 # "Well below 1/gm0" is read as a factor of three
 RESET_RON_GM = 1 / 3
@@ -282,11 +289,13 @@ def fingers(width_um, finger_um, least=1):
     return max(least, int(round(width_um / finger_um)))
 
 
-def build(design, candidate, tt_devices, switch_ohm_m, tracking=None, reset_fingers=None, switch_scale=1.0):
+def build(design, candidate, tt_devices, switch, tracking=None, reset_fingers=None):
     """Device and resistor values of one candidate, sized at tt.
 
-    tracking is the slope k of X against VGS8 and the level of X at tt; without it,
-    the least slope and X midway between the two saturation edges at tt."""
+    switch holds the Ron times width of the nMOS and pMOS parts of the segment
+    switches against a 5 kOhm unit (0 for a part left out). tracking is the
+    slope k of X against VGS8 and the level of X at tt; without it, the least slope
+    and X midway between the two saturation edges at tt."""
     length0, gm_id0, finger0, current0, current_r1, drop_aux, gm_id1 = candidate
     vdd = next(point.vdd for point in design["points"] if point.name == "tt")
     nmos, pmos = tt_devices.lookups[NMOS], tt_devices.lookups[PMOS]
@@ -360,12 +369,25 @@ def build(design, candidate, tt_devices, switch_ohm_m, tracking=None, reset_fing
         "M8": {"name": "M8", "l": length0, "wf": finger0, "nf": 1},
     }
 
-    # Switches at the point of least drive, where IN sits highest
-    ron_w = switch_ohm_m  # Ron times width of one switch, Ohm m
-    for name, segment in (("S0", "A"), ("S1", "B"), ("S2", "C")):
+    # Segment switches: an nMOS part under the switch's name, a pMOS part under the
+    # name with a P. The pMOS gate takes an inverter of the code line; beside a
+    # pMOS part the nMOS gate takes a second inverter, so that no switch gate
+    # sits on a code line
+    for index, (name, segment) in enumerate((("S0", "A"), ("S1", "B"), ("S2", "C"))):
         limit = SWITCH_SHARE * UNIT_OHM * SEGMENT_UNITS[segment]
-        devices[name] = {"name": name, **SWITCH,
-                         "nf": math.ceil(SWITCH_WIDTH_MARGIN * switch_scale * ron_w / limit * 1e6 / SWITCH["wf"])}
+        counts = {device: math.ceil(SWITCH_WIDTH_MARGIN * ron_w / limit * 1e6 / SWITCH["wf"])
+                  for device, ron_w in switch.items() if ron_w > 0}
+        if not counts:
+            raise SizingError(f"switch {name} has neither an nMOS nor a pMOS part")
+        if NMOS in counts:
+            devices[name] = {"name": name, **SWITCH, "nf": counts[NMOS]}
+        if PMOS in counts:
+            devices[f"{name}P"] = {"name": f"{name}P", "kind": "pmos", **SWITCH, "nf": counts[PMOS]}
+            devices[f"INV{index}P"] = {"name": f"INV{index}P", "kind": "pmos", **INVERTER}
+            devices[f"INV{index}N"] = {"name": f"INV{index}N", "kind": "nmos", **INVERTER}
+        if len(counts) == 2:
+            devices[f"BUF{index}P"] = {"name": f"BUF{index}P", "kind": "pmos", **INVERTER}
+            devices[f"BUF{index}N"] = {"name": f"BUF{index}N", "kind": "nmos", **INVERTER}
     devices["S_rst"] = {"name": "S_rst", **SWITCH, "nf": reset_fingers or fingers(RESET_MIN_W, SWITCH["wf"])}
     for name, (kind, width) in DECODE.items():
         devices[name] = {"name": name, "kind": kind, "l": 0.13, "wf": width, "nf": 1}
@@ -378,53 +400,84 @@ def build(design, candidate, tt_devices, switch_ohm_m, tracking=None, reset_fing
         "devices": devices, "resistors": resistors,
         "candidate": {"l_m0_um": length0, "gm_id_m0": gm_id0, "wf_m0_um": finger0, "i_m0_ma": 1e3 * current0,
                       "i_r1_ua": 1e6 * current_r1, "drop_aux_v": drop_aux, "gm_id_m1": gm_id1, "x_v": x,
-                      "x_slope": slope, "switch_ohm_m": switch_ohm_m, "switch_scale": switch_scale},
+                      "x_slope": slope, "switch_ohm_m": {"nmos": switch[NMOS], "pmos": switch[PMOS]},
+                      "switch_kind": {name: switch_kind(switch) for name in ("S0", "S1", "S2")}},
     }
 
 
-def balanced(design, candidate, tt_devices, switch_ohm_m, devices_at):
+def switch_needs(point, devices, vin, unit):
+    """Conductance per width of an nMOS and a pMOS switch at one point, scaled to a
+    5 kOhm unit there (1/(Ohm m)), and their capacitance per width on IN when on (F/m)."""
+    scale = UNIT_OHM / rppd_ohm(unit["w"], unit["l"], point.res, point.temp)
+    needs = {}
+    for device in (NMOS, PMOS):
+        figures = devices.switch(device, vin, point.vdd if device == NMOS else 0.0)
+        needs[device] = (figures["g_w"] / scale, sum(figures[f"{name}_w"] for name in ("cgs", "cgd", "cjs", "cjd")))
+    return needs
+
+
+def choose_switch(needs):
+    """Ron times width of the nMOS and pMOS parts of the segment switches (Ohm m, 0
+    for a part left out) that keep the Ron of a unit within its share at every
+    point with the least capacitance on IN at tt: a linear programme in the two
+    widths, whose ends are the plain nMOS and pMOS switches."""
+    if "tt" not in needs:
+        raise SizingError("no switch figures at tt to choose the switch kind from")
+    cost = [needs["tt"][device][1] for device in (NMOS, PMOS)]
+    bounds = [[-needs[name][device][0] for device in (NMOS, PMOS)] for name in needs]
+    found = linprog(cost, A_ub=bounds, b_ub=[-1.0] * len(bounds), bounds=[(0, None), (0, None)], method="highs")
+    if found.status != 0:
+        raise SizingError(f"no switch width keeps its Ron within {100 * SWITCH_SHARE:g}% of the segment at every "
+                          f"point ({found.message})")
+    widths = [float(value) if value > 1e-3 * max(found.x) else 0.0 for value in found.x]
+    largest = SWITCH_MAX_FINGERS * SWITCH["wf"] * 1e-6 * SWITCH_SHARE * UNIT_OHM / SWITCH_WIDTH_MARGIN
+    if max(widths) > largest:
+        raise SizingError(f"the switches need more than {SWITCH_MAX_FINGERS} fingers to keep their Ron within "
+                          f"{100 * SWITCH_SHARE:g}% of the segment at every point")
+    return dict(zip((NMOS, PMOS), widths))
+
+
+def switch_kind(switch):
+    return {(True, False): "nmos", (False, True): "pmos", (True, True): "tg"}[
+        (switch[NMOS] > 0, switch[PMOS] > 0)]
+
+
+def switch_of(sized):
+    return {NMOS: sized["candidate"]["switch_ohm_m"]["nmos"], PMOS: sized["candidate"]["switch_ohm_m"]["pmos"]}
+
+
+def balanced(design, candidate, tt_devices, switch, devices_at):
     """The candidate with its switches sized and the divider of XR chosen so that the
     least saturation surplus over every point (margin less its required value) is
-    greatest, with an estimate of its shortfall and of its switch misses.
+    greatest, with an estimate of its shortfall.
 
     With rho = R_t/R_b, XR = k (VGS8 + rho (VDD - VGS7)) / (1 + k rho) at each point,
     and rho follows from the slope k and the tt level x. VGS7 rises where VGS0 does,
     so the R_t I7 term works against the tracking. X keeps its offset from XR and the
     vdsat of M0 and M1 are held, so the choice is a search over k with a scan of x.
-    The switches take the Ron of the worst sign-off corner, each against its segment
-    at that corner."""
-    sized = build(design, candidate, tt_devices, switch_ohm_m)
+    The switch kind and width follow from IN at every point."""
+    sized = build(design, candidate, tt_devices, switch)
     required = design["saturation_required_mv"]
-    probe = {"name": "switch", "l": SWITCH["l"], "wf": SWITCH["wf"], "nf": 1}
     unit = sized["resistors"]["RFA1"]
-    switch_at = {}
+    needs = {}
     reset = 0.0
     rows = []
     for point in design["points"]:
         op = operating_point(sized, point, devices_at(point))
-        vin = op["nodes"]["IN"]
-        try:
-            on = devices_at(point).at(NMOS, probe, point.vdd - vin, 0.025, vin)
-            switch_at[point.name] = 0.025 / on["id_w"] * UNIT_OHM / rppd_ohm(unit["w"], unit["l"], point.res,
-                                                                             point.temp)
-        except (ModelError, LookupError_):
-            if point.kind == "corner":
-                raise
-            switch_at[point.name] = math.inf
+        needs[point.name] = switch_needs(point, devices_at(point), op["nodes"]["IN"], unit)
         if point.kind == "corner":
             reset = max(reset, reset_ratio(sized, point, devices_at(point), op["nodes"]["X"], op["current_r1"]))
         nodes, vds, margins = op["nodes"], op["vds"], op["margins"]
         rows.append({"name": point.name, "vgs8": nodes["G8"], "head7": point.vdd - nodes["VB1"] + nodes["XR"],
                      "offset": nodes["X"] - nodes["XR"], "vgs0": nodes["IN"],
                      "vdsat0": vds["M0"] - margins["M0"], "vdsat1": vds["M1"] - margins["M1"]})
+    switch = choose_switch(needs)
     surplus, slope, x = tracking(rows, required,
-                                 lambda slope, x: feasible(design, candidate, tt_devices, switch_ohm_m, slope, x))
-    switch_ohm = max(value for name, value in switch_at.items() if points_kind(design, name) == "corner")
-    misses = sum(1 for value in switch_at.values() if value > switch_ohm * 1.001)
+                                 lambda slope, x: feasible(design, candidate, tt_devices, switch, slope, x))
     count = sized["devices"]["S_rst"]["nf"]
     reset_fingers = max(count, math.ceil(count * reset / RESET_RON_GM))
-    tracked = build(design, candidate, tt_devices, switch_ohm, (slope, x), reset_fingers)
-    return tracked, max(0.0, -surplus), misses
+    tracked = build(design, candidate, tt_devices, switch, (slope, x), reset_fingers)
+    return tracked, max(0.0, -surplus)
 
 
 def tracking(rows, required, feasible):
@@ -456,9 +509,9 @@ def tracking(rows, required, feasible):
     raise SizingError("no divider of XR within its current")
 
 
-def feasible(design, candidate, tt_devices, switch_ohm_m, slope, x):
+def feasible(design, candidate, tt_devices, switch, slope, x):
     try:
-        build(design, candidate, tt_devices, switch_ohm_m, (slope, x))
+        build(design, candidate, tt_devices, switch, (slope, x))
     except SizingError:
         return False
     return True
@@ -468,7 +521,7 @@ def points_kind(design, name):
     return next(point.kind for point in design["points"] if point.name == name)
 
 
-def refined(design, candidate, sized, predictions, tt_devices, switch_ohm_m, devices_at, rounds=2):
+def refined(design, candidate, sized, predictions, tt_devices, devices_at, rounds=2):
     """Repeat the balance of X on the full predictions at the chosen slope, since the
     level moves X by a little less or more than the estimate."""
     for _ in range(rounds):
@@ -479,33 +532,12 @@ def refined(design, candidate, sized, predictions, tt_devices, switch_ohm_m, dev
             break
         choice = sized["candidate"]
         try:
-            moved = build(design, candidate, tt_devices, choice["switch_ohm_m"],
-                          (choice["x_slope"], choice["x_v"] + step / 1e3), sized["devices"]["S_rst"]["nf"],
-                          choice["switch_scale"])
+            moved = build(design, candidate, tt_devices, switch_of(sized),
+                          (choice["x_slope"], choice["x_v"] + step / 1e3), sized["devices"]["S_rst"]["nf"])
         except SizingError:
             break
         sized, predictions = moved, evaluate(moved, design["points"], devices_at, [])
     return sized, predictions
-
-
-def widened(design, candidate, sized, predictions, tt_devices, devices_at):
-    """The design with its switches widened by the least factor of SWITCH_SCALES that
-    keeps the predicted bandwidth at the sizing's floor at every point, or by the
-    greatest factor where none does; the design itself where it needs none."""
-    floor = design["limits"]["bandwidth"] * (1 + design["margins"]["bandwidth"])
-    low = [prediction["point"] for prediction in predictions if prediction["bandwidth_mhz"] < floor]
-    if not low:
-        return sized
-    points = [point for point in design["points"] if point.name in low]
-    choice = sized["candidate"]
-    for scale in SWITCH_SCALES[1:]:
-        trial = build(design, candidate, tt_devices, choice["switch_ohm_m"], (choice["x_slope"], choice["x_v"]),
-                      sized["devices"]["S_rst"]["nf"], scale)
-        failed = []
-        met = all(prediction["bandwidth_mhz"] >= floor for prediction in evaluate(trial, points, devices_at, failed))
-        if met and not failed:
-            return trial
-    return trial
 
 
 def judged(predictions, design, failed=()):
@@ -536,8 +568,8 @@ def reset_ratio(sized, point, devices, x, current_r1):
     width = m0["wf"] * m0["nf"] * 1e-6
     off = devices.lookups[NMOS](length=m0["l"], vds=x, finger_width=m0["wf"], id_w=current_r1 / width)
     size = sized["devices"]["S_rst"]
-    on = devices.at(NMOS, size, point.vdd - off["vgs"], 0.025, off["vgs"])
-    return (0.025 / on["id"]) * off["gm_w"] * width
+    on = devices.switch(NMOS, off["vgs"], point.vdd)
+    return off["gm_w"] * width / (on["g_w"] * size["wf"] * size["nf"] * 1e-6)
 
 
 def evaluate(sized, points, devices_at, failed=None):
@@ -558,6 +590,71 @@ def evaluate(sized, points, devices_at, failed=None):
     return predictions
 
 
+def current_ceiling(design):
+    """Greatest supply current that the sizing allows at any point, in A."""
+    limits, margins = design["limits"], design["margins"]
+    return 1e-3 * min(design["current_budget_ma"], limits["supply_current"]) * (1 - margins["current"])
+
+
+def candidates(design):
+    """Every candidate: M0's current in steps from half the current ceiling up to
+    it, over the inversion levels, lengths and shares of I_R1."""
+    ceiling = current_ceiling(design)
+    top = math.floor(ceiling / CURRENT_STEP + 1e-9)
+    bottom = max(1, math.ceil(CURRENT_FLOOR_SHARE * ceiling / CURRENT_STEP - 1e-9))
+    currents = [round(step * CURRENT_STEP, 7) for step in range(bottom, top + 1)]
+    start, stop, step = GM_ID_M0_RANGE
+    levels = [round(start + step * index, 3) for index in range(int(round((stop - start) / step)) + 1)]
+    result = []
+    for length, gm_id0, finger, current, share, drop, gm_id1 in itertools.product(
+            LENGTHS_M0, levels, FINGER_WIDTHS_M0, currents, SHARES_R1, DROPS_AUX, GM_ID_M1):
+        result.append((length, gm_id0, finger, current, round(share * current, 9), drop, gm_id1))
+    return result
+
+
+def finalised(design, candidate, sized, tt, devices_at):
+    """A screened candidate predicted at every point, with X balanced again and S_rst
+    sized on the corners; its rank key, predictions and misses. A gate missed at a
+    sign-off corner raises."""
+    failed = []
+    predictions = evaluate(sized, design["points"], devices_at, failed)
+    sized, predictions = refined(design, candidate, sized, predictions, tt, devices_at)
+    corners = [prediction for prediction in predictions if prediction["kind"] == "corner"]
+    ratio = max(prediction["reset_ron_gm0"] for prediction in corners)
+    count = sized["devices"]["S_rst"]["nf"]
+    needed = max(count, math.ceil(count * ratio / RESET_RON_GM))
+    failed = []
+    if needed != count:
+        sized = build(design, candidate, tt, switch_of(sized),
+                      (sized["candidate"]["x_slope"], sized["candidate"]["x_v"]), needed)
+    predictions = evaluate(sized, design["points"], devices_at, failed)
+    hard, misses = judged(predictions, design, failed)
+    if hard:
+        raise SizingError("; ".join(hard))
+    key = (math.ceil(deficit(predictions, design)), len(misses), worst(predictions, "jitter_8fc_ps", "greatest")[1])
+    return key, candidate, sized, predictions, misses
+
+
+def ranked(finalists):
+    """The finalist with the least saturation shortfall in 1 mV steps, then the fewest
+    misses at the crossings, then the least worst-point jitter; the first of equals."""
+    if not finalists:
+        raise SizingError("no finalist to choose from")
+    return min(finalists, key=lambda item: item[0])
+
+
+def stopping(design, refused, chosen):
+    """What keeps the chosen candidate from one fine current step more: the gates
+    that refused that candidate, the current ceiling, or a lower rank."""
+    current = round(chosen[3] + CURRENT_STEP / FINE_STEPS, 7)
+    if current > current_ceiling(design) + 1e-9:
+        return f"{1e3 * current:.3f} mA is above the current ceiling of {1e3 * current_ceiling(design):.3f} mA"
+    above = (*chosen[:3], current, round(chosen[4] / chosen[3] * current, 9), *chosen[5:])
+    if str(above) in refused:
+        return f"at {1e3 * current:.3f} mA: {refused[str(above)]}"
+    return f"at {1e3 * current:.3f} mA the candidate passes the gates and ranks lower"
+
+
 def size(design, progress=print):
     started = time.monotonic()
     cache = {}
@@ -574,29 +671,24 @@ def size(design, progress=print):
     tt = devices_at(points["tt"])
     screen = [points[name] for name in SCREEN]
 
-    # Switch Ron per width at each sign-off corner, with IN at VGS0 of a 13 A/m
-    # M0 and the body effect of the switch's source on IN; the greatest sets the
-    # switches, and the crossings are judged on the predictions
-    resistances = []
-    probe = {"name": "switch", "l": SWITCH["l"], "wf": SWITCH["wf"], "nf": 1}
+    # First switch kind and width, with IN at VGS0 of a 13 A/m M0 at every point;
+    # each candidate sets its own from its operating points
+    unit = {"w": 1.0, "l": rppd_length(UNIT_OHM, 1.0)}
+    needs = {}
     for point in design["points"]:
-        if point.kind != "corner":
-            continue
         devices = devices_at(point)
         vin = devices.lookups[NMOS](length=0.13, vds=0.25, finger_width=4.0, id_w=13.0)["vgs"]
-        on = devices.at(NMOS, probe, point.vdd - vin, 0.025, vin)
-        resistances.append((0.025 / on["id_w"], point.name))
-    switch_ohm_m, _ = max(resistances)
+        needs[point.name] = switch_needs(point, devices, vin, unit)
+    switch = choose_switch(needs)
 
     screened, refused = [], {}
-    candidates = list(itertools.product(LENGTHS_M0, GM_ID_M0, FINGER_WIDTHS_M0, CURRENTS_M0, CURRENTS_R1, DROPS_AUX,
-                                        GM_ID_M1))
-    for candidate in candidates:
+    candidate_list = candidates(design)
+    for candidate in candidate_list:
         try:
-            first = build(design, candidate, tt, switch_ohm_m)
+            first = build(design, candidate, tt, switch)
             reasons = refusals(evaluate(first, [points["tt"]], devices_at), design, saturation=False, reset=False)
             if not reasons:
-                sized, shortfall, switch_misses = balanced(design, candidate, tt, switch_ohm_m, devices_at)
+                sized, shortfall = balanced(design, candidate, tt, switch, devices_at)
                 predictions = evaluate(sized, screen, devices_at)
                 reasons = refusals(predictions, design, reset=False)
         except (SizingError, ModelError, LookupError_) as error:
@@ -604,58 +696,49 @@ def size(design, progress=print):
         if reasons:
             refused[str(candidate)] = "; ".join(reasons)
             continue
-        # Least saturation shortfall in 1 mV steps, then fewest points where the
-        # switches lose their Ron, then least jitter
-        screened.append(((math.ceil(shortfall), switch_misses, worst(predictions, "jitter_8fc_ps", "greatest")[1]),
+        # Least saturation shortfall in 1 mV steps, then least jitter
+        screened.append(((math.ceil(shortfall), worst(predictions, "jitter_8fc_ps", "greatest")[1]),
                          candidate, sized))
-    progress(f"size: {len(candidates)} candidates, {len(screened)} pass at "
+    progress(f"size: {len(candidate_list)} candidates, {len(screened)} pass at "
              f"{', '.join(point.name for point in screen)} "
              f"({time.monotonic() - started:.1f} s)")
 
     finalists = []
     for _, candidate, sized in sorted(screened, key=lambda item: item[0])[:FINALISTS]:
-        failed = []
         try:
-            predictions = evaluate(sized, design["points"], devices_at, failed)
-            sized, predictions = refined(design, candidate, sized, predictions, tt, switch_ohm_m, devices_at)
-            corners = [prediction for prediction in predictions if prediction["kind"] == "corner"]
-            ratio = max(prediction["reset_ron_gm0"] for prediction in corners)
-            count = sized["devices"]["S_rst"]["nf"]
-            needed = max(count, math.ceil(count * ratio / RESET_RON_GM))
-            failed = []
-            if needed != count:
-                sized = build(design, candidate, tt, sized["candidate"]["switch_ohm_m"],
-                              (sized["candidate"]["x_slope"], sized["candidate"]["x_v"]), needed)
-            predictions = evaluate(sized, design["points"], devices_at, failed)
-            # Wider switches load IN and the segments; a width that costs a gate at
-            # a sign-off corner is not taken
-            wide = widened(design, candidate, sized, predictions, tt, devices_at)
-            if wide is not sized:
-                wide_failed = []
-                wide_predictions = evaluate(wide, design["points"], devices_at, wide_failed)
-                if not judged(wide_predictions, design, wide_failed)[0]:
-                    sized, predictions, failed = wide, wide_predictions, wide_failed
+            finalists.append(finalised(design, candidate, sized, tt, devices_at))
         except (SizingError, ModelError, LookupError_) as error:
             refused[str(candidate)] = str(error)
-            continue
-        hard, misses = judged(predictions, design, failed)
-        if hard:
-            refused[str(candidate)] = "; ".join(hard)
-            continue
-        key = (math.ceil(deficit(predictions, design)), len(misses), worst(predictions, "jitter_8fc_ps", "greatest")[1])
-        finalists.append((key, candidate, sized, predictions, misses))
     progress(f"size: {len(finalists)} of the best {min(FINALISTS, len(screened))} pass every gate at the "
              f"sign-off corners ({time.monotonic() - started:.1f} s)")
     if not finalists:
         reasons = sorted(set(refused.values()))[:5]
-        raise SizingError("no candidate meets every gate; for example: " + " | ".join(reasons))
+        raise SizingError(f"no candidate meets every gate within the current ceiling of "
+                          f"{1e3 * current_ceiling(design):.3f} mA; for example: " + " | ".join(reasons))
 
-    _, candidate, sized, predictions, misses = min(finalists, key=lambda item: item[0])
+    best = ranked(finalists)
+
+    # The chosen candidate takes more current in finer steps while it ranks better
+    for _ in range(1, FINE_STEPS):
+        current = round(best[1][3] + CURRENT_STEP / FINE_STEPS, 7)
+        finer = (*best[1][:3], current, round(best[1][4] / best[1][3] * current, 9), *best[1][5:])
+        try:
+            sized, _ = balanced(design, finer, tt, switch, devices_at)
+            trial = finalised(design, finer, sized, tt, devices_at)
+        except (SizingError, ModelError, LookupError_) as error:
+            refused[str(finer)] = str(error)
+            break
+        if trial[0] >= best[0]:
+            break
+        best = trial
+    _, candidate, sized, predictions, misses = best
     tables = sorted({path for devices in cache.values() for lookup in devices.lookups.values()
-                     for path in lookup.files})
+                     for path in lookup.files}
+                    | {str(table.path) for devices in cache.values() for table in devices.switches.values()})
     return {"sized": sized, "predictions": predictions, "tables": tables,
-            "candidates": len(candidates), "screened": len(screened), "finalists": len(finalists),
-            "refused": refused, "misses": misses, "seconds": time.monotonic() - started}
+            "candidates": len(candidate_list), "screened": len(screened), "finalists": len(finalists),
+            "refused": refused, "misses": misses, "stopped_above": stopping(design, refused, candidate),
+            "seconds": time.monotonic() - started}
 
 
 # ----------------------------------------------------------------------------
@@ -692,7 +775,8 @@ def write_json(result, design, path):
         "predictions": {prediction["point"]: prediction for prediction in result["predictions"]},
         "worst": summary(result, design),
         "search": {"candidates": result["candidates"], "pass_screen": result["screened"],
-                   "pass_all": result["finalists"]},
+                   "pass_all": result["finalists"], "current_ceiling_ma": 1e3 * current_ceiling(design),
+                   "more_current": result["stopped_above"]},
         "misses": result["misses"],
     }
     path = Path(path)
@@ -703,7 +787,7 @@ def write_json(result, design, path):
 def report(result, design):
     sized = result["sized"]
     lines = [f"sized {sized['name']} from {design['path']}: " + ", ".join(
-        f"{key} {value:g}" for key, value in sized["candidate"].items())]
+        f"{key} {value:g}" for key, value in sized["candidate"].items() if not isinstance(value, dict))]
     lines.append(f"{'device':<6} {'L um':>5} {'wf um':>6} {'nf':>4} {'W um':>7}")
     for name, device in sized["devices"].items():
         lines.append(f"{name:<6} {device['l']:>5g} {device['wf']:>6g} {device['nf']:>4d} "
@@ -719,6 +803,7 @@ def report(result, design):
             f"{prediction['swing_margin_mv']:>6.0f} {margin['M0']:>6.0f} {margin['M1']:>6.0f} {margin['M5']:>6.0f}")
     for figure, found in summary(result, design).items():
         lines.append(f"worst {figure}: {found['value']:.3f} at {found['point']}")
+    lines.append(f"switches: {sized['candidate']['switch_kind']['S0']}; more current: {result['stopped_above']}")
     for miss in result["misses"]:
         lines.append(f"miss: {miss}")
     lines.append("tables read: " + ", ".join(Path(item).name for item in result["tables"]))

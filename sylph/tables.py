@@ -341,7 +341,8 @@ def main(argv=None):
                     args.length or LENGTHS_UM)
     if not args.finger_width and not args.length:
         from sylph.body import body_jobs
-        job_list += body_jobs(args.device or DEVICES, corners)
+        from sylph.switches import switch_jobs
+        job_list += body_jobs(args.device or DEVICES, corners) + switch_jobs(args.device or DEVICES, corners)
     Path(args.work).mkdir(parents=True, exist_ok=True)
     try:
         seconds = generate(job_list, args.out, args.work, pdk_root, args.jobs)

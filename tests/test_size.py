@@ -6,9 +6,11 @@ import pytest
 
 from conftest import CASES
 import sylph.size as size_module
-from sylph.model import Point
-from sylph.size import (RESET_RON_GM, SLOPES, SWITCH_SCALES, SizingError, judged, main, read_design, refusals, tracking,
-                        worst)
+from sylph.model import Point  # noqa: F401
+from sylph.model import NMOS, PMOS
+from sylph.size import (RESET_RON_GM, SHARES_R1, SLOPES, SWITCH_MAX_FINGERS, SWITCH_SHARE, SWITCH_WIDTH_MARGIN,
+                        SizingError, candidates, choose_switch, judged, main, ranked, read_design, refusals, stopping,
+                        tracking, worst)
 
 GOOD = CASES / "designs" / "good.toml"
 
@@ -246,56 +248,93 @@ def test_tracking_without_tt_fails():
 
 
 # ----------------------------------------------------------------------------
-# Switch widening at the crossings where the bandwidth falls short
+# Switch kind and widths
 # ----------------------------------------------------------------------------
 
-def widening(monkeypatch, bandwidth_of_scale, fail_at=()):
-    """widened() over a stand-in model whose bandwidth at ss_cold_lowv depends on the scale alone."""
-    def build(design, candidate, tt, switch_ohm_m, tracking=None, reset_fingers=None, switch_scale=1.0):
-        return {"candidate": {"switch_scale": switch_scale, "switch_ohm_m": switch_ohm_m, "x_slope": 0.36,
-                              "x_v": 0.286}, "devices": {"S_rst": {"nf": 7}}}
-
-    def evaluate(sized, points, devices_at, failed=None):
-        scale = sized["candidate"]["switch_scale"]
-        if scale in fail_at:
-            failed.append(("ss_cold_lowv", "no operating point"))
-            return []
-        return [{"point": point.name, "bandwidth_mhz": bandwidth_of_scale(scale)} for point in points]
-
-    monkeypatch.setattr(size_module, "build", build)
-    monkeypatch.setattr(size_module, "evaluate", evaluate)
+def needs(**points):
+    """Switch figures by point: (nMOS, pMOS) conductance per width against a unit,
+    with the capacitance per width at tt of 7 and 6.5 fF per 4 um."""
+    return {name: {NMOS: (values[0], 7e-15 / 4e-6), PMOS: (values[1], 6.5e-15 / 4e-6)}
+            for name, values in points.items()}
 
 
-def low_design(design):
-    points = design["points"] + [Point("ss_cold_lowv", "mos_ss", "bcs", -40.0, 1.14, "crossing")]
-    return {**design, "points": points}
+def test_switch_is_nmos_where_the_pmos_is_weak_everywhere():
+    found = choose_switch(needs(tt=(150.0, 50.0), ss_cold=(100.0, 40.0)))
+    assert found[PMOS] == 0.0 and found[NMOS] == pytest.approx(1 / 100.0)
 
 
-def start(bandwidth):
-    return {"candidate": {"switch_scale": 1.0, "switch_ohm_m": 0.015, "x_slope": 0.36, "x_v": 0.286},
-            "devices": {"S_rst": {"nf": 7}}}, [prediction("tt"), prediction("ss_cold_lowv", "crossing",
-                                                                            bandwidth_mhz=bandwidth)]
+def test_switch_is_pmos_where_the_nmos_is_weak_everywhere():
+    found = choose_switch(needs(tt=(40.0, 60.0), ss_cold=(1.0, 45.0)))
+    assert found[NMOS] == 0.0 and found[PMOS] == pytest.approx(1 / 45.0)
 
 
-def test_no_widening_where_the_bandwidth_holds(design, monkeypatch):
-    widening(monkeypatch, lambda scale: 0.0)
-    sized, predictions = start(180.0)
-    assert size_module.widened(low_design(design), None, sized, predictions, None, None) is sized
+def test_switch_is_a_transmission_gate_where_each_kind_is_weak_at_its_own_point():
+    figures = needs(tt=(150.0, 50.0), ss_cold=(1.0, 45.0), fs=(150.0, 20.0))
+    found = choose_switch(figures)
+    assert found[NMOS] > 0 and found[PMOS] > 0
+    for name, need in figures.items():
+        assert found[NMOS] * need[NMOS][0] + found[PMOS] * need[PMOS][0] >= 1 - 1e-6, name
+    # The order of the points does not change the choice
+    again = choose_switch(dict(reversed(list(figures.items()))))
+    assert again[NMOS] == pytest.approx(found[NMOS]) and again[PMOS] == pytest.approx(found[PMOS])
 
 
-@pytest.mark.parametrize("floor_at, scale", [(180.0, 1.5), (179.99, 1.75)])
-def test_widening_takes_the_least_scale_that_holds(design, monkeypatch, floor_at, scale):
-    widening(monkeypatch, lambda value: {1.25: 170.0, 1.5: floor_at, 1.75: 185.0}.get(value, 200.0))
-    sized, predictions = start(150.0)
-    wide = size_module.widened(low_design(design), None, sized, predictions, None, None)
-    assert wide["candidate"]["switch_scale"] == scale
+def test_switch_takes_the_kind_with_less_capacitance_in_both_orders():
+    # Both kinds alone meet every point; the pMOS has less capacitance for the same Ron
+    figures = needs(tt=(100.0, 100.0))
+    assert choose_switch(figures)[NMOS] == 0.0
+    swapped = {"tt": {NMOS: figures["tt"][PMOS], PMOS: figures["tt"][NMOS]}}
+    assert choose_switch(swapped)[PMOS] == 0.0
 
 
-def test_widening_stops_at_the_greatest_scale_and_skips_a_failed_prediction(design, monkeypatch):
-    widening(monkeypatch, lambda scale: 150.0)
-    sized, predictions = start(140.0)
-    wide = size_module.widened(low_design(design), None, sized, predictions, None, None)
-    assert wide["candidate"]["switch_scale"] == max(SWITCH_SCALES)
-    widening(monkeypatch, lambda scale: 200.0, fail_at=(1.25,))
-    wide = size_module.widened(low_design(design), None, sized, predictions, None, None)
-    assert wide["candidate"]["switch_scale"] == 1.5
+def test_switch_beyond_the_finger_limit_or_without_tt_fails():
+    largest = SWITCH_MAX_FINGERS * 4e-6 * SWITCH_SHARE * 5000.0 / SWITCH_WIDTH_MARGIN
+    assert choose_switch(needs(tt=(1.001 / largest, 1e-6)))[NMOS] <= largest
+    with pytest.raises(SizingError, match="more than 400 fingers"):
+        choose_switch(needs(tt=(0.999 / largest, 1e-6)))
+    with pytest.raises(SizingError, match="no switch figures at tt"):
+        choose_switch(needs(ss_cold=(100.0, 40.0)))
+
+
+# ----------------------------------------------------------------------------
+# Candidates from the budget, the pick and what stops more current
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("budget, currents", [(2.0, (0.8, 1.6)), (1.5, (0.6, 1.2)), (1.0, (0.4, 0.8))])
+def test_candidate_currents_follow_the_budget(design, budget, currents):
+    found = sorted({candidate[3] for candidate in candidates({**design, "current_budget_ma": budget})})
+    assert (1e3 * found[0], 1e3 * found[-1]) == pytest.approx(currents)
+    assert all(abs(1e3 * (b - a) - 0.1) < 1e-9 for a, b in zip(found, found[1:]))
+    shares = {round(candidate[4] / candidate[3], 6) for candidate in candidates(design)}
+    assert shares == set(SHARES_R1)
+
+
+def test_pick_is_the_same_in_both_orders():
+    low = ((0, 3, 20.0), "low")
+    high = ((0, 3, 22.0), "high")
+    fewer = ((0, 2, 25.0), "fewer")
+    assert ranked([low, high])[1] == ranked([high, low])[1] == "low"
+    assert ranked([low, fewer])[1] == ranked([fewer, low])[1] == "fewer"
+    with pytest.raises(SizingError, match="no finalist"):
+        ranked([])
+
+
+def test_what_stops_more_current(design):
+    chosen = (0.13, 11.0, 4.0, 1.2e-3, 0.12e-3, 0.4, 22.0)
+    above = (0.13, 11.0, 4.0, 1.225e-3, 0.1225e-3, 0.4, 22.0)
+    assert stopping(design, {str(above): "supply 1.605 mA at ff_cold_rlow above 1.600 mA"}, chosen) == \
+        "at 1.225 mA: supply 1.605 mA at ff_cold_rlow above 1.600 mA"
+    assert "ranks lower" in stopping(design, {}, chosen)
+    top = (0.13, 11.0, 4.0, 1.6e-3, 0.16e-3, 0.4, 22.0)
+    assert "above the current ceiling of 1.600 mA" in stopping(design, {}, top)
+
+
+def test_budget_just_too_small_names_the_gates(tmp_path, capsys):
+    # 0.5 mA with the 20% margin leaves 0.4 mA, below any design that keeps the bandwidth
+    text = GOOD.read_text().replace("current_budget_ma = 2.0", "current_budget_ma = 0.5")
+    (tmp_path / "small.toml").write_text(text)
+    out = tmp_path / "sizing.json"
+    assert main([str(tmp_path / "small.toml"), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert "no candidate meets every gate within the current ceiling of 0.400 mA" in error
+    assert "bandwidth" in error and not out.exists()

@@ -156,6 +156,29 @@ def test_sizing_file_names_the_tables_and_every_prediction(sized):
                   "supply_ma", "nodes_v", "margin_mv", "amplitude_8fc_mv"):
         assert field in tt
     assert sum(tt["noise_share"].values()) == pytest.approx(1.0)
-    assert set(data["devices"]) == {"M0", "M1", "M5", "M6", "M7", "M8", "S0", "S1", "S2", "S_rst", "NOR_P0", "NOR_P1",
+    parts = {"nmos": ("{}",), "pmos": ("{}P", "INV{}P", "INV{}N"),
+             "tg": ("{}", "{}P", "INV{}P", "INV{}N", "BUF{}P", "BUF{}N")}
+    switches = {pattern.format(name if pattern.startswith("{") else index)
+                for index, name in enumerate(("S0", "S1", "S2"))
+                for pattern in parts[data["choice"]["switch_kind"][name]]}
+    assert set(data["devices"]) == {"M0", "M1", "M5", "M6", "M7", "M8", "S_rst", "NOR_P0", "NOR_P1",
                                     "NOR_P2", "NOR_N0", "NOR_N1", "NOR_N2", "NOR_INVP", "NOR_INVN", "NOR_PB",
-                                    "NOR_REF"}
+                                    "NOR_REF"} | switches
+
+
+# ----------------------------------------------------------------------------
+# A smaller budget
+# ----------------------------------------------------------------------------
+
+def test_smaller_budget_finds_its_own_design_and_says_what_stops_more_current(sized, tmp_path):
+    # 1.5 mA with the 20% margin allows 1.2 mA at the worst point
+    design = {**read_design(DEFAULT), "current_budget_ma": 1.5}
+    result = size(design, progress=lambda line: None)
+    worst = max(prediction["supply_ma"] for prediction in result["predictions"] if prediction["kind"] == "corner")
+    assert worst <= 1.2
+    assert result["sized"]["candidate"]["i_m0_ma"] < sized[1]["sized"]["candidate"]["i_m0_ma"]
+    reason = result["stopped_above"]
+    assert "above 1.200 mA" in reason or "ranks lower" in reason, reason
+    path = tmp_path / "sizing.json"
+    write_json(result, design, path)
+    assert json.loads(path.read_text())["search"]["more_current"] == reason
