@@ -94,7 +94,8 @@ layout-check: $(GDS)
 floorplan-picture: $(GDS)
 	$(PYTHON) -m sylph.layout.picture --gds $(GDS) --out doc/layout_floorplan.png
 
-# Sizing predictions against ngspice on the built netlist, at every sign-off corner
+# Sizing predictions against ngspice on the built netlist at every point of the
+# sizing; a comparison listed in signoff/pending with its error does not fail
 check-op: $(SIZING) $(NETLIST)
 	$(PYTHON) -m sylph.check_op --sizing $(SIZING) --netlist $(NETLIST) --jobs $(JOBS)
 

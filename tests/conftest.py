@@ -8,23 +8,11 @@ from pathlib import Path
 
 import pytest
 
+from sylph.pending import pending_rows
 from sylph.spice import SpiceError, bench_folder, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-PENDING = ROOT / "signoff" / "pending"
-
-
-def pending_rows(path=PENDING):
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        key, _, reason = line.partition(" ")
-        if not reason.strip():
-            raise ValueError(f"{path}:{number}: row {key} has no reason")
-        rows[key] = reason.strip()
-    return rows
 
 
 def expect_met(name, failures, rows=None):
