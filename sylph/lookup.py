@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from sylph.tables import CACHE, DEVICES, NAMES, gzip_lines, table_name
+from sylph.tables import CACHE, DEVICES, FINGERS, NAMES, gzip_lines, table_name
 
 # Table corners by MOS corner; each holds the temperatures that were swept
 MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
@@ -28,6 +28,12 @@ SIGNOFF_CORNERS = {
 # as a power of L
 LOGARITHMIC = {"id_w", "gm_gds", "ft", "cgs_w", "cgd_w", "cjd_w", "cjs_w", "sid_w"}
 FIGURES = tuple(name for name in NAMES if name not in ("vds", "l", "wf"))
+
+# Outer fringe capacitance of the kit's PSP cards, F per metre of finger width
+# on each of source and drain. The cards set cfrw to 2e-16/ng (nMOS) and
+# 1e-16/ng (pMOS) per finger, so a device carries it once whatever its finger
+# count, and a table swept at FINGERS fingers holds it spread over those.
+OUTER_FRINGE = {"sg13_lv_nmos": 2e-16 / 1e-6, "sg13_lv_pmos": 1e-16 / 1e-6}
 
 
 class LookupError_(Exception):
@@ -94,6 +100,8 @@ def read_table(path, device=None, corner=None, temp=None, finger_width=None):
     for label, have, want in zip(("device", "corner", "temperature", "finger width"), found, wanted):
         if want is not None and have != want:
             raise LookupError_(f"{path.name}: holds {label} {have}, asked for {want}")
+    if int(about[5]) != FINGERS:
+        raise LookupError_(f"{path.name}: swept at {about[5]} fingers; the figures are scaled from {FINGERS}")
 
     lengths = np.array([float(text) for text in grid[1].split()])
     vds = steps(grid[2], grid[3], grid[4])
@@ -186,6 +194,16 @@ class Lookup:
         result[key] = value
         result["gm_w"] = result["gm_id"] * result["id_w"]
         return result
+
+
+def fringe_excess(device, fingers):
+    """Outer fringe per metre of gate width, on each of source and drain, that the
+    tables hold above a device of that finger count (F/m; negative below FINGERS)."""
+    if device not in OUTER_FRINGE:
+        raise LookupError_(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise LookupError_(f"finger count {fingers!r} is not a positive whole number")
+    return OUTER_FRINGE[device] * (1 / FINGERS - 1 / fingers)
 
 
 def bracket(axis, value, grid, unit):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from sylph.body import BodyError, body_table
-from sylph.lookup import Lookup, LookupError_
+from sylph.lookup import Lookup, LookupError_, fringe_excess
 from sylph.switches import SwitchError, switch_table
 
 BOLTZMANN = 1.380649e-23
@@ -100,6 +100,13 @@ class Devices:
         except BodyError as error:
             raise ModelError(f"{size['name']} at {self.point.name}: {error}")
         figures = self.lookups[device](length=size["l"], vds=vds, finger_width=size["wf"], vgs=vgs - shift)
+
+        # Overlaps and fT at the device's own finger count; fT = gm/(2 pi (Cgg + overlaps))
+        fringe = fringe_excess(device, size["nf"])
+        gate = figures["gm_w"] / (2 * math.pi * figures["ft"]) - 2 * fringe
+        figures = {**figures, "cgs_w": figures["cgs_w"] - fringe, "cgd_w": figures["cgd_w"] - fringe,
+                   "ft": figures["gm_w"] / (2 * math.pi * gate)}
+
         width = size["wf"] * size["nf"] * 1e-6
         return {**figures, "vgs": vgs, "vsb": vsb, "shift": shift, "id": figures["id_w"] * width,
                 "gm": figures["gm_w"] * width, "gds": figures["gm_w"] * width / figures["gm_gds"],
