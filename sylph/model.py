@@ -228,7 +228,8 @@ def switch_parts(design, name):
 
 def switch(devices, parts, node, on):
     """Ron and capacitances of a switch whose source sits on node; an nMOS part's gate
-    is at VDD when on and VSS when off, a pMOS part's the other way round."""
+    is at VDD when on and VSS when off, a pMOS part's the other way round. The
+    overlaps are taken at each part's own finger count, as in Devices.at."""
     vdd = devices.point.vdd
     conductance = 0.0
     caps = dict.fromkeys(("cgs", "cgd", "cjs", "cjd"), 0.0)
@@ -237,8 +238,9 @@ def switch(devices, parts, node, on):
         figures = devices.switch(device, node, gate)
         width = size["wf"] * size["nf"] * 1e-6
         conductance += figures["g_w"] * width
+        fringe = fringe_excess(device, size["nf"])
         for item in caps:
-            caps[item] += figures[f"{item}_w"] * width
+            caps[item] += (figures[f"{item}_w"] - (fringe if item in ("cgs", "cgd") else 0.0)) * width
     return {"ron": 1 / conductance if on else math.inf, **caps}
 
 

@@ -635,6 +635,20 @@ def finalised(design, candidate, sized, tt, devices_at):
     return key, candidate, sized, predictions, misses
 
 
+GATE_WORDS = re.compile(r"^(bandwidth|supply|M\d VDS - vdsat|phase margin|jitter|swing|switch Ron|S_rst Ron)")
+
+
+def stoppers(refused):
+    """The gates that refused the candidates, with how many each refused first, most first;
+    a candidate that could not be built counts under 'no design'."""
+    counts = {}
+    for reasons in refused.values():
+        match = GATE_WORDS.match(reasons)
+        gate = match[1] if match else "no design"
+        counts[gate] = counts.get(gate, 0) + 1
+    return ", ".join(f"{gate} ({count})" for gate, count in sorted(counts.items(), key=lambda item: (-item[1], item[0])))
+
+
 def ranked(finalists):
     """The finalist with the least saturation shortfall in 1 mV steps, then the fewest
     misses at the crossings, then the least worst-point jitter; the first of equals."""
@@ -712,9 +726,8 @@ def size(design, progress=print):
     progress(f"size: {len(finalists)} of the best {min(FINALISTS, len(screened))} pass every gate at the "
              f"sign-off corners ({time.monotonic() - started:.1f} s)")
     if not finalists:
-        reasons = sorted(set(refused.values()))[:5]
         raise SizingError(f"no candidate meets every gate within the current ceiling of "
-                          f"{1e3 * current_ceiling(design):.3f} mA; for example: " + " | ".join(reasons))
+                          f"{1e3 * current_ceiling(design):.3f} mA; refused by {stoppers(refused)}")
 
     best = ranked(finalists)
 

@@ -337,4 +337,15 @@ def test_budget_just_too_small_names_the_gates(tmp_path, capsys):
     assert main([str(tmp_path / "small.toml"), "--out", str(out)]) == 1
     error = capsys.readouterr().err
     assert "no candidate meets every gate within the current ceiling of 0.400 mA" in error
-    assert "bandwidth" in error and not out.exists()
+    assert "refused by bandwidth (" in error and not out.exists()
+
+
+def test_gates_that_stop_every_candidate_are_counted_in_both_orders():
+    refused = {"a": "bandwidth 170.0 MHz at tt below 180.0 MHz", "b": "supply 1.7 mA at tt above 1.6 mA",
+               "c": "bandwidth 160.0 MHz at ss_hot_rhigh below 180.0 MHz; jitter 41 ps at tt above 40 ps",
+               "d": "PB 0.079 V leaves no room for R_ref"}
+    assert size_module.stoppers(refused) == "bandwidth (2), no design (1), supply (1)"
+    assert size_module.stoppers(dict(reversed(list(refused.items())))) == "bandwidth (2), no design (1), supply (1)"
+    refused["e"] = "supply 1.8 mA at ff_cold_rlow above 1.6 mA"
+    refused["f"] = "supply 1.9 mA at ff_cold_rlow above 1.6 mA"
+    assert size_module.stoppers(refused).startswith("supply (3), bandwidth (2)")

@@ -11,7 +11,7 @@ import pytest
 
 from conftest import ROOT, expect_met
 from sylph.model import Devices, Point
-from sylph.size import BIAS_CAP, evaluate, read_design, size, write_json
+from sylph.size import BIAS_CAP, SizingError, evaluate, read_design, size, write_json
 
 DEFAULT = ROOT / "designs" / "preamp_3p4.toml"
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
@@ -171,14 +171,21 @@ def test_sizing_file_names_the_tables_and_every_prediction(sized):
 # ----------------------------------------------------------------------------
 
 def test_smaller_budget_finds_its_own_design_and_says_what_stops_more_current(sized, tmp_path):
-    # 1.5 mA with the 20% margin allows 1.2 mA at the worst point
-    design = {**read_design(DEFAULT), "current_budget_ma": 1.5}
+    # 1.8 mA with the 20% margin allows 1.44 mA at the worst point
+    design = {**read_design(DEFAULT), "current_budget_ma": 1.8}
     result = size(design, progress=lambda line: None)
     worst = max(prediction["supply_ma"] for prediction in result["predictions"] if prediction["kind"] == "corner")
-    assert worst <= 1.2
+    assert worst <= 1.44
     assert result["sized"]["candidate"]["i_m0_ma"] < sized[1]["sized"]["candidate"]["i_m0_ma"]
     reason = result["stopped_above"]
-    assert "above 1.200 mA" in reason or "ranks lower" in reason, reason
+    assert "above 1.440 mA" in reason or "ranks lower" in reason, reason
     path = tmp_path / "sizing.json"
     write_json(result, design, path)
     assert json.loads(path.read_text())["search"]["more_current"] == reason
+
+
+def test_budget_without_a_design_names_the_gate_that_stops_it():
+    # 1.5 mA allows 1.2 mA at the worst point, where no candidate keeps the bandwidth floor
+    design = {**read_design(DEFAULT), "current_budget_ma": 1.5}
+    with pytest.raises(SizingError, match=r"ceiling of 1\.200 mA; refused by bandwidth \(\d+\), supply"):
+        size(design, progress=lambda line: None)
