@@ -29,7 +29,8 @@ class Instance:
 # Connectivity
 # ----------------------------------------------------------------------------
 
-# Role, model kind and nets (d g s b) of every MOS
+# Role, model kind and nets (d g s b) of every MOS; a segment switch's row
+# gives its nMOS part, and switch_parts adds the pMOS part and its inverter
 TRANSISTORS = (
     ("M0", "nmos", ("X", "IN", "VSS", "VSS")),
     ("M1", "nmos", ("OUT", "VB1", "X", "VSS")),
@@ -70,6 +71,12 @@ CAPACITORS = (("C_PB", ("PB", "VDD")), ("C_B", ("VB1", "VSS")))
 # Feedback segments: units in series from FB to the switch's drain
 SEGMENTS = {"A": "NA", "B": "NB", "C": "NC"}
 
+# Segment switches: segment and code line of each. The nMOS part keeps its
+# role's name; the pMOS part adds P and takes its gate from an inverter of the
+# code line, so that code 000 leaves it off.
+SWITCHES = {"S0": ("A", "G0"), "S1": ("B", "G1"), "S2": ("C", "G2")}
+SWITCH_KINDS = {("nmos",): "nmos", ("pmos",): "pmos", ("nmos", "pmos"): "tgate"}
+
 
 def instance_name(role):
     return "X" + role.replace("_", "").upper() if not role.startswith("RF") else "X" + role
@@ -81,14 +88,92 @@ def segment_nets(units, end):
     return list(zip(nets[:-1], nets[1:]))
 
 
+# ----------------------------------------------------------------------------
+# Segment switches
+# ----------------------------------------------------------------------------
+
+def inverter_roles(role):
+    return f"INV{role[1:]}P", f"INV{role[1:]}N"
+
+
+def switch_parts(role, nets, devices, stated):
+    """Parts of one segment switch and its inverter, as rows of TRANSISTORS, and the switch's kind.
+
+    nets are those of the nMOS part; the pMOS part shares its drain and
+    source and takes the inverted code line on its gate."""
+    segment, line = SWITCHES[role]
+    drain, gate, source, _ = nets
+    pmos = f"{role}P"
+    inverter = inverter_roles(role)
+    parts = []
+    if role in devices:
+        parts.append((role, "nmos", nets))
+    if pmos in devices:
+        parts.append((pmos, "pmos", (drain, f"{gate}B", source, "VDD")))
+    if not parts:
+        raise CircuitError(f"segment {segment}: sizing has no switch ({role} or {pmos})")
+    held = [name for name in inverter if name in devices]
+    if pmos in devices and len(held) < len(inverter):
+        lacking = [name for name in inverter if name not in devices]
+        raise CircuitError(f"segment {segment}: {pmos} has no inverter ({', '.join(lacking)} missing)")
+    if pmos not in devices and held:
+        raise CircuitError(f"segment {segment}: inverter {', '.join(held)} without {pmos}")
+    kind = SWITCH_KINDS[tuple(model for _, model, _ in parts)]
+    if stated is not None and stated.get(role) != kind:
+        raise CircuitError(f"segment {segment}: switch_kind gives {stated.get(role)!r} for {role}, "
+                           f"the sizing's devices make a {kind} switch")
+    inverters = [(inverter[0], "pmos", (f"{gate}B", gate, "VDD", "VDD")),
+                 (inverter[1], "nmos", (f"{gate}B", gate, "VSS", "VSS"))] if held else []
+    return parts, inverters, kind
+
+
+def stated_kinds(sizing):
+    """The sizing's switch_kind table, or None where the choice has none."""
+    choice = sizing.get("choice", {})
+    stated = choice.get("switch_kind") if isinstance(choice, dict) else None
+    if stated is None:
+        return None
+    if not isinstance(stated, dict):
+        raise CircuitError(f"switch_kind is {stated!r}, not a table of switches")
+    unknown = sorted(set(stated) - set(SWITCHES))
+    if unknown:
+        raise CircuitError(f"switch_kind names {', '.join(unknown)}, not a segment switch")
+    return stated
+
+
+def transistors(devices, stated=None):
+    """Role, model kind and nets of every MOS; the inverters follow the fixed devices."""
+    rows, inverters = [], []
+    for role, kind, nets in TRANSISTORS:
+        if role in SWITCHES:
+            parts, drivers, _ = switch_parts(role, nets, devices, stated)
+            rows += parts
+            inverters += drivers
+        else:
+            rows.append((role, kind, nets))
+    return rows + inverters
+
+
+def switch_kinds(sizing):
+    """Kind of each segment switch: nmos, pmos or tgate."""
+    devices = sizing.get("devices")
+    if not isinstance(devices, dict):
+        raise CircuitError("sizing holds no devices")
+    stated = stated_kinds(sizing)
+    rows = {role: nets for role, _, nets in TRANSISTORS}
+    return {role: switch_parts(role, rows[role], devices, stated)[2] for role in SWITCHES}
+
+
 def instances(sizing):
     """Every device of the preamplifier, named as in the schematic and the layout."""
     devices, resistors, capacitors = (sizing.get(key) for key in ("devices", "resistors", "capacitors"))
     if not all(isinstance(part, dict) for part in (devices, resistors, capacitors)):
         raise CircuitError("sizing holds no devices, resistors or capacitors")
     result = []
-    for role, kind, nets in TRANSISTORS:
+    for role, kind, nets in transistors(devices, stated_kinds(sizing)):
         size = required(devices, role)
+        if size.get("kind", kind) != kind:
+            raise CircuitError(f"{role}: kind {size['kind']!r}, the role takes {kind}")
         width = size["wf"] * size["nf"]
         result.append(Instance(instance_name(role), MODELS[kind], dict(zip("dgsb", nets)),
                                {"w": round(width, 3), "l": size["l"], "ng": size["nf"]}))

@@ -2,12 +2,14 @@
 # conftest.py   shared fixtures of the sylph tests
 # ============================================================================
 
+import json
 import os
 import re
 from pathlib import Path
 
 import pytest
 
+from sylph.circuit import inverter_roles, switch_kinds
 from sylph.pending import pending_rows
 from sylph.spice import SpiceError, bench_folder, run_deck
 
@@ -38,6 +40,39 @@ def root():
 @pytest.fixture
 def cases():
     return CASES
+
+
+# ----------------------------------------------------------------------------
+# Sizing variants with other switch kinds
+# ----------------------------------------------------------------------------
+
+# Fingers of 4 um for parts that the sizing does not hold (the pMOS ones of the hand-made pMOS sizing)
+PART_FINGERS = {"S0": 72, "S1": 24, "S2": 12, "S0P": 86, "S1P": 30, "S2P": 15}
+INVERTER = {"l": 0.13, "wf": 2.0, "nf": 1}
+
+
+def part(name, kind, fingers, finger=4.0):
+    return {"name": name, "kind": kind, "l": 0.13, "wf": finger, "nf": fingers, "w": finger * fingers}
+
+
+def switched(sizing, kinds):
+    """A copy of sizing.json with the named switches of the given kinds (nmos, pmos or tgate)."""
+    data = json.loads(json.dumps(sizing))
+    devices = data["devices"]
+    stated = switch_kinds(data)
+    for role, kind in kinds.items():
+        nmos = devices.pop(role, None) or part(role, "nmos", PART_FINGERS[role])
+        pmos = devices.pop(f"{role}P", None) or part(f"{role}P", "pmos", PART_FINGERS[f"{role}P"])
+        inverter = [devices.pop(name, None) for name in inverter_roles(role)]
+        if kind in ("nmos", "tgate"):
+            devices[role] = nmos
+        if kind in ("pmos", "tgate"):
+            devices[pmos["name"]] = pmos
+            for name, model, held in zip(inverter_roles(role), ("pmos", "nmos"), inverter):
+                devices[name] = held or part(name, model, INVERTER["nf"], INVERTER["wf"])
+        stated[role] = kind
+    data.setdefault("choice", {})["switch_kind"] = stated
+    return data
 
 
 # ----------------------------------------------------------------------------

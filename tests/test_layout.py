@@ -9,8 +9,9 @@ import klayout.db as db
 import pytest
 
 from sylph import layout
-from conftest import ROOT
+from conftest import ROOT, switched
 from sylph.circuit import read, subcircuit
+from sylph.layout import check
 from sylph.layout.cells import cell_key, generate_cells
 from sylph.netlist import Device
 
@@ -41,7 +42,6 @@ def aux_cell_file():
 def test_every_device_placed(built):
     builder, out, _ = built
     assert out.is_file()
-    assert len(cell().devices) == 40
     assert set(builder.placed) == {d.name for d in cell().devices} | {"DM0L", "DM0R", "DRFL", "DRFR"}
 
 
@@ -74,7 +74,7 @@ def test_command_line(built, tmp_path, capsys):
     _, _, cells = built
     out = tmp_path / "again.gds"
     assert layout.main(["--sizing", str(SIZING), "--cells", str(cells), "--no-generate", "--out", str(out)]) == 0
-    assert "44 devices" in capsys.readouterr().out
+    assert f"{len(cell().devices) + 4} devices" in capsys.readouterr().out
     assert out.is_file()
 
 
@@ -211,4 +211,67 @@ def test_odd_finger_count_of_m0_refused(built, tmp_path):
     gate.params["ng"] = 21
     gate.params["w"] = 84e-6
     with pytest.raises(layout.LayoutError, match="21 fingers; an even count"):
+        layout.build(variant, tmp_path / "x.gds", cells, generate=False)
+
+
+# ----------------------------------------------------------------------------
+# Switch kinds
+# ----------------------------------------------------------------------------
+
+MIXED = {"S0": "tgate", "S1": "pmos", "S2": "nmos"}
+
+
+@pytest.fixture(scope="module")
+def mixed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mixed")
+    out = folder / "preamp.gds"
+    builder = layout.build(subcircuit(switched(read(SIZING), MIXED)), out, folder / "cells")
+    return builder, out
+
+
+def row_order(builder):
+    return sorted((name for name in builder.placed if placed_x(builder, name).bottom == 0),
+                  key=lambda name: placed_x(builder, name).left)
+
+
+def test_switch_parts_sit_together_left_of_the_reset_switch(mixed):
+    builder, _ = mixed
+    row = row_order(builder)
+    assert row[:row.index("XSRST") + 1] == ["XS2", "XS1P", "XS0", "XS0P", "XSRST"]
+
+
+def test_inverters_sit_with_the_nor_decode(mixed):
+    builder, _ = mixed
+    row = row_order(builder)
+    assert row[row.index("XM6"): row.index("XNORPB") + 1] == ["XM6", "XINV0N", "XINV0P", "XINV1N", "XINV1P",
+                                                               "XNORPB"]
+    assert "XINV2N" not in builder.placed and "XINV2P" not in builder.placed
+
+
+def test_layout_check_passes_on_every_kind(mixed):
+    _, out = mixed
+    rows = {name: (passed, text) for name, passed, text in check.check(out)}
+    assert all(passed for passed, _ in rows.values()), rows
+    assert rows["segment switches"][1] == "A tgate, B pmos, C nmos, XS0P, XS1P in n-wells with n+ rings on VDD"
+
+
+def test_in_runs_between_ground_tracks_over_the_switches(mixed):
+    builder, _ = mixed
+    middle = builder.channels["middle"]
+    track = middle.tracks["IN"]
+    assert sorted(index for index, guard, net in middle.guards if net == "IN") == [track - 1, track + 1]
+    assert {guard for _, guard, _ in middle.guards} == {"VSS"}
+    assert sum(1 for lane in middle.tracks.values() if lane in (track - 1, track, track + 1)) == 1
+    left, right = middle.span("IN")
+    assert placed_x(builder, "XS2").left < left < placed_x(builder, "XS2").right
+    assert placed_x(builder, "XM0").right - 1000 < right < placed_x(builder, "XM0").right + 1000
+
+
+@pytest.mark.parametrize("role", ["S0", "S1", "S2"])
+def test_segment_without_a_switch_refused(built, tmp_path, role):
+    _, _, cells = built
+    variant = cell()
+    segment = {"S0": "A", "S1": "B", "S2": "C"}[role]
+    variant.devices = [d for d in variant.devices if d.name not in (f"X{role}", f"X{role}P")]
+    with pytest.raises(layout.LayoutError, match=f"segment {segment} has no switch"):
         layout.build(variant, tmp_path / "x.gds", cells, generate=False)

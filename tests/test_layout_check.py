@@ -17,11 +17,21 @@ LOAD = "pmos_w4_l0p5_nf40"
 MIRROR = "pmos_w4_l0p5_nf2"
 UNIT = "rppd_w1_l19p19"
 CAPACITOR = "cmim_w25_l25"
+SWITCH_N = "nmos_w4_l0p13_nf4"
+SWITCH_P = "pmos_w4_l0p13_nf4"
+INVERTER_P = "pmos_w2_l0p13_nf1"
+INVERTER_N = "nmos_w2_l0p13_nf1"
+NMOS_SWITCHES = {"S0": "nmos", "S1": "nmos", "S2": "nmos"}
 
 # Ring hole and width, in nm
-HOLE = db.Box(0, -1000, 73000, 31000)
+HOLE = db.Box(0, -1000, 73000, 41000)
 RING_WIDTH = 500
 GAP_X = 36000
+
+# Switch row above the feedback row: per segment the nMOS part, the pMOS part
+# and the inverter, 24 um apart
+SWITCH_Y = 33000
+SWITCH_PITCH = 24000
 
 
 def extent(cell):
@@ -43,11 +53,20 @@ def unit_names(order):
     return names
 
 
-def placement(order=ORDER):
+def placement(order=ORDER, switches=None):
     places = {"DM0L": (DUMMY, 1500, 0), "XM0": (INPUT, 3420, 0), "DM0R": (DUMMY, 15840, 0),
               "XM5": (LOAD, 20000, 0), "XM6": (MIRROR, 41000, 0), "XC1": (CAPACITOR, 45000, 0)}
     for index, name in enumerate(["DRFL", *unit_names(order), "DRFR"]):
         places[name] = (UNIT, 1000 + 3000 * index, 10000)
+    for role, kind in (switches or NMOS_SWITCHES).items():
+        index = int(role[1])
+        x = 1000 + SWITCH_PITCH * index
+        if kind in ("nmos", "tgate"):
+            places[f"X{role}"] = (SWITCH_N, x, SWITCH_Y)
+        if kind in ("pmos", "tgate"):
+            places[f"X{role}P"] = (SWITCH_P, x + 5000, SWITCH_Y)
+            places[f"XINV{index}P"] = (INVERTER_P, x + 11000, SWITCH_Y)
+            places[f"XINV{index}N"] = (INVERTER_N, x + 14000, SWITCH_Y)
     return places
 
 
@@ -147,8 +166,26 @@ def draw_well(layout, top, well="whole", supply="VDD", gap=False):
         top.shapes(layout.layer(8, 25)).insert(db.Text(supply, db.Trans(25000, hole.bottom - 150)))
 
 
+def draw_switch_well(layout, top, box, well=700, gap=False, supply="VDD", metal=True, cuts=True, outer=None):
+    """NWell past the cell by well nm and an n+ ring 0.3 um wide at 0.3 um round it, labelled on
+    Metal1; outer adds a second ring at 1.5 um with that label."""
+    if well is not None:
+        top.shapes(layout.layer(31, 0)).insert(box.enlarged(well, well))
+    rings = [(box.enlarged(300, 300), supply)] + ([(box.enlarged(1500, 1500), outer)] if outer else [])
+    for hole, name in rings:
+        ring = db.Region(hole.enlarged(300, 300)) - db.Region(hole)
+        slit = db.Region(db.Box(hole.center().x, hole.top - 100, hole.center().x + 5, hole.top + 400))
+        top.shapes(layout.layer(1, 0)).insert(ring - slit if gap and name == supply else ring)
+        top.shapes(layout.layer(8, 0)).insert(ring - slit if metal == "open" and name == supply else ring)
+        if cuts:
+            top.shapes(layout.layer(6, 0)).insert(db.Box(hole.center().x, hole.bottom - 230,
+                                                         hole.center().x + 160, hole.bottom - 70))
+        if name:
+            top.shapes(layout.layer(8, 25)).insert(db.Text(name, db.Trans(hole.center().x, hole.bottom - 150)))
+
+
 def write(path, places=None, reverse=False, gap=None, ground="VSS", level=3,
-          metal=True, cuts=True, inner=False, well="whole", supply="VDD", well_gap=False):
+          metal=True, cuts=True, inner=False, well="whole", supply="VDD", well_gap=False, switch_wells=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("preamp")
@@ -158,6 +195,9 @@ def write(path, places=None, reverse=False, gap=None, ground="VSS", level=3,
         instance = top.insert(db.CellInstArray(device_cell(layout, cell).cell_index(), db.Trans(x, y)))
         if name is not None:
             instance.set_property(1, name)
+        if name is not None and re.fullmatch(r"XS\dP", name):
+            width, height = extent(cell)
+            draw_switch_well(layout, top, db.Box(x, y, x + width, y + height), **(switch_wells or {}).get(name, {}))
     draw_ring(layout, top, gap, metal, cuts, inner)
     draw_ground(layout, top, ground, level)
     draw_well(layout, top, well, supply, well_gap)
@@ -185,11 +225,12 @@ def good(tmp_path):
 def test_good_layout_passes(good):
     rows = rows_of(good)
     assert all(passed for passed, _ in rows.values())
-    assert rows["devices"][1] == "18 named instances in preamp"
+    assert rows["devices"][1] == "21 named instances in preamp"
     assert rows["dummies of M0"][1] == "DM0L 0.42 um left, DM0R 0.42 um right, nmos_w4_l0p13_nf1"
     assert rows["feedback row"][1] == "D C B C A C B C B C C D, rppd_w1_l19p19"
-    assert rows["guard ring"][1] == "closed, 74.0 x 33.0 um, on VSS, encloses 18 devices, 15 contacts"
+    assert rows["guard ring"][1] == "closed, 74.0 x 43.0 um, on VSS, encloses 21 devices, 15 contacts"
     assert rows["n-well of M5 and M6"][1] == "XM5, XM6 in one n-well, n+ ring 24.2 x 7.2 um, on VDD"
+    assert rows["segment switches"][1] == "A nmos, B nmos, C nmos"
 
 
 def test_good_layout_exits_zero(good, capsys):
@@ -231,7 +272,7 @@ def test_unnamed_instance_fails(tmp_path):
 
 
 def test_unnamed_instance_counts_for_the_ring(tmp_path):
-    places = {**placement(), None: (DUMMY, 42500, 30000)}
+    places = {**placement(), None: (DUMMY, 42500, 40000)}
     found = failures(write(tmp_path / "preamp.gds", places))
     assert found["guard ring"] == "ring leaves unnamed nmos_w4_l0p13_nf1 outside"
 
@@ -440,7 +481,7 @@ def test_ring_without_contacts_fails(tmp_path, cuts, message):
 @pytest.mark.parametrize("inner", ["first", "last"])
 def test_smaller_ring_inside_does_not_hide_the_block_ring(tmp_path, inner):
     rows = rows_of(write(tmp_path / "preamp.gds", inner=inner))
-    assert rows["guard ring"] == (True, "closed, 74.0 x 33.0 um, on VSS, encloses 18 devices, 15 contacts")
+    assert rows["guard ring"] == (True, "closed, 74.0 x 43.0 um, on VSS, encloses 21 devices, 15 contacts")
 
 
 # ----------------------------------------------------------------------------
@@ -521,3 +562,94 @@ def test_well_ring_not_on_vdd_fails(tmp_path, supply, text):
 def test_no_nwell_fails(tmp_path):
     found = failures(write(tmp_path / "preamp.gds", well=None))
     assert found == {"n-well of M5 and M6": "no NWell (31/0) in the layout"}
+
+
+# ----------------------------------------------------------------------------
+# Segment switches
+# ----------------------------------------------------------------------------
+
+PMOS_SWITCHES = {"S0": "pmos", "S1": "pmos", "S2": "pmos"}
+MIXED = {"S0": "tgate", "S1": "pmos", "S2": "nmos"}
+
+
+@pytest.mark.parametrize("switches, text", [
+    (PMOS_SWITCHES, "A pmos, B pmos, C pmos, XS0P, XS1P, XS2P in n-wells with n+ rings on VDD"),
+    (MIXED, "A tgate, B pmos, C nmos, XS0P, XS1P in n-wells with n+ rings on VDD"),
+    ({"S0": "tgate", "S1": "tgate", "S2": "tgate"},
+     "A tgate, B tgate, C tgate, XS0P, XS1P, XS2P in n-wells with n+ rings on VDD"),
+])
+def test_every_switch_kind_passes(tmp_path, switches, text):
+    rows = rows_of(write(tmp_path / "preamp.gds", placement(switches=switches)))
+    assert all(passed for passed, _ in rows.values()), rows
+    assert rows["segment switches"][1] == text
+
+
+@pytest.mark.parametrize("switches, removed, message", [
+    (NMOS_SWITCHES, ("XS1",), "segment B has no switch (XS1 or XS1P)"),
+    (PMOS_SWITCHES, ("XS2P", "XINV2P", "XINV2N"), "segment C has no switch (XS2 or XS2P)"),
+    (MIXED, ("XINV1N",), "XS1P has no inverter (XINV1N missing)"),
+    (MIXED, ("XINV0P",), "XS0P has no inverter (XINV0P missing)"),
+    (PMOS_SWITCHES, ("XINV2P", "XINV2N"), "XS2P has no inverter (XINV2P, XINV2N missing)"),
+    (MIXED, ("XS0P",), "XINV0P, XINV0N without XS0P"),
+])
+def test_missing_switch_part_fails(tmp_path, switches, removed, message):
+    places = placement(switches=switches)
+    for name in removed:
+        del places[name]
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"segment switches": message}
+
+
+@pytest.mark.parametrize("name, cell, message", [
+    ("XS0", SWITCH_P, "XS0 cell pmos_w4_l0p13_nf4 is not an nMOS cell"),
+    ("XS0P", SWITCH_N, "XS0P cell nmos_w4_l0p13_nf4 is not a pMOS cell"),
+    ("XINV0P", INVERTER_N, "XINV0P cell nmos_w2_l0p13_nf1 is not a pMOS cell"),
+    ("XINV0N", INVERTER_P, "XINV0N cell pmos_w2_l0p13_nf1 is not an nMOS cell"),
+    ("XS2", UNIT, "XS2 cell rppd_w1_l19p19 is not an nMOS cell"),
+])
+def test_switch_part_of_the_wrong_kind_fails(tmp_path, name, cell, message):
+    places = placement(switches=MIXED)
+    _, x, y = places[name]
+    # The tall resistor cell goes to the ring's upper right corner
+    places[name] = (cell, x, y) if cell != UNIT else (cell, HOLE.right - 2000, HOLE.top - 20000)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"segment switches": message}
+
+
+# The ring's outer edge lies 600 nm past the cell, whose p+ frame reaches its edge
+@pytest.mark.parametrize("flaw, message", [
+    ({"well": 600}, None),
+    ({"well": 595}, "the n+ ring of XS1P leaves the n-well"),
+    ({"well": -5}, "XS1P p+ Activ outside an n-well; the n+ ring of XS1P leaves the n-well"),
+    ({"well": None}, "XS1P p+ Activ outside an n-well; the n+ ring of XS1P leaves the n-well"),
+    ({"gap": True}, "no closed n+ ring round XS1P"),
+    ({"metal": "open"}, "Metal1 on the n+ ring of XS1P is not closed"),
+    ({"cuts": False}, "no Cont on the n+ ring of XS1P"),
+    ({"supply": "VSS"}, "n+ ring of XS1P carries VSS, not VDD alone"),
+    ({"supply": None}, "n+ ring of XS1P carries no label, not VDD alone"),
+])
+def test_pmos_switch_well_and_ring(tmp_path, flaw, message):
+    found = failures(write(tmp_path / "preamp.gds", placement(switches=MIXED), switch_wells={"XS1P": flaw}))
+    assert found == ({} if message is None else {"segment switches": message})
+
+
+@pytest.mark.parametrize("inner, outer, message", [
+    ("VDD", "VSS", None),
+    ("VSS", "VDD", "n+ ring of XS0P carries VSS, not VDD alone"),
+])
+def test_smallest_ring_round_a_pmos_switch_is_judged(tmp_path, inner, outer, message):
+    flaw = {"well": 2200, "supply": inner, "outer": outer}
+    found = failures(write(tmp_path / "preamp.gds", placement(switches=PMOS_SWITCHES), switch_wells={"XS0P": flaw}))
+    assert found == ({} if message is None else {"segment switches": message})
+
+
+def test_pmos_switch_without_p_diffusion_fails(tmp_path):
+    places = placement(switches=PMOS_SWITCHES)
+    _, x, y = places["XS2P"]
+    places["XS2P"] = ("pmos_w4_l0p13_nf5", x, y)
+    path = write(tmp_path / "preamp.gds", places)
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell("pmos_w4_l0p13_nf5").shapes(layout.find_layer(14, 0)).clear()
+    layout.write(str(path))
+    assert failures(path) == {"segment switches": "XS2P has no p+ Activ"}

@@ -61,6 +61,24 @@ def plan_roles(path):
     return roles
 
 
+def missing_roles(names, roles):
+    return [role for role, patterns in roles.items()
+            if not all(any(fnmatch.filter(names, choice) for choice in pattern.split("|")) for pattern in patterns)]
+
+
+@pytest.mark.parametrize("names, missing", [
+    (["XS0", "XS1", "XRFA1"], []),
+    (["XS0P", "XS1", "XRFA1"], []),
+    (["XS0", "XS0P", "XS1P", "XRFA1"], []),
+    (["XS0", "XS1Q", "XRFA1"], ["S1"]),
+    (["XS0P", "XS1P"], ["Ra"]),
+    ([], ["S0", "S1", "Ra"]),
+])
+def test_plan_roles_with_alternatives(names, missing):
+    roles = {"S0": ["XS0|XS0P"], "S1": ["XS1|XS1P"], "Ra": ["XRFA*"]}
+    assert missing_roles(names, roles) == missing
+
+
 def test_preamp_ports(root):
     cell = read_subcircuit(root / "build" / "netlist" / "preamp.spice", "preamp")
     assert cell.ports == ["IN", "OUT", "FB", "G0", "G1", "G2", "VDD", "VSS"]
@@ -71,7 +89,6 @@ def test_plan_devices(root, cases):
     names = [d.name for d in cell.devices]
     roles = plan_roles(cases / "plan_devices.txt")
     assert len(roles) == 19
-    missing = [role for role, patterns in roles.items()
-               if not all(fnmatch.filter(names, pattern) for pattern in patterns)]
+    missing = missing_roles(names, roles)
     failures = [f"{len(missing)} of {len(roles)} device roles of the plan missing ({', '.join(missing)})"] if missing else []
     expect_met("decode", failures)

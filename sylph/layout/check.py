@@ -1,5 +1,5 @@
 # ============================================================================
-# check.py   dummies, feedback row, rings and n-well in the GDS
+# check.py   dummies, feedback row, rings, n-wells and switches in the GDS
 # ============================================================================
 
 import argparse
@@ -38,6 +38,11 @@ LEFT_DUMMY = "DM0L"
 RIGHT_DUMMY = "DM0R"
 DUMMY_GAP_UM = 1.0
 DUMMY_OVERLAP_UM = 1.0
+
+# Segment switches: nMOS part, pMOS part and the inverter on the pMOS part's gate
+SWITCHES = {segment: (f"XS{index}", f"XS{index}P", f"XINV{index}P", f"XINV{index}N")
+            for index, segment in enumerate("ABC")}
+SWITCH_KINDS = {(0,): "nmos", (1,): "pmos", (0, 1): "tgate"}
 
 LEFT_FEEDBACK = "DRFL"
 RIGHT_FEEDBACK = "DRFR"
@@ -413,6 +418,84 @@ def check_well(layout, top, placed):
 
 
 # ----------------------------------------------------------------------------
+# Segment switches
+# ----------------------------------------------------------------------------
+
+def check_switches(layout, top, placed):
+    """Each segment's switch parts of the right kinds, the inverter with every pMOS part,
+    and every pMOS part in an n-well inside a closed n+ ring on VDD."""
+    named = {device.name: device for device in placed if device.name}
+    found, reasons, wells = [], [], []
+    for segment, names in SWITCHES.items():
+        nmos, pmos, inverter_p, inverter_n = names
+        parts = tuple(index for index, name in enumerate((nmos, pmos)) if name in named)
+        if not parts:
+            reasons.append(f"segment {segment} has no switch ({nmos} or {pmos})")
+            continue
+        for name, kind in zip(names, ("nmos", "pmos", "pmos", "nmos")):
+            match = MOS_CELL.match(named[name].cell) if name in named else None
+            if name in named and (match is None or match["kind"] != kind):
+                article = "an nMOS" if kind == "nmos" else "a pMOS"
+                reasons.append(f"{name} cell {named[name].cell} is not {article} cell")
+        inverter = [name for name in (inverter_p, inverter_n) if name in named]
+        if pmos in named and len(inverter) < 2:
+            lacking = [name for name in (inverter_p, inverter_n) if name not in named]
+            reasons.append(f"{pmos} has no inverter ({', '.join(lacking)} missing)")
+        if pmos not in named and inverter:
+            reasons.append(f"{', '.join(inverter)} without {pmos}")
+        found.append(f"{segment} {SWITCH_KINDS[parts]}")
+        if pmos in named:
+            wells.append(named[pmos])
+    if wells:
+        held, failed = check_switch_wells(layout, top, wells)
+        reasons += failed
+        if held:
+            found.append(f"{', '.join(held)} in n-wells with n+ rings on {SUPPLY}")
+    return ", ".join(found), reasons
+
+
+def check_switch_wells(layout, top, members):
+    """Each pMOS part's p+ Activ in an n-well, inside the smallest closed n+ ring round it, on VDD alone."""
+    flat = {spec: shapes(layout, top, spec, flat=True) or db.Region() for spec in (ACTIV, PSD, NWELL, METAL1, CONT)}
+    n_plus = flat[ACTIV] - flat[PSD]
+    n_plus.min_coherence = True
+    n_plus = n_plus.merged()
+    held, reasons = [], []
+    for device in members:
+        diffusion = flat[ACTIV] & flat[PSD] & db.Region(device.box)
+        if diffusion.is_empty():
+            reasons.append(f"{device.name} has no p+ Activ")
+            continue
+        failed = len(reasons)
+        if not (diffusion - flat[NWELL]).is_empty():
+            reasons.append(f"{device.name} p+ Activ outside an n-well")
+        rings = [polygon for polygon in n_plus.each() for index in range(polygon.holes())
+                 if (diffusion - hole_region(polygon, index)).is_empty()]
+        if not rings:
+            reasons.append(f"no closed n+ ring round {device.name}")
+            continue
+        ring = db.Region(min(rings, key=lambda item: item.area()))
+        if not (ring - flat[NWELL]).is_empty():
+            reasons.append(f"the n+ ring of {device.name} leaves the n-well")
+        # The generator's Metal1 runs along the ring narrower than its Activ, so
+        # it must be closed round the device rather than cover the ring.
+        strap = flat[METAL1] & ring
+        strap.min_coherence = True
+        if not any((diffusion - hole_region(polygon, index)).is_empty()
+                   for polygon in strap.merged().each() for index in range(polygon.holes())):
+            reasons.append(f"Metal1 on the n+ ring of {device.name} is not closed")
+        if flat[CONT].inside(ring).is_empty():
+            reasons.append(f"no Cont on the n+ ring of {device.name}")
+        names = labels(layout, top, trace(layout, top, ring))
+        if names != {SUPPLY}:
+            reasons.append(f"n+ ring of {device.name} carries {', '.join(sorted(names)) or 'no label'}, "
+                           f"not {SUPPLY} alone")
+        if len(reasons) == failed:
+            held.append(device.name)
+    return held, reasons
+
+
+# ----------------------------------------------------------------------------
 # Check and report
 # ----------------------------------------------------------------------------
 
@@ -429,6 +512,7 @@ def check(path, cell="preamp", order=ORDER):
         ("feedback row", check_feedback(placed, order, layout.dbu)),
         ("guard ring", check_ring(layout, top, placed)),
         ("n-well of M5 and M6", check_well(layout, top, placed)),
+        ("segment switches", check_switches(layout, top, placed)),
     ]
     return [(name, not reasons, "; ".join(reasons) if reasons else found) for name, (found, reasons) in results]
 

@@ -4,7 +4,7 @@
 
 import copy
 
-from sylph.circuit import SEGMENTS, instance_name
+from sylph.circuit import SEGMENTS, SWITCHES, instance_name, inverter_roles
 from sylph.layout.rules import LayoutError
 
 # ----------------------------------------------------------------------------
@@ -16,9 +16,17 @@ from sylph.layout.rules import LayoutError
 # on M0's other side: M5's current drops X along its track towards M0, and
 # the replica sets X at M1's source, so M1 there keeps the drop off M0's VDS.
 # M8, the replica of M0 in the bias of X, sits between M1 and M0's dummy.
-TRANSISTOR_ROW = ("S2", "S1", "S0", "S_rst", "M7", "M1", "M8", "DM0L", "M0", "DM0R", "M5", "M6",
+# A switch's pMOS part sits beside its nMOS part, and the inverters of the
+# code lines sit with the NOR decode, which takes the same lines.
+TRANSISTOR_ROW = ("S2", "S2P", "S1", "S1P", "S0", "S0P", "S_rst", "M7", "M1", "M8", "DM0L", "M0", "DM0R",
+                  "M5", "M6", "INV0N", "INV0P", "INV1N", "INV1P", "INV2N", "INV2P",
                   "NOR_PB", "NOR_REF", "NOR_INVN", "NOR_INVP", "NOR_N0", "NOR_N1", "NOR_N2",
                   "NOR_P0", "NOR_P1", "NOR_P2")
+
+# Parts that the switch kinds leave out: the nMOS or pMOS part of a switch and
+# the inverter of a switch without a pMOS part
+OPTIONAL = tuple(SWITCHES) + tuple(f"{role}P" for role in SWITCHES) + tuple(
+    name for role in SWITCHES for name in inverter_roles(role))
 
 # The resistor row: the feedback units between their two dummy units, then
 # the bias resistors and the capacitors.
@@ -127,7 +135,13 @@ def rows(subcircuit):
             return extra[role]
         return subcircuit.device(instance_name(role))
 
-    transistors = [device(role) for role in TRANSISTOR_ROW]
+    names = {d.name for d in subcircuit.devices}
+    for role, (segment, _) in SWITCHES.items():
+        if not names & {instance_name(role), instance_name(f"{role}P")}:
+            raise LayoutError(f"segment {segment} has no switch ({instance_name(role)} or "
+                              f"{instance_name(role + 'P')})")
+    transistors = [device(role) for role in TRANSISTOR_ROW
+                   if role not in OPTIONAL or instance_name(role) in names]
     resistors = []
     for role in RESISTOR_ROW:
         if role == "FEEDBACK":

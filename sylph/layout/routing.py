@@ -366,6 +366,7 @@ class Builder:
         for net in (self.ground, self.supply):
             top.feeds[net] = feed_ground if net == self.ground else feed_supply
         top.assign(last=(self.ground, self.supply))
+        self.channels = {channel.name: channel for channel in (mid, top)}
         top.base = row_r_top
         mid.draw(self.canvas)
         top.draw(self.canvas)
