@@ -116,3 +116,32 @@ X to OUT coupling      59.17         79.37
 
 IN keeps its capacitance: the switches are 1.75 times wider, and their 4 um fingers carry fewer strips for the same width. X and OUT gain 20 and 25 fF, most of it as coupling between them inside M1, which is now 108 um wide (44 um before). The block is 226.55 by 71.17 um (``make layout`` on commit 419b95c), and its area is 16122 um2 in the CI run of that commit.
 
+
+8 Segment switch kinds
+======================
+
+Each segment switch (S0 for segment A, S1 for B, S2 for C) is an nMOS, a pMOS or a transmission gate. The kind follows from the parts that ``sizing.json`` holds, and the choice's ``switch_kind`` table, where present, must name the same kind for every switch. The parts of each kind are listed below, for switch k on code line Gk.
+
+==========  ===============================  =========================  ==========
+kind        devices                          gates                      bulks
+==========  ===============================  =========================  ==========
+nmos        Sk                               Gk                         VSS
+pmos        SkP, INVkP, INVkN                GkB                        VDD
+tgate       Sk, SkP, INVkP, INVkN            Gk (Sk), GkB (SkP)         VSS, VDD
+==========  ===============================  =========================  ==========
+
+Every part has its drain on the segment end (NA, NB or NC) and its source on IN. GkB is the output of a minimum-size inverter inside the block (INVkP from VDD, INVkN to VSS, 2 by 0.13 um, like the NOR devices), so at code 000 GkB sits at VDD and the pMOS part is off. ``sylph.circuit`` refuses a segment with no part, a pMOS part without both inverter devices, an inverter without its pMOS part, a ``switch_kind`` that differs from the parts and a device whose ``kind`` differs from its role, and names the segment or device in the message.
+
+The pMOS part sits right of its nMOS part, in the place of the nMOS switch, so IN still runs in its own lane between VSS guards from the leftmost switch to M0. Each pMOS part keeps the generator's n-well and n+ ring, which its bulk drop joins to the supply bus, as the NOR's pMOS devices do. The inverters sit between M6 and the NOR decode, which takes the same code lines. The layout check prints a row for the switches. It confirms that each segment has a part, that every part and inverter device is a MOS cell of its kind, that a pMOS part comes with both inverter devices, and that every pMOS part's p+ Activ lies in an n-well inside a closed n+ ring with contacts and a closed Metal1 strap, on the net labelled VDD alone.
+
+The three layouts below were built on commit 8796f16 with ``make layout`` and ``make layout-check``, both passing, and ``signoff run signoff/preamp.toml --only drc,lvs,pex``, with drc, lvs and pex passing for each. The nMOS sizing is that of ``make size``. The pMOS sizing is a hand-made ``sizing.json`` with pMOS switches of 86, 30 and 15 fingers of 4 um and that sizing otherwise. The mixed one adds S0's nMOS part to it and makes S2 an nMOS of 12 fingers.
+
+=============================================  ================  ===========
+switches (fingers of 4 um)                     block (um)        area (um2)
+=============================================  ================  ===========
+nMOS 72, 24, 12                                226.55 x 71.17    16122
+pMOS 86, 30, 15                                267.38 x 73.09    19541
+S0 tgate (72 and 86), S1 pMOS 30, S2 nMOS 12   296.65 x 72.45    21491
+=============================================  ================  ===========
+
+The block grows by the wider pMOS switches (131 fingers against 108) and by the six inverter cells in the transistor row. ``python -m sylph.layout.parasitics`` on the extracted netlists of the nMOS and pMOS runs gives 341.6 and 388.4 fF of wiring on IN, most of it coupling to NA inside S0 (172.6 and 196.7 fF), while X (178.0 fF) and the IN to X and IN to OUT couplings (3.67 and 0.28 to 0.29 fF) stay as they were. The device capacitance of the switches is not in these figures.
