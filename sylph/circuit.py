@@ -73,7 +73,8 @@ SEGMENTS = {"A": "NA", "B": "NB", "C": "NC"}
 
 # Segment switches: segment and code line of each. The nMOS part keeps its
 # role's name; the pMOS part adds P and takes its gate from an inverter of the
-# code line, so that code 000 leaves it off.
+# code line, so that code 000 leaves it off. In a transmission gate the nMOS
+# part's gate follows a second inverter (BUF) of the first.
 SWITCHES = {"S0": ("A", "G0"), "S1": ("B", "G1"), "S2": ("C", "G2")}
 SWITCH_KINDS = {("nmos",): "nmos", ("pmos",): "pmos", ("nmos", "pmos"): "tgate"}
 
@@ -94,6 +95,10 @@ def segment_nets(units, end):
 
 def inverter_roles(role):
     return f"INV{role[1:]}P", f"INV{role[1:]}N"
+
+
+def buffer_roles(role):
+    return f"BUF{role[1:]}P", f"BUF{role[1:]}N"
 
 
 def switch_parts(role, nets, devices, stated):
@@ -124,6 +129,21 @@ def switch_parts(role, nets, devices, stated):
                            f"the sizing's devices make a {kind} switch")
     inverters = [(inverter[0], "pmos", (f"{gate}B", gate, "VDD", "VDD")),
                  (inverter[1], "nmos", (f"{gate}B", gate, "VSS", "VSS"))] if held else []
+
+    # Beside a pMOS part the nMOS gate takes a second inverter, so that no
+    # switch gate sits on a code line
+    buffer = buffer_roles(role)
+    buffered = [name for name in buffer if name in devices]
+    if kind == "tgate":
+        if len(buffered) < len(buffer):
+            lacking = [name for name in buffer if name not in devices]
+            raise CircuitError(f"segment {segment}: {role} beside {pmos} has no second inverter "
+                               f"({', '.join(lacking)} missing)")
+        parts[0] = (role, "nmos", (drain, f"{gate}BB", source, "VSS"))
+        inverters += [(buffer[0], "pmos", (f"{gate}BB", f"{gate}B", "VDD", "VDD")),
+                      (buffer[1], "nmos", (f"{gate}BB", f"{gate}B", "VSS", "VSS"))]
+    elif buffered:
+        raise CircuitError(f"segment {segment}: second inverter {', '.join(buffered)} without a transmission gate")
     return parts, inverters, kind
 
 

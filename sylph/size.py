@@ -438,7 +438,7 @@ def choose_switch(needs):
 
 
 def switch_kind(switch):
-    return {(True, False): "nmos", (False, True): "pmos", (True, True): "tg"}[
+    return {(True, False): "nmos", (False, True): "pmos", (True, True): "tgate"}[
         (switch[NMOS] > 0, switch[PMOS] > 0)]
 
 

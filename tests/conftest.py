@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from sylph.circuit import inverter_roles, switch_kinds
+from sylph.circuit import buffer_roles, inverter_roles, switch_kinds
 from sylph.pending import pending_rows
 from sylph.spice import SpiceError, bench_folder, run_deck
 
@@ -64,11 +64,15 @@ def switched(sizing, kinds):
         nmos = devices.pop(role, None) or part(role, "nmos", PART_FINGERS[role])
         pmos = devices.pop(f"{role}P", None) or part(f"{role}P", "pmos", PART_FINGERS[f"{role}P"])
         inverter = [devices.pop(name, None) for name in inverter_roles(role)]
+        buffer = [devices.pop(name, None) for name in buffer_roles(role)]
         if kind in ("nmos", "tgate"):
             devices[role] = nmos
         if kind in ("pmos", "tgate"):
             devices[pmos["name"]] = pmos
             for name, model, held in zip(inverter_roles(role), ("pmos", "nmos"), inverter):
+                devices[name] = held or part(name, model, INVERTER["nf"], INVERTER["wf"])
+        if kind == "tgate":
+            for name, model, held in zip(buffer_roles(role), ("pmos", "nmos"), buffer):
                 devices[name] = held or part(name, model, INVERTER["nf"], INVERTER["wf"])
         stated[role] = kind
     data.setdefault("choice", {})["switch_kind"] = stated

@@ -67,6 +67,9 @@ def placement(order=ORDER, switches=None):
             places[f"X{role}P"] = (SWITCH_P, x + 5000, SWITCH_Y)
             places[f"XINV{index}P"] = (INVERTER_P, x + 11000, SWITCH_Y)
             places[f"XINV{index}N"] = (INVERTER_N, x + 14000, SWITCH_Y)
+        if kind == "tgate":
+            places[f"XBUF{index}P"] = (INVERTER_P, x + 17000, SWITCH_Y)
+            places[f"XBUF{index}N"] = (INVERTER_N, x + 20000, SWITCH_Y)
     return places
 
 
@@ -590,7 +593,8 @@ def test_every_switch_kind_passes(tmp_path, switches, text):
     (MIXED, ("XINV1N",), "XS1P has no inverter (XINV1N missing)"),
     (MIXED, ("XINV0P",), "XS0P has no inverter (XINV0P missing)"),
     (PMOS_SWITCHES, ("XINV2P", "XINV2N"), "XS2P has no inverter (XINV2P, XINV2N missing)"),
-    (MIXED, ("XS0P",), "XINV0P, XINV0N without XS0P"),
+    (MIXED, ("XS0P",), "XINV0P, XINV0N without XS0P; XBUF0P, XBUF0N without a transmission gate"),
+    (MIXED, ("XBUF0N",), "XS0 beside XS0P has no second inverter"),
 ])
 def test_missing_switch_part_fails(tmp_path, switches, removed, message):
     places = placement(switches=switches)
@@ -605,6 +609,7 @@ def test_missing_switch_part_fails(tmp_path, switches, removed, message):
     ("XS0P", SWITCH_N, "XS0P cell nmos_w4_l0p13_nf4 is not a pMOS cell"),
     ("XINV0P", INVERTER_N, "XINV0P cell nmos_w2_l0p13_nf1 is not a pMOS cell"),
     ("XINV0N", INVERTER_P, "XINV0N cell pmos_w2_l0p13_nf1 is not an nMOS cell"),
+    ("XBUF0P", INVERTER_N, "XBUF0P cell nmos_w2_l0p13_nf1 is not a pMOS cell"),
     ("XS2", UNIT, "XS2 cell rppd_w1_l19p19 is not an nMOS cell"),
 ])
 def test_switch_part_of_the_wrong_kind_fails(tmp_path, name, cell, message):

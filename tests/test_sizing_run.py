@@ -157,7 +157,7 @@ def test_sizing_file_names_the_tables_and_every_prediction(sized):
         assert field in tt
     assert sum(tt["noise_share"].values()) == pytest.approx(1.0)
     parts = {"nmos": ("{}",), "pmos": ("{}P", "INV{}P", "INV{}N"),
-             "tg": ("{}", "{}P", "INV{}P", "INV{}N", "BUF{}P", "BUF{}N")}
+             "tgate": ("{}", "{}P", "INV{}P", "INV{}N", "BUF{}P", "BUF{}N")}
     switches = {pattern.format(name if pattern.startswith("{") else index)
                 for index, name in enumerate(("S0", "S1", "S2"))
                 for pattern in parts[data["choice"]["switch_kind"][name]]}

@@ -130,3 +130,22 @@ def test_transmission_gate_adds_both_parts_and_off_is_open():
 def test_switch_node_outside_the_table_is_a_model_error():
     with pytest.raises(ModelError, match="outside the switch table"):
         switch(Devices(TT), [(PMOS, {"wf": 4.0, "nf": 1})], -0.2, True)
+
+
+def test_switch_capacitance_equals_an_ac_run(tmp_path):
+    # A transmission gate of the sized shape, on and with both ends on the node:
+    # the capacitance that the model puts on IN against imag(I)/(2 pi f) of ngspice
+    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
+    (tmp_path / "cap.sp").write_text(
+        "* switch capacitance\n.lib cornerMOSlv.lib mos_tt\n.temp 27\nvdd vdd 0 1.2\nvs s 0 dc 0.6 ac 1\n"
+        f"xn s vdd s 0 {NMOS} w=28u l=0.13u ng=7\nxp s 0 s vdd {PMOS} w=336u l=0.13u ng=84\n"
+        ".control\nac lin 1 1e7 1e7\nlet c = -imag(i(vs))/(2*pi*1e7)\nprint c\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT), timeout=120)
+    line = next((line for line in run.stdout.splitlines() if line.startswith("c = ")), None)
+    assert line is not None, run.stdout[-2000:] + run.stderr[-2000:]
+    measured = float(line.split("=")[1])
+    state = switch(Devices(TT), [(NMOS, {"wf": 4.0, "nf": 7}), (PMOS, {"wf": 4.0, "nf": 84})], 0.6, True)
+    predicted = sum(state[item] for item in ("cgs", "cgd", "cjs", "cjd"))
+    assert predicted == pytest.approx(measured, rel=0.10, abs=0)
+    assert predicted / 2 != pytest.approx(measured, rel=0.10, abs=0)

@@ -421,6 +421,10 @@ def check_well(layout, top, placed):
 # Segment switches
 # ----------------------------------------------------------------------------
 
+def segment_index(nmos):
+    return nmos[len("XS"):]
+
+
 def check_switches(layout, top, placed):
     """Each segment's switch parts of the right kinds, the inverter with every pMOS part,
     and every pMOS part in an n-well inside a closed n+ ring on VDD."""
@@ -443,6 +447,17 @@ def check_switches(layout, top, placed):
             reasons.append(f"{pmos} has no inverter ({', '.join(lacking)} missing)")
         if pmos not in named and inverter:
             reasons.append(f"{', '.join(inverter)} without {pmos}")
+        index = segment_index(nmos)
+        buffer = [name for name in (f"XBUF{index}P", f"XBUF{index}N") if name in named]
+        for name, kind in zip((f"XBUF{index}P", f"XBUF{index}N"), ("pmos", "nmos")):
+            match = MOS_CELL.match(named[name].cell) if name in named else None
+            if name in named and (match is None or match["kind"] != kind):
+                article = "an nMOS" if kind == "nmos" else "a pMOS"
+                reasons.append(f"{name} cell {named[name].cell} is not {article} cell")
+        if parts == (0, 1) and len(buffer) < 2:
+            reasons.append(f"{nmos} beside {pmos} has no second inverter")
+        if parts != (0, 1) and buffer:
+            reasons.append(f"{', '.join(buffer)} without a transmission gate")
         found.append(f"{segment} {SWITCH_KINDS[parts]}")
         if pmos in named:
             wells.append(named[pmos])

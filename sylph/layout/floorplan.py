@@ -4,7 +4,7 @@
 
 import copy
 
-from sylph.circuit import SEGMENTS, SWITCHES, instance_name, inverter_roles
+from sylph.circuit import SEGMENTS, SWITCHES, buffer_roles, instance_name, inverter_roles
 from sylph.layout.rules import LayoutError
 
 # ----------------------------------------------------------------------------
@@ -19,14 +19,16 @@ from sylph.layout.rules import LayoutError
 # A switch's pMOS part sits beside its nMOS part, and the inverters of the
 # code lines sit with the NOR decode, which takes the same lines.
 TRANSISTOR_ROW = ("S2", "S2P", "S1", "S1P", "S0", "S0P", "S_rst", "M7", "M1", "M8", "DM0L", "M0", "DM0R",
-                  "M5", "M6", "INV0N", "INV0P", "INV1N", "INV1P", "INV2N", "INV2P",
+                  "M5", "M6", "INV0N", "INV0P", "BUF0N", "BUF0P", "INV1N", "INV1P", "BUF1N", "BUF1P",
+                  "INV2N", "INV2P", "BUF2N", "BUF2P",
                   "NOR_PB", "NOR_REF", "NOR_INVN", "NOR_INVP", "NOR_N0", "NOR_N1", "NOR_N2",
                   "NOR_P0", "NOR_P1", "NOR_P2")
 
-# Parts that the switch kinds leave out: the nMOS or pMOS part of a switch and
-# the inverter of a switch without a pMOS part
+# Parts that the switch kinds leave out: the nMOS or pMOS part of a switch, the
+# inverter of a switch without a pMOS part and the second inverter of a switch
+# that is no transmission gate
 OPTIONAL = tuple(SWITCHES) + tuple(f"{role}P" for role in SWITCHES) + tuple(
-    name for role in SWITCHES for name in inverter_roles(role))
+    name for role in SWITCHES for name in inverter_roles(role) + buffer_roles(role))
 
 # The resistor row: the feedback units between their two dummy units, then
 # the bias resistors and the capacitors.
