@@ -159,8 +159,8 @@ The first sized design predicted 971 uA through M5 at tt where a netlist of it g
      - tests/test_body.py: every device, corner and length.
    * - 18
      - At the slow, cold, 1.14 V crossing the nMOS switches have their source on IN at 0.65 V and their gate at 1.14 V. With the body effect S0 (166 um) has 7.2 to 11.5 kOhm where the plan asks for 100 Ohm, the feedback falls apart and the predicted bandwidth is 128.8 MHz at rppd bcs, below the 150 MHz row. S_rst misses its rule there too. No width mends it, because the switches are in weak inversion.
-     - The share is not fixed: a transmission gate or a switch drive above VDD is the remedy, and it is not built. The bandwidth is kept instead: the sizing widens the switches until the predicted bandwidth meets 180 MHz at every point (1.75 times in the chosen design). In the kit's tables a pMOS of the same size with its source on IN has 10.8 kOhm per 4 um finger at mos_ss, -40 C, 1.14 V, where the nMOS has 254 kOhm, so a transmission gate would mend the share.
-     - The listed miss ``sylph:miss:sizing_crossings`` with the figures of ``make size``. ``make crossings`` measures the bandwidth at the slow, cold crossings on the extracted layout (``doc/extraction.rst``, section 2).
+     - Mended by the review of section 6. The segment switches are transmission gates whose nMOS and pMOS parts are sized apart to meet the share at every point, with Ron read at VDS 0 (finding 30). Until then the sizing widened the nMOS switches 1.75 times to keep the predicted bandwidth. S_rst stays an nMOS switch and still misses its rule at the slow, cold, 1.14 V crossings (code 000 only).
+     - ``make size`` (the share at every point) and ``make check-op`` at every point. S_rst's misses stand in the listed miss ``sylph:miss:sizing_crossings`` with the figures of ``make size``.
 
 
 5 Review of the replica bias of X
