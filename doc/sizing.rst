@@ -81,6 +81,8 @@ A device whose source sits above its bulk (M1 and M7 above VSS, M5 and M6 below 
 
 The small-signal model has the nodes IN, X and OUT. C_det, Cgs0, the switch capacitances and half of each feedback segment's self-capacitance are at IN, and Cgd0 bridges IN and X. X carries Cjd0, Cgs1, Cjs1, Cjd5 and Cgd5, and M5's output conductance divided by (1 + gm5 R_aux). OUT carries the 100 fF load, Cgd1 and Cjd1 (M1's gate is decoupled), half of R1's self-capacitance, the off switch's drain side and the other half of the segments' capacitance. From it follow the transimpedance and its -3 dB point, the loop gain as the return ratio of gm0 with its phase margin, the output noise of every source from 1 kHz to 10 GHz, and the 8 fC pulse of the detector model through the FFT, from which the 40% slope, the 10% to 90% rise and the jitter are read. The noise sources are the drain noise of M0, M1 and M5 (M5's divided by (1 + gm5 R_aux)^2), R_aux, R1, the feedback resistance, and the bias nodes PB and VB1 with their decoupling capacitors.
 
+The discriminator fires 3.0 mV above the baseline, well below 40% of the 8 fC pulse, where the slope is lower (sylph-sizer architecture, section 10.1). The sizing therefore also reads the slope of the pulse at 3.0 mV and writes it with the jitter there (``slope_threshold_mv_per_ns``, ``jitter_threshold_ps``) and the threshold's share of the amplitude (``threshold_fraction``) beside the 40% figures. No gate uses them. The threshold is the constant ``THRESHOLD_V`` of ``sylph.model`` and not a field of the design file, because it belongs to the discriminator's specification and would not change with a design file for another detector capacitance, and because the jitter bench, which prints the same figure, cannot read the design file. The bench's 3.0 mV is held to the constant by a test. A pulse whose peak is not above the threshold stops the prediction with an error.
+
 The swing bound is (VDD - VGS0 - R1 (I_min + C_L dV/dt_max)) Rf/(R1 + Rf), with I_min one tenth of I_R1 and the greatest slope of the 40 fC pulse.
 
 The model leaves out gmb, the induced gate noise, flicker noise and the wiring of the layout. The wiring costs M0 about 5 mV of margin and M1 about 1.5 mV at the fast, hot, 1.14 V crossings, and the allowances hold it.

@@ -414,16 +414,60 @@ def pulse(g, c, charge, start=1e-9, step=2e-12, count=16384):
     return times, out
 
 
-def edge(times, out, fraction):
+# Nominal threshold of the discriminator above the baseline of OUT
+THRESHOLD_V = 3.0e-3
+
+
+def checked_pulse(times, out):
+    """The pulse as two float arrays, refused where it is empty, unequal, unordered or not a number."""
+    try:
+        times, out = np.asarray(times, dtype=float), np.asarray(out, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"the pulse is not a pair of number arrays ({error})")
+    if times.ndim != 1 or times.shape != out.shape or len(times) < 2:
+        raise ModelError(f"the pulse has {times.shape} times against {out.shape} values, not two equal rows of "
+                         f"at least 2")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(out))):
+        raise ModelError("the pulse holds a time or a value that is not a finite number")
+    if np.any(np.diff(times) <= 0):
+        raise ModelError("the times of the pulse do not rise")
+    return times, out
+
+
+def rising_crossing(times, out, level):
+    """Time and slope where the pulse first rises through level before its peak, between
+    the two samples around it; None where it does not."""
     peak = int(np.argmax(out))
-    level = fraction * out[peak]
     rising = np.flatnonzero(out[:peak + 1] >= level)
-    if out[peak] <= 0 or len(rising) == 0 or rising[0] == 0:
-        raise ModelError(f"the pulse has no {100 * fraction:.0f}% crossing on its leading edge")
+    if out[peak] <= level or len(rising) == 0 or rising[0] == 0:
+        return None
     upper = rising[0]
     lower = upper - 1
     share = (level - out[lower]) / (out[upper] - out[lower])
     return times[lower] + share * (times[upper] - times[lower]), (out[upper] - out[lower]) / (times[upper] - times[lower])
+
+
+def edge(times, out, fraction):
+    times, out = checked_pulse(times, out)
+    found = rising_crossing(times, out, fraction * np.max(out)) if np.max(out) > 0 else None
+    if found is None:
+        raise ModelError(f"the pulse has no {100 * fraction:.0f}% crossing on its leading edge")
+    return found
+
+
+def threshold_edge(times, out, threshold=THRESHOLD_V):
+    """Time and slope where the pulse rises through the threshold above its baseline of 0 V."""
+    if not (isinstance(threshold, (int, float)) and math.isfinite(threshold) and threshold > 0):
+        raise ModelError(f"the threshold {threshold!r} V is not a positive number")
+    times, out = checked_pulse(times, out)
+    peak = float(np.max(out))
+    if peak <= threshold:
+        raise ModelError(f"the pulse peaks at {1e3 * peak:.3f} mV, not above the threshold of "
+                         f"{1e3 * threshold:.3f} mV, so it has no threshold crossing")
+    found = rising_crossing(times, out, threshold)
+    if found is None:
+        raise ModelError(f"the pulse has no crossing of the {1e3 * threshold:.3f} mV threshold on its leading edge")
+    return found
 
 
 def predict(design, point, devices=None):
@@ -436,6 +480,10 @@ def predict(design, point, devices=None):
     power, sigma = output_noise(design, op, g, c, parts)
     times, out = pulse(g, c, design["charge_jitter"])
     t40, slope = edge(times, out, 0.4)
+    try:
+        _, slope_threshold = threshold_edge(times, out)
+    except ModelError as error:
+        raise ModelError(f"{point.name}, {1e15 * design['charge_jitter']:.3g} fC: {error}")
     t10, _ = edge(times, out, 0.1)
     t90, _ = edge(times, out, 0.9)
     amplitude = float(np.max(out))
@@ -470,6 +518,10 @@ def predict(design, point, devices=None):
         "amplitude_40fc_mv": 1e3 * amplitude_max,
         "slope_8fc_mv_per_ns": slope * 1e-6,
         "jitter_8fc_ps": 1e12 * sigma / slope,
+        "threshold_mv": 1e3 * THRESHOLD_V,
+        "threshold_fraction": THRESHOLD_V / amplitude,
+        "slope_threshold_mv_per_ns": slope_threshold * 1e-6,
+        "jitter_threshold_ps": 1e12 * sigma / slope_threshold,
         "rise_8fc_ns": 1e9 * (t90 - t10),
         "swing_mv": 1e3 * swing,
         "swing_margin_mv": 1e3 * (swing - amplitude_max),

@@ -805,18 +805,22 @@ def report(result, design):
     for name, device in sized["devices"].items():
         lines.append(f"{name:<6} {device['l']:>5g} {device['wf']:>6g} {device['nf']:>4d} "
                      f"{device['wf'] * device['nf']:>7.1f}")
-    lines.append(f"{'point':<19} {'mA':>6} {'MHz':>6} {'T0':>5} {'PM':>5} {'mV rms':>7} {'ps':>6} "
-                 f"{'mV 8fC':>7} {'swing':>6} {'M0 mV':>6} {'M1 mV':>6} {'M5 mV':>6}")
+    threshold = result["predictions"][0]["threshold_mv"]
+    lines.append(f"{'point':<19} {'mA':>6} {'MHz':>6} {'T0':>5} {'PM':>5} {'mV rms':>7} {'ps 40%':>6} "
+                 f"{f'ps {threshold:g}mV':>9} {'mV 8fC':>7} {'swing':>6} {'M0 mV':>6} {'M1 mV':>6} {'M5 mV':>6}")
     for prediction in result["predictions"]:
         margin = prediction["margin_mv"]
         lines.append(
             f"{prediction['point']:<19} {prediction['supply_ma']:>6.3f} {prediction['bandwidth_mhz']:>6.1f} "
             f"{prediction['loop_gain']:>5.1f} {prediction['phase_margin_deg']:>5.1f} {prediction['noise_mv']:>7.3f} "
-            f"{prediction['jitter_8fc_ps']:>6.2f} {prediction['amplitude_8fc_mv']:>7.2f} "
+            f"{prediction['jitter_8fc_ps']:>6.2f} {prediction['jitter_threshold_ps']:>9.2f} "
+            f"{prediction['amplitude_8fc_mv']:>7.2f} "
             f"{prediction['swing_margin_mv']:>6.0f} {margin['M0']:>6.0f} {margin['M1']:>6.0f} {margin['M5']:>6.0f}")
     for figure, found in summary(result, design).items():
         lines.append(f"worst {figure}: {found['value']:.3f} at {found['point']}")
     lines.append(f"switches: {sized['candidate']['switch_kind']['S0']}; more current: {result['stopped_above']}")
+    point, value = worst(result["predictions"], "jitter_threshold_ps", "greatest")
+    lines.append(f"worst jitter_threshold_ps ({threshold:g} mV above the baseline): {value:.3f} at {point}")
     for miss in result["misses"]:
         lines.append(f"miss: {miss}")
     lines.append("tables read: " + ", ".join(Path(item).name for item in result["tables"]))

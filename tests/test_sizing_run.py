@@ -12,6 +12,8 @@ import pytest
 from conftest import ROOT, expect_met
 from sylph.model import Devices, Point
 from sylph.size import BIAS_CAP, SizingError, evaluate, read_design, size, write_json
+from sylph.model import THRESHOLD_V, Devices, ModelError, Point, predict
+from sylph.size import BIAS_CAP, evaluate, read_design, report, size, write_json
 
 DEFAULT = ROOT / "designs" / "preamp_3p4.toml"
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
@@ -153,7 +155,8 @@ def test_sizing_file_names_the_tables_and_every_prediction(sized):
     assert set(data["predictions"]) == {point.name for point in design["points"]}
     tt = data["predictions"]["tt"]
     for field in ("bandwidth_mhz", "loop_gain", "phase_margin_deg", "noise_share", "jitter_8fc_ps",
-                  "supply_ma", "nodes_v", "margin_mv", "amplitude_8fc_mv"):
+                  "supply_ma", "nodes_v", "margin_mv", "amplitude_8fc_mv", "threshold_mv", "threshold_fraction",
+                  "slope_threshold_mv_per_ns", "jitter_threshold_ps"):
         assert field in tt
     assert sum(tt["noise_share"].values()) == pytest.approx(1.0)
     parts = {"nmos": ("{}",), "pmos": ("{}P", "INV{}P", "INV{}N"),
@@ -189,3 +192,61 @@ def test_budget_without_a_design_names_the_gate_that_stops_it():
     design = {**read_design(DEFAULT), "current_budget_ma": 1.5}
     with pytest.raises(SizingError, match=r"ceiling of 1\.200 mA; refused by bandwidth \(\d+\), supply"):
         size(design, progress=lambda line: None)
+                                    "NOR_REF"}
+
+
+# ----------------------------------------------------------------------------
+# Jitter where the discriminator fires
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("point", CORNERS + CROSSINGS)
+def test_threshold_jitter_is_noise_over_the_slope_below_40_percent(sized, point):
+    _, _, data = sized
+    prediction = data["predictions"][point]
+    assert prediction["threshold_mv"] == 1e3 * THRESHOLD_V == 3.0
+    assert prediction["threshold_fraction"] == pytest.approx(3.0 / prediction["amplitude_8fc_mv"], rel=1e-9)
+    assert 0.1 < prediction["threshold_fraction"] < 0.4
+    assert prediction["jitter_threshold_ps"] == pytest.approx(
+        1e3 * prediction["noise_mv"] / prediction["slope_threshold_mv_per_ns"], rel=1e-9)
+    assert prediction["slope_threshold_mv_per_ns"] < prediction["slope_8fc_mv_per_ns"]
+    assert prediction["jitter_threshold_ps"] > prediction["jitter_8fc_ps"]
+
+
+@pytest.fixture(scope="module")
+def tt_devices():
+    return Devices(Point("tt", "mos_tt", "typ", 27.0, 1.2))
+
+
+@pytest.mark.parametrize("share", [1.01, 1.5])
+def test_charge_whose_pulse_peaks_just_above_the_threshold_is_predicted(sized, tt_devices, share):
+    _, result, data = sized
+    amplitude = data["predictions"]["tt"]["amplitude_8fc_mv"] * 1e-3
+    charge = result["sized"]["charge_jitter"] * share * THRESHOLD_V / amplitude
+    prediction = predict({**result["sized"], "charge_jitter": charge}, tt_devices.point, tt_devices)
+    assert prediction["amplitude_8fc_mv"] == pytest.approx(share * 3.0, rel=1e-6)
+    assert prediction["threshold_fraction"] == pytest.approx(1 / share, rel=1e-6)
+    assert math.isfinite(prediction["jitter_threshold_ps"])
+    assert prediction["jitter_threshold_ps"] > prediction["jitter_8fc_ps"]
+
+
+@pytest.mark.parametrize("share", [0.99, 0.5])
+def test_charge_whose_pulse_peaks_just_below_the_threshold_fails(sized, tt_devices, share):
+    _, result, data = sized
+    amplitude = data["predictions"]["tt"]["amplitude_8fc_mv"] * 1e-3
+    charge = result["sized"]["charge_jitter"] * share * THRESHOLD_V / amplitude
+    with pytest.raises(ModelError, match=rf"^tt, {charge * 1e15:.3g} fC: the pulse peaks at [0-9.]+ mV, not above "
+                                         r"the threshold of 3\.000 mV"):
+        predict({**result["sized"], "charge_jitter": charge}, tt_devices.point, tt_devices)
+
+
+def test_report_shows_both_jitter_figures(sized):
+    design, result, data = sized
+    text = report(result, design)
+    header = next(line for line in text.splitlines() if line.startswith("point "))
+    assert header.split()[7:10] == ["ps", "40%", "ps"] and "ps 3mV" in header
+    tt = next(line for line in text.splitlines() if line.startswith("tt "))
+    prediction = data["predictions"]["tt"]
+    assert tt.split()[6:8] == [f"{prediction['jitter_8fc_ps']:.2f}", f"{prediction['jitter_threshold_ps']:.2f}"]
+    greatest = max(data["predictions"].values(), key=lambda item: item["jitter_threshold_ps"])
+    assert (f"worst jitter_threshold_ps (3 mV above the baseline): {greatest['jitter_threshold_ps']:.3f} at "
+            f"{greatest['point']}") in text
