@@ -1,5 +1,5 @@
 * ============================================================================
-* jitter.sp   output noise over the 8 fC slope at 40%
+* jitter.sp   output noise over the 8 fC slope at 40% and at the threshold
 * ============================================================================
 
 .include dut.inc
@@ -51,6 +51,29 @@ foreach figure slope_mv_per_ns jitter_8fc_ps
   end
 end
 print slope_mv_per_ns jitter_8fc_ps
+
+* The discriminator fires 3.0 mV above the baseline, the THRESHOLD_V of
+* sylph.model. A pulse that peaks at or below it stops here with its reason.
+let threshold = 3.0e-3
+if amp_8fc > threshold
+else
+  echo Error: jitter_thresh_ps cannot be computed because the 8 fC amplitude is not above the threshold
+  quit 1
+end
+let level_thresh = base + threshold
+meas tran t_thresh when v(out)=level_thresh rise=1 from=2n
+meas tran slope_thresh find edge at=t_thresh
+let slope_thresh_mv_per_ns = slope_thresh*1e-6
+let jitter_thresh_ps = noise2.noise_v/slope_thresh*1e12
+
+foreach figure slope_thresh_mv_per_ns jitter_thresh_ps
+  if $figure > 0 and $figure < 1e300
+  else
+    echo Error: $figure cannot be computed
+    quit 1
+  end
+end
+print slope_thresh_mv_per_ns jitter_thresh_ps
 .endc
 
 .end

@@ -2,16 +2,20 @@
 # test_benches.py   detector model and bench figures against second calculations
 # ============================================================================
 
+import json
 import math
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
 from conftest import BENCHES, CASES, NUMBER, ROOT, expect_met, run_bench
+from sylph.model import THRESHOLD_V
 
 LINEAR = CASES / "benches" / "linear_preamp.spice"
 NETLIST = ROOT / "build" / "netlist" / "preamp.spice"
+SIZING = ROOT / "build" / "preamp" / "sizing.json"
 BOLTZMANN = 1.380649e-23
 
 # Linear stand-in: 5 kOhm transimpedance into 1 kOhm and 1 pF + the 100 fF load
@@ -54,7 +58,7 @@ def test_detector_pulse_has_its_charge_polarity_and_length(tmp_path, cdet, charg
 
 
 # ----------------------------------------------------------------------------
-# Rise, 40% crossing and noise on a known single pole
+# Rise, 40% and threshold crossings and noise on a known single pole
 # ----------------------------------------------------------------------------
 
 def pole_response(charge, step=1e-14, stop=14e-9):
@@ -78,8 +82,11 @@ def pole_response(charge, step=1e-14, stop=14e-9):
 
 
 def crossing(times, out, fraction):
+    return rise_through(times, out, fraction * out.max())
+
+
+def rise_through(times, out, level):
     peak = int(np.argmax(out))
-    level = fraction * out[peak]
     upper = int(np.flatnonzero(out[:peak] >= level)[0])
     share = (level - out[upper - 1]) / (out[upper] - out[upper - 1])
     return times[upper - 1] + share * (times[upper] - times[upper - 1])
@@ -88,12 +95,14 @@ def crossing(times, out, fraction):
 @pytest.fixture(scope="module")
 def pole():
     times, out = pole_response(8e-15)
+    gradient = np.gradient(out, times)
     t40 = crossing(times, out, 0.4)
-    slope = np.interp(t40, times, np.gradient(out, times))
+    slope = np.interp(t40, times, gradient)
+    slope_threshold = np.interp(rise_through(times, out, THRESHOLD_V), times, gradient)
     rise = crossing(times, out, 0.9) - crossing(times, out, 0.1)
     corner = 1 / (2 * math.pi * RO * C_OUT)
     noise = math.sqrt(4 * BOLTZMANN * 300.15 * RO * corner * (math.atan(1e10 / corner) - math.atan(1e3 / corner)))
-    return {"amplitude": out.max(), "slope": slope, "rise": rise, "noise": noise}
+    return {"amplitude": out.max(), "slope": slope, "slope_threshold": slope_threshold, "rise": rise, "noise": noise}
 
 
 def test_rise_and_gain_of_the_charge_bench_on_a_single_pole(tmp_path, pole):
@@ -109,6 +118,79 @@ def test_jitter_bench_on_a_single_pole(tmp_path, pole):
     assert figures["noise_mv"] == pytest.approx(pole["noise"] * 1e3, rel=0.01)
     assert figures["slope_mv_per_ns"] == pytest.approx(pole["slope"] * 1e-6, rel=0.01)
     assert figures["jitter_8fc_ps"] == pytest.approx(pole["noise"] / pole["slope"] * 1e12, rel=0.02)
+    assert figures["slope_thresh_mv_per_ns"] == pytest.approx(pole["slope_threshold"] * 1e-6, rel=0.01)
+    assert figures["jitter_thresh_ps"] == pytest.approx(pole["noise"] / pole["slope_threshold"] * 1e12, rel=0.02)
+    # The threshold lies at 13% of this pulse, where the slope is 0.6 of that at 40%
+    assert figures["jitter_thresh_ps"] > 1.5 * figures["jitter_8fc_ps"]
+
+
+def test_jitter_bench_threshold_is_that_of_the_sizing():
+    found = re.findall(r"^let threshold = (\S+)$", deck("jitter.sp"), re.MULTILINE)
+    assert len(found) == 1 and float(found[0]) == THRESHOLD_V
+
+
+# ----------------------------------------------------------------------------
+# Jitter bench against the sizing's prediction at tt
+# ----------------------------------------------------------------------------
+
+# Bench figure and the prediction that it is held to. At tt on the schematic
+# the 3.0 mV threshold lies at about 17% of the 8 fC pulse, where the slope is
+# about 0.65 of that at 40%, so the two jitter figures differ by about 1.5
+# times; a 10% bound catches either figure in the other's place, and a factor
+# of 2.
+JITTER_PAIRS = [("jitter_8fc_ps", "jitter_8fc_ps"), ("jitter_thresh_ps", "jitter_threshold_ps")]
+JITTER_AGREEMENT = 0.10
+
+
+def jitter_disagreements(figures, prediction, pairs=JITTER_PAIRS, bound=JITTER_AGREEMENT):
+    found = []
+    for printed, predicted in pairs:
+        value, expected = figures.get(printed), prediction.get(predicted)
+        if not all(isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item) and item > 0
+                   for item in (value, expected)):
+            found.append(f"{printed} {value!r} or the predicted {predicted} {expected!r} is not a positive number")
+        elif abs(value / expected - 1) > bound:
+            found.append(f"{printed} {value:.2f} ps against the predicted {predicted} {expected:.2f} ps, "
+                         f"{100 * (value / expected - 1):+.1f}% (bound {100 * bound:.0f}%)")
+    return found
+
+
+def test_jitter_agreement_just_inside_and_just_past_the_bound():
+    prediction = {"jitter_8fc_ps": 20.0, "jitter_threshold_ps": 30.0}
+    assert jitter_disagreements({"jitter_8fc_ps": 21.99, "jitter_thresh_ps": 27.01}, prediction) == []
+    assert jitter_disagreements({"jitter_8fc_ps": 18.01, "jitter_thresh_ps": 32.99}, prediction) == []
+    assert jitter_disagreements({"jitter_8fc_ps": 22.01, "jitter_thresh_ps": 26.99}, prediction) == [
+        "jitter_8fc_ps 22.01 ps against the predicted jitter_8fc_ps 20.00 ps, +10.1% (bound 10%)",
+        "jitter_thresh_ps 26.99 ps against the predicted jitter_threshold_ps 30.00 ps, -10.0% (bound 10%)"]
+
+
+def test_jitter_agreement_catches_a_swap_and_a_factor_of_two():
+    prediction = {"jitter_8fc_ps": 20.08, "jitter_threshold_ps": 30.77}
+    assert len(jitter_disagreements({"jitter_8fc_ps": 30.77, "jitter_thresh_ps": 20.08}, prediction)) == 2
+    assert len(jitter_disagreements({"jitter_8fc_ps": 40.16, "jitter_thresh_ps": 15.39}, prediction)) == 2
+
+
+@pytest.mark.parametrize("figures, prediction", [
+    ({"jitter_8fc_ps": 20.0}, {"jitter_8fc_ps": 20.0, "jitter_threshold_ps": 30.0}),
+    ({"jitter_8fc_ps": 20.0, "jitter_thresh_ps": 30.0}, {"jitter_8fc_ps": 20.0}),
+    ({"jitter_8fc_ps": 20.0, "jitter_thresh_ps": math.nan}, {"jitter_8fc_ps": 20.0, "jitter_threshold_ps": 30.0}),
+    ({"jitter_8fc_ps": 20.0, "jitter_thresh_ps": 30.0}, {"jitter_8fc_ps": 20.0, "jitter_threshold_ps": "30"}),
+    ({"jitter_8fc_ps": 20.0, "jitter_thresh_ps": 30.0}, {"jitter_8fc_ps": 20.0, "jitter_threshold_ps": 0.0}),
+])
+def test_jitter_agreement_fails_on_a_missing_or_garbled_figure(figures, prediction):
+    found = jitter_disagreements(figures, prediction)
+    assert len(found) == 1 and "is not a positive number" in found[0]
+
+
+def test_jitter_bench_against_the_sizing_at_tt(tmp_path):
+    prediction = json.loads(SIZING.read_text())["predictions"]["tt"]
+    figures = run_bench(tmp_path, deck("jitter.sp"), NETLIST)
+    print(f"jitter at tt on the schematic against the sizing: 40% {figures['jitter_8fc_ps']:.2f} against "
+          f"{prediction['jitter_8fc_ps']:.2f} ps, {1e3 * THRESHOLD_V:.1f} mV {figures['jitter_thresh_ps']:.2f} "
+          f"against {prediction['jitter_threshold_ps']:.2f} ps")
+    assert jitter_disagreements(figures, prediction, [("jitter_8fc_ps", "jitter_threshold_ps")])
+    assert jitter_disagreements(figures, prediction, [("jitter_thresh_ps", "jitter_8fc_ps")])
+    expect_met("jitter_bench_sizing_tt", jitter_disagreements(figures, prediction))
 
 
 # ----------------------------------------------------------------------------
@@ -189,7 +271,8 @@ PRINTS = {
     "loop": ["f_unity", "phase_unity", "pm_deg", "ugf_mhz", "loop_gain_1k"],
     "charge": ["base", "top", "t10", "t90", *[f"amp_{charge}fc_mv" for charge in CHARGES], "gain_mv_per_fc",
                "linearity_25fc_pct", "linearity_40fc_pct", "rise_8fc_ns"],
-    "jitter": ["noise_mv", "base", "top", "t40", "slope", "slope_mv_per_ns", "jitter_8fc_ps"],
+    "jitter": ["noise_mv", "base", "top", "t40", "slope", "slope_mv_per_ns", "jitter_8fc_ps", "t_thresh",
+               "slope_thresh", "slope_thresh_mv_per_ns", "jitter_thresh_ps"],
     "mc": ["baseline_mv"],
     "supply": ["before", "peak", "settled", "supply_step_mv", "supply_dc_mv", "supply_gain_1k", "supply_gain_peak"],
     "code": ["base", "top", "code_coupling_fc_per_mv", "settled_before", "change_peak", "code_step_fc",
@@ -246,6 +329,7 @@ STOPS = [
     ("inverted", "code", unable("gain_v_per_fc"), "code_coupling_fc_per_mv"),
     ("early", "charge", unable("rise_8fc_ns"), "rise_8fc_ns"),
     ("early", "jitter", unable("slope_mv_per_ns"), "slope_mv_per_ns"),
+    ("stepped", "jitter", unable("slope_thresh_mv_per_ns"), "jitter_thresh_ps"),
     ("wideband", "ac", unable("bw_mhz"), "bw_mhz"),
     *[("no_solution", bench, FATAL, figure) for bench, figure in FIRST.items()],
     ("stalled", "charge", FATAL, "amp_3fc_mv"),
@@ -261,6 +345,39 @@ def test_bench_stops_on_a_figure_it_cannot_compute(tmp_path, monkeypatch, stand_
     assert code != 0
     assert line in log
     assert figure not in dict(NUMBER.findall(log))
+
+
+def scaled_stand_in(folder, amplitude_v):
+    """The linear stand-in with its transimpedance scaled to that 8 fC amplitude."""
+    text = (CASES / "benches" / "linear_preamp.spice").read_text()
+    assert "HAMP A VSS VSENSE -5k" in text
+    path = folder / "scaled_preamp.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace("-5k", f"{-5e3 * amplitude_v / LINEAR_AMPLITUDE_V:.6g}"))
+    return path
+
+
+# 8 fC amplitude of the linear stand-in, from the single pole
+LINEAR_AMPLITUDE_V = 23.772e-3
+
+
+def test_scaled_stand_in_peaks_where_it_is_asked(tmp_path):
+    figures = run_bench(tmp_path / "run", deck("jitter.sp"), scaled_stand_in(tmp_path, 10e-3))
+    assert figures["top"] - figures["base"] == pytest.approx(10e-3, rel=0.001)
+
+
+def test_threshold_figure_just_above_the_threshold(tmp_path):
+    figures = run_bench(tmp_path / "run", deck("jitter.sp"), scaled_stand_in(tmp_path, 1.01 * THRESHOLD_V))
+    assert set(figures) == set(PRINTS["jitter"])
+    assert figures["jitter_thresh_ps"] > 5 * figures["jitter_8fc_ps"]
+
+
+def test_threshold_figure_stops_just_below_the_threshold(tmp_path, monkeypatch):
+    code, log = stopped(tmp_path, "jitter", scaled_stand_in(tmp_path, 0.99 * THRESHOLD_V), monkeypatch)
+    assert code != 0
+    assert unable("jitter_thresh_ps") + " because the 8 fC amplitude is not above the threshold" in log
+    printed = dict(NUMBER.findall(log))
+    assert "jitter_8fc_ps" in printed and "jitter_thresh_ps" not in printed and "t_thresh" not in printed
 
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ The benches are listed below.
 | ac | `ac.sp` | `bw_mhz`, first -3 dB point of V(OUT)/I(IN) above 1 kHz, and `zt_kohm` at 1 kHz |
 | loop | `loop.sp` | `pm_deg`, `ugf_mhz` and `loop_gain_1k` of the loop gain from Tian's double injection between OUT and FB |
 | charge | `charge.sp` | `amp_Qfc_mv` for Q of 3 to 40 fC, `gain_mv_per_fc`, `linearity_25fc_pct`, `linearity_40fc_pct`, `rise_8fc_ns` |
-| jitter | `jitter.sp` | `noise_mv` (.noise of OUT from 1 kHz to 10 GHz), `slope_mv_per_ns` at 40% of the 8 fC pulse, `jitter_8fc_ps` |
+| jitter | `jitter.sp` | `noise_mv` (.noise of OUT from 1 kHz to 10 GHz), `slope_mv_per_ns` at 40% of the 8 fC pulse, `jitter_8fc_ps`, and `slope_thresh_mv_per_ns` and `jitter_thresh_ps` at the baseline plus 3.0 mV, where the discriminator fires |
 | mc | `mc.sp` | `baseline_mv`, DC level of OUT, one value per mismatch sample |
 | supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, `supply_dc_mv`, and `supply_gain_1k` and `supply_gain_peak` (V/V) of the transfer from VDD to OUT |
 | code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` for G0 falling, `code_coupling_fc_per_mv` from G0 |
@@ -38,22 +38,37 @@ below lists what makes a figure go missing and which values must be positive.
 | ac | V(OUT) is zero, so it has no level in dB, or it has no -3 dB point below 10 GHz | |
 | loop | the loop gain does not fall through 1 | |
 | charge | the 8 fC pulse has no 10% or 90% rising crossing after 2 ns | every amplitude, `rise_8fc_ns` |
-| jitter | the 8 fC pulse has no 40% rising crossing after 2 ns | `noise_mv`, the 8 fC amplitude (`amp_8fc`), `slope_mv_per_ns`, `jitter_8fc_ps` |
+| jitter | the 8 fC pulse has no 40% rising crossing after 2 ns, or no rising crossing of the baseline plus 3.0 mV after 2 ns | `noise_mv`, the 8 fC amplitude (`amp_8fc`), `slope_mv_per_ns`, `jitter_8fc_ps`, `slope_thresh_mv_per_ns`, `jitter_thresh_ps` |
 | mc | | |
 | supply | | |
 | code | | the gain at 8 fC and code 111 (`gain_v_per_fc`), which divides the charge equivalents |
 
+The jitter bench prints its 40% figures before it turns to the threshold.
+The threshold is 3.0 mV above the baseline read at 1.9 ns, the nominal
+threshold of the discriminator, and the deck holds the same value as
+`THRESHOLD_V` in `sylph.model`, from which the sizing predicts
+`jitter_threshold_ps`. An 8 fC amplitude that is not above 3.0 mV ends the
+deck with `Error: jitter_thresh_ps cannot be computed because the 8 fC
+amplitude is not above the threshold`.
+
 `tests/test_benches.py` runs the decks on the stand-ins in
 `tests/cases/benches` (an output held at 0.5 V, an output of reversed
 polarity, no operating point, a transient that stops at 3 ns, an output that
-rises before the pulse, no pole below 10 GHz) and requires the exit code, the
-error line and the absence of the figure. It also requires the set of figures that each deck prints on the
-linear stand-in, or on the netlist for op and loop.
+rises before the pulse, an output that passes the threshold before the
+pulse, no pole below 10 GHz) and requires the exit code, the error line and
+the absence of the figure. It also requires the set of figures that each deck prints on the
+linear stand-in, or on the netlist for op and loop. Copies of the linear
+stand-in scaled to an 8 fC amplitude 1% above and 1% below 3.0 mV must print
+`jitter_thresh_ps` and stop without it. On the built netlist at tt, both
+jitter figures must lie within 10% of the sizing's predictions
+(`jitter_8fc_ps` and `jitter_threshold_ps` in `sizing.json`), a bound that
+each figure misses when it is held to the other's prediction.
 
 `signoff run` runs every bench that a row of the specification uses, at the
 five corners on the extracted layout (`mc` over 40 fixed-seed mismatch samples
-at tt). The specification sets no limit on the supply and code figures, so
-`signoff/preamp.toml` lists them as stretch rows without a bound, which
+at tt). The specification sets no limit on the supply and code figures nor on
+the jitter at the threshold, so `signoff/preamp.toml` lists them as stretch
+rows without a bound (`jitter_8fc_threshold` for `jitter_thresh_ps`), which
 signoff runs and prints and which gate nothing. `make characterise` runs them
 at tt with the three detector capacitances, beside the sweep of every gain
 code, and `make crossings` runs every bench at the crossings.
