@@ -61,8 +61,12 @@ def switched(sizing, kinds):
     devices = data["devices"]
     stated = switch_kinds(data)
     for role, kind in kinds.items():
-        nmos = devices.pop(role, None) or part(role, "nmos", PART_FINGERS[role])
-        pmos = devices.pop(f"{role}P", None) or part(f"{role}P", "pmos", PART_FINGERS[f"{role}P"])
+        # A switch of another kind than the sizing's takes the fingers above, since
+        # the sizing's widths belong to its own kind
+        same = stated[role] == kind
+        held = devices.pop(role, None), devices.pop(f"{role}P", None)
+        nmos = held[0] if same and held[0] else part(role, "nmos", PART_FINGERS[role])
+        pmos = held[1] if same and held[1] else part(f"{role}P", "pmos", PART_FINGERS[f"{role}P"])
         inverter = [devices.pop(name, None) for name in inverter_roles(role)]
         buffer = [devices.pop(name, None) for name in buffer_roles(role)]
         if kind in ("nmos", "tgate"):

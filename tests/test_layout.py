@@ -243,8 +243,8 @@ def test_switch_parts_sit_together_left_of_the_reset_switch(mixed):
 def test_inverters_sit_with_the_nor_decode(mixed):
     builder, _ = mixed
     row = row_order(builder)
-    assert row[row.index("XM6"): row.index("XNORPB") + 1] == ["XM6", "XINV0N", "XINV0P", "XINV1N", "XINV1P",
-                                                               "XNORPB"]
+    assert row[row.index("XM6"): row.index("XNORPB") + 1] == ["XM6", "XINV0N", "XINV0P", "XBUF0N", "XBUF0P",
+                                                               "XINV1N", "XINV1P", "XNORPB"]
     assert "XINV2N" not in builder.placed and "XINV2P" not in builder.placed
 
 

@@ -22,7 +22,7 @@ def sizing():
 
 
 # Devices of each switch kind: the nMOS part, the pMOS part and its inverter
-KIND_PARTS = {"nmos": 1, "pmos": 3, "tgate": 4}
+KIND_PARTS = {"nmos": 1, "pmos": 3, "tgate": 6}
 
 
 def test_every_device_of_the_plan_is_there(sizing):
@@ -78,7 +78,9 @@ def test_transmission_gate_has_both_parts_in_parallel(sizing):
     nmos, pmos = built["XS0"], built["XS0P"]
     assert (nmos.model, pmos.model) == ("sg13_lv_nmos", "sg13_lv_pmos")
     assert (nmos.nets["d"], nmos.nets["s"]) == (pmos.nets["d"], pmos.nets["s"]) == ("NA", "IN")
-    assert (nmos.nets["g"], pmos.nets["g"]) == ("G0", "G0B")
+    assert (nmos.nets["g"], pmos.nets["g"]) == ("G0BB", "G0B")
+    assert built["XBUF0P"].nets == {"d": "G0BB", "g": "G0B", "s": "VDD", "b": "VDD"}
+    assert built["XBUF0N"].nets == {"d": "G0BB", "g": "G0B", "s": "VSS", "b": "VSS"}
     assert (nmos.nets["b"], pmos.nets["b"]) == ("VSS", "VDD")
     assert switch_kinds(switched(sizing, MIXED)) == MIXED
 
@@ -95,11 +97,11 @@ def test_inverter_drives_the_pmos_gate_from_the_code_line(sizing, index):
 
 def test_kinds_keep_every_other_device(sizing):
     fixed = {name: item for name, item in devices_of(sizing).items() if not name.startswith(("XS0", "XS1", "XS2",
-                                                                                             "XINV"))}
+                                                                                             "XINV", "XBUF"))}
     for kinds in ({"S0": "nmos", "S1": "nmos", "S2": "nmos"}, {"S0": "pmos", "S1": "pmos", "S2": "pmos"}, MIXED):
         built = devices_of(switched(sizing, kinds))
         assert {name: built[name] for name in fixed} == fixed
-        assert all(name in fixed or name.startswith(("XS0", "XS1", "XS2", "XINV")) for name in built)
+        assert all(name in fixed or name.startswith(("XS0", "XS1", "XS2", "XINV", "XBUF")) for name in built)
 
 
 # A code line high closes its switch and low opens it, at tt with IN and the
@@ -123,7 +125,7 @@ print ron
 @pytest.mark.parametrize("kind", ["nmos", "pmos", "tgate"])
 def test_code_line_closes_and_opens_each_kind(sizing, tmp_path, kind):
     built = devices_of(switched(sizing, {"S0": kind}))
-    part_names = [name for name in ("XS0", "XS0P", "XINV0P", "XINV0N") if name in built]
+    part_names = [name for name in ("XS0", "XS0P", "XINV0P", "XINV0N", "XBUF0P", "XBUF0N") if name in built]
     lines = [f"{name} {' '.join(built[name].nets[t] for t in 'dgsb')} {built[name].model} "
              f"w={built[name].params['w']:g}u l={built[name].params['l']:g}u ng={built[name].params['ng']} m=1"
              for name in part_names]
