@@ -4,7 +4,7 @@ Layout of the 3.4 pF preamplifier
 
 ``make layout`` (``python -m sylph.layout``) draws the preamplifier from ``sizing.json``. The device cells come from Magic's SG13G2 generators, and klayout.db places and wires them. The code is a package whose files follow the steps: ``cells.py`` runs the generators and reads each cell's terminals, ``floorplan.py`` orders the devices by role, ``routing.py`` places the rows, wires the channels and draws the guard rings, and ``check.py`` is the layout check (``python -m sylph.layout_check``). Every device instance carries its name as GDS property 1, which the check and the floorplan picture read.
 
-The figures of sections 4 and 5 come from ``signoff run signoff/preamp.toml`` on the code of commit 669d352 (the layout called new there, before the changes of section 7, 17 min 53 s wall) and from a sign-off run on a clean clone of commit 4f0bcc9, whose layout is the first one (that run was stopped after its op, ac and loop benches, and its extracted netlist was kept). ``python -m sylph.layout.parasitics`` read the two extracted netlists. Sections 3 and 7 name their own runs. The CI run is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23.
+The figures of sections 4 and 5 come from ``signoff run signoff/preamp.toml`` on the code of commit 669d352 (the layout called new there, before the changes of section 7, 17 min 53 s wall) and from a sign-off run on a clean clone of commit 4f0bcc9, whose layout is the first one (that run was stopped after its op, ac and loop benches, and its extracted netlist was kept). ``python -m sylph.layout.parasitics`` read the two extracted netlists. Sections 3, 7 and 8 name their own runs. The CI run is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23.
 
 1 Floorplan
 ===========
@@ -13,7 +13,7 @@ The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.la
 
 .. image:: layout_floorplan.png
 
-The transistor row runs, left to right, S2, S1, S0, S_rst, M7, M1, M8, M0 between its two dummies, M5 with M6 beside it, and the code-000 decode. M5 sits against M0's right dummy, so that X runs from M0 to M5 with no device between. M1 sits on M0's other side, with M8 (the replica of M0 in the bias of X) between them (section 7). The resistor row above holds the ten feedback units in the order C B C A C B C B C C between two dummy units, then R1, R_b, R_x, R_t, R_8, R_aux6, R_ref, R_aux and the two MIM capacitors. The rows are chosen by role in ``floorplan.py``, so a re-sized design draws without code changes, and an interleaving for other unit counts is spread so that each segment's share of the row follows its share of all units.
+The transistor row runs, left to right, S2, S1, S0, S_rst, M7, M1, M8, M0 between its two dummies, M5 with M6 beside it, and the code-000 decode. M5 sits against M0's right dummy, so that X runs from M0 to M5 with no device between. M1 sits on M0's other side, with M8 (the replica of M0 in the bias of X) between them (section 7). The resistor row above holds the ten feedback units in the order C B C A C B C B C C between two dummy units, then R1, R_b, R_x, R_t, R_8, R_aux6, R_ref, R_aux and the two MIM capacitors. With transmission-gate switches (section 8) each pMOS part follows its nMOS part at the left end of the row, and the six inverters of the switches sit between M6 and the decode. The rows are chosen by role in ``floorplan.py``, so a re-sized design draws without code changes, and an interleaving for other unit counts is spread so that each segment's share of the row follows its share of all units.
 
 The layout is built as follows.
 
@@ -122,19 +122,19 @@ IN keeps its capacitance: the switches are 1.75 times wider, and their 4 um fing
 
 Each segment switch (S0 for segment A, S1 for B, S2 for C) is an nMOS, a pMOS or a transmission gate. The kind follows from the parts that ``sizing.json`` holds, and the choice's ``switch_kind`` table, where present, must name the same kind for every switch. The parts of each kind are listed below, for switch k on code line Gk.
 
-==========  ===============================  =========================  ==========
-kind        devices                          gates                      bulks
-==========  ===============================  =========================  ==========
-nmos        Sk                               Gk                         VSS
-pmos        SkP, INVkP, INVkN                GkB                        VDD
-tgate       Sk, SkP, INVkP, INVkN            Gk (Sk), GkB (SkP)         VSS, VDD
-==========  ===============================  =========================  ==========
+==========  ==========================================  ======================  ==========
+kind        devices                                     gates                   bulks
+==========  ==========================================  ======================  ==========
+nmos        Sk                                          Gk                      VSS
+pmos        SkP, INVkP, INVkN                           GkB                     VDD
+tgate       Sk, SkP, INVkP, INVkN, BUFkP, BUFkN         GkBB (Sk), GkB (SkP)    VSS, VDD
+==========  ==========================================  ======================  ==========
 
-Every part has its drain on the segment end (NA, NB or NC) and its source on IN. GkB is the output of a minimum-size inverter inside the block (INVkP from VDD, INVkN to VSS, 2 by 0.13 um, like the NOR devices), so at code 000 GkB sits at VDD and the pMOS part is off. ``sylph.circuit`` refuses a segment with no part, a pMOS part without both inverter devices, an inverter without its pMOS part, a ``switch_kind`` that differs from the parts and a device whose ``kind`` differs from its role, and names the segment or device in the message.
+Every part has its drain on the segment end (NA, NB or NC) and its source on IN. GkB is the output of a minimum-size inverter of Gk inside the block (INVkP from VDD, INVkN to VSS, 2 by 0.13 um, like the NOR devices), so at code 000 GkB sits at VDD and the pMOS part is off. In a transmission gate the nMOS part takes its gate from a second inverter of the same size (BUFkP and BUFkN), whose input is GkB and whose output GkBB follows Gk. No switch gate then sits on a code line. ``sylph.circuit`` refuses a segment with no part, a pMOS part without both inverter devices, an inverter without its pMOS part, a transmission gate without both second-inverter devices, a second inverter beside a switch of another kind, a ``switch_kind`` that differs from the parts and a device whose ``kind`` differs from its role, and names the segment or device in the message.
 
-The pMOS part sits right of its nMOS part, in the place of the nMOS switch, so IN still runs in its own lane between VSS guards from the leftmost switch to M0. Each pMOS part keeps the generator's n-well and n+ ring, which its bulk drop joins to the supply bus, as the NOR's pMOS devices do. The inverters sit between M6 and the NOR decode, which takes the same code lines. The layout check prints a row for the switches. It confirms that each segment has a part, that every part and inverter device is a MOS cell of its kind, that a pMOS part comes with both inverter devices, and that every pMOS part's p+ Activ lies in an n-well inside a closed n+ ring with contacts and a closed Metal1 strap, on the net labelled VDD alone.
+The pMOS part sits right of its nMOS part, in the place of the nMOS switch, so IN still runs in its own lane between VSS guards from the leftmost switch to M0. Each pMOS part keeps the generator's n-well and n+ ring, which its bulk drop joins to the supply bus, as the NOR's pMOS devices do. The inverters sit between M6 and the NOR decode, which takes the same code lines, each second inverter right of its first (INV0N, INV0P, BUF0N, BUF0P, then those of S1 and S2). The layout check prints a row for the switches. It confirms that each segment has a part, that every part and inverter device is a MOS cell of its kind, that a pMOS part comes with both inverter devices, that a transmission gate comes with both second-inverter devices and a switch of another kind with neither, and that every pMOS part's p+ Activ lies in an n-well inside a closed n+ ring with contacts and a closed Metal1 strap, on the net labelled VDD alone. ``tests/test_layout_check.py`` holds, among its switch cases, a transmission gate without XBUF0N, the second inverter of S0 left in place with its pMOS part removed, and XBUF0P drawn as an nMOS cell, each of which fails.
 
-The three layouts below were built on commit 8796f16 with ``make layout`` and ``make layout-check``, both passing, and ``signoff run signoff/preamp.toml --only drc,lvs,pex``, with drc, lvs and pex passing for each. The nMOS sizing is that of ``make size``. The pMOS sizing is a hand-made ``sizing.json`` with pMOS switches of 86, 30 and 15 fingers of 4 um and that sizing otherwise. The mixed one adds S0's nMOS part to it and makes S2 an nMOS of 12 fingers.
+The three layouts below were built on commit 8796f16 with ``make layout`` and ``make layout-check``, both passing, and ``signoff run signoff/preamp.toml --only drc,lvs,pex``, with drc, lvs and pex passing for each. That commit precedes the second inverter, so the mixed layout's S0 took its nMOS gate from G0. The nMOS sizing is that of ``make size``. The pMOS sizing is a hand-made ``sizing.json`` with pMOS switches of 86, 30 and 15 fingers of 4 um and that sizing otherwise. The mixed one adds S0's nMOS part to it and makes S2 an nMOS of 12 fingers.
 
 =============================================  ================  ===========
 switches (fingers of 4 um)                     block (um)        area (um2)
@@ -145,3 +145,21 @@ S0 tgate (72 and 86), S1 pMOS 30, S2 nMOS 12   296.65 x 72.45    21491
 =============================================  ================  ===========
 
 The block grows by the wider pMOS switches (131 fingers against 108) and by the six inverter cells in the transistor row. ``python -m sylph.layout.parasitics`` on the extracted netlists of the nMOS and pMOS runs gives 341.6 and 388.4 fF of wiring on IN, most of it coupling to NA inside S0 (172.6 and 196.7 fF), while X (178.0 fF) and the IN to X and IN to OUT couplings (3.67 and 0.28 to 0.29 fF) stay as they were. The device capacitance of the switches is not in these figures.
+
+In ``make`` on commit 3dd4f17 the sizing chose a transmission gate for every segment, with the parts listed below, all of 4 um fingers at L 0.13 um. The inverters are 2 by 0.13 um.
+
+=======  =========  ============  ============  ============================
+switch   segment    nMOS part     pMOS part     inverters
+=======  =========  ============  ============  ============================
+S0       A          7 fingers     75 fingers    INV0P, INV0N, BUF0P, BUF0N
+S1       B          3 fingers     25 fingers    INV1P, INV1N, BUF1P, BUF1N
+S2       C          2 fingers     13 fingers    INV2P, INV2N, BUF2P, BUF2N
+=======  =========  ============  ============  ============================
+
+``make layout`` on commit 3dd4f17 drew this design as 59 devices in a block of 300.02 by 74.50 um. ``make layout-check`` on the same commit printed the switch row below.
+
+::
+
+    segment switches: A tgate, B tgate, C tgate, XS0P, XS1P, XS2P in n-wells with n+ rings on VDD
+
+In ``signoff run signoff/preamp.toml`` on that build, drc, lvs and pex passed, and the area was read as 22350 um2, which misses the 20000 um2 stretch row. The block is 73.47 um wider and 3.33 um taller than the nMOS layout of commit 8796f16 in the table above, and its transistor row holds 125 switch fingers against 108 and twelve inverter cells. ``python -m sylph.layout.parasitics`` was not run on the extracted netlist of this build, so its wiring capacitance on IN is not given here.

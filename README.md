@@ -35,8 +35,8 @@ design's `[design] name`, unless `--out` names another file. It checks the
 design file, with every corner and crossing, before the search starts.
 
 `sylph size designs/preamp_3p4.toml` (run by `make`) prints the sized devices
-and the predictions at every corner and crossing in about 65 s, and
-`make check-op` holds them against ngspice on the built netlist
+and the predictions at every corner and crossing (144.4 s in `make` on commit
+3dd4f17), and `make check-op` holds them against ngspice on the built netlist
 (`doc/sizing.rst`).
 
 The device tables that the sizing reads are committed in `tests/cases/gmid/`.
