@@ -4,7 +4,7 @@ Sizing of the 3.4 pF preamplifier
 
 ``sylph size designs/preamp_3p4.toml`` (also ``make size``) sizes the split-current cascode preamplifier from the detector capacitance, the charge range and the current budget, predicts every figure at the five sign-off corners and the ten crossings, and writes ``build/preamp/sizing.json``. It reads the device tables of ``doc/tables.rst`` and the limits and corners of ``signoff/preamp.limits.toml``. The sizing file names every table file that was read.
 
-The figures of sections 4 to 6 come from ``make size`` on the code of commit 419b95c, which took 48.9 s wall for 96 candidates (``make`` in a clone of that commit, 2026-12-23). The operating-point check of section 7 comes from ``make check-op`` in the CI run, which is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23, and whose sizing took 49.0 s and printed the same design and predictions. On commit d651630, whose divider search built every pair that raised the best so far, ``make size`` took 86 to 108 s and chose the same design. The comparison with the first cut in section 7 names its own runs.
+The figures of sections 4 to 6 come from ``make size`` on the code of commit 40f2deb, which took 124.6 s wall for 432 candidates (2026-12-23). The operating-point check of section 7 comes from ``make check-op`` on the netlist that ``make`` built from the same sizing on commit 3dd4f17, whose sizing code gives the same design. The figures after extraction in section 7 come from ``signoff run signoff/preamp.toml`` on the build of commit 3dd4f17. The design signed off before this sizing (commit 7d7c696, nMOS switches widened 1.75 times) is given beside it in section 7 with the runs that measured it.
 
 1 Inputs
 ========
@@ -37,7 +37,7 @@ The ten crossings are mos_ff at 85 C and 1.14 V and mos_ss at -40 C and 1.14 V, 
 2 Procedure
 ===========
 
-Each candidate fixes M0's length, gm/ID at tt and target current I_M0, I_R1 and M1's gm/ID. I_M0 sets M0's width, and I_M0 less I_R1 is the current for which M5, M6 and R_aux are sized. The grid is L 0.13 and 0.15 um, gm/ID 10, 10.5, 11 and 12 /V, I_M0 1.1, 1.2 and 1.3 mA, I_R1 130 and 160 uA and M1's gm/ID 18 and 22 /V, with 4 um fingers for M0 and 0.4 V across R_aux. The rest of each candidate follows the rules below.
+Each candidate fixes M0's length, gm/ID at tt and target current I_M0, I_R1 and M1's gm/ID. I_M0 sets M0's width, and I_M0 less I_R1 is the current for which M5, M6 and R_aux are sized. The current ceiling is the lesser of the design file's budget and the specification's supply_current, less the current margin (1.6 mA for the 2.0 mA budget), and it holds at every point. I_M0 runs in 0.1 mA steps from half the ceiling up to it, so a budget sets its own candidates. The other axes are L 0.13 and 0.15 um, gm/ID 9 to 14 /V in steps of 1, I_R1 at 0.10 and 0.13 of I_M0 and M1's gm/ID 18 and 22 /V, with 4 um fingers for M0 and 0.4 V across R_aux. The rest of each candidate follows the rules below.
 
 ===========  =========================================================================================
 part         rule
@@ -54,10 +54,12 @@ R_ref        PB over M6's current, less NOR_REF's Ron, with PB = VDD - 0.4 V - V
 R_b          VB1 = X + VGS1 (with M1's body effect), over M7's current
 R_t, R_x     XR = VB1 - VGS7 = k (VGS8 + R_t I7) at tt, with k = R_x/(R_t + R_x); divider current
              at most 40 uA
-S0, S1, S2   Ron at most 2% of the segment at the sign-off corner where it is greatest, with the switch's
-             source on IN, plus 10% width; then widened by 1.25 to 3 times, the least factor that keeps
-             the predicted bandwidth at 180 MHz at every point, where that costs no gate at a corner
+S0, S1, S2   an nMOS part (gate from a second inverter of the code line), a pMOS part S0P to S2P (gate
+             from an inverter of the code line, bulk on VDD), or both; the widths of the two parts are
+             the least-capacitance pair whose Ron is at most 2% of the segment at every corner and
+             crossing, with IN at its own voltage at each point, plus 10% width
 S_rst        4 um fingers, at least 4 um, and Ron x gm0 of the off state at most 1/3 at every sign-off corner
+inverters    INVkP, INVkN and BUFkP, BUFkN, 2 um / 0.13 um each, for a switch with a pMOS part
 decode       NOR3 of G2..G0 and its inverse, 2 um / 0.13 um each; NOR_PB (pMOS 2 um) pulls PB to VDD and
              NOR_REF (nMOS 10 um) opens R_ref at code 000, so M5 and M6 carry no current
 units        rppd 1 um x 19.19 um, 5.00 kOhm at res_typ; segments of 1, 3 and 6 units
@@ -68,7 +70,11 @@ C_PB, C_B    cap_cmim 25 um x 25 um (0.94 pF)
 
 A candidate is refused when any of the following holds at any sign-off corner: bandwidth below 180 MHz, supply above 1.6 mA, VDS - vdsat of M0 below 67 mV, of M1 below 61 mV or of M5 below 50 mV, phase margin below 50 deg, jitter at 8 fC above 40 ps, the swing bound less than 50 mV above the 40 fC amplitude, a switch Ron above 2% of its segment, or S_rst's Ron x gm0 above 1/3. At the crossings the same gates give misses instead, which are printed and written to ``sizing.json``, so that a crossing that no candidate can meet still leaves a design to mend.
 
-The candidates are judged in three passes. Every candidate is predicted at tt. Those that pass get their switches and S_rst sized and the divider of XR chosen on an operating point at every point (section 3), and are predicted at tt, ss_hot_rhigh and ff_cold_rlow. Of those, the ten with the least saturation shortfall in 1 mV steps, then the fewest crossings where the switches lose their Ron, then the least jitter, are predicted at every point and the level of X is balanced twice more. The candidate with the least saturation shortfall, then the fewest misses, then the least worst-point jitter is chosen. The saturation margin comes first, because a cascode or input device out of saturation at a crossing is a design fault, while the switch misses at the slow, cold crossing are shared by every candidate. Each finalist's switches are then widened where a point falls below 180 MHz (the rule above); a widening that costs a gate at a sign-off corner is not taken.
+The switch widths come from a linear programme in the two widths. At each point the nMOS and pMOS conductance per width at VDS 0 are read from the switch tables of ``doc/tables.rst`` with IN at its predicted voltage (an nMOS gate at VDD, a pMOS gate at VSS and its bulk at VDD), and their sum times the widths must give a Ron of at most 2% of the segment there. The cost is the capacitance that the two parts put on IN at tt. The ends of the programme are a plain nMOS and a plain pMOS switch. With the nMOS nearly off at mos_ss, -40 C, 1.14 V (IN at 0.65 V) and the pMOS weakest at the fs crossings (IN at 0.56 V), the programme takes both.
+
+The candidates are judged in three passes. Every candidate is predicted at tt with a first switch choice made with IN at the VGS of a 13 A/m M0. Those that pass get their switches chosen again on the candidate's own operating point at every point, S_rst sized and the divider of XR chosen (section 3), and are predicted at tt, ss_hot_rhigh and ff_cold_rlow. Of those, the ten with the least saturation shortfall in 1 mV steps, then the least jitter, are predicted at every point and the level of X is balanced twice more. The candidate with the least saturation shortfall, then the fewest misses at the crossings, then the least worst-point jitter is chosen. The saturation margin comes first, because a cascode or input device out of saturation at a crossing is a design fault. The chosen candidate then takes more current in steps of 25 uA while it ranks better, and the sizing prints what keeps it from the next step: a gate, the current ceiling, or a lower rank. A budget that finds no design prints the gates that refused its candidates, with how many each refused, most first.
+
+The phase margin is a gate at every point, a refusal at the corners and a miss at the crossings, so it is traded in the search and never after it.
 
 3 Model
 =======
@@ -77,7 +83,7 @@ The DC solution finds, at each point, the reference current of M6, R_ref and NOR
 
 VGS0 moves from 0.47 V (mos_ff, 85 C, 1.14 V) to 0.64 V (mos_ss, -40 C, 1.14 V), and a fixed X passes the margin from M0 to M1 and back. With M8 a finger of M0, X follows VGS8 with the slope k, less the R_t I7 term, which falls where VGS7 rises. With rho = R_t/R_b, XR = k (VGS8 + rho (VDD - VGS7))/(1 + k rho) at each point, and rho follows from k and the tt level of X. The sizing searches k from 0.20 to 0.50 in steps of 0.02 and, for each, the tt level of X in 1 mV steps, holding each point's vdsat and its offset of X from XR, and takes the pair that makes the least surplus over every point (margin less its required value) greatest, within the divider's 40 uA. Two more rounds move the level by half the difference of the two devices' surplus on the full predictions. The model's VDS - vdsat of M0 and M1 lie within 0.4 mV of ngspice on the built netlist at tt and at the fast, hot, 1.14 V crossings (tests/test_check_op.py holds them within 3 mV).
 
-A device whose source sits above its bulk (M1 and M7 above VSS, M5 and M6 below their wells at VDD, the switches with their source on IN) is looked up as a VSB 0 device at the VGS that carries the same current. The shift comes from the body-effect tables of ``doc/tables.rst``. The junction capacitances stay those of VSB 0, which puts them 7 to 24% high (design review, finding 16).
+A device whose source sits above its bulk (M1 and M7 above VSS, M5 and M6 below their wells at VDD) is looked up as a VSB 0 device at the VGS that carries the same current. The shift comes from the body-effect tables of ``doc/tables.rst``. The junction capacitances stay those of VSB 0, which puts them 7 to 24% high (design review, finding 16). The switches carry no DC current, so their Ron is 1/gds at VDS 0, read from the switch tables at the switch's own source, gate and bulk voltages, where ID/VDS at 25 mV read 1.15 to 1.63 times too high (design review, section 6). The tables are swept at four fingers, and the kit's outer fringe capacitance is carried once per device, so the overlaps and fT are taken at each device's own finger count. Before that correction M1's fT was predicted 7.3 to 9.8% low at every point.
 
 The small-signal model has the nodes IN, X and OUT. C_det, Cgs0, the switch capacitances and half of each feedback segment's self-capacitance are at IN, and Cgd0 bridges IN and X. X carries Cjd0, Cgs1, Cjs1, Cjd5 and Cgd5, and M5's output conductance divided by (1 + gm5 R_aux). OUT carries the 100 fF load, Cgd1 and Cjd1 (M1's gate is decoupled), half of R1's self-capacitance, the off switch's drain side and the other half of the segments' capacitance. From it follow the transimpedance and its -3 dB point, the loop gain as the return ratio of gm0 with its phase margin, the output noise of every source from 1 kHz to 10 GHz, and the 8 fC pulse of the detector model through the FFT, from which the 40% slope, the 10% to 90% rise and the jitter are read. The noise sources are the drain noise of M0, M1 and M5 (M5's divided by (1 + gm5 R_aux)^2), R_aux, R1, the feedback resistance, and the bias nodes PB and VB1 with their decoupling capacitors.
 
@@ -90,101 +96,117 @@ The model leaves out gmb, the induced gate noise, flicker noise and the wiring o
 4 Chosen design
 ===============
 
-The chosen candidate is L 0.13 um, gm/ID 11 /V at tt, a target I_M0 of 1.2 mA, I_R1 130 uA and M1 at gm/ID 22 /V, with the divider slope k 0.36 and X 0.286 V at tt, and its switches widened 1.75 times. The DC solution of section 3 puts 1103 uA through M0 and 970 uA through M5 at tt (section 7). All ten finalists met every gate at the sign-off corners. M0 at gm/ID 11 has about 14 mV more headroom (VGS0 - vdsat0) at mos_ff, 85 C than at gm/ID 12, and M1 at gm/ID 22 about 8 mV less vdsat than at gm/ID 18. The devices are given below. The decode devices are 2 um / 0.13 um, one finger each, and NOR_REF is 10 um / 0.13 um in 5 fingers.
+The chosen candidate is L 0.13 um, gm/ID 11 /V at tt, a target I_M0 of 1.175 mA, I_R1 117.5 uA and M1 at gm/ID 22 /V, with the divider slope k 0.38 and X 0.292 V at tt. Of 432 candidates 67 passed the first two passes, and all ten finalists met every gate at the sign-off corners. The candidate of 1.200 mA passes the gates and ranks lower, because its supply current at mos_ff, -40 C, 1.26 V (1.617 mA) is one more miss at the crossings. The segment switches are transmission gates. The DC solution of section 3 puts 1077 uA through M0 and 959 uA through M5 at tt. The devices are given below. The inverters and decode devices are 2 um / 0.13 um, one finger each, and NOR_REF is 10 um / 0.13 um in 5 fingers.
 
 ======  ======  ========  =======  ========
 device  L (um)  wf (um)   fingers  W (um)
 ======  ======  ========  =======  ========
-M0      0.13    4         18       72
-M1      0.13    4         27       108
+M0      0.13    4         16       64
+M1      0.13    4         24       96
 M5      0.5     4         40       160
 M6      0.5     4         2        8
 M7      0.13    4         5        20
 M8      0.13    4         1        4
-S0      0.13    4         72       288
-S1      0.13    4         24       96
-S2      0.13    4         12       48
-S_rst   0.13    4         7        28
+S0      0.13    4         7        28
+S0P     0.13    4         75       300
+S1      0.13    4         3        12
+S1P     0.13    4         25       100
+S2      0.13    4         2        8
+S2P     0.13    4         13       52
+S_rst   0.13    4         6        24
 ======  ======  ========  =======  ========
 
-The resistors are listed in the following table, with their values at res_typ and 27 C. M8 carries 69 uA at tt, M7 30 uA and the divider 36 uA.
+The resistors are listed in the following table, with their values at res_typ and 27 C. M8 carries 69 uA at tt and M7 30 uA.
 
 ========  ============  ==========
 resistor  W x L (um)    value
 ========  ============  ==========
-R1        1 x 17.97     4.69 kOhm
-R_aux     4 x 5.5       374 Ohm
-R_aux6    1 x 28.83     7.48 kOhm
-R_ref     1 x 10.34     2.73 kOhm
-R_b       0.5 x 30.19   15.5 kOhm
-R_x       0.5 x 8.28    4.35 kOhm
-R_t       0.5 x 14.94   7.73 kOhm
-R_8       0.5 x 11.5    5.98 kOhm
+R1        1 x 19.91     5.19 kOhm
+R_aux     4 x 5.57      378 Ohm
+R_aux6    1 x 29.17     7.56 kOhm
+R_ref     1 x 10.6      2.79 kOhm
+R_b       0.5 x 29.68   15.2 kOhm
+R_x       0.5 x 8.12    4.26 kOhm
+R_t       0.5 x 13.42   6.96 kOhm
+R_8       0.5 x 11.16   5.81 kOhm
 unit      1 x 19.19     5.00 kOhm
 ========  ============  ==========
 
 5 Predictions
 =============
 
-The predictions at every point are listed below. T0 is the loop gain at 1 kHz, and the margins are VDS - vdsat.
+The predictions at every point are listed below. T0 is the loop gain at 1 kHz, the margins are VDS - vdsat, and share is the greatest switch Ron against its segment.
 
-===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
-point                mA     MHz    T0    PM    mV rms  ps     mV 8fC  M0 mV  M1 mV  M5 mV
-===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
-tt                   1.288  258.6  34.0  70.0  0.501   20.08  17.62   104.3  162.5  305
-ss_hot_rhigh         1.128  219.7  31.9  71.0  0.532   22.88  17.20   102.7  168.1  299
-ss_hot_rlow          1.315  246.8  29.8  72.1  0.519   23.10  15.73   100.3  177.1  297
-ff_cold_rhigh        1.274  282.9  41.2  66.6  0.480   16.82  20.30   112.8  162.3  312
-ff_cold_rlow         1.493  319.5  38.5  67.8  0.466   17.07  18.42   109.5  170.3  309
-ff_hot_lowv_rhigh    1.196  202.0  29.2  73.1  0.510   23.15  16.27   72.1   64.5   238
-ff_hot_lowv_rlow     1.396  228.1  27.5  74.0  0.500   23.37  14.91   70.0   73.6   235
-ss_cold_lowv_rhigh   1.006  207.4  39.6  67.4  0.539   15.86  27.02   125.3  271.1  355
-ss_cold_lowv_rlow    1.175  185.0  36.6  70.8  0.560   15.12  29.25   121.8  278.9  353
-ff_cold_highv        1.618  336.2  40.5  66.9  0.478   16.75  19.09   117.2  164.6  319
-ss_hot_lowv          1.031  207.1  30.1  71.8  0.517   23.34  16.57   94.3   172.9  289
-sf_rhigh             1.218  255.3  36.7  68.4  0.515   19.57  19.04   110.5  190.9  289
-sf_rlow              1.424  287.7  34.2  69.6  0.502   19.78  17.37   107.7  199.6  287
-fs_rhigh             1.175  240.2  34.7  69.8  0.507   20.27  18.16   102.8  129.0  323
-fs_rlow              1.373  271.1  32.5  70.9  0.494   20.50  16.57   100.4  137.2  320
-===================  =====  =====  ====  ====  ======  =====  ======  =====  =====  =====
+===================  =====  =====  ====  ====  ======  =====  =====  ======  =====  =====  =====
+point                mA     MHz    T0    PM    mV rms  ps     ps     share   M0 mV  M1 mV  M5 mV
+                                                       40%    3 mV   %
+===================  =====  =====  ====  ====  ======  =====  =====  ======  =====  =====  =====
+tt                   1.264  253.5  35.0  70.8  0.518   20.65  31.64  1.14    107.7  163.1  299
+ss_hot_rhigh         1.107  214.4  32.8  71.8  0.550   23.55  34.97  1.39    106.5  168.6  293
+ss_hot_rlow          1.291  238.9  30.6  72.9  0.537   23.94  34.23  1.53    104.1  177.8  290
+ff_cold_rhigh        1.250  280.5  42.3  67.3  0.496   17.18  28.72  0.87    115.6  162.8  306
+ff_cold_rlow         1.466  314.6  39.5  68.6  0.481   17.52  27.87  0.97    112.2  171.0  303
+ff_hot_lowv_rhigh    1.174  200.0  29.9  73.6  0.527   23.59  34.14  0.77    74.6   66.6   233
+ff_hot_lowv_rlow     1.370  224.1  28.2  74.6  0.516   23.94  33.46  0.88    72.5   75.8   230
+ss_cold_lowv_rhigh   0.988  261.9  40.8  67.8  0.487   18.07  29.18  1.79    129.6  269.8  348
+ss_cold_lowv_rlow    1.154  290.9  37.6  69.3  0.471   18.40  28.29  1.80    125.9  277.8  346
+ff_cold_highv        1.588  333.1  41.6  67.7  0.494   17.17  27.90  0.86    119.7  165.6  313
+ss_hot_lowv          1.012  199.8  30.9  72.7  0.533   24.28  34.95  1.56    98.3   173.2  282
+sf_rhigh             1.196  247.5  37.7  69.5  0.531   20.39  32.19  0.72    114.2  191.1  283
+sf_rlow              1.398  276.9  35.1  70.8  0.517   20.77  31.44  0.80    111.2  200.1  280
+fs_rhigh             1.153  241.5  35.6  70.2  0.525   20.35  31.95  1.52    106.0  129.8  317
+fs_rlow              1.348  270.2  33.4  71.4  0.512   20.72  31.28  1.76    103.5  138.2  314
+===================  =====  =====  ====  ====  ======  =====  =====  ======  =====  =====  =====
 
-At the sign-off corners the worst predictions are 1.493 mA (ff_cold_rlow), 219.7 MHz (ss_hot_rhigh), 66.6 deg (ff_cold_rhigh), 23.10 ps (ss_hot_rlow), 100.3 mV on M0 (ss_hot_rlow) and 162.3 mV on M1 (ff_cold_rhigh). Over the crossings M0 keeps 70.0 mV (ff_hot_lowv_rlow) and M1 64.5 mV (ff_hot_lowv_rhigh), against the 67 and 61 mV that the allowances ask for, the bandwidth keeps 185.0 MHz (ss_cold_lowv_rlow), and the swing bound keeps at least 62.5 mV above the 40 fC amplitude (ss_cold_lowv_rhigh). At tt, M0 gives 65% of the output noise power, the feedback resistance 9%, R_aux 9%, M5 5%, M1 5%, R1 3% and the bias nodes 4%. The wider switches add 1.3 ps of predicted jitter at tt. The jitter stretch row (20 ps) is predicted to be missed at tt and at the hot corners and crossings, by up to 3.4 ps.
+At the sign-off corners the worst predictions are 1.466 mA (ff_cold_rlow), 214.4 MHz (ss_hot_rhigh), 67.3 deg (ff_cold_rhigh), 23.94 ps at 40% and 34.97 ps at 3.0 mV (ss_hot_rlow and ss_hot_rhigh), 104.1 mV on M0 (ss_hot_rlow) and 162.8 mV on M1 (ff_cold_rhigh). Over the crossings M0 keeps 72.5 mV (ff_hot_lowv_rlow) and M1 66.6 mV (ff_hot_lowv_rhigh), against the 67 and 61 mV that the allowances ask for, the bandwidth keeps 199.8 MHz (ss_hot_lowv), the supply current stays at or below 1.588 mA (ff_cold_highv), and the switch Ron stays within 1.80% of its segment. The model puts 858 to 967 fF besides C_det on IN, of which the switches hold most. At tt, M0 gives 65% of the output noise power, the feedback resistance 9%, R_aux 9%, M5 6%, M1 5%, R1 3% and the bias nodes 4%. The jitter stretch row (20 ps) is predicted to be missed at tt and at the hot corners and crossings, by up to 4.3 ps.
 
 6 Misses at the crossings
 =========================
 
-The sized design misses three kinds of gate at the crossings, listed in ``signoff/pending`` as ``sylph:miss:sizing_crossings``. At mos_ss, -40 C and 1.14 V, IN sits at 0.63 to 0.65 V and the nMOS switches, with their gate at 1.14 V and their source on IN, are in weak inversion: even 1.75 times wider, their Ron is 72% and 142% of their segments at rppd wcs and bcs, where the plan asks for 2%, though the bandwidth keeps 207.4 and 185.0 MHz. S_rst misses its rule there too (Ron x gm0 1.9 and 2.6), and keeps 0.35 at mos_ss 85 C 1.14 V. No width mends the switch share (design review, finding 18). The supply current at mos_ff, -40 C, 1.26 V is 1.618 mA, above the sizing's 1.6 mA and below the 2.0 mA row.
+The sized design misses two kinds of gate at the crossings, listed in ``signoff/pending`` as ``sylph:miss:sizing_crossings``. S_rst, an nMOS with its source on IN, is nearly off at mos_ss, -40 C, 1.14 V, where its Ron x gm0 of the off state is 1.50 and 1.95 at rppd wcs and bcs against 1/3. It closes only at code 000, where the channel is off. The swing bound at the same point with rppd wcs is 46.5 mV above the 40 fC amplitude, against the 50 mV margin of the design file. The segment switches no longer miss (design review, findings 18 and 30).
 
 7 Against the built netlist
 ===========================
 
-``make check-op`` runs an operating point and .ac of the netlist that xschem wrote from the generated schematic, at every sign-off corner, and compares gm, ID and fT of M0, M1 and M5 with ``sizing.json`` (bound 10%) and the bandwidth (bound 20%). No comparison misses. The comparison at tt and the greatest errors are listed below. M1's fT, which the tables read at gm/ID 22 in weak inversion, comes within 0.3% of its bound at ss_hot_rhigh.
+``make check-op`` runs an operating point and .ac of the netlist that xschem wrote from the generated schematic at every point of ``sizing.json``, the five sign-off corners and the ten crossings, and compares gm, ID and fT of M0, M1 and M5 (bound 10%) and the bandwidth (bound 20%). A comparison over its bound stays in as a listed miss, a row ``sylph:miss:check_op`` that names the figure, the point and the error; none is listed now. All 150 comparisons pass. The comparison at tt and the greatest errors are listed below.
 
-==============  =========  ===========  ==========  ========
-point           figure     predicted    ngspice     error
-==============  =========  ===========  ==========  ========
-tt              M0 ID      1103 uA      1104 uA     -0.1%
-tt              M0 gm      12.66 mS     12.67 mS    -0.1%
-tt              M0 fT      21.05 GHz    22.38 GHz   -5.9%
-tt              M1 gm      2.926 mS     2.943 mS    -0.6%
-tt              M1 fT      3.929 GHz    4.311 GHz   -8.8%
-tt              M5 ID      970.4 uA     971.4 uA    -0.1%
-tt              M5 gm      6.668 mS     6.524 mS    +2.2%
-tt              bandwidth  258.6 MHz    245.1 MHz   +5.5%
-ss_hot_rhigh    M1 fT      3.532 GHz    3.913 GHz   -9.7%
-ff_cold_rlow    M5 gm      8.26 mS      7.998 mS    +3.3%
-ff_cold_rhigh   bandwidth  282.9 MHz    263.5 MHz   +7.4%
-==============  =========  ===========  ==========  ========
+===================  =========  ===========  ==========  ========
+point                figure     predicted    ngspice     error
+===================  =========  ===========  ==========  ========
+tt                   M0 ID      1077 uA      1078 uA     -0.1%
+tt                   M0 gm      11.98 mS     11.99 mS    -0.1%
+tt                   M0 fT      23.63 GHz    23.64 GHz   -0.1%
+tt                   M1 gm      2.610 mS     2.626 mS    -0.6%
+tt                   M1 fT      4.267 GHz    4.318 GHz   -1.2%
+tt                   M5 gm      6.622 mS     6.480 mS    +2.2%
+tt                   bandwidth  253.5 MHz    237.9 MHz   +6.6%
+ff_hot_lowv_rhigh    M1 fT      3.561 GHz    3.625 GHz   -1.8%
+ff_cold_rlow         bandwidth  314.6 MHz    289.9 MHz   +8.5%
+===================  =========  ===========  ==========  ========
 
-The figures after extraction and at the crossings are in ``doc/extraction.rst``. The table below compares the worst corners of the hand-sized first cut, the first sized design and this design, each measured by ``signoff run`` after extraction.
+At the slow, cold, 1.14 V crossings the predicted bandwidth was 185.0 MHz against 249.5 MHz from .ac at rppd bcs (-25.9%) and -19.8% at rppd wcs on the design of commit 7d7c696, because the nMOS switches' Ron was read as ID/VDS at 25 mV in weak inversion and that point was never run. With the switch tables and the transmission gates it is 290.9 against 277.6 MHz (+4.8%) and 261.9 against 250.5 MHz (+4.6%).
 
-=====================  ==========================  ==========================  ==============================
-figure                 this design (CI run)        first sized (705ae2d)       first cut (d87b7f6)
-=====================  ==========================  ==========================  ==============================
-supply current         1.420 mA at ff_cold_rlow    1.312 mA at ff_cold_rlow    1.557 mA at ff_cold_rlow
-bandwidth              180.8 MHz at ss_hot_rhigh   177.4 MHz at ss_hot_rhigh   220.2 MHz at ss_hot_rhigh
-layout area            16122 um2                   13698 um2                   6723 um2
-=====================  ==========================  ==========================  ==============================
+The figures after extraction and at the crossings are in ``doc/extraction.rst``. The table below gives the design signed off before this sizing and this design side by side, each measured by ``signoff run`` after extraction. The jitter at 3.0 mV above the baseline is the figure of the jitter bench's stretch row ``jitter_8fc_threshold``, from ``signoff sim signoff/preamp.toml jitter`` on each extracted layout.
+
+=========================  ==============================  ==============================
+figure                     this design (3dd4f17)           before (7d7c696)
+=========================  ==============================  ==============================
+M0                         16 x 4 um, gm/ID 11, 1.175 mA   18 x 4 um, gm/ID 11, 1.2 mA
+segment switches           transmission gates, 7 + 75,     nMOS, 72, 24 and 12 fingers
+                           3 + 25 and 2 + 13 fingers
+supply current             1.390 mA at ff_cold_rlow        1.420 mA at ff_cold_rlow
+bandwidth                  182.83 MHz at ss_hot_rhigh      180.84 MHz at ss_hot_rhigh
+phase margin               63.40 deg at ff_cold_rhigh      64.84 deg at ff_cold_rhigh
+jitter at 40%, 8 fC        25.72 ps at ss_hot_rhigh        25.02 ps at ss_hot_rhigh
+jitter at 3.0 mV, 8 fC     THRESHOLD_NEW                   32.19 ps at ss_hot_rhigh
+linearity 3 to 25 fC       1.32% at ss_hot_rhigh           1.21%
+baseline sigma             1.504 mV (tt, 40 samples)       1.155 mV
+code coupling (G0)         0.030 fC/mV at most             0.63 fC/mV at tt
+VDD to OUT peak            0.321 V/V at most               0.55 V/V at tt
+layout area                22350 um2                       16122 um2
+=========================  ==============================  ==============================
+
+The transmission gates put more capacitance on IN than the widened nMOS switches, so the jitter at 40% is 0.7 ps higher at ss_hot_rhigh, and M0, 8 fingers of 4 um smaller, gives a larger baseline sigma, still within the 5 mV row. The code lines no longer drive a switch gate, so the coupling from G0 into OUT falls more than twentyfold.
 
 8 Equations
 ===========
@@ -196,6 +218,6 @@ layout area            16122 um2                   13698 um2                   6
 9 Tests and planted faults
 ==========================
 
-``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, garbled, missing, negative and unknown fields of the design file and its allowances, and the choice of the divider of XR: the same choice in either order of the points, a steeper slope than the least where tracking pays, no divider that cannot be built, a shortfall returned as a negative surplus, and no choice without tt. ``tests/test_sizing_run.py`` sizes the default design and holds every prediction against gates written out in the test from ``signoff/preamp.limits.toml`` and ``designs/preamp_3p4.toml`` (a test holds those numbers against the two files), not through the sizing's own judge. Every gate must hold at each sign-off corner. At the crossings the test derives the misses itself, they must equal the sizing's, and they stay in as the listed miss ``sylph:miss:sizing_crossings``. The written ``sizing.json`` is evaluated again with the model at its own points and must give the same figures. ``tests/test_check_op.py`` holds a case just past each bound of the operating-point check in both senses, garbled and missing sizing files, runs the check on the built netlist, and holds the predicted VDS - vdsat of M0 and M1 within 3 mV of ngspice at tt and at mos_ff, 85 C, 1.14 V, rppd wcs. ``tests/test_schematic.py`` holds the generated schematic against the committed one and the xschem netlist against the sized devices.
+``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, garbled, missing, negative and unknown fields of the design file and its allowances, and the choice of the divider of XR: the same choice in either order of the points, a steeper slope than the least where tracking pays, no divider that cannot be built, a shortfall returned as a negative surplus, and no choice without tt. It also holds the switch choice (a plain nMOS where the pMOS is weak everywhere, a plain pMOS in the other case, both where each is weak at its own point, the same widths in either order of the points, the kind with less capacitance in both orders, a width just inside and just past the 400-finger limit, and no choice without tt), the candidate currents of budgets of 1.0, 1.5 and 2.0 mA, the pick among finalists in both orders, what stops more current, the count of the gates that refused every candidate in both orders, and a 0.5 mA budget, which must stop and name the bandwidth gate. ``tests/test_sizing_run.py`` also sizes a 1.8 mA budget, which must find a design with less current than the 2.0 mA one and name what stops more current, and a 1.5 mA budget, which must stop and name the bandwidth gate first. ``tests/test_switches.py`` holds the switch tables against direct ngspice operating points, and the capacitance that the model puts on IN for a transmission gate of 7 + 84 fingers within 10% of an ngspice .ac run at tt (609.6 against 604.7 fF when written). ``tests/test_device_ft.py`` holds the fT of M0-, M1- and M5-like devices within 5% of direct ngspice operating points at equal current. ``tests/test_sizing_run.py`` sizes the default design and holds every prediction against gates written out in the test from ``signoff/preamp.limits.toml`` and ``designs/preamp_3p4.toml`` (a test holds those numbers against the two files), not through the sizing's own judge. Every gate must hold at each sign-off corner. At the crossings the test derives the misses itself, they must equal the sizing's, and they stay in as the listed miss ``sylph:miss:sizing_crossings``. The written ``sizing.json`` is evaluated again with the model at its own points and must give the same figures. ``tests/test_check_op.py`` holds a case just past each bound of the operating-point check in both senses, listed, unlisted and stale misses, garbled and missing sizing and pending files, a crossing without a prediction, runs the check on the built netlist at every point, and holds the predicted VDS - vdsat of M0 and M1 within 3 mV of ngspice at tt and at mos_ff, 85 C, 1.14 V, rppd wcs. ``tests/test_schematic.py`` holds the generated schematic against the committed one and the xschem netlist against the sized devices.
 
 The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its finger width while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. In the faults check of the CI run, ``make check-op`` on the patched copy missed 24 comparisons (gm0 24.3 to 26.0% under its prediction, which the check prints as errors of +32.1 to +35.2%), and after extraction the bandwidth fell to 149.72 MHz at ss_hot_rhigh, below the 150 MHz row. The jitter rose to 29.19 ps at ss_hot_rhigh (21.15 to 29.19 ps over the five corners), inside the 40 ps row, so only the jitter entry stands in ``signoff/pending`` (``preamp:faults:input_w_halved_jitter``). The planted fault ``aux_resistor`` draws R_aux at half its length. In the same faults check ``make check-op`` on the patched copy missed 30 comparisons (M5's ID 53.5 to 62.4% above its prediction, printed as -34.9 to -38.4%). Its second entry, ``aux_resistor_supply``, expects the supply_current row to fail. After extraction the supply current rose to 1.984 mA at ff_cold_rlow (``signoff sim`` op on commit 419b95c with the patch applied), inside the 2.0 mA row, so that entry stands in ``signoff/pending`` as ``preamp:faults:aux_resistor_supply``.

@@ -36,11 +36,12 @@ design file, with every corner and crossing, before the search starts.
 
 `sylph size designs/preamp_3p4.toml` (run by `make`) prints the sized devices
 and the predictions at every corner and crossing (144.4 s in `make` on commit
-3dd4f17), and `make check-op` holds them against ngspice on the built netlist
-(`doc/sizing.rst`).
+3dd4f17), and `make check-op` holds them against ngspice on the built netlist at
+every corner and crossing (`doc/sizing.rst`).
 
 The device tables that the sizing reads are committed in `tests/cases/gmid/`.
-`make tables` regenerates them (about 45 s on two cores), `make lookup-proof`
+`make tables` regenerates them (about 45 s on two cores before the 14 switch
+tables were added, which take about 0.3 s each), `make lookup-proof`
 holds the lookup against direct ngspice operating points (the test suite runs
 the same comparison and prints it), and `make plots` draws the gm/ID charts
 under `build/plots/` (`doc/tables.rst`).
@@ -50,7 +51,8 @@ under `build/plots/` (`doc/tables.rst`).
 `build/characterise/table.md` (`doc/characterisation.rst`).
 
 `make layout-check` reads the GDS and confirms M0's dummies, the interleaved
-feedback row, the p+ guard ring on VSS and the shared n-well of M5 and M6;
+feedback row, the p+ guard ring on VSS, the shared n-well of M5 and M6, and
+each segment switch's parts with the n-well and n+ ring of every pMOS part;
 `make floorplan-picture` redraws `doc/layout_floorplan.png`, and
 `python -m sylph.layout.parasitics NETLIST` prints the capacitance of IN, X and
 OUT in an extracted netlist (`doc/layout.rst`).
