@@ -42,23 +42,25 @@ The uncertainty of a static sigma comes from batch means: the run is cut into 10
 3 Ensemble against .noise
 =========================
 
-``make jitter-ensemble`` (``python -m sylph.jitter_ensemble``, run on the code of commit b542cfb) fits the sources at the five corners for 8 fC, takes the corner with the greatest .noise jitter, and runs one transient of 200 pulses 50 ns apart at tt and at that corner, and at 5.6 fC and 25.7 fC at tt. Each pulse has the detector's shape (0.6 ns rise and fall). The crossing of each pulse is read at the noiseless 40% level of the fit deck, so the delay from the pulse's start carries the noise at the crossing as a discriminator sees it. A pulse without a crossing within 25 ns, a pulse that starts above the level, or fewer than 200 pulses fails the run. The ensemble sigma must lie within 20% of the .noise jitter.
+``make jitter-ensemble`` (``python -m sylph.jitter_ensemble``) fits the sources at the five corners for 8 fC, takes the corner with the greatest .noise jitter, and runs one transient of 200 pulses 50 ns apart at tt and at that corner, and at 5.6 fC and 25.7 fC at tt. Each pulse has the detector's shape (0.6 ns rise and fall). The crossing of each pulse is read at the noiseless 40% level of the fit deck, so the delay from the pulse's start carries the noise at the crossing as a discriminator sees it. A pulse without a crossing within 25 ns, a pulse that starts above the level, or fewer than 200 pulses fails the run. The ensemble sigma must lie within 20% of the .noise jitter.
 
 For a normal draw of N delays the standard error of the sample sigma is sigma/sqrt(2(N - 1)), 5.0% for 200 pulses. It is listed beside each comparison.
 
-The run took 1168 s wall on two cores (each ensemble 560 to 594 s, the seven fits a few seconds each). The .noise jitter at 8 fC on the schematic was 19.68 ps at tt, 22.14 ps at ss_hot_rhigh, 22.70 ps at ss_hot_rlow, 16.40 ps at ff_cold_rhigh and 16.93 ps at ff_cold_rlow, so the second corner is ss_hot_rlow, the corner where the jitter bench also reads worst after extraction. The comparisons are listed below.
+The run on the re-sized design with transmission-gate switches (``python -m sylph.jitter_ensemble --jobs 2`` on the build of commit 3dd4f17, 2026-12-23) took 1899 s wall on two cores (each ensemble 906 to 981 s). The .noise jitter at 8 fC on the schematic was 21.56 ps at tt, 24.50 ps at ss_hot_rhigh, 24.85 ps at ss_hot_rlow, 18.03 ps at ff_cold_rhigh and 18.37 ps at ff_cold_rlow, so the second corner is ss_hot_rlow. The comparisons are listed below.
 
 =============  =====  ======  ==========  ==========  ========  ======  ==========  ==========
 corner         fC     pulses  .noise ps   ensemble    standard  error   mean delay  noiseless
                                           ps          error ps          ps          delay ps
 =============  =====  ======  ==========  ==========  ========  ======  ==========  ==========
-tt             8.0    200     19.68       18.95       0.95      -3.7%   685.3       686.9
-ss_hot_rlow    8.0    200     22.70       22.26       1.12      -1.9%   677.6       679.7
-tt             5.6    200     28.01       27.80       1.39      -0.7%   684.1       686.7
-tt             25.7   200     6.31        5.77        0.29      -8.7%   687.4       687.8
+tt             8.0    200     21.56       20.50       1.03      -4.9%   708.3       709.7
+ss_hot_rlow    8.0    200     24.85       23.93       1.20      -3.7%   700.2       702.1
+tt             5.6    200     30.69       29.83       1.50      -2.8%   707.0       709.4
+tt             25.7   200     6.92        6.27        0.31      -9.4%   711.3       711.6
 =============  =====  ======  ==========  ==========  ========  ======  ==========  ==========
 
-Every comparison lies within the 20% bound and within two standard errors of the .noise figure except 25.7 fC, which is 1.9 standard errors low. The jitter scales as the inverse of the charge from 5.6 to 8 fC (28.01 against 19.68 x 8/5.6 = 28.11 ps) and a little less steeply at 25.7 fC (6.31 against 6.13 ps), where the leading edge is no longer a scaled copy. The mean delay of each ensemble lies within two standard errors of its mean (sigma/sqrt(200), 1.3 to 2.0 ps at 8 fC) of the noiseless delay.
+Every comparison lies within the 20% bound. At 8 fC and 5.6 fC the ensemble lies within 1.1 standard errors of the .noise figure, and at 25.7 fC it is 2.1 standard errors low, as in the earlier run, where the leading edge is no longer a scaled copy of the 8 fC one. The jitter scales as the inverse of the charge from 5.6 to 8 fC (30.69 against 21.56 x 8/5.6 = 30.80 ps). The mean delay of each ensemble lies within two standard errors of its mean of the noiseless delay.
+
+The earlier run on the code of commit b542cfb (before the replica bias of X and the switch change) took 1168 s and gave, in the same order, 19.68 against 18.95 ps (-3.7%), 22.70 against 22.26 ps (-1.9%), 28.01 against 27.80 ps (-0.7%) and 6.31 against 5.77 ps (-8.7%). The ensemble was not run between those two commits.
 
 4 Not run
 =========

@@ -186,7 +186,7 @@ ff_cold_rlow         bandwidth  314.6 MHz    289.9 MHz   +8.5%
 
 At the slow, cold, 1.14 V crossings the predicted bandwidth was 185.0 MHz against 249.5 MHz from .ac at rppd bcs (-25.9%) and -19.8% at rppd wcs on the design of commit 7d7c696, because the nMOS switches' Ron was read as ID/VDS at 25 mV in weak inversion and that point was never run. With the switch tables and the transmission gates it is 290.9 against 277.6 MHz (+4.8%) and 261.9 against 250.5 MHz (+4.6%).
 
-The figures after extraction and at the crossings are in ``doc/extraction.rst``. The table below gives the design signed off before this sizing and this design side by side, each measured by ``signoff run`` after extraction. The jitter at 3.0 mV above the baseline is the figure of the jitter bench's stretch row ``jitter_8fc_threshold``, from ``signoff sim signoff/preamp.toml jitter`` on each extracted layout.
+The figures after extraction and at the crossings are in ``doc/extraction.rst``. The table below gives the design signed off before this sizing and this design side by side, each measured by ``signoff run`` after extraction. The jitter at 3.0 mV above the baseline is the figure of the jitter bench's stretch row ``jitter_8fc_threshold``, from ``signoff sim signoff/preamp.toml jitter`` on each extracted layout (on the build of 3dd4f17 with the bench of 6f04791 for this design, and on 7d7c696 with the same bench for the one before). The figures of the design before come from the CI run of 419b95c, whose design is that of 7d7c696 (``doc/extraction.rst``), and its code coupling and VDD-to-OUT peak at tt from the extracted runs of ``doc/extraction.rst`` and the plan.
 
 =========================  ==============================  ==============================
 figure                     this design (3dd4f17)           before (7d7c696)
@@ -198,8 +198,9 @@ supply current             1.390 mA at ff_cold_rlow        1.420 mA at ff_cold_r
 bandwidth                  182.83 MHz at ss_hot_rhigh      180.84 MHz at ss_hot_rhigh
 phase margin               63.40 deg at ff_cold_rhigh      64.84 deg at ff_cold_rhigh
 jitter at 40%, 8 fC        25.72 ps at ss_hot_rhigh        25.02 ps at ss_hot_rhigh
-jitter at 3.0 mV, 8 fC     THRESHOLD_NEW                   32.19 ps at ss_hot_rhigh
-linearity 3 to 25 fC       1.32% at ss_hot_rhigh           1.21%
+jitter at 3.0 mV, 8 fC     33.18 ps at ss_hot_rhigh        32.19 ps at ss_hot_rhigh
+jitter at 40% and 3.0 mV   22.29 and 29.75 ps at tt        21.79 and 28.91 ps at tt
+linearity 3 to 25 fC       1.32% at ss_hot_rhigh           1.21% at ss_hot_rhigh
 baseline sigma             1.504 mV (tt, 40 samples)       1.155 mV
 code coupling (G0)         0.030 fC/mV at most             0.63 fC/mV at tt
 VDD to OUT peak            0.321 V/V at most               0.55 V/V at tt
