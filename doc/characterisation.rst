@@ -4,7 +4,7 @@ Characterisation of the preamplifier
 
 The sized preamplifier of ``doc/sizing.rst`` is measured by the benches under ``benches/`` on the rc-extracted layout. ``signoff run signoff/preamp.toml`` runs every bench that a row of the specification uses at the five sign-off corners, and the baseline over 40 fixed-seed mismatch samples at tt. ``make characterise`` runs every gain code and the three detector capacitances at tt through ``signoff sim``, outside CI.
 
-The sign-off figures of sections 1 and 4 come from the CI run, which is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23 (spec check 996 s, faults check 458 s). Sections 3 and 5 name their own runs.
+Every figure of this datasheet belongs to the design signed off before the sizing was re-done with transmission-gate switches (commit 7d7c696, whose design is that of 419b95c). The sign-off figures of sections 1 and 4 come from the CI run, which is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23 (spec check 996 s, faults check 458 s). Sections 3 and 5 name their own runs. ``make characterise`` was not run on the re-sized design; its sign-off figures after extraction are in ``doc/extraction.rst``, section 1, and the two designs are compared in ``doc/sizing.rst``, section 7.
 
 1 Specification rows after extraction
 =====================================

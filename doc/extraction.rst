@@ -4,35 +4,33 @@ Figures after extraction and the crossings
 
 Every figure of the preamplifier is measured on the rc-extracted layout that ``signoff run`` writes (Magic's extraction with wire resistance and capacitance and gate-poly resistance). ``signoff run signoff/preamp.toml`` runs the rows of the specification at the five sign-off corners, and the supply and code benches as stretch rows without a bound that gate nothing. ``make crossings`` (``python -m sylph.crossings``) runs every bench on the same extracted netlist at the ten crossings of ``designs/preamp_3p4.toml``, reads VDS - vdsat of every finger of M0 and M1, and draws 40 fixed-seed mismatch samples (seed 1; MOS, rppd and MIM) at every crossing whose least margin lies within 10 mV of the least of all, outside CI.
 
-The figures of sections 1 and 2 come from the following runs on the code of commit d651630 (the replica bias of X with the switches widened 1.75 times). ``signoff run signoff/preamp.toml`` took 22 min 16 s wall and passed lock, drc, lvs, pex and spec (7 of 7 rows, 687 s); its faults check is described in section 5. The extracted netlist of that run was copied to ``build/xnet/preamp.spice``, and ``python -m sylph.crossings --netlist build/xnet/preamp.spice --jobs 3`` (the second step of ``make crossings``) ran on it. ``python -m sylph.crossings --points corner`` ran every bench at the five sign-off corners, once on the netlist that xschem writes (``build/netlist/preamp.spice``, schematic) and once on the extracted netlist. The runs of section 3 name their own commits. The CI run is ``.ci/run`` on a clean clone of commit 419b95c on 2026-12-23 (make test 1748 s wall). Its sizing, layout and ``signoff run`` give the design of d651630 again: the same sizing, a block of 16122 um2, and the spec figures of the extracted column of section 1 within one step of the last digit shown.
+The figures of sections 1, 2 and 5 come from the following runs on the re-sized design with transmission-gate switches (commit 3dd4f17, ``doc/sizing.rst``, section 4). ``signoff run signoff/preamp.toml`` on four cores passed lock, drc, lvs, pex and spec (7 of 7 rows, 1217 s) and ended SIGNOFF OPEN on the two fault entries of section 5. Its extracted netlist was copied to ``build/xnet/preamp.spice``, and ``python -m sylph.crossings --netlist build/xnet/preamp.spice --jobs 2`` (the second step of ``make crossings``) ran on it. ``signoff sim signoff/preamp.toml jitter`` gave the jitter at 3.0 mV above the baseline on the same build with the bench of commit 6f04791. The sign-off corners were not run through ``python -m sylph.crossings --points corner`` on this design, so the schematic figures and the corner margins of M0 and M1 after extraction are not given. The runs of section 3 name their own commits. The design signed off before (commit 7d7c696, nMOS switches widened 1.75 times) is compared with this one in ``doc/sizing.rst``, section 7.
 
 1 Every figure at the sign-off corners
 ======================================
 
-The figures are listed below as schematic / extracted. The supply and code figures have no limit in the specification; the code-000 hit has the project's own limit (section 4). supply_dc_mv is the DC change of OUT for the 10 mV VDD step, and code_step_fc and coupling_fc_mv the code bench's charge equivalents of a G0 step and of 1 mV on G0. The margins are the least VDS - vdsat over the fingers of M0 and M1.
+The figures of the extracted layout are listed below. The supply and code figures have no limit in the specification; the code-000 hit has the project's own limit (section 4). supply_step_mv is the greatest excursion of OUT after a 10 mV VDD step and supply_peak_vv the peak of V(OUT)/V(VDD), and code_step_fc and coupling_fc_mv are the code bench's charge equivalents of a G0 step and of 1 mV on G0.
 
-===============  ===============  ===============  ===============  ===============  ===============
-figure           tt               ss_hot_rhigh     ss_hot_rlow      ff_cold_rhigh    ff_cold_rlow   
-===============  ===============  ===============  ===============  ===============  ===============
-idd_ma           1.289 / 1.231    1.129 / 1.083    1.315 / 1.253    1.276 / 1.221    1.495 / 1.420  
-bw_mhz           244.7 / 207.6    212.0 / 180.8    239.1 / 204.5    263.2 / 219.7    297.4 / 249.0  
-pm_deg           69.4 / 67.4      70.2 / 68.0      71.0 / 68.8      66.6 / 64.8      67.6 / 65.6    
-loop_gain_1k     34.63 / 33.13    32.53 / 31.30    30.36 / 29.08    41.86 / 39.97    39.05 / 37.07  
-lin_25fc_pct     1.13 / 1.08      1.28 / 1.21      1.11 / 1.06      1.14 / 1.09      0.97 / 0.94    
-lin_40fc_pct     2.17 / 2.08      2.46 / 2.31      2.12 / 2.01      2.19 / 2.10      1.85 / 1.80    
-rise_8fc_ns      0.668 / 0.752    0.698 / 0.800    0.660 / 0.743    0.673 / 0.757    0.638 / 0.709  
-jitter_8fc_ps    20.71 / 21.79    23.47 / 25.02    23.69 / 24.78    17.40 / 18.40    17.67 / 18.33  
-supply_step_mv   4.45 / 4.51      4.35 / 4.40      4.44 / 4.52      4.59 / 4.61      4.67 / 4.73    
-supply_dc_mv     1.085 / 1.117    1.118 / 1.145    1.204 / 1.232    0.983 / 1.017    1.057 / 1.094  
-idd_off_ma       0.296 / 0.292    0.261 / 0.258    0.313 / 0.308    0.279 / 0.275    0.334 / 0.330  
-off_hit_mv       3.33 / 2.67      3.32 / 2.73      2.89 / 2.29      3.50 / 2.79      3.17 / 2.42    
-code_step_fc     168.9 / 148.3    158.5 / 142.4    166.7 / 148.9    163.4 / 144.1    174.9 / 151.8  
-coupling_fc_mv   0.633 / 0.634    0.559 / 0.585    0.553 / 0.578    0.723 / 0.697    0.730 / 0.698  
-M0 margin mV     104.6 / 99.4     103.1 / 98.5     100.8 / 95.5     113.0 / 107.9    109.7 / 103.9  
-M1 margin mV     162.4 / 160.8    167.9 / 166.4    176.9 / 175.0    162.4 / 161.3    170.4 / 168.9  
-===============  ===============  ===============  ===============  ===============  ===============
+================  ============  ============  ============  =============  ============
+figure            tt            ss_hot_rhigh  ss_hot_rlow   ff_cold_rhigh  ff_cold_rlow
+================  ============  ============  ============  =============  ============
+idd_ma            1.205         1.061         1.227         1.195          1.390
+bw_mhz            210.9         182.8         205.2         224.7          253.5
+pm_deg            66.2          66.9          68.0          63.4           64.4
+lin_25fc_pct      1.20          1.32          1.13          1.23           1.06
+lin_40fc_pct      2.33          2.56          2.18          2.41           2.05
+rise_8fc_ns       0.754         0.803         0.744         0.759          0.710
+jitter_8fc_ps     22.29         25.72         25.51         18.75          18.68
+jitter_thresh_ps  29.75         33.18         32.20         26.99          26.22
+supply_step_mv    2.68          2.65          2.76          2.68           2.77
+supply_peak_vv    0.289         0.289         0.291         0.321          0.300
+idd_off_ma        0.280         0.247         0.296         0.264          0.316
+off_hit_mv        2.69          2.75          2.28          2.84           2.45
+code_step_fc      181.2         172.7         166.9         177.6          184.6
+coupling_fc_mv    0.0272        0.0282        0.0305        0.0237         0.0257
+================  ============  ============  ============  =============  ============
 
-Extraction takes 14 to 17% of the bandwidth, adds 0.7 to 1.6 ps of jitter, lowers the phase margin by 1.8 to 2.2 deg and takes 4.6 to 5.8 mV of M0's margin and 1.1 to 1.9 mV of M1's. The supply current falls by 4 to 5% (1.231 against 1.289 mA at tt); its cause was not traced. The spec rows of the sign-off run agree with the extracted column: 1.420 mA (ff_cold_rlow), 180.8 MHz (ss_hot_rhigh), 64.8 deg (ff_cold_rhigh), 25.02 ps (ss_hot_rhigh), 1.21% (ss_hot_rhigh), and a baseline sigma of 1.155 mV over 40 samples at tt. The stretch jitter row (20 ps) is missed at tt and at both hot corners. With 40 mismatch samples at each corner whose margin lies within 10 mV of the least, M0 keeps 83.2 mV at least (ss_hot_rlow) and M1 150.4 mV (tt).
+Against the sizing's predictions (``doc/sizing.rst``, section 5), the extracted bandwidth is 14 to 20% lower, the phase margin 3.9 to 4.9 deg lower and the jitter at 40% 1.2 to 2.2 ps higher. These differences hold the model's own error (``make check-op`` puts the bandwidth of the schematic netlist 4.7 to 8.5% below the prediction at the corners) as well as the wiring. The supply current falls by 4 to 5% (1.205 against 1.264 mA at tt), as on the design before; its cause was not traced. The baseline sigma over 40 samples at tt is 1.504 mV. The stretch jitter row (20 ps) is missed at tt and at both hot corners. The jitter where a discriminator fires, 3.0 mV above the baseline, is 26.2 to 33.2 ps, 1.26 to 1.44 times the 40% figure. The code lines no longer drive a switch gate, so 1 mV on G0 moves OUT by 0.024 to 0.030 fC against 0.58 to 0.70 fC on the design before (extracted), and the supply peak falls from 0.55 to 0.29 V/V at tt.
 
 2 Crossings
 ===========
@@ -115,24 +113,25 @@ At code 000 M5 is off and VGS0 falls by about 120 mV while X stays where M8 sets
 5 Faults in the sign-off run
 ============================
 
-The faults check of the CI run (458 s) gave the results below. The sign-off run of section 1 gave the same, and it ended SIGNOFF FAIL only because the pending row of the caught bandwidth fault was still listed then.
+The faults check of the sign-off run of section 1 (777 s) gave the results below.
 
 =========================  =================================  ==============================================================
-fault                      caught by                          figure in the CI run
+fault                      caught by                          figure
 =========================  =================================  ==============================================================
-rf_segment_open            lvs                                12 rppd in the layout against 11 in the schematic
-feedback_short             lvs                                ports OUT and FB shorted
-poly_spacing               drc                                4 SalBlock-to-contact spacings below 0.20 um
+rf_segment_open            lvs                                caught
+feedback_short             lvs                                caught
+poly_spacing               drc                                caught
 guard_ring                 ``make layout-check``              guard ring: FAIL
 table_corner               ``make test-lookup``               ID/W at mos_ss not below mos_tt
 least_for_greatest         ``make test-size``                 greatest value not picked
-input_w_halved             ``make check-op``                  24 misses, gm0 24.3 to 26.0% under its prediction
-input_w_halved_bandwidth   spec:bandwidth                     149.72 MHz at ss_hot_rhigh, 0.28 MHz below the row
-input_w_halved_jitter      not caught                         29.19 ps at ss_hot_rhigh, inside the 40 ps row
-aux_resistor               ``make check-op``                  30 misses, M5's ID 53.5 to 62.4% above its prediction
+input_w_halved             ``make check-op``                  75 of 150 comparisons over their bound, M0 gm +36.0% at most
+input_w_halved_bandwidth   spec:bandwidth                     144.07 MHz at ss_hot_rhigh, below the 150 MHz row
+input_w_halved_jitter      not caught                         30.82 ps at ss_hot_rhigh, inside the 40 ps row
+aux_resistor               ``make check-op``                  90 of 150 comparisons over their bound, M5 ID -38.4% at most
+aux_resistor_supply        not caught                         1.944 mA at ff_cold_rlow, inside the 2.0 mA row
 =========================  =================================  ==============================================================
 
-input_w_halved_jitter stands in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter``, and the CI run ended SIGNOFF OPEN on it alone. The entry aux_resistor_supply, which applies the aux_resistor patch and expects spec:supply_current to fail, was added after that run. In ``.ci/run`` on a clean clone of commit 36eb888 it was not caught (1.984 mA at ff_cold_rlow, inside the 2.0 mA row), and it stands in ``signoff/pending`` as ``preamp:faults:aux_resistor_supply``.
+input_w_halved_jitter and aux_resistor_supply stand in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter`` and ``preamp:faults:aux_resistor_supply``, and the run ended SIGNOFF OPEN on them alone. ``make check-op`` now runs all 15 points, so each of its faults misses at the crossings as well as at the corners.
 
 6 What the extraction leaves out
 ================================
