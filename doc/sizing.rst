@@ -221,4 +221,4 @@ The transmission gates put more capacitance on IN than the widened nMOS switches
 
 ``tests/test_size.py`` holds a case just past and just inside each gate, the worst-point pick with unequal values in both orders, the split between refusals at the corners and misses at the crossings, garbled, missing, negative and unknown fields of the design file and its allowances, and the choice of the divider of XR: the same choice in either order of the points, a steeper slope than the least where tracking pays, no divider that cannot be built, a shortfall returned as a negative surplus, and no choice without tt. It also holds the switch choice (a plain nMOS where the pMOS is weak everywhere, a plain pMOS in the other case, both where each is weak at its own point, the same widths in either order of the points, the kind with less capacitance in both orders, a width just inside and just past the 400-finger limit, and no choice without tt), the candidate currents of budgets of 1.0, 1.5 and 2.0 mA, the pick among finalists in both orders, what stops more current, the count of the gates that refused every candidate in both orders, and a 0.5 mA budget, which must stop and name the bandwidth gate. ``tests/test_sizing_run.py`` also sizes a 1.8 mA budget, which must find a design with less current than the 2.0 mA one and name what stops more current, and a 1.5 mA budget, which must stop and name the bandwidth gate first. ``tests/test_switches.py`` holds the switch tables against direct ngspice operating points, and the capacitance that the model puts on IN for a transmission gate of 7 + 84 fingers within 10% of an ngspice .ac run at tt (609.6 against 604.7 fF when written). ``tests/test_device_ft.py`` holds the fT of M0-, M1- and M5-like devices within 5% of direct ngspice operating points at equal current. ``tests/test_sizing_run.py`` sizes the default design and holds every prediction against gates written out in the test from ``signoff/preamp.limits.toml`` and ``designs/preamp_3p4.toml`` (a test holds those numbers against the two files), not through the sizing's own judge. Every gate must hold at each sign-off corner. At the crossings the test derives the misses itself, they must equal the sizing's, and they stay in as the listed miss ``sylph:miss:sizing_crossings``. The written ``sizing.json`` is evaluated again with the model at its own points and must give the same figures. ``tests/test_check_op.py`` holds a case just past each bound of the operating-point check in both senses, listed, unlisted and stale misses, garbled and missing sizing and pending files, a crossing without a prediction, runs the check on the built netlist at every point, and holds the predicted VDS - vdsat of M0 and M1 within 3 mV of ngspice at tt and at mos_ff, 85 C, 1.14 V, rppd wcs. ``tests/test_schematic.py`` holds the generated schematic against the committed one and the xschem netlist against the sized devices.
 
-The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its finger width while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. In the faults check of ``signoff run`` on the build of commit 3dd4f17, ``make check-op`` on the patched copy had 75 of its 150 comparisons over their bound (M0's gm up to 36.0% above what ngspice gives), and after extraction the bandwidth fell to 144.07 MHz at ss_hot_rhigh, below the 150 MHz row. The jitter rose to 30.82 ps at ss_hot_rhigh (21.90 to 30.82 ps over the five corners), inside the 40 ps row, so the jitter entry stands in ``signoff/pending`` (``preamp:faults:input_w_halved_jitter``). The planted fault ``aux_resistor`` draws R_aux at half its length. In the same faults check ``make check-op`` on the patched copy had 90 comparisons over their bound (M5's ID up to 38.4% under what ngspice gives). Its second entry, ``aux_resistor_supply``, expects the supply_current row to fail. After extraction the supply current rose to 1.944 mA at ff_cold_rlow, inside the 2.0 mA row, so that entry stands in ``signoff/pending`` as ``preamp:faults:aux_resistor_supply``.
+The planted fault ``least_for_greatest`` makes the worst-point pick return the least value where the greatest is asked for, and ``make test-size`` fails on it. The planted fault ``input_w_halved`` builds M0 with half its finger width while ``sizing.json`` keeps its predictions. Its three ``[[fault]]`` entries expect ``make check-op``, the bandwidth row and the jitter row to fail. In the faults check of ``signoff run`` on the build of commit 3dd4f17, ``make check-op`` on the patched copy had 75 of its 150 comparisons over their bound (the predicted gm of M0 up to 36.0% above ngspice's), and after extraction the bandwidth fell to 144.07 MHz at ss_hot_rhigh, below the 150 MHz row. The jitter rose to 30.82 ps at ss_hot_rhigh (21.90 to 30.82 ps over the five corners), inside the 40 ps row, so the jitter entry stands in ``signoff/pending`` (``preamp:faults:input_w_halved_jitter``). The planted fault ``aux_resistor`` draws R_aux at half its length. In the same faults check ``make check-op`` on the patched copy had 90 comparisons over their bound (the predicted ID of M5 up to 38.4% below ngspice's). Its second entry, ``aux_resistor_supply``, expects the supply_current row to fail. After extraction the supply current rose to 1.944 mA at ff_cold_rlow, inside the 2.0 mA row, so that entry stands in ``signoff/pending`` as ``preamp:faults:aux_resistor_supply``.
