@@ -10,10 +10,8 @@ import tomllib
 import pytest
 
 from conftest import ROOT, expect_met
-from sylph.model import Devices, Point
-from sylph.size import BIAS_CAP, SizingError, evaluate, read_design, size, write_json
 from sylph.model import THRESHOLD_V, Devices, ModelError, Point, predict
-from sylph.size import BIAS_CAP, evaluate, read_design, report, size, write_json
+from sylph.size import BIAS_CAP, SizingError, evaluate, read_design, report, size, write_json
 
 DEFAULT = ROOT / "designs" / "preamp_3p4.toml"
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
@@ -192,7 +190,6 @@ def test_budget_without_a_design_names_the_gate_that_stops_it():
     design = {**read_design(DEFAULT), "current_budget_ma": 1.5}
     with pytest.raises(SizingError, match=r"ceiling of 1\.200 mA; refused by bandwidth \(\d+\), supply"):
         size(design, progress=lambda line: None)
-                                    "NOR_REF"}
 
 
 # ----------------------------------------------------------------------------
