@@ -81,7 +81,7 @@ The phase margin is a gate at every point, a refusal at the corners and a miss a
 
 The DC solution finds, at each point, the reference current of M6, R_ref and NOR_REF, then the bias of the cascode, then M5's current and M0's VGS at I_R1 + I_aux, with I_R1 = (VDD - VGS0)/R1, and X = VB1 - VGS1, iterated until X moves less than 10 uV. Each device's VGS is solved by Newton steps. The bias of the cascode is solved as a circuit: M8 at VDS = VGS8 carries R_8's current less the current of R_t, M7 (with its body effect) carries R_b's current onto XR, and XR = (I7 + VGS8/R_t)/(1/R_t + 1/R_x), iterated until XR moves less than 10 uV.
 
-VGS0 moves from 0.47 V (mos_ff, 85 C, 1.14 V) to 0.64 V (mos_ss, -40 C, 1.14 V), and a fixed X passes the margin from M0 to M1 and back. With M8 a finger of M0, X follows VGS8 with the slope k, less the R_t I7 term, which falls where VGS7 rises. With rho = R_t/R_b, XR = k (VGS8 + rho (VDD - VGS7))/(1 + k rho) at each point, and rho follows from k and the tt level of X. The sizing searches k from 0.20 to 0.50 in steps of 0.02 and, for each, the tt level of X in 1 mV steps, holding each point's vdsat and its offset of X from XR, and takes the pair that makes the least surplus over every point (margin less its required value) greatest, within the divider's 40 uA. Two more rounds move the level by half the difference of the two devices' surplus on the full predictions. The model's VDS - vdsat of M0 and M1 lie within 0.4 mV of ngspice on the built netlist at tt and at the fast, hot, 1.14 V crossings (tests/test_check_op.py holds them within 3 mV).
+VGS0 moves from 0.47 V (mos_ff, 85 C, 1.14 V) to 0.64 V (mos_ss, -40 C, 1.14 V), and a fixed X passes the margin from M0 to M1 and back. With M8 a finger of M0, X follows VGS8 with the slope k, less the R_t I7 term, which falls where VGS7 rises. With rho = R_t/R_b, XR = k (VGS8 + rho (VDD - VGS7))/(1 + k rho) at each point, and rho follows from k and the tt level of X. The sizing searches k from 0.20 to 0.50 in steps of 0.02 and, for each, the tt level of X in 1 mV steps, holding each point's vdsat and its offset of X from XR, and takes the pair that makes the least surplus over every point (margin less its required value) greatest, within the divider's 40 uA. Two more rounds move the level by half the difference of the two devices' surplus on the full predictions. tests/test_check_op.py holds the model's VDS - vdsat of M0 and M1 within 3 mV of ngspice on the built netlist at tt and at the fast, hot, 1.14 V crossings.
 
 A device whose source sits above its bulk (M1 and M7 above VSS, M5 and M6 below their wells at VDD) is looked up as a VSB 0 device at the VGS that carries the same current. The shift comes from the body-effect tables of ``doc/tables.rst``. The junction capacitances stay those of VSB 0, which puts them 7 to 24% high (design review, finding 16). The switches carry no DC current, so their Ron is 1/gds at VDS 0, read from the switch tables at the switch's own source, gate and bulk voltages, where ID/VDS at 25 mV read 1.15 to 1.63 times too high (design review, section 6). The tables are swept at four fingers, and the kit's outer fringe capacitance is carried once per device, so the overlaps and fT are taken at each device's own finger count. Before that correction M1's fT was predicted 7.3 to 9.8% low at every point.
 
