@@ -35,57 +35,57 @@ Against the sizing's predictions (``doc/sizing.rst``, section 5), the extracted 
 2 Crossings
 ===========
 
-The crossings run took 3209 s wall for 70 bench runs and 12 margin runs, on three cores, with a sign-off corner run of one core beside it. Before this design, the same runner at tt had given exactly the figures of the sign-off run (1.141 mA, 212.3 MHz, 70.39 deg, 20.21 ps on commit ca2d42a), which confirms that it builds the decks as signoff does. The figures at each crossing are listed below, with the least VDS - vdsat over the fingers of M0 and M1.
+The crossings run took 5980 s wall for 70 bench runs and 12 margin runs, on two cores, while other runs shared the machine. The figures at each crossing are listed below, with the least VDS - vdsat over the fingers of M0 and M1.
 
 ====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-crossing              mA      MHz     deg     gain    lin25   lin40   ps      step    M0 mV   M1 mV 
+crossing              mA      MHz     deg     gain    lin25   lin40   ps      step    M0 mV   M1 mV
 ====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-ff_hot_lowv_rhigh     1.150   166.0   70.2    28.71   0.93    1.81    25.14   4.35    67.3    63.0  
-ff_hot_lowv_rlow      1.332   188.1   70.8    26.87   0.80    1.54    24.95   4.46    64.7    71.6  
-ss_cold_lowv_rhigh    0.964   190.8   56.5    38.60   1.79    3.60    18.04   6.21    121.6   270.0 
-ss_cold_lowv_rlow     1.118   174.8   59.7    35.45   1.26    2.54    17.05   7.04    117.5   277.4 
-ff_cold_highv         1.538   261.9   65.1    38.86   0.84    1.60    17.95   4.52    111.1   163.2 
-ss_hot_lowv           0.990   171.5   68.4    29.64   1.41    2.71    25.66   4.61    90.5    171.3 
-sf_rhigh              1.168   203.3   66.0    35.79   1.30    2.52    21.56   4.46    105.8   189.7 
-sf_rlow               1.355   230.6   66.7    33.20   1.13    2.18    21.39   4.59    102.3   198.0 
-fs_rhigh              1.127   192.9   67.4    33.83   1.05    2.00    22.07   4.45    98.4    127.4 
-fs_rlow               1.307   218.7   68.2    31.55   0.91    1.72    21.92   4.57    95.4    135.2 
+ff_hot_lowv_rhigh     1.127   169.9   69.0    29.37   1.08    2.10    25.53   2.52    69.6    64.8
+ff_hot_lowv_rlow      1.304   191.4   69.9    27.47   0.92    1.79    25.34   2.64    66.8    73.4
+ss_cold_lowv_rhigh    0.945   216.2   62.9    39.67   1.67    3.37    19.94   2.97    125.6   268.4
+ss_cold_lowv_rlow     1.095   242.2   64.2    36.40   1.45    2.88    19.77   3.07    121.3   276.1
+ff_cold_highv         1.505   267.2   63.8    39.82   0.95    1.83    18.26   2.65    113.3   163.7
+ss_hot_lowv           0.970   171.7   67.7    30.41   1.49    2.88    26.55   2.78    94.2    171.3
+sf_rhigh              1.145   204.0   65.2    36.71   1.42    2.79    22.26   2.61    109.2   189.6
+sf_rlow               1.327   229.7   66.3    34.02   1.22    2.37    22.11   2.71    105.4   198.1
+fs_rhigh              1.103   199.8   65.6    34.72   1.19    2.31    22.32   2.66    101.3   127.8
+fs_rlow               1.280   225.4   66.5    32.35   1.02    1.95    22.17   2.76    98.2    135.7
 ====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-The columns are supply current, bandwidth, phase margin, loop gain at 1 kHz, linearity over 3 to 25 fC and 3 to 40 fC (%), jitter at 8 fC, the supply-step excursion (mV) and the two margins. ``build/crossings/report.txt`` also holds the rise time and the code figures. The 10% to 90% rise lies between 0.700 and 0.871 ns, and the code-000 hit between 2.13 and 4.72 mV.
+The columns are supply current, bandwidth, phase margin, loop gain at 1 kHz, linearity over 3 to 25 fC and 3 to 40 fC (%), jitter at 8 fC, the supply-step excursion (mV) and the two margins. ``build/crossings/report.txt`` also holds the rise time and the code figures. The 10% to 90% rise lies between 0.701 and 0.817 ns, the code-000 hit between 2.12 and 5.09 mV, and the coupling of 1 mV on G0 between 0.024 and 0.032 fC.
 
 Every crossing meets every binding row. The least of each is listed below with the limit.
 
 ================  =================================  ===============
 row               worst crossing                     limit
 ================  =================================  ===============
-supply current    1.538 mA at ff_cold_highv          at most 2.0 mA
-bandwidth         166.0 MHz at ff_hot_lowv_rhigh     at least 150 MHz
-phase margin      56.5 deg at ss_cold_lowv_rhigh     at least 50 deg
-jitter at 8 fC    25.66 ps at ss_hot_lowv            at most 40 ps
-linearity 25 fC   1.79% at ss_cold_lowv_rhigh        at most 5%
+supply current    1.505 mA at ff_cold_highv          at most 2.0 mA
+bandwidth         169.9 MHz at ff_hot_lowv_rhigh     at least 150 MHz
+phase margin      62.9 deg at ss_cold_lowv_rhigh     at least 50 deg
+jitter at 8 fC    26.55 ps at ss_hot_lowv            at most 40 ps
+linearity 25 fC   1.67% at ss_cold_lowv_rhigh        at most 5%
 ================  =================================  ===============
 
-The least margins are 63.0 mV on M1 at ff_hot_lowv_rhigh and 64.7 mV on M0 at ff_hot_lowv_rlow. Both fast, hot, 1.14 V crossings lie within 10 mV of the least, and 40 samples were drawn at each. At ff_hot_lowv_rhigh M0 keeps 56.2 mV at least (63.5 mV mean) and M1 53.3 mV (61.2 mV); at ff_hot_lowv_rlow M0 keeps 53.2 mV (60.6 mV) and M1 61.7 mV (69.7 mV). The smallest saturation margin is therefore 53.2 mV on M0 at ff_hot_lowv_rlow with mismatch, and 63.0 mV on M1 at ff_hot_lowv_rhigh without.
+The least margins are 64.8 mV on M1 at ff_hot_lowv_rhigh and 66.8 mV on M0 at ff_hot_lowv_rlow. Both fast, hot, 1.14 V crossings lie within 10 mV of the least, and 40 samples were drawn at each. At ff_hot_lowv_rhigh M0 keeps 60.1 mV at least (65.4 mV mean) and M1 57.1 mV (62.9 mV); at ff_hot_lowv_rlow M0 keeps 57.0 mV (62.4 mV) and M1 65.8 mV (71.5 mV). The smallest saturation margin is therefore 57.0 mV on M0 at ff_hot_lowv_rlow with mismatch, and 64.8 mV on M1 at ff_hot_lowv_rhigh without.
 
-The stretch jitter row (20 ps) is missed at seven crossings. The phase margin at the slow, cold crossings (56.5 and 59.7 deg) is the lowest of all points; before the switches were widened it was 58.3 and 63.9 deg there (make crossings on fd939b7). No crossing is kept as a corner of its own, since none fails.
+On the design before (nMOS switches widened 1.75 times, crossings run on d651630), the slow, cold, 1.14 V crossings gave 190.8 and 174.8 MHz and 56.5 and 59.7 deg at rppd wcs and bcs. With the transmission gates they give 216.2 and 242.2 MHz and 62.9 and 64.2 deg, and the least phase margin over all points, 62.9 deg at ss_cold_lowv_rhigh, lies within 0.5 deg of the least at the corners (63.4 deg at ff_cold_rhigh). The stretch jitter row (20 ps) is missed at seven crossings. No crossing is kept as a corner of its own, since none fails.
 
 
 3 Saturation margins
 ====================
 
-M0 and M1 must each keep 50 mV of VDS - vdsat at every corner and crossing after extraction, and over 40 mismatch samples at the crossings where the margins are least. X is set by the replica bias of ``doc/sizing.rst``, section 3, and the sizing holds each device's predicted margin at 50 mV plus an allowance for the wiring and for mismatch, 17 mV for M0 and 11 mV for M1 (``[saturation_allowance]`` in the design file). The margins are least at the two fast, hot, 1.14 V crossings, where they are listed below in mV. The predictions come from ``make size`` on commit 419b95c and the other columns from the crossings run of section 2.
+M0 and M1 must each keep 50 mV of VDS - vdsat at every corner and crossing after extraction, and over 40 mismatch samples at the crossings where the margins are least. X is set by the replica bias of ``doc/sizing.rst``, section 3, and the sizing holds each device's predicted margin at 50 mV plus an allowance for the wiring and for mismatch, 17 mV for M0 and 11 mV for M1 (``[saturation_allowance]`` in the design file). The margins are least at the two fast, hot, 1.14 V crossings, where they are listed below in mV. The predictions come from ``make size`` on commit 40f2deb, which gives the design of 3dd4f17, and the other columns from the crossings run of section 2.
 
 ==================  ======  ==========  ==========  =================  =================
 crossing            device  predicted   extracted   least of samples   mean of samples
 ==================  ======  ==========  ==========  =================  =================
-ff_hot_lowv_rhigh   M0      72.1        67.3        56.2               63.5
-ff_hot_lowv_rhigh   M1      64.5        63.0        53.3               61.2
-ff_hot_lowv_rlow    M0      70.0        64.7        53.2               60.6
-ff_hot_lowv_rlow    M1      73.6        71.6        61.7               69.7
+ff_hot_lowv_rhigh   M0      74.6        69.6        60.1               65.4
+ff_hot_lowv_rhigh   M1      66.6        64.8        57.1               62.9
+ff_hot_lowv_rlow    M0      72.5        66.8        57.0               62.4
+ff_hot_lowv_rlow    M1      75.8        73.4        65.8               71.5
 ==================  ======  ==========  ==========  =================  =================
 
-The wiring takes 4.8 to 5.3 mV from M0 and 1.5 to 2.0 mV from M1, and mismatch takes a further 11.1 to 11.5 mV from M0 and 9.7 to 9.9 mV from M1 (the extracted margin less the least sample). Where each margin is least, the two together take 16.8 mV from M0 (ff_hot_lowv_rlow), within its allowance, and 11.2 mV from M1 (ff_hot_lowv_rhigh), 0.2 mV more than its allowance. M1 still keeps 53.3 mV there, because its prediction lies 3.5 mV above the 61 mV that the sizing asks for. M1 sits beside M0 and OUT runs 1.5 um wide, so that X and OUT lose little along their tracks (``doc/layout.rst``, section 7).
+The wiring takes 5.0 to 5.7 mV from M0 and 1.8 to 2.4 mV from M1, and mismatch takes a further 9.5 to 9.8 mV from M0 and 7.6 to 7.7 mV from M1 (the extracted margin less the least sample). Where each margin is least, the two together take 15.5 mV from M0 (ff_hot_lowv_rlow) and 9.5 mV from M1 (ff_hot_lowv_rhigh), both within their allowances of 17 and 11 mV. On the design before, M1 took 11.2 mV there, 0.2 mV more than its allowance. M1 sits beside M0 and OUT runs 1.5 um wide, so that X and OUT lose little along their tracks (``doc/layout.rst``, section 7).
 
 The bias and the allowances were reached in the steps listed below. Each was measured with the margin deck of ``sylph.crossings`` on an extracted netlist of ``signoff run``, in mV, where rhigh and rlow are ff_hot_lowv_rhigh and ff_hot_lowv_rlow. Steps 1 to 3 have no commit of their own, because their changes were committed together as fd939b7. The samples of ca2d42a and of step 1 drew MOS mismatch alone, and the others drew MOS, rppd and MIM mismatch.
 
@@ -98,7 +98,8 @@ hand-sized bias, X set by a resistor ratio (ca2d42a)    59.8 / 48.3    51.0 / 61
 2 with M1 beside M0 and OUT 1.5 um wide                 71.9 / 69.0    67.8 / 79.1    not run                            2.5 mV back to M0 and 5.7 mV to M1
 3 4 um fingers, M7 5 x 4 um at 30 uA                    69.9 / 68.6    66.4 / 78.3    M0 56.9, M1 70.8 (rlow)            met, block 15821 um2
 4 allowances learned again, 17 and 11 mV (fd939b7)      67.3 / 63.4    64.6 / 72.0    M0 54.7 (rlow), M1 54.3 (rhigh)    met, bandwidth 146.1 MHz at ss_cold_lowv_rlow
-5 switches widened 1.75 times (d651630)                 67.3 / 63.0    64.7 / 71.6    M0 53.2 (rlow), M1 53.3 (rhigh)    met at every point (section 2)
+5 switches widened 1.75 times (d651630)                 67.3 / 63.0    64.7 / 71.6    M0 53.2 (rlow), M1 53.3 (rhigh)    met at every point
+6 transmission gates, re-sized (3dd4f17)                69.6 / 64.8    66.8 / 73.4    M0 57.0 (rlow), M1 57.1 (rhigh)    met at every point (section 2)
 ======================================================  =============  =============  =================================  ===============================================
 
 The allowances of step 4 are the model's margin less the extracted one, plus the extracted margin less the least sample, taken from the runs of steps 2 and 3. They hold 6.5 mV of wiring and 9.5 to 9.9 mV of mismatch for M0, and 1.7 mV of wiring and 9.1 mV of mismatch for M1.
@@ -107,6 +108,8 @@ The allowances of step 4 are the model's margin less the extracted one, plus the
 ==================
 
 A 25 fC hit on a channel at code 000 must stay below the pulse that an enabled channel gives for the least charge of the range (3 fC), so that a dead channel never looks like a hit. ``tests/test_benches.py`` holds this limit on the schematic at the five corners in CI, with a case just past it. On the code of commit d651630 it gave 3.33 against 6.47 mV at tt, 3.32 against 6.38 mV at ss_hot_rhigh, 2.89 against 5.84 mV at ss_hot_rlow, 3.50 against 7.36 mV at ff_cold_rhigh and 3.17 against 6.69 mV at ff_cold_rlow. After extraction the code bench gave 2.29 to 2.79 mV at the corners (section 1, and 2.285 to 2.794 mV in the CI run) and 2.13 to 4.72 mV at the crossings; the 3 fC pulse is not measured at the crossings.
+
+On the re-sized design (commit 3dd4f17) the code bench gave 2.28 to 2.84 mV after extraction at the corners (section 1) and 2.12 to 5.09 mV at the crossings (section 2), and the CI test of the limit on the schematic passed. The figures of the previous paragraph and the margins below belong to the design of d651630 and were not measured again.
 
 At code 000 M5 is off and VGS0 falls by about 120 mV while X stays where M8 sets it, so M1 leaves saturation at the fast, hot, 1.14 V crossings (design review, finding 25). The margin deck of ``sylph.crossings`` with ``alterparam code=0`` added before its operating point, on the extracted netlist (supply 0.277 and 0.331 mA), gave M1 -51.1 mV at ff_hot_lowv_rhigh and -45.8 mV at ff_hot_lowv_rlow, and M0 88.4 and 90.0 mV. The 50 mV rule is read at the nominal code 111, where the specification holds, and code 000 is judged by the off-state hit.
 
