@@ -159,7 +159,7 @@ The first sized design predicted 971 uA through M5 at tt where a netlist of it g
      - tests/test_body.py: every device, corner and length.
    * - 18
      - At the slow, cold, 1.14 V crossing the nMOS switches have their source on IN at 0.65 V and their gate at 1.14 V. With the body effect S0 (166 um) has 7.2 to 11.5 kOhm where the plan asks for 100 Ohm, the feedback falls apart and the predicted bandwidth is 128.8 MHz at rppd bcs, below the 150 MHz row. S_rst misses its rule there too. No width mends it, because the switches are in weak inversion.
-     - Mended by the review of section 6. The segment switches are transmission gates whose nMOS and pMOS parts are sized apart to meet the share at every point, with Ron read at VDS 0 (finding 30). Until then the sizing widened the nMOS switches 1.75 times to keep the predicted bandwidth. S_rst stays an nMOS switch and still misses its rule at the slow, cold, 1.14 V crossings (code 000 only).
+     - Mended by the review of section 6. The segment switches are transmission gates whose nMOS and pMOS parts are sized apart to meet the share at every point, with Ron read at VDS 0 (finding 41). Until then the sizing widened the nMOS switches 1.75 times to keep the predicted bandwidth. S_rst stays an nMOS switch and still misses its rule at the slow, cold, 1.14 V crossings (code 000 only).
      - ``make size`` (the share at every point) and ``make check-op`` at every point. S_rst's misses stand in the listed miss ``sylph:miss:sizing_crossings`` with the figures of ``make size``.
 
 
@@ -227,7 +227,7 @@ That reading did not check the extraction allowances of the changed network, the
 6 Review of the segment switches and the budget search
 ======================================================
 
-The nMOS segment switches have their source on IN at 0.48 to 0.65 V, so at mos_ss, -40 C, 1.14 V they are nearly off (one 4 um finger has 1/gds of 162 kOhm at VDS 0 there, against 1.49 kOhm at tt), and the model read their Ron as ID/VDS at 25 mV, 1.15 to 1.63 times 1/gds at VDS 0. The change reads Ron from switch tables of 1/gds at VDS 0 against the bulk, lets the sizing choose nMOS, pMOS (gate on the inverted code line, bulk on VDD) or both, and spreads M0's candidate currents over the current budget instead of 1.1, 1.2 and 1.3 mA. Before it was built, the change was read against the requirements, and cases were worked through it in ngspice at schematic level on this machine, on copies of the netlist of commit 7d7c696 with the switches replaced by hand. The proposal as read named pMOS switches of 85, 29 and 15 fingers and an equal-width transmission gate. The findings are listed below with the test or run that covers each.
+The nMOS segment switches have their source on IN at 0.48 to 0.65 V, so at mos_ss, -40 C, 1.14 V they are nearly off (one 4 um finger has 1/gds of 162 kOhm at VDS 0 there, against 1.49 kOhm at tt), and the model read their Ron as ID/VDS at 25 mV, 1.15 to 1.63 times 1/gds at VDS 0. The change reads Ron from switch tables of 1/gds at VDS 0 against the bulk, lets the sizing choose nMOS, pMOS (gate on the inverted code line, bulk on VDD) or both, and spreads M0's candidate currents over the current budget instead of 1.1, 1.2 and 1.3 mA. Before it was built, the change was read against the requirements, and cases were worked through it in ngspice at schematic level on this machine, on copies of the netlist of commit 7d7c696 with the switches replaced by hand. The proposal as read named pMOS switches of 85, 29 and 15 fingers and an equal-width transmission gate. The findings are listed below with the test or run that covers each. They are numbered from 41, because 30 to 40 are the numbers of the discriminator plan's findings and of the probes of the signed-off preamplifier in the sylph-sizer design review (sections 6 and 7).
 
 .. list-table::
    :header-rows: 1
@@ -237,35 +237,35 @@ The nMOS segment switches have their source on IN at 0.48 to 0.65 V, so at mos_s
      - Failing case
      - Fix
      - Covered by
-   * - 30
+   * - 41
      - The pMOS switches of the proposal miss the 2% share at the fs crossings, where IN sits at 0.540 V and a pMOS finger has 19.9 kOhm (S0 at 4.27% of its segment at fs_rhigh, 3.99% at fs_rlow). A pMOS bank that meets 2% everywhere (182, 62 and 31 fingers) puts 1.76 pF on IN, and the bandwidth falls to 147.6 MHz at ff_hot_lowv_rhigh.
      - Ron is read at each point's own V(IN), and the nMOS and pMOS widths of each switch are found apart by a linear programme that meets the share at every corner and crossing with the least capacitance on IN at tt. The nMOS part of a transmission gate takes its gate from a second inverter, so that no switch gate sits on a code line. The chosen design has 7, 3 and 2 nMOS and 84, 28 and 14 pMOS fingers of 4 um.
      - tests/test_size.py (the pick of nMOS, pMOS or both, in both orders of the points, and a width past the finger limit); tests/test_switches.py (the tables against direct ngspice operating points); ``make check-op`` at every point; the review's trial of 84 + 7, 29 + 3 and 15 + 2 fingers gave a worst share of 1.79%, at least 183.7 MHz and 66.7 deg at the 15 points.
-   * - 31
+   * - 42
      - The capacitance argument of the proposal does not hold: its pMOS bank puts 828 fF on IN at tt against 773 fF for the present nMOS bank, and the jitter does not fall (20.85 against 20.71 ps at tt).
      - The capacitance per width of each part at VDS 0, with its junctions and overlaps at its own finger count, comes from the switch tables, and the sizing weighs it in the choice. No fall of the jitter is claimed.
      - tests/test_switches.py: the model's capacitance of a 7 + 84 finger transmission gate on IN within 10% of an ngspice .ac run at tt (609.6 against 604.7 fF when written); the jitter row of ``signoff run``.
-   * - 32
+   * - 43
      - An equal-width transmission gate needs 74 pairs and 1.52 pF on IN, and its bandwidth falls below the sizing's 180 MHz floor at two points.
-     - Same as finding 30: the two halves are sized apart.
-     - tests/test_size.py, as for finding 30.
-   * - 33
+     - Same as finding 41: the two halves are sized apart.
+     - tests/test_size.py, as for finding 41.
+   * - 44
      - Trading the phase margin at the crossings below 50 deg would ease a binding row, and with the nMOS switches the schematic gives 49.95 deg at ss_cold_lowv_rlow against 70.8 deg predicted.
      - The phase margin stays a gate at every point: a refusal at the corners, a listed miss at a crossing. With the switches sized at every point the least predicted phase margin is 66.8 deg.
      - tests/test_size.py (a case just past 50 deg is refused); the loop bench at every corner and crossing in ``make crossings``.
-   * - 34
+   * - 45
      - Near a 1.0 mA budget the bandwidth, not the phase margin, stops the design, and ff_cold_highv draws 1.26 times the tt current, so candidates near the top of the budget fail the supply gate.
      - The candidates run from half the current ceiling (the budget less its 20% margin) up to it, the supply gate holds at every point, and a budget without a design names the gates that refused its candidates, most first.
      - tests/test_size.py (0.5 mA names the bandwidth gate) and tests/test_sizing_run.py (1.5 mA names bandwidth; 1.8 mA finds a design and names what stops more current).
-   * - 35
+   * - 46
      - With the bulk on VDD the n-well leaks 3.2 to 4.8 nA into IN at 85 C, which shifts the baseline by up to -89 uV at code 100 and -11 uV at code 111.
      - None needed: the shift is under a fifth of a 0.5 mV trim step. It is not in the model's DC point.
      - The op bench at every corner (baseline of OUT) in ``signoff run``.
-   * - 36
+   * - 47
      - The better supply rejection with pMOS switches rests on a cancellation between the n-well and inverter paths and the M5 and PB path, and the code-line low-pass of the plan would sit ahead of the inverters.
      - Characterised only. The supply bench runs after extraction, and the code-line low-pass is taken up with the code lines on VDD.
      - The supply_step and supply_gain_peak rows of ``signoff run`` (stretch, at every corner); the code-line work of the preamplifier repairs.
-   * - 37
+   * - 48
      - A code change from 111 to 110 puts about the same charge into IN as with the nMOS switch but of the opposite sign (+177 against -166 fC at tt), so OUT falls by about 0.4 V.
      - Characterised only. The code is static during acquisition.
      - The code_step row of ``signoff run`` (stretch, at every corner).
