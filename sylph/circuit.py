@@ -106,7 +106,7 @@ def switch_parts(role, nets, devices, stated):
 
     nets are those of the nMOS part; the pMOS part shares its drain and
     source and takes the inverted code line on its gate."""
-    segment, line = SWITCHES[role]
+    segment, _ = SWITCHES[role]
     drain, gate, source, _ = nets
     pmos = f"{role}P"
     inverter = inverter_roles(role)

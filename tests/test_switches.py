@@ -4,13 +4,12 @@
 
 import gzip
 import os
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 from sylph.model import Devices, ModelError, Point, switch
+from sylph.spice import run_deck
 from sylph.switches import SwitchError, read_switch, switch_jobs, switch_name, switch_table
 from sylph.tables import CACHE, CORNERS, DEVICES, generate
 
@@ -21,17 +20,15 @@ NMOS, PMOS = DEVICES
 def direct_ron(folder, corner, temp, node, gate, vdd):
     """1/gds of one 4 um finger of each kind at VDS 0, from an ngspice operating point:
     nMOS bulk on VSS, pMOS bulk on VDD, source and drain on node."""
-    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    (folder / "op.sp").write_text(
-        f"* switch\n.lib cornerMOSlv.lib {corner}\n.temp {temp}\nvg g 0 {gate}\nvgp gp 0 {vdd - gate}\n"
-        f"vs s 0 {node}\nvb b 0 {vdd}\n"
-        f"xn s g s 0 {NMOS} w=16u l=0.13u ng=4\nxp s gp s b {PMOS} w=16u l=0.13u ng=4\n"
-        ".control\nop\nprint @n.xn.nsg13_lv_nmos[gds] @n.xp.nsg13_lv_pmos[gds]\n.endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT), timeout=120)
-    values = dict(line.split(" = ", 1) for line in run.stdout.splitlines() if line.startswith("@n.x"))
+    log = run_deck(folder, "op",
+                   f"* switch\n.lib cornerMOSlv.lib {corner}\n.temp {temp}\nvg g 0 {gate}\nvgp gp 0 {vdd - gate}\n"
+                   f"vs s 0 {node}\nvb b 0 {vdd}\n"
+                   f"xn s g s 0 {NMOS} w=16u l=0.13u ng=4\nxp s gp s b {PMOS} w=16u l=0.13u ng=4\n"
+                   ".control\nop\nprint @n.xn.nsg13_lv_nmos[gds] @n.xp.nsg13_lv_pmos[gds]\n.endc\n.end\n",
+                   PDK_ROOT, 120)
+    values = dict(line.split(" = ", 1) for line in log.splitlines() if line.startswith("@n.x"))
     if len(values) != 2:
-        raise AssertionError(f"ngspice printed no gds:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        raise AssertionError(f"ngspice printed no gds:\n{log[-2000:]}")
     return {NMOS: 1 / float(values["@n.xn.nsg13_lv_nmos[gds]"]) * 16,
             PMOS: 1 / float(values["@n.xp.nsg13_lv_pmos[gds]"]) * 16}
 
@@ -135,15 +132,13 @@ def test_switch_node_outside_the_table_is_a_model_error():
 def test_switch_capacitance_equals_an_ac_run(tmp_path):
     # A transmission gate of the sized shape, on and with both ends on the node:
     # the capacitance that the model puts on IN against imag(I)/(2 pi f) of ngspice
-    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
-    (tmp_path / "cap.sp").write_text(
-        "* switch capacitance\n.lib cornerMOSlv.lib mos_tt\n.temp 27\nvdd vdd 0 1.2\nvs s 0 dc 0.6 ac 1\n"
-        f"xn s vdd s 0 {NMOS} w=28u l=0.13u ng=7\nxp s 0 s vdd {PMOS} w=336u l=0.13u ng=84\n"
-        ".control\nac lin 1 1e7 1e7\nlet c = -imag(i(vs))/(2*pi*1e7)\nprint c\n.endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT), timeout=120)
-    line = next((line for line in run.stdout.splitlines() if line.startswith("c = ")), None)
-    assert line is not None, run.stdout[-2000:] + run.stderr[-2000:]
+    log = run_deck(tmp_path, "cap",
+                   "* switch capacitance\n.lib cornerMOSlv.lib mos_tt\n.temp 27\nvdd vdd 0 1.2\nvs s 0 dc 0.6 ac 1\n"
+                   f"xn s vdd s 0 {NMOS} w=28u l=0.13u ng=7\nxp s 0 s vdd {PMOS} w=336u l=0.13u ng=84\n"
+                   ".control\nac lin 1 1e7 1e7\nlet c = -imag(i(vs))/(2*pi*1e7)\nprint c\n.endc\n.end\n",
+                   PDK_ROOT, 120)
+    line = next((line for line in log.splitlines() if line.startswith("c = ")), None)
+    assert line is not None, log[-2000:]
     measured = float(line.split("=")[1])
     state = switch(Devices(TT), [(NMOS, {"wf": 4.0, "nf": 7}), (PMOS, {"wf": 4.0, "nf": 84})], 0.6, True)
     predicted = sum(state[item] for item in ("cgs", "cgd", "cjs", "cjd"))

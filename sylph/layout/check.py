@@ -39,9 +39,11 @@ RIGHT_DUMMY = "DM0R"
 DUMMY_GAP_UM = 1.0
 DUMMY_OVERLAP_UM = 1.0
 
-# Segment switches: nMOS part, pMOS part and the inverter on the pMOS part's gate
-SWITCHES = {segment: (f"XS{index}", f"XS{index}P", f"XINV{index}P", f"XINV{index}N")
-            for index, segment in enumerate("ABC")}
+# Segment switches: nMOS part, pMOS part, the inverter on the pMOS part's gate
+# and the second inverter on the nMOS part's gate of a transmission gate
+SWITCHES = {segment: (f"XS{index}", f"XS{index}P", f"XINV{index}P", f"XINV{index}N", f"XBUF{index}P",
+                      f"XBUF{index}N") for index, segment in enumerate("ABC")}
+SWITCH_PART_KINDS = ("nmos", "pmos", "pmos", "nmos", "pmos", "nmos")
 SWITCH_KINDS = {(0,): "nmos", (1,): "pmos", (0, 1): "tgate"}
 
 LEFT_FEEDBACK = "DRFL"
@@ -421,22 +423,19 @@ def check_well(layout, top, placed):
 # Segment switches
 # ----------------------------------------------------------------------------
 
-def segment_index(nmos):
-    return nmos[len("XS"):]
-
-
 def check_switches(layout, top, placed):
     """Each segment's switch parts of the right kinds, the inverter with every pMOS part,
-    and every pMOS part in an n-well inside a closed n+ ring on VDD."""
+    the second inverter with every transmission gate, and every pMOS part in an n-well
+    inside a closed n+ ring on VDD."""
     named = {device.name: device for device in placed if device.name}
     found, reasons, wells = [], [], []
     for segment, names in SWITCHES.items():
-        nmos, pmos, inverter_p, inverter_n = names
+        nmos, pmos, inverter_p, inverter_n, buffer_p, buffer_n = names
         parts = tuple(index for index, name in enumerate((nmos, pmos)) if name in named)
         if not parts:
             reasons.append(f"segment {segment} has no switch ({nmos} or {pmos})")
             continue
-        for name, kind in zip(names, ("nmos", "pmos", "pmos", "nmos")):
+        for name, kind in zip(names, SWITCH_PART_KINDS):
             match = MOS_CELL.match(named[name].cell) if name in named else None
             if name in named and (match is None or match["kind"] != kind):
                 article = "an nMOS" if kind == "nmos" else "a pMOS"
@@ -447,13 +446,7 @@ def check_switches(layout, top, placed):
             reasons.append(f"{pmos} has no inverter ({', '.join(lacking)} missing)")
         if pmos not in named and inverter:
             reasons.append(f"{', '.join(inverter)} without {pmos}")
-        index = segment_index(nmos)
-        buffer = [name for name in (f"XBUF{index}P", f"XBUF{index}N") if name in named]
-        for name, kind in zip((f"XBUF{index}P", f"XBUF{index}N"), ("pmos", "nmos")):
-            match = MOS_CELL.match(named[name].cell) if name in named else None
-            if name in named and (match is None or match["kind"] != kind):
-                article = "an nMOS" if kind == "nmos" else "a pMOS"
-                reasons.append(f"{name} cell {named[name].cell} is not {article} cell")
+        buffer = [name for name in (buffer_p, buffer_n) if name in named]
         if parts == (0, 1) and len(buffer) < 2:
             reasons.append(f"{nmos} beside {pmos} has no second inverter")
         if parts != (0, 1) and buffer:
