@@ -227,7 +227,7 @@ That reading did not check the extraction allowances of the changed network, the
 6 Review of the segment switches and the budget search
 ======================================================
 
-The nMOS segment switches have their source on IN at 0.48 to 0.65 V, so at mos_ss, -40 C, 1.14 V they are nearly off (one 4 um finger has 1/gds of 162 kOhm at VDS 0 there, against 1.49 kOhm at tt), and the model read their Ron as ID/VDS at 25 mV, 1.15 to 1.63 times 1/gds at VDS 0. The change reads Ron from switch tables of 1/gds at VDS 0 against the bulk, lets the sizing choose nMOS, pMOS (gate on the inverted code line, bulk on VDD) or both, and spreads M0's candidate currents over the current budget instead of 1.1, 1.2 and 1.3 mA. Before it was built, the change was read against the requirements, and cases were worked through it in ngspice at schematic level on this machine, on copies of the netlist of commit 7d7c696 with the switches replaced by hand. The proposal as read named pMOS switches of 85, 29 and 15 fingers and an equal-width transmission gate. The findings are listed below with the test or run that covers each. They are numbered from 41, because 30 to 40 are the numbers of the discriminator plan's findings and of the probes of the signed-off preamplifier in the sylph-sizer design review (sections 6 and 7).
+The nMOS segment switches have their source on IN at 0.48 to 0.65 V, so at mos_ss, -40 C, 1.14 V they are nearly off (one 4 um finger has 1/gds of 162 kOhm at VDS 0 there, against 1.49 kOhm at tt), and the model read their Ron as ID/VDS at 25 mV, 1.15 to 1.63 times 1/gds at VDS 0. The change reads Ron from switch tables of 1/gds at VDS 0 against the bulk, lets the sizing choose nMOS, pMOS (gate on the inverted code line, bulk on VDD) or both, and spreads M0's candidate currents over the current budget instead of 1.1, 1.2 and 1.3 mA. Before it was built, the change was read against the requirements, and cases were worked through it in ngspice at schematic level on this machine, on copies of the netlist of commit 7d7c696 whose switches were edited to the proposed kinds and widths. The proposal as read named pMOS switches of 85, 29 and 15 fingers and an equal-width transmission gate. The findings are listed below with the test or run that covers each. They are numbered from 41, because 30 to 40 are the numbers of the discriminator plan's findings and of the probes of the signed-off preamplifier in the sylph-sizer design review (sections 6 and 7).
 
 .. list-table::
    :header-rows: 1
