@@ -349,3 +349,14 @@ def test_gates_that_stop_every_candidate_are_counted_in_both_orders():
     refused["e"] = "supply 1.8 mA at ff_cold_rlow above 1.6 mA"
     refused["f"] = "supply 1.9 mA at ff_cold_rlow above 1.6 mA"
     assert size_module.stoppers(refused).startswith("supply (3), bandwidth (2)")
+
+
+def test_every_refusal_names_a_gate_that_the_count_knows(design):
+    # A refusal worded past GATE_WORDS would be counted as 'no design'
+    failing = prediction(bandwidth_mhz=100.0, supply_ma=1.9, margin_M0=0.0, margin_M1=0.0, margin_M5=0.0,
+                         phase_margin_deg=40.0, jitter_8fc_ps=50.0, swing_margin_mv=0.0, switch_share=0.5,
+                         reset_ron_gm0=1.0)
+    reasons = refusals([failing], design)
+    assert len(reasons) == 10
+    for reason in reasons:
+        assert size_module.GATE_WORDS.match(reason), reason
