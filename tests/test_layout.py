@@ -3,6 +3,7 @@
 # ============================================================================
 
 import copy
+import re
 import shutil
 
 import klayout.db as db
@@ -14,6 +15,7 @@ from sylph.circuit import read, subcircuit
 from sylph.layout import check
 from sylph.layout.cells import cell_key, generate_cells
 from sylph.netlist import Device
+from sylph.pending import pending_rows
 
 # Written by make before the tests run
 SIZING = ROOT / "build" / "preamp" / "sizing.json"
@@ -248,11 +250,38 @@ def test_inverters_sit_with_the_nor_decode(mixed):
     assert "XINV2N" not in builder.placed and "XINV2P" not in builder.placed
 
 
+# Rows of the layout check that stand in signoff/pending until the layout meets them
+PENDING_ROWS = {"R_aux unit": "sylph:layout_check:aux_unit", "VDD point": "sylph:layout_check:vdd_point"}
+
+
 def test_layout_check_passes_on_every_kind(mixed):
     _, out = mixed
     rows = {name: (passed, text) for name, passed, text in check.check(out)}
+    listed = pending_rows()
+    for name, key in PENDING_ROWS.items():
+        passed, text = rows.pop(name)
+        if passed and key in listed:
+            pytest.fail(f"{name} is met: remove {key} from signoff/pending")
+        if not passed and key not in listed:
+            pytest.fail(f"{name} fails and is not listed as {key}: {text}")
     assert all(passed for passed, _ in rows.values()), rows
     assert rows["segment switches"][1] == "A tgate, B pmos, C nmos, XS0P, XS1P in n-wells with n+ rings on VDD"
+
+
+def test_layout_check_reads_the_generated_resistors_and_capacitor(built):
+    _, out, _ = built
+    source, top = check.read(out, "preamp")
+    placed = {device.name: device for device in check.devices(top)}
+    for name in ("XRAUX", "XRAUX6", "XR8", "XRB", "XR1"):
+        device = placed[name]
+        width, length, heads = check.resistor(source, device)
+        size = re.fullmatch(r"rppd_w(\S+)_l(\S+)", device.cell)
+        assert (width, length) == tuple(round(float(text.replace("p", ".")) * 1000) for text in size.groups())
+        assert len(heads) == 2 and heads[0].bbox().center().y < heads[1].bbox().center().y
+        assert all(head.count() >= 1 for head in heads)
+    capacitor = placed["XCPB"]
+    plate = check.own_layer(source, capacitor, check.METAL5).interacting(check.own_layer(source, capacitor, check.MIM))
+    assert plate.count() == 1 and plate.bbox() == capacitor.box
 
 
 def test_in_runs_between_ground_tracks_over_the_switches(mixed):

@@ -9,7 +9,7 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from sylph.layout.check import ORDER, LayoutCheckError, check, main, report
+from sylph.layout.check import AUX_RATIO, ORDER, LayoutCheckError, check, main, report
 
 INPUT = "nmos_w4_l0p13_nf22"
 DUMMY = "nmos_w4_l0p13_nf1"
@@ -33,6 +33,25 @@ GAP_X = 36000
 SWITCH_Y = 33000
 SWITCH_PITCH = 24000
 
+# R_aux units (A) and R_aux6 units (B) in a row right of the feedback row, with
+# R_8, R_b, R1 and C_PB above them; X is another device in the row
+AUX_ORDER = "AAAABBBBB"
+AUX_CELL = "rpoly_w0p4_l3"
+BIAS_CELL = "rpoly_w0p4_l2"
+PB_CELL = "mim_w3_l3"
+AUX_X = 36500
+AUX_Y = 8000
+AUX_PITCH = 800
+BIAS_Y = 13000
+
+# The group's Metal3 spine, from the M5 and M6 ring up to the switch row, meets
+# the Metal2 supply bus, which carries the pin, at one Via2 array
+SPINE_X = 36300
+BUS = db.Box(36000, 30500, 44800, 31500)
+PIN_AT = (44000, 31000)
+METALS = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
+VIAS = {1: 19, 2: 29, 3: 49, 4: 66}
+
 
 def extent(cell):
     """Width and height of a synthetic device cell from its name."""
@@ -53,9 +72,25 @@ def unit_names(order):
     return names
 
 
-def placement(order=ORDER, switches=None):
+def aux_places(order=AUX_ORDER):
+    """The R_aux and R_aux6 units in the row order given, numbered left to right, and R_8,
+    R_b, R1 and C_PB above them."""
+    places, counts = {}, Counter()
+    for index, letter in enumerate(order):
+        counts[letter] += 1
+        name = {"A": "XRAUXU", "B": "XRAUX6U"}.get(letter)
+        name = f"{name}{counts[letter]}" if name else "XRT"
+        places[name] = (AUX_CELL, AUX_X + AUX_PITCH * index, AUX_Y)
+    for name, x in (("XR8", 37000), ("XRB", 38500), ("XR1", 40000)):
+        places[name] = (BIAS_CELL, x, BIAS_Y)
+    places["XCPB"] = (PB_CELL, 37000, 18000)
+    return places
+
+
+def placement(order=ORDER, switches=None, aux=AUX_ORDER):
     places = {"DM0L": (DUMMY, 1500, 0), "XM0": (INPUT, 3420, 0), "DM0R": (DUMMY, 15840, 0),
               "XM5": (LOAD, 20000, 0), "XM6": (MIRROR, 41000, 0), "XC1": (CAPACITOR, 45000, 0)}
+    places.update(aux_places(aux))
     for index, name in enumerate(["DRFL", *unit_names(order), "DRFR"]):
         places[name] = (UNIT, 1000 + 3000 * index, 10000)
     for role, kind in (switches or NMOS_SWITCHES).items():
@@ -77,11 +112,45 @@ def placement(order=ORDER, switches=None):
 # Synthetic layout
 # ----------------------------------------------------------------------------
 
+def size_of(cell, field):
+    return round(float(re.search(rf"_{field}(\d+(?:p\d+)?)", cell)[1].replace("p", ".")) * 1000)
+
+
+def resistor_cell(layout, name):
+    """Poly resistor: PolyRes body, a contacted poly head with a Metal1 pad at each end, pSD over all."""
+    width, length = size_of(name, "w"), size_of(name, "l")
+    cell = layout.create_cell(name)
+    middle = 350
+    left = middle - width // 2
+    right = left + width
+    cell.shapes(layout.layer(128, 0)).insert(db.Box(left, 500, right, 500 + length))
+    for bottom in (100, 500 + length):
+        cell.shapes(layout.layer(5, 0)).insert(db.Box(left, bottom, right, bottom + 400))
+        cell.shapes(layout.layer(6, 0)).insert(db.Box(middle - 80, bottom + 120, middle + 80, bottom + 280))
+        cell.shapes(layout.layer(8, 0)).insert(db.Box(100, bottom, 600, bottom + 400))
+    cell.shapes(layout.layer(14, 0)).insert(db.Box(0, 0, 700, 1000 + length))
+    return cell
+
+
+def capacitor_cell(layout, name):
+    """MIM capacitor: a Metal5 bottom plate labelled C2, MIM inside it."""
+    width, length = size_of(name, "w"), size_of(name, "l")
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(67, 0)).insert(db.Box(0, 0, width, length))
+    cell.shapes(layout.layer(36, 0)).insert(db.Box(200, 200, width - 200, length - 200))
+    cell.shapes(layout.layer(67, 25)).insert(db.Text("C2", db.Trans(width - 100, length // 2)))
+    return cell
+
+
 def device_cell(layout, name):
     """Box on Activ with its own small p+ frame, Metal1 over the whole cell, VDD on pMOS."""
     cell = layout.cell(name)
     if cell is not None:
         return cell
+    if name.startswith("rpoly"):
+        return resistor_cell(layout, name)
+    if name.startswith("mim"):
+        return capacitor_cell(layout, name)
     cell = layout.create_cell(name)
     width, height = extent(name)
     outline = db.Box(0, 0, width, height)
@@ -153,7 +222,8 @@ def draw_ground(layout, top, name, level=3):
 
 
 def draw_well(layout, top, well="whole", supply="VDD", gap=False):
-    """NWell over XM5 and XM6, an n+ ring of Activ without pSD round both, labelled on Metal1."""
+    """NWell over XM5 and XM6, an n+ ring of Activ without pSD round both; on VDD the ring
+    takes the spine, another net is a label on Metal1. Returns the spine's tap on the ring."""
     outline = db.Box(20000, 0, 43000, 6000)
     if well:
         cover = outline.enlarged(700, 700) if well == "whole" else db.Box(19300, -700, 41000, 6700)
@@ -165,17 +235,22 @@ def draw_well(layout, top, well="whole", supply="VDD", gap=False):
     top.shapes(layout.layer(1, 0)).insert(ring)
     top.shapes(layout.layer(8, 0)).insert(ring)
     top.shapes(layout.layer(6, 0)).insert(db.Box(25000, hole.bottom - 230, 25160, hole.bottom - 70))
+    if supply == "VDD":
+        return [(SPINE_X, hole.top + 150)]
     if supply:
         top.shapes(layout.layer(8, 25)).insert(db.Text(supply, db.Trans(25000, hole.bottom - 150)))
+    return []
 
 
 def draw_switch_well(layout, top, box, well=700, gap=False, supply="VDD", metal=True, cuts=True, outer=None):
-    """NWell past the cell by well nm and an n+ ring 0.3 um wide at 0.3 um round it, labelled on
-    Metal1; outer adds a second ring at 1.5 um with that label."""
+    """NWell past the cell by well nm and an n+ ring 0.3 um wide at 0.3 um round it, tapped for
+    the spine on VDD or labelled on Metal1; outer adds a second ring at 1.5 um with that label.
+    Returns the taps."""
     if well is not None:
         top.shapes(layout.layer(31, 0)).insert(box.enlarged(well, well))
     rings = [(box.enlarged(300, 300), supply)] + ([(box.enlarged(1500, 1500), outer)] if outer else [])
-    for hole, name in rings:
+    taps = []
+    for index, (hole, name) in enumerate(rings):
         ring = db.Region(hole.enlarged(300, 300)) - db.Region(hole)
         slit = db.Region(db.Box(hole.center().x, hole.top - 100, hole.center().x + 5, hole.top + 400))
         top.shapes(layout.layer(1, 0)).insert(ring - slit if gap and name == supply else ring)
@@ -183,27 +258,143 @@ def draw_switch_well(layout, top, box, well=700, gap=False, supply="VDD", metal=
         if cuts:
             top.shapes(layout.layer(6, 0)).insert(db.Box(hole.center().x, hole.bottom - 230,
                                                          hole.center().x + 160, hole.bottom - 70))
-        if name:
+        if name == "VDD" and index == 0:
+            taps.append((hole.left + 400, hole.top + 150))
+        elif name:
             top.shapes(layout.layer(8, 25)).insert(db.Text(name, db.Trans(hole.center().x, hole.bottom - 150)))
+    return taps
 
 
-def write(path, places=None, reverse=False, gap=None, ground="VSS", level=3,
-          metal=True, cuts=True, inner=False, well="whole", supply="VDD", well_gap=False, switch_wells=None):
+def draw_supply(layout, top, places, taps, flaws=(), pin="VDD"):
+    """The group's wires and the point where they meet the supply bus.
+
+    Flaws: join (a second join at R1), metal (the point where the spine meets a Metal3 wire of
+    the rest that takes R1 and the bus, instead of the via array), no XRB, no XCPB, open N (chain
+    join N left out), no S5 NAME, short NAME, tap (a contact on the net between XRAUX6U2 and
+    XRAUX6U3), chain VDD (XRAUX6U3's top end on the VDD bar), loop (the chain's last end on the
+    VDD bar), pin ring (a VDD label on the M5 and M6 ring), pin off (the label off the metal)."""
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layout.layer(layer, 0)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def stack(x, y, low, high):
+        for level in range(low, high):
+            box(VIAS[level], x - 95, y - 95, x + 95, y + 95)
+            box(METALS[level + 1], x - 130, y - 130, x + 130, y + 130)
+
+    def heads(name):
+        cell, x, y = places[name]
+        return x + 350, y + 300, y + 700 + size_of(cell, "l")
+
+    # Spine, the taps on the n+ rings and the switch rings' Metal3 bar
+    box(METALS[3], SPINE_X - 150, 6300, SPINE_X + 150, 39600)
+    for x, y in taps:
+        stack(x, y, 1, 3)
+    high = [x for x, y in taps if y > BUS.top]
+    for x, y in taps:
+        if y > BUS.top:
+            box(METALS[3], x - 130, y, x + 130, 39600)
+    if high:
+        box(METALS[3], min(high + [SPINE_X]) - 150, 39300, max(high + [SPINE_X]) + 150, 39600)
+
+    # R_aux units in parallel, VDD at the top and S5 at the bottom
+    def numbered(prefix):
+        return sorted((name for name in places if name and re.fullmatch(rf"{prefix}\d+", name)),
+                      key=lambda name: int(name[len(prefix):]))
+
+    aux, chain = numbered("XRAUXU"), numbered("XRAUX6U")
+    bar = AUX_Y + 3700
+    supplied = aux + chain[:1] + (["XRAUX6U3"] if "chain VDD" in flaws and "XRAUX6U3" in places else [])
+    for name in supplied:
+        stack(heads(name)[0], heads(name)[2], 1, 2)
+    if "loop" in flaws:
+        x, bottom, _ = heads(chain[-1])
+        stack(x, bottom, 1, 2)
+        box(METALS[2], x - 130, bottom, x + 130, bar)
+        supplied = supplied + chain[-1:]
+    if supplied:
+        box(METALS[2], SPINE_X - 150, bar - 120, max(heads(name)[0] for name in supplied) + 130, bar + 120)
+        box(VIAS[2], SPINE_X - 95, bar - 95, SPINE_X + 95, bar + 95)
+    feeding = [name for name in aux if f"no S5 {name}" not in flaws]
+    for name in feeding:
+        stack(heads(name)[0], heads(name)[1], 1, 2)
+    if aux:
+        xs = [heads(name)[0] for name in aux]
+        box(METALS[2], min(xs) - 130, AUX_Y + 180, max(xs) + 130, AUX_Y + 420)
+
+    # R_aux6 units in series, joined at the bottom after an odd unit and at the top after an even one
+    for number, (first, second) in enumerate(zip(chain, chain[1:]), 1):
+        if f"open {number}" in flaws:
+            continue
+        x1, x2 = heads(first)[0], heads(second)[0]
+        y = heads(first)[1] if number % 2 else bar
+        box(METALS[1], min(x1, x2) - 250, y - 100, max(x1, x2) + 250, y + 100)
+        if number == 2 and "tap" in flaws:
+            box(6, x1 + 320, y - 80, x1 + 480, y + 80)
+    for name in places:
+        if name and f"short {name}" in flaws:
+            x, bottom, upper = heads(name)
+            box(METALS[1], x + 200, bottom, x + 300, upper)
+
+    # R_8 and R_b on the spine, R1 on the bus
+    ends = [heads(name) for name in ("XR8", "XRB") if name in places and f"no {name}" not in flaws]
+    for x, _, y in ends:
+        stack(x, y, 1, 3)
+    far = heads("XR1")[0] if "join" in flaws and "XR1" in places else None
+    if ends:
+        box(METALS[3], SPINE_X - 150, ends[0][2] - 120, max([x for x, _, _ in ends] + [far or 0]) + 130,
+            ends[0][2] + 120)
+    if "XR1" in places and "metal" in flaws:
+        x, _, y = heads("XR1")
+        stack(x, y, 1, 3)
+        box(METALS[3], x - 130, y - 130, x + 130, 31000)
+    elif "XR1" in places:
+        x, _, y = heads("XR1")
+        stack(x, y, 1, 2)
+        box(METALS[2], x - 130, y - 130, x + 130, BUS.top)
+        if far:
+            box(VIAS[2], x - 95, y - 95, x + 95, y + 95)
+    if "XCPB" in places and "no XCPB" not in flaws:
+        _, x, y = places["XCPB"]
+        stack(x + 500, y + 1500, 3, 5)
+        box(METALS[3], SPINE_X - 150, y + 1380, x + 630, y + 1620)
+
+    # The bus, its pin and the point
+    box(METALS[2], BUS.left, BUS.bottom, BUS.right, BUS.top)
+    if "metal" in flaws:
+        box(METALS[3], SPINE_X + 150, 31000, 44300, 31300)
+        box(VIAS[2], 43905, 31055, 44095, 31245)
+    else:
+        box(METALS[3], 36000, 30500, 36800, 31300)
+        for x in (36100, 36510):
+            for y in (30600, 31010):
+                box(VIAS[2], x, y, x + 190, y + 190)
+    if pin:
+        x, y = (PIN_AT[0], 32500) if "pin off" in flaws else PIN_AT
+        top.shapes(layout.layer(10, 25)).insert(db.Text(pin, db.Trans(x, y)))
+    if "pin ring" in flaws:
+        top.shapes(layout.layer(8, 25)).insert(db.Text("VDD", db.Trans(25000, -450)))
+
+
+def write(path, places=None, reverse=False, gap=None, ground="VSS", level=3, metal=True, cuts=True, inner=False,
+          well="whole", supply="VDD", well_gap=False, switch_wells=None, flaws=(), pin="VDD"):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("preamp")
     places = placement() if places is None else places
     items = list(places.items()) if isinstance(places, dict) else places
+    taps = []
     for name, (cell, x, y) in reversed(items) if reverse else items:
         instance = top.insert(db.CellInstArray(device_cell(layout, cell).cell_index(), db.Trans(x, y)))
         if name is not None:
             instance.set_property(1, name)
         if name is not None and re.fullmatch(r"XS\dP", name):
             width, height = extent(cell)
-            draw_switch_well(layout, top, db.Box(x, y, x + width, y + height), **(switch_wells or {}).get(name, {}))
+            taps += draw_switch_well(layout, top, db.Box(x, y, x + width, y + height),
+                                     **(switch_wells or {}).get(name, {}))
     draw_ring(layout, top, gap, metal, cuts, inner)
     draw_ground(layout, top, ground, level)
-    draw_well(layout, top, well, supply, well_gap)
+    taps += draw_well(layout, top, well, supply, well_gap)
+    draw_supply(layout, top, dict(items), taps, flaws, pin)
     layout.write(str(path))
     return path
 
@@ -228,12 +419,16 @@ def good(tmp_path):
 def test_good_layout_passes(good):
     rows = rows_of(good)
     assert all(passed for passed, _ in rows.values())
-    assert rows["devices"][1] == "21 named instances in preamp"
+    assert rows["devices"][1] == "34 named instances in preamp"
     assert rows["dummies of M0"][1] == "DM0L 0.42 um left, DM0R 0.42 um right, nmos_w4_l0p13_nf1"
     assert rows["feedback row"][1] == "D C B C A C B C B C C D, rppd_w1_l19p19"
-    assert rows["guard ring"][1] == "closed, 74.0 x 43.0 um, on VSS, encloses 21 devices, 15 contacts"
+    assert rows["guard ring"][1] == "closed, 74.0 x 43.0 um, on VSS, encloses 34 devices, 15 contacts"
     assert rows["n-well of M5 and M6"][1] == "XM5, XM6 in one n-well, n+ ring 24.2 x 7.2 um, on VDD"
     assert rows["segment switches"][1] == "A nmos, B nmos, C nmos"
+    assert rows["R_aux unit"][1] == ("4 R_aux units in parallel, 5 R_aux6 units in series, ratio 20, "
+                                     "rpoly_w0p4_l3, PolyRes 0.4 x 3 um")
+    assert rows["VDD point"][1] == ("9 group terminals take VDD at one place, "
+                                    "4 Via2 cuts (Metal2 to Metal3) at 36.40, 30.90 um")
 
 
 def test_good_layout_exits_zero(good, capsys):
@@ -484,7 +679,7 @@ def test_ring_without_contacts_fails(tmp_path, cuts, message):
 @pytest.mark.parametrize("inner", ["first", "last"])
 def test_smaller_ring_inside_does_not_hide_the_block_ring(tmp_path, inner):
     rows = rows_of(write(tmp_path / "preamp.gds", inner=inner))
-    assert rows["guard ring"] == (True, "closed, 74.0 x 43.0 um, on VSS, encloses 21 devices, 15 contacts")
+    assert rows["guard ring"] == (True, "closed, 74.0 x 43.0 um, on VSS, encloses 34 devices, 15 contacts")
 
 
 # ----------------------------------------------------------------------------
@@ -559,12 +754,13 @@ def test_well_ring_with_a_gap_fails(tmp_path):
 @pytest.mark.parametrize("supply, text", [("VSS", "VSS"), (None, "no label")])
 def test_well_ring_not_on_vdd_fails(tmp_path, supply, text):
     found = failures(write(tmp_path / "preamp.gds", supply=supply))
-    assert found == {"n-well of M5 and M6": f"n+ ring net carries {text}, not VDD alone"}
+    assert found == {"n-well of M5 and M6": f"n+ ring net carries {text}, not VDD alone",
+                     "VDD point": "n+ ring round XM5, XM6 is not on VDD"}
 
 
 def test_no_nwell_fails(tmp_path):
     found = failures(write(tmp_path / "preamp.gds", well=None))
-    assert found == {"n-well of M5 and M6": "no NWell (31/0) in the layout"}
+    assert found == {"n-well of M5 and M6": "no NWell (31/0) in the layout", "VDD point": "no n+ ring in an n-well"}
 
 
 # ----------------------------------------------------------------------------
@@ -621,23 +817,31 @@ def test_switch_part_of_the_wrong_kind_fails(tmp_path, name, cell, message):
     assert found == {"segment switches": message}
 
 
-# The ring's outer edge lies 600 nm past the cell, whose p+ frame reaches its edge
-@pytest.mark.parametrize("flaw, message", [
-    ({"well": 600}, None),
-    ({"well": 595}, "the n+ ring of XS1P leaves the n-well"),
-    ({"well": -5}, "XS1P p+ Activ outside an n-well; the n+ ring of XS1P leaves the n-well"),
-    ({"well": None}, "XS1P p+ Activ outside an n-well; the n+ ring of XS1P leaves the n-well"),
-    ({"gap": True}, "no closed n+ ring round XS1P"),
-    ({"metal": "open"}, "Metal1 on the n+ ring of XS1P is not closed"),
-    ({"cuts": False}, "no Cont on the n+ ring of XS1P"),
-    ({"supply": "VSS"}, "n+ ring of XS1P carries VSS, not VDD alone"),
-    ({"supply": None}, "n+ ring of XS1P carries no label, not VDD alone"),
+# The ring's outer edge lies 600 nm past the cell, whose p+ frame reaches its edge. A ring
+# outside every n-well is a contact of the rest of VDD on the group's wires.
+OUTSIDE = ("the group meets the rest of VDD at 2 places, not one: the whole group by 1 Via1 cut (Metal1 to "
+           "Metal2) at 30.10, 39.45 um on Metal1 on contacts at 31.50, 32.55 um; the whole group by 4 Via2 "
+           "cuts (Metal2 to Metal3) at 36.40, 30.90 um on the VDD pin's metal")
+
+
+@pytest.mark.parametrize("flaw, message, point", [
+    ({"well": 600}, None, None),
+    ({"well": 595}, "the n+ ring of XS1P leaves the n-well", None),
+    ({"well": -5}, "XS1P p+ Activ outside an n-well; the n+ ring of XS1P leaves the n-well", OUTSIDE),
+    ({"well": None}, "XS1P p+ Activ outside an n-well; the n+ ring of XS1P leaves the n-well", OUTSIDE),
+    ({"gap": True}, "no closed n+ ring round XS1P", None),
+    ({"metal": "open"}, "Metal1 on the n+ ring of XS1P is not closed", None),
+    ({"cuts": False}, "no Cont on the n+ ring of XS1P", None),
+    ({"supply": "VSS"}, "n+ ring of XS1P carries VSS, not VDD alone", "n+ ring round XS1P is not on VDD"),
+    ({"supply": None}, "n+ ring of XS1P carries no label, not VDD alone", "n+ ring round XS1P is not on VDD"),
 ])
-def test_pmos_switch_well_and_ring(tmp_path, flaw, message):
+def test_pmos_switch_well_and_ring(tmp_path, flaw, message, point):
     found = failures(write(tmp_path / "preamp.gds", placement(switches=MIXED), switch_wells={"XS1P": flaw}))
-    assert found == ({} if message is None else {"segment switches": message})
+    expected = {"segment switches": message, "VDD point": point}
+    assert found == {name: text for name, text in expected.items() if text is not None}
 
 
+# Both rings lie in the n-well, so the VDD point fails on the ring on VSS either way
 @pytest.mark.parametrize("inner, outer, message", [
     ("VDD", "VSS", None),
     ("VSS", "VDD", "n+ ring of XS0P carries VSS, not VDD alone"),
@@ -645,6 +849,7 @@ def test_pmos_switch_well_and_ring(tmp_path, flaw, message):
 def test_smallest_ring_round_a_pmos_switch_is_judged(tmp_path, inner, outer, message):
     flaw = {"well": 2200, "supply": inner, "outer": outer}
     found = failures(write(tmp_path / "preamp.gds", placement(switches=PMOS_SWITCHES), switch_wells={"XS0P": flaw}))
+    assert found.pop("VDD point") == "n+ ring round XS0P is not on VDD"
     assert found == ({} if message is None else {"segment switches": message})
 
 
@@ -657,4 +862,179 @@ def test_pmos_switch_without_p_diffusion_fails(tmp_path):
     layout.read(str(path))
     layout.cell("pmos_w4_l0p13_nf5").shapes(layout.find_layer(14, 0)).clear()
     layout.write(str(path))
-    assert failures(path) == {"segment switches": "XS2P has no p+ Activ"}
+    # Without pSD the cell's frame is n+ in the n-well, off VDD
+    assert failures(path) == {"segment switches": "XS2P has no p+ Activ", "VDD point": "XS2P n+ ring is not on VDD"}
+
+
+# ----------------------------------------------------------------------------
+# R_aux units
+# ----------------------------------------------------------------------------
+
+def test_aux_ratio_is_the_sizing_ratio():
+    from sylph.size import RATIO
+    assert AUX_RATIO == RATIO == 20
+
+
+@pytest.mark.parametrize("order", ["AAAABBBBB", "BBBBBAAAA", "AABBBBBAA"])
+def test_aux_units_in_any_order_pass(tmp_path, order):
+    rows = rows_of(write(tmp_path / "preamp.gds", placement(aux=order)))
+    assert all(passed for passed, _ in rows.values()), rows
+    assert rows["R_aux unit"][1].startswith("4 R_aux units in parallel, 5 R_aux6 units in series, ratio 20")
+
+
+@pytest.mark.parametrize("order, ratio, message", [
+    ("AAAABBBBBB", AUX_RATIO, "4 R_aux units x 6 R_aux6 units give 24, not 20"),
+    ("AAAABBBB", AUX_RATIO, "4 R_aux units x 4 R_aux6 units give 16, not 20"),
+    ("AAAABBBBBB", 24, None),
+    ("AAAAABBBB", AUX_RATIO, None),
+])
+def test_aux_ratio_bounds(tmp_path, order, ratio, message):
+    found = failures(write(tmp_path / "preamp.gds", placement(aux=order)), ratio=ratio)
+    assert found == ({} if message is None else {"R_aux unit": message})
+
+
+@pytest.mark.parametrize("name", ["XRAUXU1", "XRAUX6U5"])
+@pytest.mark.parametrize("cell, body", [("rpoly_w0p4_l3p005", "0.4 x 3.005"), ("rpoly_w0p405_l3", "0.405 x 3")])
+def test_aux_unit_of_another_body_fails(tmp_path, name, cell, body):
+    places = placement()
+    _, x, y = places[name]
+    places[name] = (cell, x, y)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"R_aux unit": f"{name} PolyRes {body} um, the other units 0.4 x 3 um"}
+
+
+def test_aux_units_of_two_cells_with_one_body_pass(tmp_path):
+    places = placement()
+    _, x, y = places["XRAUX6U2"]
+    places["XRAUX6U2"] = ("rpoly_w0p4_l3_copy", x, y)
+    rows = rows_of(write(tmp_path / "preamp.gds", places))
+    assert rows["R_aux unit"] == (True, "4 R_aux units in parallel, 5 R_aux6 units in series, ratio 20, "
+                                        "2 cells, PolyRes 0.4 x 3 um")
+
+
+@pytest.mark.parametrize("order", ["AAAAXBBBBB", "BBBBBXAAAA"])
+def test_device_between_aux_units_fails(tmp_path, order):
+    found = failures(write(tmp_path / "preamp.gds", placement(aux=order)))
+    assert found == {"R_aux unit": "XRT between the units"}
+
+
+def test_aux_unit_off_the_row_fails(tmp_path):
+    places = placement()
+    cell, x, y = places["XRAUX6U1"]
+    places["XRAUX6U1"] = (cell, x, y + 5)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"R_aux unit": "XRAUX6U1 bottom at 8.005 um, row at 8 um"}
+
+
+# The drawn chain joins the units that are left
+@pytest.mark.parametrize("name, message", [
+    ("XRAUXU3", "XRAUXU3 missing; 3 R_aux units x 5 R_aux6 units give 15, not 20"),
+    ("XRAUX6U3", "XRAUX6U3 missing; 4 R_aux units x 4 R_aux6 units give 16, not 20"),
+])
+def test_missing_aux_unit_fails(tmp_path, name, message):
+    places = placement()
+    del places[name]
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"R_aux unit": message, "VDD point": f"{name} missing"}
+
+
+def test_missing_last_aux_unit_shows_in_the_ratio(tmp_path):
+    # The highest number leaves no gap in the names, so only the ratio names the loss
+    places = placement()
+    del places["XRAUX6U5"]
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"R_aux unit": "4 R_aux units x 4 R_aux6 units give 16, not 20"}
+
+
+def test_no_aux_units_fail(tmp_path):
+    places = {name: place for name, place in placement().items() if not name.startswith("XRAUXU")}
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"R_aux unit": "no R_aux units XRAUXU1 to XRAUXUn", "VDD point": "no instance XRAUXU1 or XRAUX"}
+
+
+def test_one_aux_resistor_instead_of_units_fails(tmp_path):
+    places = {name: place for name, place in placement().items() if not name.startswith("XRAUXU")}
+    places["XRAUX"] = (BIAS_CELL, AUX_X, AUX_Y)
+    found = failures(write(tmp_path / "preamp.gds", places))
+    assert found == {"R_aux unit": "R_aux is the one resistor XRAUX (rpoly_w0p4_l2), not units XRAUXU1 to XRAUXUn",
+                     "VDD point": "XRAUX has no end on VDD"}
+
+
+@pytest.mark.parametrize("flaw, message, point", [
+    ("no S5 XRAUXU2", "XRAUXU2 is not in parallel with XRAUXU1", None),
+    ("open 2", "the R_aux6 units form 2 chains, not one", None),
+    ("short XRAUX6U3", "XRAUX6U3 has both ends on one net", None),
+    ("tap", "the net between XRAUX6U2 and XRAUX6U3 reaches another device", None),
+    ("chain VDD", "3 R_aux6 ends meet on one net (XRAUX6U1, XRAUX6U2, XRAUX6U3)",
+     "R_aux6 has 3 ends on VDD, not one (XRAUX6U1, XRAUX6U2, XRAUX6U3)"),
+    ("loop", "the R_aux6 chain has 0 ends, not two", "R_aux6 has 2 ends on VDD, not one (XRAUX6U1, XRAUX6U5)"),
+])
+def test_aux_units_wired_otherwise_fail(tmp_path, flaw, message, point):
+    found = failures(write(tmp_path / "preamp.gds", flaws=(flaw,)))
+    expected = {"R_aux unit": message, "VDD point": point}
+    assert found == {name: text for name, text in expected.items() if text is not None}
+
+
+# ----------------------------------------------------------------------------
+# VDD point
+# ----------------------------------------------------------------------------
+
+def test_point_on_one_piece_of_metal_passes(tmp_path):
+    rows = rows_of(write(tmp_path / "preamp.gds", flaws=("metal",)))
+    assert all(passed for passed, _ in rows.values()), rows
+    assert rows["VDD point"][1] == "9 group terminals take VDD at one place, Metal3 at 36.30, 31.00 um"
+
+
+def test_switch_rings_join_the_group(tmp_path):
+    rows = rows_of(write(tmp_path / "preamp.gds", placement(switches=PMOS_SWITCHES)))
+    assert all(passed for passed, _ in rows.values()), rows
+    assert rows["VDD point"][1] == ("12 group terminals take VDD at one place, "
+                                    "4 Via2 cuts (Metal2 to Metal3) at 36.40, 30.90 um")
+
+
+def test_two_joins_fail(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", flaws=("join",)))
+    assert found == {"VDD point": "the group meets the rest of VDD at 2 places, not one: the whole group by "
+                                  "4 Via2 cuts (Metal2 to Metal3) at 36.40, 30.90 um on the VDD pin's metal; the "
+                                  "whole group by 1 Via2 cut (Metal2 to Metal3) at 40.35, 15.70 um on XR1, the "
+                                  "VDD pin's metal"}
+
+
+@pytest.mark.parametrize("flaw, message", [
+    ("no XRB", "XRB has no end on VDD"),
+    ("no XCPB", "XCPB bottom plate is not on VDD"),
+])
+def test_group_terminal_off_vdd_fails(tmp_path, flaw, message):
+    assert failures(write(tmp_path / "preamp.gds", flaws=(flaw,))) == {"VDD point": message}
+
+
+@pytest.mark.parametrize("name", ["XR8", "XRB", "XCPB"])
+def test_missing_group_instance_fails(tmp_path, name):
+    places = placement()
+    del places[name]
+    assert failures(write(tmp_path / "preamp.gds", places)) == {"VDD point": f"no instance {name}"}
+
+
+def test_missing_vdd_label_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", pin=None))
+    assert found == {"n-well of M5 and M6": "n+ ring net carries no label, not VDD alone",
+                     "VDD point": "no VDD label in preamp"}
+
+
+def test_vdd_label_off_the_metal_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", flaws=("pin off",)))
+    assert found["VDD point"] == "VDD label at 44.00, 32.50 um lies on no Metal2"
+
+
+def test_pin_on_the_group_metal_fails(tmp_path):
+    found = failures(write(tmp_path / "preamp.gds", flaws=("pin ring",)))
+    assert found == {"VDD point": "n+ ring round XM5, XM6 shares Metal1 with another VDD terminal at 31.50, -0.45 um"}
+
+
+@pytest.mark.parametrize("content", [None, b"", b"\x00\x06\x00\x02\x02\x58" + bytes(range(200))])
+def test_unreadable_gds_gives_no_rows(tmp_path, content):
+    path = tmp_path / "preamp.gds"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(LayoutCheckError):
+        check(path)
