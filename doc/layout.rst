@@ -47,6 +47,8 @@ Before the layout relied on the dummies, ``signoff run signoff/preamp.toml --onl
 
 The check confirms a one-finger nMOS dummy of M0's length and finger width at each end of M0, within 1 um and with no device between, the order of the feedback units between their dummy units in one row, a closed p+ ring of the top cell round every device, covered by Metal1, with contacts, on the net labelled VSS alone, and M5 and M6 in one n-well inside a closed n+ ring on VDD. The nets are traced from Metal1 to Metal5 over the whole hierarchy, and only labels of the top cell name them, because the generators label terminals inside each cell. A missing or unreadable GDS or cell exits with status 2. ``tests/test_layout_check.py`` holds a layout with one dummy missing, the order with two units swapped (neighbours and distant), a ring with a gap one grid step (5 nm) wide, a ring on VDD, a missing and a garbled GDS, M6 outside M5's well and a well ring with a gap, each of which fails.
 
+Two rows of the check concern the auxiliary branch. The row R_aux unit confirms that R_aux is drawn as units XRAUXU1 to XRAUXUn in parallel and R_aux6 as units XRAUX6U1 to XRAUX6Um in one series chain, that every unit has the PolyRes width and length of the others, that n times m is 20 (RATIO of the sizing), and that the units sit in one row with no other device between them. The row VDD point finds the VDD net from its label. Its group is made of the VDD ends of those units, the VDD ends of XR8 and XRB, the Metal5 bottom plate of XCPB and the Metal1 of every n+ ring in an n-well. The net's metal is broken into trapezoids of each merged layer, joined by via arrays and by the edges where trapezoids meet, and the check counts the fewest such places whose removal parts the group from the pin and from every other contact on VDD. One place passes and is printed with its position, layers and cut count. More places fail, and each is printed with the group terminals behind it. A straight run of metal is one trapezoid, so a join in the middle of it is not seen as one place, and the check then fails. ``tests/test_layout_check.py`` holds, among its cases for these rows, a second join, a unit 5 nm longer or wider than the others, 4 by 6 units against 20, a device between the units, the units in both orders, a missing instance, a missing VDD label and an unreadable GDS, each of which fails.
+
 4 Parasitics
 ============
 
@@ -87,7 +89,7 @@ The worst bandwidth rises from 177.4 to 182.7 MHz (ss_hot_rhigh) and the worst p
 6 Not built
 ===========
 
-R_aux and M6's degeneration R_aux6 are still two resistors of their own (4 by 5.5 um and 1 by 28.83 um), not one unit resistor, so their ratio moves with the end resistance. R_aux, R_aux6, the PB capacitor and the n-wells still take VDD at several points. Both stand in ``signoff/pending`` (sylph:layout_check:aux_unit, sylph:layout_check:vdd_point).
+R_aux and M6's degeneration R_aux6 are still two resistors of their own (4 by 5.5 um and 1 by 28.83 um), not one unit resistor, so their ratio moves with the end resistance. R_aux, R_aux6, the PB capacitor and the n-wells still take VDD at several points. Both stand in ``signoff/pending`` (sylph:layout_check:aux_unit, sylph:layout_check:vdd_point). On the layout of commit 41b4a0a both rows of the layout check fail. R_aux and R_aux6 are each one resistor, and the group meets the rest of VDD at 19 places. The resistors and the PB capacitor reach the shared Metal4 track of the top channel, which XR1 also takes and whose feed column drops to the supply bus, and the 16 pMOS rings and the ring round M5 and M6 each reach the Metal2 supply bus.
 
 7 Replica bias of X
 ===================
