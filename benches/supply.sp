@@ -60,6 +60,45 @@ foreach figure supply_gain_1k supply_gain_peak
   end
 end
 print supply_gain_1k supply_gain_peak
+
+* ----------------------------------------------------------------------------
+* Code lines on VDD
+* ----------------------------------------------------------------------------
+
+* The same step and transfer with every high code line following VDD, as a
+* register on the chip's supply drives it: supply_lines_step_mv and
+* supply_lines_gain_peak.
+alterparam lines_on_vdd = 1
+alterparam vdd_ac = 0
+alterparam vdd_step = 10m
+reset
+tran 5p 30n
+meas tran lines_before find v(out) at=4.9n
+let lines_excursion = abs(v(out) - lines_before)
+meas tran lines_peak max lines_excursion from=5n to=30n
+let supply_lines_step_mv = lines_peak*1e3
+
+if abs(supply_lines_step_mv) < 1e300
+else
+  echo Error: supply_lines_step_mv cannot be computed
+  quit 1
+end
+print supply_lines_step_mv
+
+alterparam vdd_step = 0
+alterparam vdd_ac = 1
+reset
+alter @idet[acmag]=0
+ac dec 50 1e3 1e10
+let lines_transfer = abs(v(out))
+meas ac supply_lines_gain_peak max lines_transfer
+
+if abs(supply_lines_gain_peak) < 1e300
+else
+  echo Error: supply_lines_gain_peak cannot be computed
+  quit 1
+end
+print supply_lines_gain_peak
 .endc
 
 .end

@@ -38,23 +38,24 @@ TRANSISTORS = (
     ("M6", "pmos", ("PB", "PB", "S6", "VDD")),
     ("M7", "nmos", ("VB1", "VB1", "XR", "VSS")),
     ("M8", "nmos", ("G8", "G8", "VSS", "VSS")),
-    ("S0", "nmos", ("NA", "G0", "IN", "VSS")),
-    ("S1", "nmos", ("NB", "G1", "IN", "VSS")),
-    ("S2", "nmos", ("NC", "G2", "IN", "VSS")),
+    ("S0", "nmos", ("NA", "G0F", "IN", "VSS")),
+    ("S1", "nmos", ("NB", "G1F", "IN", "VSS")),
+    ("S2", "nmos", ("NC", "G2F", "IN", "VSS")),
     ("S_rst", "nmos", ("FB", "NOR", "IN", "VSS")),
-    ("NOR_P2", "pmos", ("NP1", "G2", "VDD", "VDD")),
-    ("NOR_P1", "pmos", ("NP2", "G1", "NP1", "VDD")),
-    ("NOR_P0", "pmos", ("NOR", "G0", "NP2", "VDD")),
-    ("NOR_N0", "nmos", ("NOR", "G0", "VSS", "VSS")),
-    ("NOR_N1", "nmos", ("NOR", "G1", "VSS", "VSS")),
-    ("NOR_N2", "nmos", ("NOR", "G2", "VSS", "VSS")),
+    ("NOR_P2", "pmos", ("NP1", "G2F", "VDD", "VDD")),
+    ("NOR_P1", "pmos", ("NP2", "G1F", "NP1", "VDD")),
+    ("NOR_P0", "pmos", ("NOR", "G0F", "NP2", "VDD")),
+    ("NOR_N0", "nmos", ("NOR", "G0F", "VSS", "VSS")),
+    ("NOR_N1", "nmos", ("NOR", "G1F", "VSS", "VSS")),
+    ("NOR_N2", "nmos", ("NOR", "G2F", "VSS", "VSS")),
     ("NOR_INVP", "pmos", ("NORB", "NOR", "VDD", "VDD")),
     ("NOR_INVN", "nmos", ("NORB", "NOR", "VSS", "VSS")),
     ("NOR_PB", "pmos", ("PB", "NORB", "VDD", "VDD")),
     ("NOR_REF", "nmos", ("NREF", "NORB", "VSS", "VSS")),
 )
 
-# Role and nets (1 2) of every resistor; the body goes to VSS
+# Role and nets (1 2) of every resistor; the body goes to VSS. Each code line
+# reaches the devices through a low-pass (R_Gk and C_Gk) onto GkF.
 RESISTORS = (
     ("R1", ("VDD", "OUT")),
     ("R_aux", ("VDD", "S5")),
@@ -64,9 +65,17 @@ RESISTORS = (
     ("R_x", ("VSS", "XR")),
     ("R_8", ("VDD", "G8")),
     ("R_t", ("G8", "XR")),
+    ("R_G0", ("G0F", "G0")),
+    ("R_G1", ("G1F", "G1")),
+    ("R_G2", ("G2F", "G2")),
 )
 
-CAPACITORS = (("C_PB", ("PB", "VDD")), ("C_B", ("VB1", "VSS")))
+CAPACITORS = (("C_PB", ("PB", "VDD")), ("C_B", ("VB1", "VSS")),
+              ("C_G0", ("G0F", "VSS")), ("C_G1", ("G1F", "VSS")), ("C_G2", ("G2F", "VSS")))
+
+# A resistor of units: parallel units share both nets, series units are joined
+# by inner nets named after the far end (S6U1, S6U2 ...)
+UNIT_JOINS = ("series", "parallel")
 
 # Feedback segments: units in series from FB to the switch's drain
 SEGMENTS = {"A": "NA", "B": "NB", "C": "NC"}
@@ -109,12 +118,13 @@ def switch_parts(role, nets, devices, stated):
     segment, _ = SWITCHES[role]
     drain, gate, source, _ = nets
     pmos = f"{role}P"
+    line = SWITCHES[role][1]
     inverter = inverter_roles(role)
     parts = []
     if role in devices:
         parts.append((role, "nmos", nets))
     if pmos in devices:
-        parts.append((pmos, "pmos", (drain, f"{gate}B", source, "VDD")))
+        parts.append((pmos, "pmos", (drain, f"{line}B", source, "VDD")))
     if not parts:
         raise CircuitError(f"segment {segment}: sizing has no switch ({role} or {pmos})")
     held = [name for name in inverter if name in devices]
@@ -127,8 +137,8 @@ def switch_parts(role, nets, devices, stated):
     if stated is not None and stated.get(role) != kind:
         raise CircuitError(f"segment {segment}: switch_kind gives {stated.get(role)!r} for {role}, "
                            f"the sizing's devices make a {kind} switch")
-    inverters = [(inverter[0], "pmos", (f"{gate}B", gate, "VDD", "VDD")),
-                 (inverter[1], "nmos", (f"{gate}B", gate, "VSS", "VSS"))] if held else []
+    inverters = [(inverter[0], "pmos", (f"{line}B", gate, "VDD", "VDD")),
+                 (inverter[1], "nmos", (f"{line}B", gate, "VSS", "VSS"))] if held else []
 
     # Beside a pMOS part the nMOS gate takes a second inverter, so that no
     # switch gate sits on a code line
@@ -139,9 +149,9 @@ def switch_parts(role, nets, devices, stated):
             lacking = [name for name in buffer if name not in devices]
             raise CircuitError(f"segment {segment}: {role} beside {pmos} has no second inverter "
                                f"({', '.join(lacking)} missing)")
-        parts[0] = (role, "nmos", (drain, f"{gate}BB", source, "VSS"))
-        inverters += [(buffer[0], "pmos", (f"{gate}BB", f"{gate}B", "VDD", "VDD")),
-                      (buffer[1], "nmos", (f"{gate}BB", f"{gate}B", "VSS", "VSS"))]
+        parts[0] = (role, "nmos", (drain, f"{line}BB", source, "VSS"))
+        inverters += [(buffer[0], "pmos", (f"{line}BB", f"{line}B", "VDD", "VDD")),
+                      (buffer[1], "nmos", (f"{line}BB", f"{line}B", "VSS", "VSS"))]
     elif buffered:
         raise CircuitError(f"segment {segment}: second inverter {', '.join(buffered)} without a transmission gate")
     return parts, inverters, kind
@@ -199,8 +209,9 @@ def instances(sizing):
                                {"w": round(width, 3), "l": size["l"], "ng": size["nf"]}))
     for role, nets in RESISTORS:
         size = required(resistors, role)
-        result.append(Instance(instance_name(role), "rppd", {"1": nets[0], "2": nets[1], "b": "VSS"},
-                               {"w": size["w"], "l": size["l"]}))
+        for name, (first, second) in resistor_units(role, nets, size):
+            result.append(Instance(name, "rppd", {"1": first, "2": second, "b": "VSS"},
+                                   {"w": size["w"], "l": size["l"]}))
     for segment, end in SEGMENTS.items():
         units = sorted(name for name in resistors if name.startswith(f"RF{segment}"))
         if not units:
@@ -214,6 +225,26 @@ def instances(sizing):
         result.append(Instance(instance_name(role), "cap_cmim", {"top": nets[0], "bottom": nets[1]},
                                {"w": size["w"], "l": size["l"]}))
     return result
+
+
+def resistor_units(role, nets, size):
+    """Instance names and nets of a resistor's units; a resistor of one unit keeps its role's name."""
+    joins = [join for join in UNIT_JOINS if join in size]
+    if len(joins) > 1:
+        raise CircuitError(f"{role}: units both in series and in parallel")
+    if not joins:
+        return [(instance_name(role), nets)]
+    join = joins[0]
+    count = size[join]
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise CircuitError(f"{role}: {join} count is {count!r}, not a whole number of units")
+    names = [f"{instance_name(role)}U{index}" for index in range(1, count + 1)]
+    if join == "parallel":
+        return [(name, nets) for name in names]
+    first, last = nets
+    inner = [f"{last}U{index}" for index in range(1, count)]
+    chain = [first] + inner + [last]
+    return list(zip(names, zip(chain[:-1], chain[1:])))
 
 
 def required(table, role):

@@ -25,6 +25,9 @@ RPPD_TC1, RPPD_TC2, RPPD_TC1_ENDS = 170e-6, 0.4e-6, -950e-6
 # Self-capacitance per area, fitted to a 15 kOhm unit (1 um x 57 um) that
 # falls to 13.8 kOhm at 3.2 GHz as a distributed line
 RPPD_CAP_PER_AREA = 0.06e-15 / 1e-12
+# cap_cmim of the kit: area and edge terms per um2 and um; the corners scale the area term
+CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
+CMIM_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 TNOM = 27.0
 
 
@@ -134,9 +137,28 @@ class Devices:
         raise ModelError(f"{size['name']}: no operating point at {self.point.name}")
 
 
+def unit_count(value, join):
+    count = value.get(join, 1)
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise ModelError(f"{join} count {count!r} is not a whole number of units")
+    return count
+
+
+def resistor_ohm(value, res="typ", temp=TNOM):
+    """A resistor of units of one size, in series and in parallel as it states."""
+    unit = rppd_ohm(value["w"], value["l"], res, temp)
+    return unit * unit_count(value, "series") / unit_count(value, "parallel")
+
+
 def resistors(design, point):
-    return {name: rppd_ohm(value["w"], value["l"], point.res, point.temp)
-            for name, value in design["resistors"].items()}
+    return {name: resistor_ohm(value, point.res, point.temp) for name, value in design["resistors"].items()}
+
+
+def cmim_farad(width_um, length_um, cap="typ"):
+    """A MIM capacitor's area and edge capacitance at the kit's corner."""
+    if cap not in CMIM_SCALE:
+        raise ModelError(f"unknown capacitor corner {cap!r}; known are {', '.join(CMIM_SCALE)}")
+    return CMIM_SCALE[cap] * CMIM_AREA * width_um * length_um + CMIM_EDGE * 2 * (width_um + length_um)
 
 
 def cascode_bias(devices, sizes, ohm, vdd, point):

@@ -15,8 +15,8 @@ from pathlib import Path
 from scipy.optimize import linprog
 
 from sylph.lookup import LookupError_
-from sylph.model import (NMOS, PMOS, RPPD_SHEET, Devices, ModelError, Point, operating_point, predict, rppd_length,
-                         rppd_ohm)
+from sylph.model import (NMOS, PMOS, RPPD_SHEET, Devices, ModelError, Point, cmim_farad, operating_point, predict,
+                         resistor_ohm, rppd_length, rppd_ohm)
 from sylph.tables import CORNERS, ROOT
 
 # ----------------------------------------------------------------------------
@@ -49,9 +49,13 @@ REPLICA = {"nf": 5, "current": 30e-6}
 SLOPES = tuple(round(0.20 + 0.02 * step, 2) for step in range(16))
 DIVIDER_MAX = 40e-6
 
-# Auxiliary branch: M5 is RATIO fingers of M6's finger count
+# Auxiliary branch: M5 is RATIO fingers of M6's finger count. R_aux and M6's
+# degeneration R_aux6 are units of one rppd, in parallel and in series, so that
+# their ratio holds at every end-resistance corner.
 AUX = {"l": 0.5, "wf": 4.0, "id_w": 7.0}
 RATIO = 20
+AUX_UNITS = {"R_aux": ("parallel", 4), "R_aux6": ("series", 5)}
+AUX_UNIT_W = 1.0
 
 # Switches: Ron at most 2% of the segment at every point. The kind is nMOS (gate
 # on the code line), pMOS (gate on the line's inverse, bulk on VDD) or both in
@@ -79,6 +83,17 @@ REFERENCE_SWITCH = {"l": 0.13, "wf": 2.0, "nf": 5}
 UNIT_OHM = 5000.0
 SEGMENT_UNITS = {"A": 1, "B": 3, "C": 6}
 BIAS_CAP = {"w": 25.0, "l": 25.0, "f": 0.94e-12}
+
+# Code-line low-pass: an rppd as long as the resistor row is high and a square
+# MIM capacitor to VSS, the least that puts the corner at most a twentieth of
+# the bandwidth at every point. A code change must settle to 1% within
+# CODE_SETTLE_S at every point.
+CODE_LINES = ("G0", "G1", "G2")
+CODE_RESISTOR = {"w": 0.5, "l": 30.0}
+CODE_CAP_SIDES = tuple(float(side) for side in range(10, 61))
+CODE_BANDWIDTH_SHARE = 1 / 20
+CODE_SETTLE_S = 0.2e-6
+CODE_SETTLE_FRACTION = 0.01
 
 # Points of the first pass; the rest run only for the best candidates
 SCREEN = ("tt", "ss_hot_rhigh", "ff_cold_rlow")
@@ -347,8 +362,7 @@ def build(design, candidate, tt_devices, switch, tracking=None, reset_fingers=No
     r1 = (vdd - vgs0) / current_r1
     resistors = {
         "R1": {"w": 1.0, "l": rppd_length(r1, 1.0)},
-        "R_aux": {"w": 4.0, "l": rppd_length(drop_aux / aux, 4.0)},
-        "R_aux6": {"w": 1.0, "l": rppd_length(RATIO * drop_aux / aux, 1.0)},
+        **aux_resistors(drop_aux / aux),
         "R_ref": {"w": 1.0, "l": rppd_length(pb / current6 - reference_switch, 1.0)},
         "R_b": {"w": 0.5, "l": rppd_length((vdd - vb1) / current7, 0.5)},
         "R_x": {"w": 0.5, "l": rppd_length(r_x, 0.5)},
@@ -398,11 +412,53 @@ def build(design, candidate, tt_devices, switch, tracking=None, reset_fingers=No
         "c_load": design["load_ff"] * 1e-15, "c_bias": BIAS_CAP["f"],
         "charge_jitter": design["jitter_charge_fc"] * 1e-15, "charge_max": design["charge_max_fc"] * 1e-15,
         "devices": devices, "resistors": resistors,
+        "capacitors": {name: {"w": BIAS_CAP["w"], "l": BIAS_CAP["l"]} for name in ("C_PB", "C_B")},
         "candidate": {"l_m0_um": length0, "gm_id_m0": gm_id0, "wf_m0_um": finger0, "i_m0_ma": 1e3 * current0,
                       "i_r1_ua": 1e6 * current_r1, "drop_aux_v": drop_aux, "gm_id_m1": gm_id1, "x_v": x,
                       "x_slope": slope, "switch_ohm_m": {"nmos": switch[NMOS], "pmos": switch[PMOS]},
                       "switch_kind": {name: switch_kind(switch) for name in ("S0", "S1", "S2")}},
     }
+
+
+def aux_resistors(ohm):
+    """R_aux of ohm and R_aux6 of RATIO times it, both from one unit rppd."""
+    (join_aux, count_aux), (join6, count6) = AUX_UNITS["R_aux"], AUX_UNITS["R_aux6"]
+    if (join_aux, join6) != ("parallel", "series") or count_aux * count6 != RATIO:
+        raise SizingError(f"R_aux as {count_aux} units in {join_aux} and R_aux6 as {count6} in {join6} "
+                          f"do not make the ratio {RATIO}")
+    unit = {"w": AUX_UNIT_W, "l": rppd_length(ohm * count_aux, AUX_UNIT_W)}
+    return {"R_aux": {**unit, "parallel": count_aux}, "R_aux6": {**unit, "series": count6}}
+
+
+def code_filter(predictions, points):
+    """Resistor and capacitor of each code line's low-pass, and its corner and
+    settling time at every point. The capacitor is the least square whose corner
+    is at most CODE_BANDWIDTH_SHARE of the predicted bandwidth everywhere."""
+    at = {point.name: point for point in points}
+    predicted = [prediction["point"] for prediction in predictions]
+    if sorted(predicted) != sorted(at):
+        raise SizingError(f"the code-line low-pass needs one prediction at each point; it has "
+                          f"{', '.join(predicted) or 'none'} for {', '.join(at)}")
+    settle_tau = math.log(1 / CODE_SETTLE_FRACTION)
+    for side in CODE_CAP_SIDES:
+        figures = {}
+        for prediction in predictions:
+            point = at[prediction["point"]]
+            tau = (resistor_ohm(CODE_RESISTOR, point.res, point.temp) * cmim_farad(side, side, point.cap))
+            figures[point.name] = {"corner_mhz": 1e-6 / (2 * math.pi * tau), "settle_ns": 1e9 * settle_tau * tau,
+                                   "bandwidth_share": 1e-6 / (2 * math.pi * tau) / prediction["bandwidth_mhz"]}
+        if all(figure["bandwidth_share"] <= CODE_BANDWIDTH_SHARE for figure in figures.values()):
+            break
+    else:
+        raise SizingError(f"no code-line capacitor up to {CODE_CAP_SIDES[-1]:g} um puts the corner below "
+                          f"{CODE_BANDWIDTH_SHARE:g} of the bandwidth at every point")
+    slowest = max(figures, key=lambda name: figures[name]["settle_ns"])
+    if figures[slowest]["settle_ns"] > 1e9 * CODE_SETTLE_S:
+        raise SizingError(f"a code change settles in {figures[slowest]['settle_ns']:.0f} ns at {slowest}, above "
+                          f"{1e9 * CODE_SETTLE_S:g} ns, with the corner at {CODE_BANDWIDTH_SHARE:g} of the bandwidth")
+    resistors = {f"R_{line}": dict(CODE_RESISTOR) for line in CODE_LINES}
+    capacitors = {f"C_{line}": {"w": side, "l": side} for line in CODE_LINES}
+    return resistors, capacitors, figures
 
 
 def switch_needs(point, devices, vin, unit):
@@ -745,6 +801,13 @@ def size(design, progress=print):
             break
         best = trial
     _, candidate, sized, predictions, misses = best
+
+    # Code-line low-pass, which no figure of the model sees
+    resistors, capacitors, figures = code_filter(predictions, design["points"])
+    sized = {**sized, "resistors": {**sized["resistors"], **resistors},
+             "capacitors": {**sized["capacitors"], **capacitors}}
+    for prediction in predictions:
+        prediction["code_filter"] = figures[prediction["point"]]
     tables = sorted({path for devices in cache.values() for lookup in devices.lookups.values()
                      for path in lookup.files}
                     | {str(table.path) for devices in cache.values() for table in devices.switches.values()})
@@ -780,8 +843,7 @@ def write_json(result, design, path):
         "choice": sized["candidate"],
         "devices": widths,
         "resistors": sized["resistors"],
-        "capacitors": {"C_PB": {"w": BIAS_CAP["w"], "l": BIAS_CAP["l"]},
-                       "C_B": {"w": BIAS_CAP["w"], "l": BIAS_CAP["l"]}},
+        "capacitors": sized["capacitors"],
         "detector": {"c_det_pf": design["c_det_pf"], "load_ff": design["load_ff"], "code": design["code"]},
         "points": {point.name: {"mos": point.mos, "res": point.res, "cap": point.cap, "temp": point.temp,
                                 "vdd": point.vdd, "kind": point.kind} for point in design["points"]},
@@ -819,6 +881,15 @@ def report(result, design):
     for figure, found in summary(result, design).items():
         lines.append(f"worst {figure}: {found['value']:.3f} at {found['point']}")
     lines.append(f"switches: {sized['candidate']['switch_kind']['S0']}; more current: {result['stopped_above']}")
+    resistor, capacitor = sized["resistors"]["R_G0"], sized["capacitors"]["C_G0"]
+    filters = {prediction["point"]: prediction["code_filter"] for prediction in result["predictions"]}
+    share = max(filters, key=lambda name: filters[name]["bandwidth_share"])
+    slowest = max(filters, key=lambda name: filters[name]["settle_ns"])
+    lines.append(f"code-line low-pass: rppd {resistor['w']:g} x {resistor['l']:g} um, MIM {capacitor['w']:g} x "
+                 f"{capacitor['l']:g} um, corner {min(item['corner_mhz'] for item in filters.values()):.1f} to "
+                 f"{max(item['corner_mhz'] for item in filters.values()):.1f} MHz, at most "
+                 f"{filters[share]['bandwidth_share']:.3f} of the bandwidth ({share}), settles to 1% in "
+                 f"{filters[slowest]['settle_ns']:.0f} ns at most ({slowest})")
     point, value = worst(result["predictions"], "jitter_threshold_ps", "greatest")
     lines.append(f"worst jitter_threshold_ps ({threshold:g} mV above the baseline): {value:.3f} at {point}")
     for miss in result["misses"]:

@@ -274,7 +274,8 @@ PRINTS = {
     "jitter": ["noise_mv", "base", "top", "t40", "slope", "slope_mv_per_ns", "jitter_8fc_ps", "t_thresh",
                "slope_thresh", "slope_thresh_mv_per_ns", "jitter_thresh_ps"],
     "mc": ["baseline_mv"],
-    "supply": ["before", "peak", "settled", "supply_step_mv", "supply_dc_mv", "supply_gain_1k", "supply_gain_peak"],
+    "supply": ["before", "peak", "settled", "supply_step_mv", "supply_dc_mv", "supply_gain_1k", "supply_gain_peak",
+               "lines_before", "lines_peak", "supply_lines_step_mv", "supply_lines_gain_peak"],
     "code": ["base", "top", "code_coupling_fc_per_mv", "settled_before", "change_peak", "code_step_fc",
              "idd_off_ma", "off_base", "off_peak", "off_hit_mv"],
 }

@@ -34,7 +34,7 @@ def built(tmp_path_factory):
 
 
 def aux_cell_file():
-    return f"{layout.cell_key(cell().device('XRAUX'))[0]}.gds"
+    return f"{layout.cell_key(cell().device('XRAUXU1'))[0]}.gds"
 
 
 # ----------------------------------------------------------------------------
@@ -272,7 +272,7 @@ def test_layout_check_reads_the_generated_resistors_and_capacitor(built):
     _, out, _ = built
     source, top = check.read(out, "preamp")
     placed = {device.name: device for device in check.devices(top)}
-    for name in ("XRAUX", "XRAUX6", "XR8", "XRB", "XR1"):
+    for name in ("XRAUXU1", "XRAUX6U1", "XR8", "XRB", "XR1", "XRG0"):
         device = placed[name]
         width, length, heads = check.resistor(source, device)
         size = re.fullmatch(r"rppd_w(\S+)_l(\S+)", device.cell)

@@ -28,9 +28,10 @@ KIND_PARTS = {"nmos": 1, "pmos": 3, "tgate": 6}
 def test_every_device_of_the_plan_is_there(sizing):
     names = [item.name for item in instances(sizing)]
     kinds = switch_kinds(sizing)
-    assert len(names) == len(set(names)) == 37 + sum(KIND_PARTS[kind] for kind in kinds.values())
+    assert len(names) == len(set(names)) == 50 + sum(KIND_PARTS[kind] for kind in kinds.values())
     for name in ("XM0", "XM1", "XM5", "XM6", "XM7", "XM8", "XSRST", "XNORREF", "XNORPB",
-                 "XR1", "XRAUX", "XRAUX6", "XRREF", "XRB", "XRX", "XRT", "XR8", "XCPB", "XCB"):
+                 "XR1", "XRAUXU1", "XRAUXU4", "XRAUX6U1", "XRAUX6U5", "XRREF", "XRB", "XRX", "XRT", "XR8", "XCPB",
+                 "XCB", "XRG0", "XRG1", "XRG2", "XCG0", "XCG1", "XCG2"):
         assert name in names
     for role, kind in kinds.items():
         assert (f"X{role}" in names) == (kind != "pmos") and (f"X{role}P" in names) == (kind != "nmos")
@@ -43,6 +44,38 @@ def test_feedback_segments_chain_from_fb_to_their_switch(sizing):
     assert [nets[f"XRFB{index}"]["2"] for index in (1, 2, 3)] == ["NB1", "NB2", "NB"]
     assert nets.get("XS1", nets.get("XS1P"))["d"] == "NB"
     assert nets["XSRST"]["g"] == "NOR" and nets["XNORPB"]["g"] == "NORB" and nets["XRREF"]["1"] == "NREF"
+
+
+def test_r_aux_and_r_aux6_are_units_of_one_resistor(sizing):
+    nets = {item.name: item.nets for item in instances(sizing)}
+    sizes = {item.name: item.params for item in instances(sizing) if item.name.startswith("XRAUX")}
+    assert len(set(map(str, sizes.values()))) == 1
+    assert [nets[f"XRAUXU{index}"] for index in range(1, 5)] == [{"1": "VDD", "2": "S5", "b": "VSS"}] * 4
+    chain = [(nets[f"XRAUX6U{index}"]["1"], nets[f"XRAUX6U{index}"]["2"]) for index in range(1, 6)]
+    assert chain == [("VDD", "S6U1"), ("S6U1", "S6U2"), ("S6U2", "S6U3"), ("S6U3", "S6U4"), ("S6U4", "S6")]
+
+
+def test_code_lines_reach_the_devices_through_their_low_pass(sizing):
+    built = devices_of(sizing)
+    for line in ("G0", "G1", "G2"):
+        assert built[f"XR{line}"].nets == {"1": f"{line}F", "2": line, "b": "VSS"}
+        assert built[f"XC{line}"].nets == {"top": f"{line}F", "bottom": "VSS"}
+        assert [name for name, item in built.items() if line in item.nets.values()] == [f"XR{line}"]
+        gates = sorted(name for name, item in built.items() if item.nets.get("g") == f"{line}F")
+        assert gates == sorted([f"XINV{line[1]}N", f"XINV{line[1]}P", f"XNORN{line[1]}", f"XNORP{line[1]}"])
+
+
+@pytest.mark.parametrize("size, message", [
+    ({"w": 1.0, "l": 5.0, "series": 2, "parallel": 2}, "both in series and in parallel"),
+    ({"w": 1.0, "l": 5.0, "series": 0}, "not a whole number"),
+    ({"w": 1.0, "l": 5.0, "parallel": 2.5}, "not a whole number"),
+    ({"w": 1.0, "l": 5.0, "series": True}, "not a whole number"),
+])
+def test_a_resistor_of_units_that_cannot_be_built_is_refused(sizing, size, message):
+    broken = json.loads(json.dumps(sizing))
+    broken["resistors"]["R_aux6"] = size
+    with pytest.raises(CircuitError, match=message):
+        instances(broken)
 
 
 # ----------------------------------------------------------------------------
@@ -59,7 +92,7 @@ def devices_of(sizing):
 def test_nmos_switch_has_no_inverter(sizing):
     built = devices_of(switched(sizing, MIXED))
     assert built["XS2"].model == "sg13_lv_nmos"
-    assert built["XS2"].nets == {"d": "NC", "g": "G2", "s": "IN", "b": "VSS"}
+    assert built["XS2"].nets == {"d": "NC", "g": "G2F", "s": "IN", "b": "VSS"}
     assert not {"XS2P", "XINV2P", "XINV2N"} & set(built)
     assert all("G2B" not in item.nets.values() for item in built.values())
 
@@ -90,8 +123,8 @@ def test_inverter_drives_the_pmos_gate_from_the_code_line(sizing, index):
     built = devices_of(switched(sizing, MIXED))
     pull_up, pull_down = built[f"XINV{index}P"], built[f"XINV{index}N"]
     assert (pull_up.model, pull_down.model) == ("sg13_lv_pmos", "sg13_lv_nmos")
-    assert pull_up.nets == {"d": f"G{index}B", "g": f"G{index}", "s": "VDD", "b": "VDD"}
-    assert pull_down.nets == {"d": f"G{index}B", "g": f"G{index}", "s": "VSS", "b": "VSS"}
+    assert pull_up.nets == {"d": f"G{index}B", "g": f"G{index}F", "s": "VDD", "b": "VDD"}
+    assert pull_down.nets == {"d": f"G{index}B", "g": f"G{index}F", "s": "VSS", "b": "VSS"}
     assert pull_up.params == pull_down.params == {"w": 2.0, "l": 0.13, "ng": 1}
 
 
@@ -105,11 +138,12 @@ def test_kinds_keep_every_other_device(sizing):
 
 
 # A code line high closes its switch and low opens it, at tt with IN and the
-# segment end at 0.6 V and 10 mV across the switch
+# segment end at 0.6 V and 10 mV across the switch; the deck drives the line
+# after its low-pass
 SWITCH_DECK = """* segment switch of segment A and its inverter
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VG G0 0 {code}
+VG G0F 0 {code}
 VIN IN 0 0.6
 VNA NA 0 0.61
 .control
@@ -235,3 +269,40 @@ def test_missing_or_unreadable_sizing_file_fails(tmp_path, capsys):
     assert main(["--sizing", str(tmp_path / "bad.json"), "--out", str(tmp_path / "x.sch")]) == 1
     assert "not JSON" in capsys.readouterr().err
     assert not (tmp_path / "x.sch").exists()
+
+
+# The low-pass of G0 alone, from the sizing, at tt and at the point where its
+# corner is highest: corner and 1% settling in ngspice against the sizing's figures
+FILTER_DECK = """* code-line low-pass of G0
+VSS VSS 0 0
+VG G0 0 dc 0 ac 1 pwl(0 0 1n 0 1.01n {vdd})
+.control
+ac dec 200 1e5 1e9
+let gain = abs(v(g0f))
+meas ac corner_hz when gain=0.7071068 fall=1
+let corner_mhz = corner_hz/1e6
+print corner_mhz
+tran 0.1n 400n
+let error = abs(v(g0f) - {vdd})
+meas tran settle_s when error=0.012 fall=1
+let settle_ns = settle_s*1e9 - 1
+print settle_ns
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("point", ["tt", "ff_cold_rlow"])
+def test_code_filter_figures_hold_against_ngspice(sizing, tmp_path, point):
+    built = devices_of(sizing)
+    lines = [f"{name} {' '.join(built[name].nets.values())} {built[name].model} "
+             f"w={built[name].params['w']:g}u l={built[name].params['l']:g}u m=1" for name in ("XRG0", "XCG0")]
+    netlist = tmp_path / "filter.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    where = sizing["points"][point]
+    corner = (where["mos"], where["res"], where["cap"], where["temp"])
+    found = run_bench(tmp_path / point, FILTER_DECK.replace("{vdd}", "1.2"), netlist, corner)
+    predicted = sizing["predictions"][point]["code_filter"]
+    assert found["corner_mhz"] == pytest.approx(predicted["corner_mhz"], rel=0.03)
+    # 1% of the 1.2 V step is 12 mV
+    assert found["settle_ns"] == pytest.approx(predicted["settle_ns"], rel=0.03)

@@ -360,3 +360,79 @@ def test_every_refusal_names_a_gate_that_the_count_knows(design):
     assert len(reasons) == 10
     for reason in reasons:
         assert size_module.GATE_WORDS.match(reason), reason
+
+
+# ----------------------------------------------------------------------------
+# R_aux units and the code-line low-pass
+# ----------------------------------------------------------------------------
+
+def filter_points():
+    return [Point("tt", "mos_tt", "typ", 27.0, 1.2), Point("slow", "mos_ss", "wcs", 85.0, 1.2, cap="wcs"),
+            Point("fast", "mos_ff", "bcs", -40.0, 1.2, cap="bcs")]
+
+
+def test_aux_units_keep_the_ratio_at_every_resistor_corner():
+    from sylph.model import resistor_ohm
+    resistors = size_module.aux_resistors(378.0)
+    assert resistors["R_aux"]["l"] == resistors["R_aux6"]["l"]
+    assert resistor_ohm(resistors["R_aux"]) == pytest.approx(378.0, rel=2e-3)
+    for res, temp in (("typ", 27.0), ("bcs", -40.0), ("wcs", 85.0), ("bcs", 85.0)):
+        ratio = resistor_ohm(resistors["R_aux6"], res, temp) / resistor_ohm(resistors["R_aux"], res, temp)
+        assert ratio == pytest.approx(size_module.RATIO, rel=1e-12)
+
+
+@pytest.mark.parametrize("units", [{"R_aux": ("parallel", 4), "R_aux6": ("series", 6)},
+                                   {"R_aux": ("series", 4), "R_aux6": ("parallel", 5)}])
+def test_aux_units_that_miss_the_ratio_are_refused(monkeypatch, units):
+    monkeypatch.setattr(size_module, "AUX_UNITS", units)
+    with pytest.raises(SizingError, match="do not make the ratio 20"):
+        size_module.aux_resistors(378.0)
+
+
+def test_code_filter_is_the_least_capacitor_within_the_bandwidth_share():
+    points = filter_points()
+    found = size_module.code_filter([prediction(point.name, bandwidth_mhz=200.0) for point in points], points)
+    resistors, capacitors, figures = found
+    side = capacitors["C_G0"]["w"]
+    assert set(resistors) == {"R_G0", "R_G1", "R_G2"} and set(capacitors) == {"C_G0", "C_G1", "C_G2"}
+    assert max(figure["bandwidth_share"] for figure in figures.values()) <= size_module.CODE_BANDWIDTH_SHARE
+    # The fast corner, least R and C, binds; one size less misses there
+    assert max(figures, key=lambda name: figures[name]["bandwidth_share"]) == "fast"
+    smaller = dict(size_module.CODE_RESISTOR)
+    from sylph.model import cmim_farad, resistor_ohm
+    tau = resistor_ohm(smaller, "bcs", -40.0) * cmim_farad(side - 1, side - 1, "bcs")
+    assert 1e-6 / (2 * 3.141592653589793 * tau) / 200.0 > size_module.CODE_BANDWIDTH_SHARE
+
+
+def test_code_filter_judges_the_least_bandwidth_in_both_orders():
+    points = filter_points()
+    wide = [prediction(point.name, bandwidth_mhz=300.0) for point in points]
+    for index in range(len(points)):
+        for order in (wide[:index] + [{**wide[index], "bandwidth_mhz": 150.0}] + wide[index + 1:],):
+            _, capacitors, figures = size_module.code_filter(order, points)
+            _, reversed_capacitors, _ = size_module.code_filter(order[::-1], points)
+            assert capacitors == reversed_capacitors
+            assert figures[points[index].name]["bandwidth_share"] <= size_module.CODE_BANDWIDTH_SHARE
+
+
+def test_code_filter_refuses_a_settling_time_just_past_its_bound(monkeypatch):
+    points = filter_points()
+    _, _, figures = size_module.code_filter([prediction(point.name) for point in points], points)
+    slowest = max(figure["settle_ns"] for figure in figures.values())
+    monkeypatch.setattr(size_module, "CODE_SETTLE_S", slowest * 1e-9 * 1.001)
+    size_module.code_filter([prediction(point.name) for point in points], points)
+    monkeypatch.setattr(size_module, "CODE_SETTLE_S", slowest * 1e-9 * 0.999)
+    with pytest.raises(SizingError, match="a code change settles in"):
+        size_module.code_filter([prediction(point.name) for point in points], points)
+
+
+def test_code_filter_refuses_a_bandwidth_no_capacitor_can_meet():
+    points = filter_points()
+    with pytest.raises(SizingError, match="no code-line capacitor"):
+        size_module.code_filter([prediction(point.name, bandwidth_mhz=20.0) for point in points], points)
+
+
+@pytest.mark.parametrize("names", [["tt", "slow"], ["tt", "slow", "fast", "fast"], ["tt", "slow", "nowhere"], []])
+def test_code_filter_needs_one_prediction_of_every_point(names):
+    with pytest.raises(SizingError, match="needs one prediction at each point"):
+        size_module.code_filter([prediction(name) for name in names], filter_points())

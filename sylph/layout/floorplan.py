@@ -3,6 +3,7 @@
 # ============================================================================
 
 import copy
+import re
 
 from sylph.circuit import SEGMENTS, SWITCHES, buffer_roles, instance_name, inverter_roles
 from sylph.layout.rules import LayoutError
@@ -30,10 +31,18 @@ TRANSISTOR_ROW = ("S2", "S2P", "S1", "S1P", "S0", "S0P", "S_rst", "M7", "M1", "M
 OPTIONAL = tuple(SWITCHES) + tuple(f"{role}P" for role in SWITCHES) + tuple(
     name for role in SWITCHES for name in inverter_roles(role) + buffer_roles(role))
 
-# The resistor row: the feedback units between their two dummy units, then
-# the bias resistors and the capacitors.
-RESISTOR_ROW = ("DRFL", "FEEDBACK", "DRFR", "R1", "R_b", "R_x", "R_t", "R_8", "R_aux6", "R_ref", "R_aux", "C_PB",
-               "C_B")
+# The resistor row: the feedback units between their two dummy units, the
+# bias resistors with the units of R_aux6 and R_aux interleaved, the bias
+# capacitors, and each code line's low-pass above the inverters.
+RESISTOR_ROW = ("DRFL", "FEEDBACK", "DRFR", "R1", "R_b", "R_x", "R_t", "R_8", "R_ref", "AUX", "C_PB", "C_B",
+                "R_G0", "C_G0", "R_G1", "C_G1", "R_G2", "C_G2")
+AUX_ROLES = ("R_aux6", "R_aux")
+
+# R_aux, R_aux6, R_8, R_b, the PB capacitor and every n-well take VDD through
+# wiring of their own (POINT), which meets VDD at one point by the supply pin,
+# because the supply rejection rests on the balance of C_PB and R_aux.
+POINT = "VDDP"
+POINT_ROLES = ("R_aux", "R_aux6", "R_8", "R_b", "C_PB")
 
 # Interleaving orders of the feedback units by units per segment (A, B, C)
 INTERLEAVE = {(1, 3, 6): "CBCACBCBCC"}
@@ -51,16 +60,20 @@ GROUND = "VSS"
 SUPPLY = "VDD"
 
 # In the channel above the transistors: IN lowest, between two tracks of its
-# own on VSS, so that no other net lies beside it; X next, so that its drops
-# from M0 and M5 cross few tracks; OUT with an empty lane on each side.
+# own on VSS, so that no other net lies beside it, and the code lines the same
+# way, because a few fF beside FB or a feedback node bypass their low-pass;
+# X next, so that its drops from M0 and M5 cross few tracks; OUT with an empty
+# lane on each side.
 LOWEST = ("X",)
-SHIELDED = {"IN": GROUND}
+SHIELDED = {"IN": GROUND, "G0": GROUND, "G1": GROUND, "G2": GROUND}
 SPACED = ("OUT",)
 
 # IN's pin sits on the lower edge, below M0's left gate tap, so that no track
-# lies in series between the detector and M0's gate; the other pins sit at the
-# left end of their tracks.
+# lies in series between the detector and M0's gate; the code lines' pins sit
+# at the right end of their tracks, beside their low-pass, and the other pins
+# at the left end.
 PIN_BELOW = {"IN": "M0"}
+PINS_RIGHT = ("G0", "G1", "G2")
 ROLE_OF = {instance_name("M0"): "M0"}
 
 # M0's and M5's currents (1.1 to 1.4 mA) flow through X and S5, and R1's
@@ -127,6 +140,29 @@ def dummies(subcircuit, first_unit):
 # Rows
 # ----------------------------------------------------------------------------
 
+def role_devices(subcircuit, role):
+    """Instance names of a role: its own name, or its units in order."""
+    name = instance_name(role)
+    names = {device.name for device in subcircuit.devices}
+    if name in names:
+        return [name]
+    units = sorted((item for item in names if re.fullmatch(rf"{name}U\d+", item)), key=lambda item: int(item[len(name) + 1:]))
+    if not units:
+        raise LayoutError(f"no device {name} nor units {name}U1 ... in the netlist")
+    return units
+
+
+def aux_units(subcircuit):
+    """The units of R_aux6 and R_aux, alternating, the longer list at both ends."""
+    first, second = sorted((role_devices(subcircuit, role) for role in AUX_ROLES), key=len, reverse=True)
+    order = []
+    for index, name in enumerate(first):
+        order.append(name)
+        if index < len(second):
+            order.append(second[index])
+    return order
+
+
 def rows(subcircuit):
     """The transistor and resistor rows as devices, placed by role."""
     units, order = feedback_units(subcircuit)
@@ -148,6 +184,8 @@ def rows(subcircuit):
     for role in RESISTOR_ROW:
         if role == "FEEDBACK":
             resistors += [subcircuit.device(name) for name in units]
+        elif role == "AUX":
+            resistors += [subcircuit.device(name) for name in aux_units(subcircuit)]
         else:
             resistors.append(device(role))
     placed = {d.name for d in transistors + resistors}

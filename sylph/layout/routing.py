@@ -115,6 +115,8 @@ class Channel:
     height: int = 0
     edge: object = None                               # x of the block's left edge for port tracks
     ports: tuple = ()
+    right_edge: object = None                         # x of the block's right edge for port tracks
+    right_ports: tuple = ()
     shield: dict = field(default_factory=dict)        # net -> net of the tracks on both its sides
     first: tuple = ()                                 # nets on lanes of their own above the shielded
     spaced: tuple = ()                                # nets with an empty lane on both sides
@@ -130,6 +132,8 @@ class Channel:
             xs.append(self.feeds[net])
         if net in self.ports and self.edge is not None:
             xs.append(self.edge)
+        if net in self.right_ports and self.right_edge is not None:
+            xs.append(self.right_edge)
         return min(xs), max(xs)
 
     def assign(self, last=()):
@@ -196,7 +200,8 @@ class Channel:
         # Guard tracks run from the block's left edge, where they meet the ground column
         for y, _, net in self.guard_ys():
             left, right = self.span(net)
-            canvas.hline(4, y, left if self.edge is None else min(left, self.edge), right)
+            canvas.hline(4, y, left if self.edge is None else min(left, self.edge),
+                         right if self.right_edge is None else max(right, self.right_edge))
         for drop in self.drops_above + self.drops_below:
             y = self.track_y(drop.net)
             canvas.vline(drop.level, drop.x, drop.y, y, drop.width)
@@ -231,6 +236,9 @@ class Builder:
         self.placed = {}
         self.ground = floorplan.GROUND
         self.supply = floorplan.SUPPLY
+        self.point = floorplan.POINT
+        self.point_devices = {name for role in floorplan.POINT_ROLES
+                              for name in floorplan.role_devices(subcircuit, role)}
         self.transistors, self.resistors, self.order = floorplan.rows(subcircuit)
         self.gate_device = subcircuit.device(instance_name("M0"))
         fingers = int(round(self.gate_device.params["ng"]))
@@ -292,10 +300,11 @@ class Builder:
     def build(self):
         transistors, resistors = self.transistors, self.resistors
 
-        # Column zone on the left for the supply and ground feeds
+        # Column zone on the left for the ground, supply and supply-point feeds
         feed_ground = POWER_WIDTH // 2 + 400
         feed_supply = feed_ground + POWER_WIDTH + 1000
-        x_start = feed_supply + POWER_WIDTH // 2 + 2000
+        feed_point = feed_supply + POWER_WIDTH + 1000
+        x_start = feed_point + POWER_WIDTH // 2 + 2000
 
         # Transistor row, bottom at y = 0
         x = x_start
@@ -306,11 +315,14 @@ class Builder:
         row_m_right = x
         row_m_top = max(self.cell_of(d).bbox.height() for d in transistors)
 
-        # Port tracks start at the block's left edge, where the pins sit
+        # Port tracks start at the block's left edge, where the pins sit; the
+        # code lines' pins sit on the right edge, beside their low-pass
         mid = Channel("middle", edge=feed_ground - POWER_WIDTH // 2, shield=dict(floorplan.SHIELDED),
                       first=floorplan.LOWEST, spaced=floorplan.SPACED,
                       ports=tuple(p for p in self.subcircuit.ports
-                                  if p not in (self.ground, self.supply, *floorplan.PIN_BELOW)))
+                                  if p not in (self.ground, self.supply, *floorplan.PIN_BELOW,
+                                               *floorplan.PINS_RIGHT)),
+                      right_ports=tuple(p for p in floorplan.PINS_RIGHT if p in self.subcircuit.ports))
         top = Channel("top")
         for net in floorplan.WIDE_NETS:
             mid.widths[net] = WIDE_WIDTH
@@ -332,6 +344,7 @@ class Builder:
                     mid.feeds[net] = top.feeds[net]
                     x += FEED_GAP
         row_r_right = x
+        mid.right_edge = max(row_m_right, row_r_right)
 
         # Middle channel drops from the resistor row are placed relative to
         # the row's bottom, which depends on the channel's height.
@@ -360,12 +373,12 @@ class Builder:
                 top.drops_below.append(Drop(net, point.x, point.y, 3, start, width, device.name))
         row_r_top = row_r_bottom + max(res_heights[d.name] + self.lift(d) for d in resistors)
 
-        # Top channel with the supply and ground lanes last
-        top.widths[self.ground] = POWER_WIDTH
-        top.widths[self.supply] = POWER_WIDTH
-        for net in (self.ground, self.supply):
-            top.feeds[net] = feed_ground if net == self.ground else feed_supply
-        top.assign(last=(self.ground, self.supply))
+        # Top channel with the ground, supply-point and supply lanes last
+        feeds = {self.ground: feed_ground, self.point: feed_point, self.supply: feed_supply}
+        for net, column in feeds.items():
+            top.widths[net] = POWER_WIDTH
+            top.feeds[net] = column
+        top.assign(last=tuple(feeds))
         self.channels = {channel.name: channel for channel in (mid, top)}
         top.base = row_r_top
         mid.draw(self.canvas)
@@ -374,7 +387,7 @@ class Builder:
 
         # Middle-channel feeds between the channels
         for net, column in mid.feeds.items():
-            if net in (self.ground, self.supply):
+            if net in (self.ground, self.supply, self.point):
                 continue
             self.canvas.vline(3, column, mid.track_y(net), top.track_y(net))
             for channel in (mid, top):
@@ -389,10 +402,13 @@ class Builder:
             self.canvas.via_array(3, feed_ground - POWER_WIDTH // 2, y - TRACK_WIDTH // 2,
                                   feed_ground + POWER_WIDTH // 2, y + TRACK_WIDTH // 2)
 
-        # Bottom buses and the supply and ground feeds
-        supply_y = -1800
+        # Bottom buses: the n-well rings' bus on the supply point, the supply and
+        # the ground, with their feeds
+        well_y = -1800
+        supply_y = well_y - 2400
         ground_y = supply_y - 2400
         right = max(row_m_right, row_r_right)
+        self.canvas.hline(2, well_y, feed_point - POWER_WIDTH // 2, right, 1500)
         self.canvas.hline(2, supply_y, feed_supply - POWER_WIDTH // 2, right, 1500)
         self.canvas.hline(1, ground_y, feed_ground, right, 2000)
         self.canvas.hline(3, ground_y, feed_ground, right, 2000)
@@ -400,15 +416,19 @@ class Builder:
             self.canvas.stack(x, ground_y, 1, 3)
         ground_top = top.track_y(self.ground)
         supply_top = top.track_y(self.supply)
+        point_top = top.track_y(self.point)
         half = POWER_WIDTH // 2
         bus_half = 750
         self.canvas.vline(3, feed_ground, ground_y, ground_top + half, POWER_WIDTH)
         self.canvas.vline(3, feed_supply, supply_y - bus_half, supply_top + half, POWER_WIDTH)
-        for column, y in ((feed_ground, ground_top), (feed_supply, supply_top)):
+        self.canvas.vline(3, feed_point, supply_y - bus_half, point_top + half, POWER_WIDTH)
+        for column, y in ((feed_ground, ground_top), (feed_supply, supply_top), (feed_point, point_top)):
             self.canvas.metal(4, column - half - END, y - half, column + half + END, y + half)
-        self.canvas.via_array(3, feed_ground - half, ground_top - half, feed_ground + half, ground_top + half)
-        self.canvas.via_array(3, feed_supply - half, supply_top - half, feed_supply + half, supply_top + half)
+            self.canvas.via_array(3, column - half, y - half, column + half, y + half)
         self.canvas.via_array(2, feed_supply - half, supply_y - bus_half, feed_supply + half, supply_y + bus_half)
+        # The supply point: the one via array that joins the point's column to the supply bus
+        self.canvas.via_array(2, feed_point - half, supply_y - bus_half, feed_point + half, supply_y + bus_half)
+        self.canvas.via_array(2, feed_point - half, well_y - bus_half, feed_point + half, well_y + bus_half)
         for x, y, level in bottom_drops["ground"]:
             self.canvas.vline(3, x, y, ground_y)
         # pMOS sources on the supply drop in Metal3 to the Metal2 supply bus
@@ -418,7 +438,7 @@ class Builder:
         for x, y, box in bottom_drops["nmos"]:
             self.canvas.metal(1, x - 500, ground_y, x + 500, box.top)
         for x, y, box in bottom_drops["pmos"]:
-            self.canvas.metal(2, x - 500, supply_y, x + 500, y + END)
+            self.canvas.metal(2, x - 500, well_y, x + 500, y + END)
             for offset in (-250, 250):
                 self.canvas.pad(1, x + offset, y)
                 self.canvas.cut(1, x + offset, y)
@@ -437,10 +457,11 @@ class Builder:
             if channel is None:
                 raise LayoutError(f"port {port} reaches no track")
             left, right_end = channel.span(port)
-            x = left + 300 if port in channel.ports else (left + right_end) // 2
+            x = left + 300 if port in channel.ports else right_end - 300 if port in channel.right_ports else (
+                (left + right_end) // 2)
             self.canvas.label(4, port, x, channel.track_y(port))
 
-        self.well_ring(supply_y)
+        self.well_ring(well_y)
         self.guard_ring(ground_y, feed_ground, right)
         bbox = self.top.bbox()
         self.canvas.box(BOUNDARY, bbox.left, bbox.bottom, bbox.right, bbox.top)
@@ -455,8 +476,8 @@ class Builder:
         for x in range(bus_left + STRAP_PITCH // 2, bus_right - 1000, STRAP_PITCH):
             self.canvas.metal(1, x - 1000, outer.bottom + RING_WIDTH // 2, x + 1000, ground_y)
 
-    def well_ring(self, supply_y):
-        """One n-well over M5 and M6 with an n+ ring on VDD, joined to the supply bus below."""
+    def well_ring(self, well_y):
+        """One n-well over M5 and M6 with an n+ ring on VDD, joined to the n-well bus below."""
         outline = db.Box()
         for name in self.shared_well:
             cell, shift = self.placed[name]
@@ -464,9 +485,9 @@ class Builder:
         inner = outline.enlarged(WELL_CLEARANCE, WELL_CLEARANCE)
         outer = self.ring(inner)
         self.top.shapes(self.layout.layer(*NWELL)).insert(outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
-        bus_top = supply_y + 750
+        bus_top = well_y + 750
         if not outer.bottom < bus_top <= inner.bottom:
-            raise LayoutError("the n-well ring's lower side misses the supply bus")
+            raise LayoutError("the n-well ring's lower side misses the n-well bus")
         self.canvas.via_array(1, outer.left, outer.bottom, outer.right, bus_top)
 
     def ring(self, inner):
@@ -572,15 +593,19 @@ class Builder:
         # A capacitor's top-plate tap hangs below its cell.
         return 2200 if device.model == "cap_cmim" else 0
 
+    def routed(self, device, net):
+        """The wiring a terminal takes: the supply point's own for VDD of its devices."""
+        return self.point if net == self.supply and device.name in self.point_devices else net
+
     def top_nets(self, device):
         if device.model == "rppd":
-            return [device.nets["1"], device.nets["b"]]
-        return [device.nets["bottom"]]
+            return [self.routed(device, device.nets["1"]), device.nets["b"]]
+        return [self.routed(device, device.nets["bottom"])]
 
     def bottom_nets(self, device):
         if device.model == "rppd":
-            return [device.nets["2"]]
-        return [device.nets["top"]]
+            return [self.routed(device, device.nets["2"])]
+        return [self.routed(device, device.nets["top"])]
 
     def crossing_nets(self, resistors):
         up = set()
@@ -603,9 +628,10 @@ class Builder:
         if device.model == "rppd":
             if device.nets["b"] != self.ground:
                 raise LayoutError(f"{device.name}: resistor body must be {self.ground}")
-            return [(device.nets["1"], "R1", "up"), (device.nets["2"], "R2", "down"),
-                    (device.nets["b"], "B", "up")]
-        return [(device.nets["bottom"], "C2", "up"), (device.nets["top"], "C1", "down")]
+            return [(self.routed(device, device.nets["1"]), "R1", "up"),
+                    (self.routed(device, device.nets["2"]), "R2", "down"), (device.nets["b"], "B", "up")]
+        return [(self.routed(device, device.nets["bottom"]), "C2", "up"),
+                (self.routed(device, device.nets["top"]), "C1", "down")]
 
     def res_x_center(self, device, res_x, terminal):
         cell = self.cell_of(device)

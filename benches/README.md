@@ -3,7 +3,9 @@
 Each bench is a plain ngspice deck that includes `dut.inc` (the preamplifier at
 the nominal code 111, FB joined to OUT through the idle loop probe, 100 fF on
 OUT) and `detector.inc` (3.4 pF and the triangular charge pulse; 1.8 pF and
-3.8 pF through the parameter `cdet`). `signoff` supplies the models, corner,
+3.8 pF through the parameter `cdet`). With `lines_on_vdd = 1` every high code
+line follows VDD, as a register on the chip's supply drives it, and with
+`ramp = 1` a transient starts with VDD at 0 V and reaches it at `t_ramp`. `signoff` supplies the models, corner,
 temperature and extracted cell, and judges every figure printed as
 `name = value`.
 
@@ -17,7 +19,7 @@ The benches are listed below.
 | charge | `charge.sp` | `amp_Qfc_mv` for Q of 3 to 40 fC, `gain_mv_per_fc`, `linearity_25fc_pct`, `linearity_40fc_pct`, `rise_8fc_ns` |
 | jitter | `jitter.sp` | `noise_mv` (.noise of OUT from 1 kHz to 10 GHz), `slope_mv_per_ns` at 40% of the 8 fC pulse, `jitter_8fc_ps`, and `slope_thresh_mv_per_ns` and `jitter_thresh_ps` at the baseline plus 3.0 mV, where the discriminator fires |
 | mc | `mc.sp` | `baseline_mv`, DC level of OUT, one value per mismatch sample |
-| supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, `supply_dc_mv`, and `supply_gain_1k` and `supply_gain_peak` (V/V) of the transfer from VDD to OUT |
+| supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, `supply_dc_mv`, and `supply_gain_1k` and `supply_gain_peak` (V/V) of the transfer from VDD to OUT, then `supply_lines_step_mv` and `supply_lines_gain_peak` with the code lines on VDD |
 | code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` for G0 falling, `code_coupling_fc_per_mv` from G0 |
 
 A bench deck stops on a figure that it cannot compute, and never prints such a
@@ -69,7 +71,9 @@ five corners on the extracted layout (`mc` over 40 fixed-seed mismatch samples
 at tt). The specification sets no limit on the supply and code figures nor on
 the jitter at the threshold, so `signoff/preamp.toml` lists them as stretch
 rows without a bound (`jitter_8fc_threshold` for `jitter_thresh_ps`), which
-signoff runs and prints and which gate nothing. `make characterise` runs them
+signoff runs and prints and which gate nothing. The exception is
+`code_coupling`, which the project bounds at 0.00237 fC/mV, a tenth of the
+least figure before the code-line low-pass. `make characterise` runs them
 at tt with the three detector capacitances, beside the sweep of every gain
 code, and `make crossings` runs every bench at the crossings.
 
