@@ -207,7 +207,7 @@ The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved fro
    * - 26
      - Start-up: every branch of the bias is fed by a resistor, and from 0 V with 1 ns and 1 us VDD ramps X settles to the operating point.
      - None needed.
-     - Not covered by a test of the project.
+     - The start-up bench (``benches/startup.sp`` and its post script ``benches/startup.py``) in ``signoff run`` at tt, ss_hot_rhigh and ff_cold_rlow ramps VDD from 0 V over 1 us with the code lines on VDD, at codes 111 and 000, and requires every node within 2 mV of its operating point at 3 ms (rows startup_error and startup_000_error). tests/test_benches.py runs it on the netlist at tt and on a stand-in bias that cannot start.
    * - 27
      - Noise, bandwidth and phase margin barely move at tt (jitter 19.68 to 19.59 ps); the least phase margin falls from 57.6 to 55.7 deg at mos_ss, -40 C, 1.14 V, rppd bcs.
      - None needed.

@@ -4,8 +4,12 @@
 
 import json
 import math
+import os
 import re
+import shutil
 import subprocess
+import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -415,3 +419,168 @@ def test_code_000_hit_stays_below_the_least_charge(tmp_path):
         failures += off_hit_failures(corner, code["off_hit_mv"], charge["amp_3fc_mv"])
     print("off_hit_mv against amp_3fc_mv on the schematic: " + ", ".join(found))
     expect_met("code_off_hit", failures)
+
+
+# ----------------------------------------------------------------------------
+# Start-up: the post script on hand-made cases
+# ----------------------------------------------------------------------------
+
+STARTUP_CASES = CASES / "startup"
+STARTUP_FIGURES = ["startup_error_mv", "startup_000_error_mv", "startup_time_ns", "startup_000_time_ns"]
+
+
+def startup_bounds():
+    """Greatest end errors of the start-up rows in signoff/preamp.toml, by figure."""
+    rows = tomllib.loads((ROOT / "signoff" / "preamp.toml").read_text())["spec"]
+    return {row["figure"].split(".", 1)[1]: row["max"] for row in rows
+            if row["figure"].startswith("startup.") and "max" in row}
+
+
+def startup_post(folder):
+    """Exit code, log and figures of benches/startup.py on the files of a run folder."""
+    done = subprocess.run([sys.executable, str(BENCHES / "startup.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), timeout=600)
+    return done.returncode, done.stdout + done.stderr, {name: float(value) for name, value in NUMBER.findall(done.stdout)}
+
+
+def startup_case(folder, overlays=(), removed=()):
+    """The base case with the files of the overlays laid over it and some files removed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for source in ("base", *overlays):
+        for path in (STARTUP_CASES / source).iterdir():
+            shutil.copy(path, folder / path.name)
+    for name in removed:
+        (folder / name).unlink()
+    return folder
+
+
+def test_startup_error_bounds_are_those_of_the_rows():
+    assert startup_bounds() == {"startup_error_mv": 2, "startup_000_error_mv": 2}
+
+
+# overlays, figures; b ends 1.0 mV off in the base case and a 1.5 mV in a_greater
+GOOD_STARTUPS = [
+    ((), {"startup_error_mv": 1.0, "startup_000_error_mv": 0.2, "startup_time_ns": 2476.190,
+          "startup_000_time_ns": 1250.0}),
+    (("a_greater",), {"startup_error_mv": 1.5, "startup_000_error_mv": 0.2, "startup_time_ns": 2540.541,
+                      "startup_000_time_ns": 1250.0}),
+    (("inside_band_at_end",), {"startup_error_mv": 1.0, "startup_000_error_mv": 9.999, "startup_time_ns": 2476.190,
+                               "startup_000_time_ns": 2999.001}),
+    (("tied_node",), {"startup_error_mv": 1.0, "startup_000_error_mv": 0.2, "startup_time_ns": 2476.190,
+                      "startup_000_time_ns": 1250.0}),
+]
+
+
+@pytest.mark.parametrize("overlays, expected", GOOD_STARTUPS, ids=["base", "a_greater", "inside_band", "tied_node"])
+def test_startup_post_on_a_good_case(tmp_path, overlays, expected):
+    code, log, figures = startup_post(startup_case(tmp_path, overlays))
+    assert code == 0, log
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_startup_post_picks_the_greatest_error_and_the_last_entry_in_both_orders(tmp_path):
+    logs = [startup_post(startup_case(tmp_path / name, overlays))[1] for name, overlays in
+            (("b", ()), ("a", ("a_greater",)))]
+    assert "code 111: greatest end error 1.000000 mV at node xdut.b" in logs[0]
+    assert "code 111: node xdut.b enters the 10 mV band last, at 2476.190 ns" in logs[0]
+    assert "code 111: greatest end error 1.500000 mV at node xdut.a" in logs[1]
+    assert "code 111: node xdut.a enters the 10 mV band last, at 2540.541 ns" in logs[1]
+
+
+def test_startup_post_leaves_out_a_node_that_only_capacitors_and_a_tie_touch(tmp_path):
+    _, log, _ = startup_post(startup_case(tmp_path, ("tied_node",)))
+    assert "left out, touched only by capacitors and resistors of 1e+12 Ohm or more: 1 nodes, xdut.body" in log
+
+
+@pytest.mark.parametrize("overlay, greatest", [("error_inside_bound", 1.999), ("error_past_bound", 2.001)])
+def test_startup_error_just_inside_and_just_past_the_bound(tmp_path, overlay, greatest):
+    code, log, figures = startup_post(startup_case(tmp_path, (overlay,)))
+    bound = startup_bounds()["startup_error_mv"]
+    assert code == 0, log
+    assert figures["startup_error_mv"] == pytest.approx(greatest, abs=1e-6)
+    assert (figures["startup_error_mv"] <= bound) == (greatest < bound)
+
+
+def startup_unable(name):
+    return f"Error: {name} cannot be computed because "
+
+
+# overlays, removed files, error line, figures that must not be printed
+FAILED_STARTUPS = [
+    (("outside_band_at_end",), (), startup_unable("startup_000_time_ns") + "node xdut.b of code 000 is -10.001 mV",
+     ["startup_000_time_ns"]),
+    (("tied_node", "weak_tie"), (), startup_unable("startup_time_ns") + "node xdut.body of code 111 is +200.000 mV",
+     ["startup_time_ns", "startup_000_time_ns"]),
+    (("no_ramp",), (), startup_unable("startup_time_ns") + "no node of code 111 leaves the 10 mV band",
+     ["startup_time_ns", "startup_000_time_ns"]),
+    ((), ("startup_tran_000.raw",), startup_unable("startup_000_error_mv") + "startup_tran_000.raw is missing",
+     STARTUP_FIGURES),
+    ((), ("startup_listing.txt",), startup_unable("startup_error_mv") + "startup_listing.txt is missing",
+     STARTUP_FIGURES),
+    (("garbled",), (), startup_unable("startup_error_mv") + "startup_tran_111.raw line 21 is garbled",
+     STARTUP_FIGURES),
+    (("node_missing",), (), startup_unable("startup_000_error_mv") +
+     "node xdut.b is missing from the transient of code 000", STARTUP_FIGURES),
+    (("no_common_node",), (), startup_unable("startup_error_mv") +
+     "the operating point and the transient of code 111 hold no common node", STARTUP_FIGURES),
+]
+
+
+@pytest.mark.parametrize("overlays, removed, line, absent", FAILED_STARTUPS,
+                         ids=["outside_band", "weak_tie", "no_ramp", "missing_file", "missing_listing", "garbled",
+                              "node_missing", "no_common_node"])
+def test_startup_post_fails_on_what_it_cannot_compute(tmp_path, overlays, removed, line, absent):
+    code, log, figures = startup_post(startup_case(tmp_path, overlays, removed))
+    assert code != 0
+    assert line in log
+    assert not set(absent) & set(figures)
+    assert all(value != 0 for value in figures.values())
+
+
+def test_startup_post_fails_without_a_run_folder(tmp_path):
+    done = subprocess.run([sys.executable, str(BENCHES / "startup.py")], capture_output=True, text=True,
+                          env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
+    assert done.returncode != 0 and "SIGNOFF_DIR is not set" in done.stdout
+    assert not NUMBER.findall(done.stdout)
+
+
+# ----------------------------------------------------------------------------
+# Start-up: the deck on the netlist and on a bias that cannot start
+# ----------------------------------------------------------------------------
+
+def startup_misses(figures, bounds):
+    return [f"{name} {figures.get(name)!r} mV, bound {bound} mV" for name, bound in sorted(bounds.items())
+            if not (isinstance(figures.get(name), float) and math.isfinite(figures[name]) and figures[name] <= bound)]
+
+
+def test_startup_misses_just_inside_and_just_past_the_bound():
+    bounds = {"startup_error_mv": 2, "startup_000_error_mv": 2}
+    assert startup_misses({"startup_error_mv": 1.999, "startup_000_error_mv": 2.0}, bounds) == []
+    assert startup_misses({"startup_error_mv": 2.001, "startup_000_error_mv": 0.1}, bounds) == [
+        "startup_error_mv 2.001 mV, bound 2 mV"]
+    assert startup_misses({"startup_error_mv": 0.1}, bounds) == ["startup_000_error_mv None mV, bound 2 mV"]
+
+
+def test_startup_bench_at_tt_on_the_schematic(tmp_path):
+    deck_figures = run_bench(tmp_path, deck("startup.sp"), NETLIST)
+    code, log, figures = startup_post(tmp_path)
+    print("start-up at tt on the schematic: " + ", ".join(f"{name} {figures.get(name)}" for name in STARTUP_FIGURES))
+    assert deck_figures == {}
+    assert code == 0, log
+    assert set(figures) == set(STARTUP_FIGURES)
+    # the ramp ends at 1 us, and VDD comes within 10 mV of 1.2 V at 991.7 ns
+    assert figures["startup_time_ns"] > 991 and figures["startup_000_time_ns"] > 991
+    expect_met("startup_tt", startup_misses(figures, startup_bounds()))
+
+
+def test_startup_bench_fails_the_bound_on_a_bias_that_cannot_start(tmp_path):
+    run_bench(tmp_path, deck("startup.sp"), CASES / "benches" / "latch_preamp.spice")
+    code, log, figures = startup_post(tmp_path)
+    assert code != 0
+    assert startup_unable("startup_time_ns") + "node xdut.n of code 111 is -1200.000 mV" in log
+    assert figures["startup_error_mv"] == pytest.approx(1200, abs=0.01)
+    assert startup_misses(figures, startup_bounds()) == [
+        "startup_000_error_mv 1200.0 mV, bound 2 mV", "startup_error_mv 1200.0 mV, bound 2 mV"]
+    assert "startup_time_ns" not in figures and "startup_000_time_ns" not in figures

@@ -21,9 +21,10 @@ The benches are listed below.
 | mc | `mc.sp` | `baseline_mv`, DC level of OUT, one value per mismatch sample |
 | supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, `supply_dc_mv`, and `supply_gain_1k` and `supply_gain_peak` (V/V) of the transfer from VDD to OUT, then `supply_lines_step_mv` and `supply_lines_gain_peak` with the code lines on VDD |
 | code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` for G0 falling, `code_coupling_fc_per_mv` from G0 |
+| startup | `startup.sp`, then `startup.py` | `startup_error_mv` and `startup_000_error_mv`, the greatest difference of any node from its operating point 3 ms after a 1 us VDD ramp from 0 V at codes 111 and 000, and `startup_time_ns` and `startup_000_time_ns`, the last time at which any node lies more than 10 mV from it |
 
 A bench deck stops on a figure that it cannot compute, and never prints such a
-figure as 0. Each of the eight decks sets `strict_errorhandling`, so a failed
+figure as 0. Each of the nine decks sets `strict_errorhandling`, so a failed
 analysis (no operating point, a transient that stops short) ends ngspice at
 once with exit 1 and the line `ERROR: fatal error in ngspice, exit(1)`. Each
 figure is checked before it is printed, and one that is missing or not finite,
@@ -44,6 +45,29 @@ below lists what makes a figure go missing and which values must be positive.
 | mc | | |
 | supply | | |
 | code | | the gain at 8 fC and code 111 (`gain_v_per_fc`), which divides the charge equivalents |
+| startup | a transient ends before 3 ms or does not start with VDD at 0 V (`startup_tran_111`, `startup_tran_000`), a file that the deck writes is missing or garbled, a node is missing from one plot of a code, or the plots hold no common node; the time alone when a node lies outside the 10 mV band at 3 ms or no node ever leaves it | |
+
+The start-up deck ramps VDD and the high code lines (`ramp` and `lines_on_vdd`
+of `dut.inc`) from 0 V to 1.2 V over 1 us, with no initial conditions, at code
+111 and then at code 000. For each code it writes the operating point at full
+VDD and the transient to 3 ms as ascii raw files in the run folder, beside the
+expanded netlist, and `startup.py`, the bench's post script, compares every
+node voltage that both hold. The transient runs that long because some nodes
+are held only by leakage, such as the inner nodes of the NOR's pMOS stack at
+code 111. A node that only capacitors and resistors of 1 TOhm or more touch,
+such as the body of an rppd resistor in the extracted netlist with its tie to
+ground, has no operating point of its own, so the script names such nodes in
+the log and leaves them out. The deck sets reltol to 1e-4 and vntol to 0.1 uV,
+since at a node held by leakage the default tolerance alone leaves the
+operating point most of a mV from where the transient settles. The script logs
+the node of each figure, prints both errors before both times, and stops with
+`Error: NAME cannot be computed because REASON` and exit 1. A node in another
+state, as in a bias that did not start, thus prints its error and stops before
+the times. The 10 mV band is a fifth of the 50 mV VDS - vdsat margin that the
+sizing holds. The rows `startup_error` and `startup_000_error` allow 2 mV,
+which a settled node meets by a wide margin and a node left in another state
+misses by hundreds of mV, and they run at tt, ss_hot_rhigh and ff_cold_rlow,
+the corners of the start-up requirement.
 
 The jitter bench prints its 40% figures before it turns to the threshold.
 The threshold is 3.0 mV above the baseline read at 1.9 ns, the nominal
@@ -58,7 +82,14 @@ amplitude is not above the threshold`.
 polarity, no operating point, a transient that stops at 3 ns, an output that
 rises before the pulse, an output that passes the threshold before the
 pulse, no pole below 10 GHz) and requires the exit code, the error line and
-the absence of the figure. It also requires the set of figures that each deck prints on the
+the absence of the figure. It runs the start-up deck on a stand-in whose
+bias has a stable state at 0 V and no start-up path
+(`latch_preamp.spice`), where the error is 1200 mV against the 2 mV bound
+and the time stops, and the post script on the hand-made cases in
+`tests/cases/startup` (errors just inside and just past the bound, unequal
+errors and entries in both orders, a node just inside and just outside the
+band at the end, a node that only capacitors and a tie touch, a missing file,
+a garbled line, a missing node, no common node and no ramp). It also requires the set of figures that each deck prints on the
 linear stand-in, or on the netlist for op and loop. Copies of the linear
 stand-in scaled to an 8 fC amplitude 1% above and 1% below 3.0 mV must print
 `jitter_thresh_ps` and stop without it. On the built netlist at tt, both
@@ -68,8 +99,8 @@ each figure misses when it is held to the other's prediction.
 
 `signoff run` runs every bench that a row of the specification uses, at the
 five corners on the extracted layout (`mc` over 40 fixed-seed mismatch samples
-at tt). The specification sets no limit on the supply and code figures nor on
-the jitter at the threshold, so `signoff/preamp.toml` lists them as stretch
+at tt, `startup` at the three corners of its rows). The specification sets no
+limit on the supply and code figures nor on the jitter at the threshold, so `signoff/preamp.toml` lists them as stretch
 rows without a bound (`jitter_8fc_threshold` for `jitter_thresh_ps`), which
 signoff runs and prints and which gate nothing. The exception is
 `code_coupling`, which the project bounds at 0.00237 fC/mV, a tenth of the
