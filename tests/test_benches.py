@@ -448,7 +448,8 @@ def startup_case(folder, overlays=(), removed=()):
     folder.mkdir(parents=True, exist_ok=True)
     for source in ("base", *overlays):
         for path in (STARTUP_CASES / source).iterdir():
-            shutil.copy(path, folder / path.name)
+            # the raw files of the cases end in .case, since the repository ignores *.raw as waveforms
+            shutil.copy(path, folder / path.name.removesuffix(".case"))
     for name in removed:
         (folder / name).unlink()
     return folder
