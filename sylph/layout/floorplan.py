@@ -60,12 +60,14 @@ GROUND = "VSS"
 SUPPLY = "VDD"
 
 # In the channel above the transistors: IN lowest, between two tracks of its
-# own on VSS, so that no other net lies beside it, and the code lines the same
-# way, because a few fF beside FB or a feedback node bypass their low-pass;
-# X next, so that its drops from M0 and M5 cross few tracks; OUT with an empty
-# lane on each side.
+# own on VSS, so that no other net lies beside it; X next, so that its drops
+# from M0 and M5 cross few tracks; OUT with an empty lane on each side. The
+# code lines take the highest lanes, between VSS tracks, because a few fF
+# beside FB or a feedback node bypass their low-pass; there only the drops of
+# the low-pass itself cross them.
 LOWEST = ("X",)
-SHIELDED = {"IN": GROUND, "G0": GROUND, "G1": GROUND, "G2": GROUND}
+SHIELDED = {"IN": GROUND}
+SHIELDED_TOP = {"G0": GROUND, "G1": GROUND, "G2": GROUND}
 SPACED = ("OUT",)
 
 # IN's pin sits on the lower edge, below M0's left gate tap, so that no track

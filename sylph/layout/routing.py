@@ -17,7 +17,7 @@ from sylph.layout.rules import (METAL, VIA, TEXT, PIN, TOP_VIA1, TOP_METAL1, BOU
                                  CELL_GAP, DUMMY_GAP, WELL_GAP, NWELL, WELL_CLEARANCE, WELL_ENCLOSURE,
                                  RES_GAP, FEED_GAP, MARGIN, ACTIV, CONT, PSD, RING_WIDTH, RING_CLEARANCE,
                                  RING_PSD, CONT_SIZE, CONT_PITCH, STRAP_PITCH, NAME_PROPERTY, MIN_TRACK,
-                                 LayoutError)
+                                 GUARD_OVERHANG, GUARD_COLUMN_GAP, LayoutError)
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -116,11 +116,14 @@ class Channel:
     edge: object = None                               # x of the block's left edge for port tracks
     ports: tuple = ()
     right_edge: object = None                         # x of the block's right edge for port tracks
+    guard_column: object = None                       # x of the ground column of the top guards
     right_ports: tuple = ()
     shield: dict = field(default_factory=dict)        # net -> net of the tracks on both its sides
     first: tuple = ()                                 # nets on lanes of their own above the shielded
     spaced: tuple = ()                                # nets with an empty lane on both sides
     guards: list = field(default_factory=list)        # (track index, guard net, shielded net)
+    shield_top: dict = field(default_factory=dict)    # net -> net of the shared tracks round it, on top
+    top_guards: list = field(default_factory=list)    # (track index, guard net, shielded nets)
 
     def nets(self):
         names = {d.net for d in self.drops_above + self.drops_below} | set(self.feeds)
@@ -158,8 +161,8 @@ class Channel:
                 lanes += [[float("inf"), TRACK_WIDTH], [float("inf"), self.widths.get(net, TRACK_WIDTH)],
                           [float("inf"), TRACK_WIDTH]]
                 self.tracks[net] = len(lanes) - 2
-        ordered = sorted((n for n in self.nets() if n not in last and n not in self.tracks),
-                         key=lambda n: self.span(n))
+        ordered = sorted((n for n in self.nets() if n not in last and n not in self.tracks
+                          and n not in self.shield_top), key=lambda n: self.span(n))
         for net in ordered:
             left, right = self.span(net)
             width = self.widths.get(net, TRACK_WIDTH)
@@ -171,6 +174,18 @@ class Channel:
             else:
                 lanes.append([right + END, width])
                 self.tracks[net] = len(lanes) - 1
+        # Shielded nets on top, a guard track between each two and outside them
+        shielded = [net for net in self.shield_top if net in self.nets()]
+        for index, net in enumerate(shielded):
+            guard = self.shield_top[net]
+            if index == 0:
+                lanes.append([float("inf"), TRACK_WIDTH])
+                self.top_guards.append((len(lanes) - 1, guard, (net,)))
+            lanes.append([float("inf"), self.widths.get(net, TRACK_WIDTH)])
+            self.tracks[net] = len(lanes) - 1
+            following = shielded[index + 1:index + 2]
+            lanes.append([float("inf"), TRACK_WIDTH])
+            self.top_guards.append((len(lanes) - 1, guard, (net, *following)))
         offsets = []
         y = MARGIN
         for _, width in lanes:
@@ -192,6 +207,9 @@ class Channel:
     def guard_ys(self):
         return [(self.base + self.offsets[index], guard, net) for index, guard, net in self.guards]
 
+    def top_guard_ys(self):
+        return [(self.base + self.offsets[index], guard, nets) for index, guard, nets in self.top_guards]
+
     def draw(self, canvas):
         for net in self.nets():
             y = self.track_y(net)
@@ -200,8 +218,11 @@ class Channel:
         # Guard tracks run from the block's left edge, where they meet the ground column
         for y, _, net in self.guard_ys():
             left, right = self.span(net)
-            canvas.hline(4, y, left if self.edge is None else min(left, self.edge),
-                         right if self.right_edge is None else max(right, self.right_edge))
+            canvas.hline(4, y, left if self.edge is None else min(left, self.edge), right)
+        # Guard tracks on top run from their nets' left end to the ground column on the right
+        for y, _, nets in self.top_guard_ys():
+            left = min(self.span(net)[0] for net in nets)
+            canvas.hline(4, y, left - GUARD_OVERHANG, self.guard_column)
         for drop in self.drops_above + self.drops_below:
             y = self.track_y(drop.net)
             canvas.vline(drop.level, drop.x, drop.y, y, drop.width)
@@ -318,6 +339,7 @@ class Builder:
         # Port tracks start at the block's left edge, where the pins sit; the
         # code lines' pins sit on the right edge, beside their low-pass
         mid = Channel("middle", edge=feed_ground - POWER_WIDTH // 2, shield=dict(floorplan.SHIELDED),
+                      shield_top=dict(floorplan.SHIELDED_TOP),
                       first=floorplan.LOWEST, spaced=floorplan.SPACED,
                       ports=tuple(p for p in self.subcircuit.ports
                                   if p not in (self.ground, self.supply, *floorplan.PIN_BELOW,
@@ -345,6 +367,7 @@ class Builder:
                     x += FEED_GAP
         row_r_right = x
         mid.right_edge = max(row_m_right, row_r_right)
+        mid.guard_column = mid.right_edge + GUARD_COLUMN_GAP
 
         # Middle channel drops from the resistor row are placed relative to
         # the row's bottom, which depends on the channel's height.
@@ -414,6 +437,22 @@ class Builder:
         self.canvas.hline(3, ground_y, feed_ground, right, 2000)
         for x in range(feed_ground + 1000, right, 2000):
             self.canvas.stack(x, ground_y, 1, 3)
+
+        # The top guards' ground column right of the block, on the ground bus
+        top_guards = mid.top_guard_ys()
+        for _, guard, nets in top_guards:
+            if guard != self.ground:
+                raise LayoutError(f"guard tracks of {', '.join(nets)} on {guard}: only {self.ground} has a column")
+        if top_guards:
+            column = mid.guard_column
+            highest = max(y for y, _, _ in top_guards)
+            self.canvas.hline(3, ground_y, right, column, 2000)
+            self.canvas.vline(3, column, ground_y, highest + TRACK_WIDTH // 2, STUB_WIDTH * 2)
+            for y, _, _ in top_guards:
+                self.canvas.metal(4, column - STUB_WIDTH, y - TRACK_WIDTH // 2, column + STUB_WIDTH + END,
+                                  y + TRACK_WIDTH // 2)
+                self.canvas.via_array(3, column - STUB_WIDTH, y - TRACK_WIDTH // 2, column + STUB_WIDTH,
+                                      y + TRACK_WIDTH // 2)
         ground_top = top.track_y(self.ground)
         supply_top = top.track_y(self.supply)
         point_top = top.track_y(self.point)

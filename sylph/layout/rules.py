@@ -43,6 +43,8 @@ WELL_GAP = 4400              # beside the shared n-well: a tap column and the we
 RES_GAP = 1000
 FEED_GAP = 2000
 MARGIN = 800                 # rows to the first and last track
+GUARD_OVERHANG = 600         # top guard tracks past their nets' left end
+GUARD_COLUMN_GAP = 1500      # from the block's right edge to the top guards' ground column
 EXT_BLOCK_MARGIN = 180
 
 # Block guard ring: Activ in pSD with a row of contacts, under Metal1
