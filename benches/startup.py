@@ -25,9 +25,20 @@ BAND_MV = 10.0
 # the ramp leaves on it. Such nodes are named in the log and left out.
 TIE_OHM = 1e12
 
-# code label, error figure, time figure
-CODES = [("111", "startup_error_mv", "startup_time_ns"),
-         ("000", "startup_000_error_mv", "startup_000_time_ns")]
+# The bias of the preamplifier. A node is matched by the last part of its
+# name after the dots of any instance prefix, whatever the case, since the
+# schematic netlist and the extracted one spell the nets differently.
+BIAS_NODES = ["PB", "VB1", "X", "S5", "S6", "XR", "G8", "IN", "OUT"]
+
+
+class Code:
+    def __init__(self, label, prefix):
+        self.label = label
+        self.error, self.time = f"startup{prefix}_error_mv", f"startup{prefix}_time_ns"
+        self.bias_error, self.bias_time = f"startup{prefix}_bias_error_mv", f"startup{prefix}_bias_time_ns"
+
+
+CODES = [Code("111", ""), Code("000", "_000")]
 
 LISTING = "startup_listing.txt"
 ELEMENT = re.compile(r"^\s*\d+\s*:\s*([a-z]\S*)\s+(.*)$")
@@ -38,6 +49,7 @@ SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u"
 class Unable(Exception):
     def __init__(self, figure, reason):
         super().__init__(f"Error: {figure} cannot be computed because {reason}")
+        self.reason = reason
 
 
 # ----------------------------------------------------------------------------
@@ -166,91 +178,158 @@ class Raw:
 
 
 # ----------------------------------------------------------------------------
+# Bias nodes
+# ----------------------------------------------------------------------------
+
+def bias_nodes(nodes, code):
+    """Node of each bias net among the nodes with an operating point, by bias net."""
+    found = {}
+    for name in BIAS_NODES:
+        matches = [node for node in nodes if node.rsplit(".", 1)[-1].lower() == name.lower()]
+        if len(matches) != 1:
+            held = f"matches {len(matches)} nodes, {' '.join(matches)}," if matches else "matches no node"
+            raise Unable(code.bias_error, f"bias node {name} {held} among the nodes with an operating point "
+                                          f"of code {code.label}")
+        found[name] = matches[0]
+    return found
+
+
+def bias_error(folder, code, operating, bias):
+    """Greatest |V(t_bias) - V(op)| over the bias nodes in mV, its node and t_bias in s."""
+    early = Raw(folder / f"startup_bias_{code.label}.raw", code.bias_error)
+    if early.names[0] != "time" or early.kinds[0] != "time" or early.points < 2:
+        early.fail("holds no transient")
+    columns = early.nodes()
+    for name, node in bias.items():
+        if node not in columns:
+            early.handle.close()
+            raise Unable(code.bias_error, f"bias node {name} ({node}) is missing from "
+                                          f"startup_bias_{code.label}.raw")
+    rows = list(early.points_read())
+    if rows[0][0] != 0 or any(later[0] <= before[0] for before, later in zip(rows, rows[1:])):
+        early.fail("does not start at 0 s with rising times")
+    last = rows[-1]
+    errors = {node: 1e3 * abs(last[columns[node]] - operating[node]) for node in bias.values()}
+    worst = max(sorted(errors), key=lambda node: errors[node])
+    return errors[worst], worst, last[0]
+
+
+# ----------------------------------------------------------------------------
 # Error at the end and start-up time of one code
 # ----------------------------------------------------------------------------
 
-def measure(folder, label, error_figure, time_figure, left_out, band_mv=BAND_MV):
-    """Greatest end error in mV and its node, and the last entry into the band in ns and its node."""
-    op = Raw(folder / f"startup_op_{label}.raw", error_figure)
+def settling(label, figure, nodes, entered, final, last_time, band_mv, which):
+    """Last entry into the band in ns and its node, or Unable."""
+    band = 1e-3 * band_mv
+    outside = [node for node in nodes if abs(final[node]) > band]
+    if outside:
+        node = max(outside, key=lambda item: abs(final[item]))
+        return Unable(figure, f"node {node} of code {label} is {1e3 * final[node]:+.3f} mV from its operating "
+                              f"point at {1e6 * last_time:g} us, outside the {band_mv:g} mV band")
+    times = [(entered[node], node) for node in nodes if entered[node] is not None]
+    if not times:
+        return Unable(figure, f"no {which} of code {label} leaves the {band_mv:g} mV band, "
+                              f"so the transient holds no ramp")
+    latest = max(times, key=lambda item: item[0])
+    return 1e9 * latest[0], latest[1]
+
+
+def measure(folder, code, left_out, band_mv=BAND_MV):
+    """Figures of one code, each as (value, node), or as Unable where it cannot be computed."""
+    label = code.label
+    op = Raw(folder / f"startup_op_{label}.raw", code.error)
     rows = list(op.points_read())
     if len(rows) != 1:
-        raise Unable(error_figure, f"startup_op_{label}.raw holds {len(rows)} points, not one")
-    tran = Raw(folder / f"startup_tran_{label}.raw", error_figure)
+        raise Unable(code.error, f"startup_op_{label}.raw holds {len(rows)} points, not one")
+    tran = Raw(folder / f"startup_tran_{label}.raw", code.error)
     if tran.names[0] != "time" or tran.kinds[0] != "time" or tran.points < 2:
         tran.fail("holds no transient")
     at_op, over_time = op.nodes(), tran.nodes()
     for node in sorted(set(at_op) ^ set(over_time)):
         plot = "transient" if node in at_op else "operating point"
         tran.handle.close()
-        raise Unable(error_figure, f"node {node} is missing from the {plot} of code {label}")
+        raise Unable(code.error, f"node {node} is missing from the {plot} of code {label}")
     nodes = sorted(set(at_op) - left_out)
     if not nodes:
         tran.handle.close()
-        raise Unable(error_figure, f"the operating point and the transient of code {label} hold no common node")
-    operating = [rows[0][at_op[node]] for node in nodes]
-    columns = [over_time[node] for node in nodes]
+        raise Unable(code.error, f"the operating point and the transient of code {label} hold no common node")
+    operating = {node: rows[0][at_op[node]] for node in nodes}
     band = 1e-3 * band_mv
     previous = None
-    entered = [None] * len(nodes)
+    entered = dict.fromkeys(nodes)
     last_time = None
     for index, row in enumerate(tran.points_read()):
         time = row[0]
         if index == 0 and time != 0 or previous is not None and time <= previous[0]:
             tran.fail("does not start at 0 s with rising times")
-        deviation = [row[column] - level for column, level in zip(columns, operating)]
+        deviation = {node: row[over_time[node]] - operating[node] for node in nodes}
         if previous is not None:
-            for position, (before, now) in enumerate(zip(previous[1], deviation)):
+            for node in nodes:
+                before, now = previous[1][node], deviation[node]
                 if abs(before) > band >= abs(now):
                     # the edge of the band that the node crosses into it
                     edge = math.copysign(band, before)
                     share = (edge - before) / (now - before)
-                    entered[position] = previous[0] + share * (time - previous[0])
+                    entered[node] = previous[0] + share * (time - previous[0])
         previous = (time, deviation)
         last_time = time
     final = previous[1]
-    errors = [1e3 * abs(value) for value in final]
-    worst = max(range(len(nodes)), key=lambda position: errors[position])
-    error = (errors[worst], nodes[worst])
-    outside = [position for position, value in enumerate(final) if abs(value) > band]
-    if outside:
-        position = max(outside, key=lambda item: abs(final[item]))
-        return error, Unable(time_figure, f"node {nodes[position]} of code {label} is "
-                                          f"{1e3 * final[position]:+.3f} mV from its operating point at "
-                                          f"{1e6 * last_time:g} us, outside the {band_mv:g} mV band")
-    times = [(value, node) for value, node in zip(entered, nodes) if value is not None]
-    if not times:
-        return error, Unable(time_figure, f"no node of code {label} leaves the {band_mv:g} mV band, "
-                                          f"so the transient holds no ramp")
-    latest = max(range(len(times)), key=lambda position: times[position][0])
-    return error, (1e9 * times[latest][0], times[latest][1])
+    worst = max(nodes, key=lambda node: abs(final[node]))
+    figures = {code.error: (1e3 * abs(final[worst]), worst),
+               code.time: settling(label, code.time, nodes, entered, final, last_time, band_mv, "node")}
+    try:
+        bias = bias_nodes(nodes, code)
+    except Unable as failure:
+        figures[code.bias_error] = failure
+        figures[code.bias_time] = Unable(code.bias_time, failure.reason)
+        return figures
+    figures[code.bias_time] = settling(label, code.bias_time, sorted(bias.values()), entered, final, last_time,
+                                       band_mv, "bias node")
+    try:
+        figures[code.bias_error] = bias_error(folder, code, operating, bias)
+    except Unable as failure:
+        figures[code.bias_error] = failure
+    return figures
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
-            raise Unable(CODES[0][1], "SIGNOFF_DIR is not set")
+            raise Unable(CODES[0].error, "SIGNOFF_DIR is not set")
         folder = Path(folder)
-        left_out = tied_only(folder / LISTING, CODES[0][1])
-        results = [(label, error, time, *measure(folder, label, error, time, left_out))
-                   for label, error, time in CODES]
+        left_out = tied_only(folder / LISTING, CODES[0].error)
+        results = [(code, measure(folder, code, left_out)) for code in CODES]
     except Unable as failure:
         print(failure)
         return 1
     if left_out:
         print(f"left out, touched only by capacitors and resistors of {TIE_OHM:g} Ohm or more: "
               f"{len(left_out)} nodes, {' '.join(sorted(left_out))}")
-    for label, figure, _, (value, node), _ in results:
-        print(f"code {label}: greatest end error {value:.6f} mV at node {node}")
-        print(f"{figure} = {value:.6f}")
-    for label, _, figure, _, entry in results:
-        if isinstance(entry, Unable):
-            print(entry)
-            return 1
-        value, node = entry
-        print(f"code {label}: node {node} enters the {BAND_MV:g} mV band last, at {value:.3f} ns")
-        print(f"{figure} = {value:.3f}")
-    return 0
+
+    # every figure that can be computed is printed, and an error line for each one that cannot
+    failed = False
+    for part in ("error", "bias_error", "time", "bias_time"):
+        for code, figures in results:
+            figure = getattr(code, part)
+            entry = figures[figure]
+            if isinstance(entry, Unable):
+                print(entry)
+                failed = True
+            elif part == "error":
+                print(f"code {code.label}: greatest end error {entry[0]:.6f} mV at node {entry[1]}")
+                print(f"{figure} = {entry[0]:.6f}")
+            elif part == "bias_error":
+                value, node, moment = entry
+                print(f"code {code.label}: greatest bias error {value:.6f} mV at node {node}, "
+                      f"{1e9 * moment:.3f} ns after the start of the ramp")
+                print(f"{figure} = {value:.6f}")
+            else:
+                which = "node" if part == "time" else "bias node"
+                print(f"code {code.label}: {which} {entry[1]} enters the {BAND_MV:g} mV band last, "
+                      f"at {entry[0]:.3f} ns")
+                print(f"{figure} = {entry[0]:.3f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

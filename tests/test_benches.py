@@ -426,7 +426,10 @@ def test_code_000_hit_stays_below_the_least_charge(tmp_path):
 # ----------------------------------------------------------------------------
 
 STARTUP_CASES = CASES / "startup"
-STARTUP_FIGURES = ["startup_error_mv", "startup_000_error_mv", "startup_time_ns", "startup_000_time_ns"]
+STARTUP_FIGURES = ["startup_error_mv", "startup_000_error_mv", "startup_bias_error_mv", "startup_000_bias_error_mv",
+                   "startup_time_ns", "startup_000_time_ns", "startup_bias_time_ns", "startup_000_bias_time_ns"]
+STARTUP_BIAS = {"startup_bias_error_mv": 0.5, "startup_000_bias_error_mv": 0.2, "startup_bias_time_ns": 988.889,
+                "startup_000_bias_time_ns": 988.889}
 
 
 def startup_bounds():
@@ -456,23 +459,29 @@ def startup_case(folder, overlays=(), removed=()):
 
 
 def test_startup_error_bounds_are_those_of_the_rows():
-    assert startup_bounds() == {"startup_error_mv": 2, "startup_000_error_mv": 2}
+    assert startup_bounds() == {"startup_error_mv": 2, "startup_000_error_mv": 2, "startup_bias_error_mv": 2,
+                                "startup_000_bias_error_mv": 2}
 
 
-# overlays, figures; b ends 1.0 mV off in the base case and a 1.5 mV in a_greater
+# overlays, figures; b ends 1.0 mV off in the base case and a 1.5 mV in a_greater, and the bias
+# nodes ramp with VDD, so S5 enters the band last at 988.889 ns and PB ends 0.5 mV off at t_bias
 GOOD_STARTUPS = [
     ((), {"startup_error_mv": 1.0, "startup_000_error_mv": 0.2, "startup_time_ns": 2476.190,
-          "startup_000_time_ns": 1250.0}),
+          "startup_000_time_ns": 1250.0, **STARTUP_BIAS}),
     (("a_greater",), {"startup_error_mv": 1.5, "startup_000_error_mv": 0.2, "startup_time_ns": 2540.541,
-                      "startup_000_time_ns": 1250.0}),
+                      "startup_000_time_ns": 1250.0, **STARTUP_BIAS}),
     (("inside_band_at_end",), {"startup_error_mv": 1.0, "startup_000_error_mv": 9.999, "startup_time_ns": 2476.190,
-                               "startup_000_time_ns": 2999.001}),
+                               "startup_000_time_ns": 2999.001, **STARTUP_BIAS}),
     (("tied_node",), {"startup_error_mv": 1.0, "startup_000_error_mv": 0.2, "startup_time_ns": 2476.190,
-                      "startup_000_time_ns": 1250.0}),
+                      "startup_000_time_ns": 1250.0, **STARTUP_BIAS}),
+    (("bias_x_greater",), {"startup_error_mv": 1.0, "startup_000_error_mv": 0.2, "startup_time_ns": 2476.190,
+                           "startup_000_time_ns": 1250.0, **STARTUP_BIAS, "startup_bias_error_mv": 0.8,
+                           "startup_bias_time_ns": 1960.0}),
 ]
 
 
-@pytest.mark.parametrize("overlays, expected", GOOD_STARTUPS, ids=["base", "a_greater", "inside_band", "tied_node"])
+@pytest.mark.parametrize("overlays, expected", GOOD_STARTUPS,
+                         ids=["base", "a_greater", "inside_band", "tied_node", "bias_x_greater"])
 def test_startup_post_on_a_good_case(tmp_path, overlays, expected):
     code, log, figures = startup_post(startup_case(tmp_path, overlays))
     assert code == 0, log
@@ -490,6 +499,15 @@ def test_startup_post_picks_the_greatest_error_and_the_last_entry_in_both_orders
     assert "code 111: node xdut.a enters the 10 mV band last, at 2540.541 ns" in logs[1]
 
 
+def test_startup_post_picks_the_greatest_bias_error_and_the_last_bias_entry_in_both_orders(tmp_path):
+    logs = [startup_post(startup_case(tmp_path / name, overlays))[1] for name, overlays in
+            (("pb", ()), ("x", ("bias_x_greater",)))]
+    assert "code 111: greatest bias error 0.500000 mV at node xdut.pb, 3000.000 ns after the start" in logs[0]
+    assert "code 111: bias node xdut.s5 enters the 10 mV band last, at 988.889 ns" in logs[0]
+    assert "code 111: greatest bias error 0.800000 mV at node xdut.x, 3000.000 ns after the start" in logs[1]
+    assert "code 111: bias node xdut.x enters the 10 mV band last, at 1960.000 ns" in logs[1]
+
+
 def test_startup_post_leaves_out_a_node_that_only_capacitors_and_a_tie_touch(tmp_path):
     _, log, _ = startup_post(startup_case(tmp_path, ("tied_node",)))
     assert "left out, touched only by capacitors and resistors of 1e+12 Ohm or more: 1 nodes, xdut.body" in log
@@ -504,6 +522,17 @@ def test_startup_error_just_inside_and_just_past_the_bound(tmp_path, overlay, gr
     assert (figures["startup_error_mv"] <= bound) == (greatest < bound)
 
 
+@pytest.mark.parametrize("overlay, greatest", [("bias_inside_bound", 1.999), ("bias_past_bound", 2.001)])
+def test_startup_bias_error_just_inside_and_just_past_the_bound(tmp_path, overlay, greatest):
+    code, log, figures = startup_post(startup_case(tmp_path, (overlay,)))
+    bound = startup_bounds()["startup_bias_error_mv"]
+    assert code == 0, log
+    assert figures["startup_bias_error_mv"] == pytest.approx(greatest, abs=1e-6)
+    assert figures["startup_error_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert startup_misses(figures, startup_bounds()) == ([] if greatest < bound else [
+        f"startup_bias_error_mv {figures['startup_bias_error_mv']} mV, bound 2 mV"])
+
+
 def startup_unable(name):
     return f"Error: {name} cannot be computed because "
 
@@ -513,14 +542,21 @@ FAILED_STARTUPS = [
     (("outside_band_at_end",), (), startup_unable("startup_000_time_ns") + "node xdut.b of code 000 is -10.001 mV",
      ["startup_000_time_ns"]),
     (("tied_node", "weak_tie"), (), startup_unable("startup_time_ns") + "node xdut.body of code 111 is +200.000 mV",
-     ["startup_time_ns", "startup_000_time_ns"]),
+     ["startup_time_ns"]),
     (("no_ramp",), (), startup_unable("startup_time_ns") + "no node of code 111 leaves the 10 mV band",
-     ["startup_time_ns", "startup_000_time_ns"]),
+     ["startup_time_ns", "startup_bias_time_ns"]),
+    (("bias_node_missing",), (), startup_unable("startup_bias_error_mv") +
+     "bias node G8 matches no node among the nodes with an operating point of code 111",
+     ["startup_bias_error_mv", "startup_bias_time_ns"]),
+    (("bias_node_twice",), (), startup_unable("startup_bias_time_ns") +
+     "bias node X matches 2 nodes, xdut.x xdut.xbuf.X,", ["startup_bias_error_mv", "startup_bias_time_ns"]),
+    ((), ("startup_bias_000.raw",), startup_unable("startup_000_bias_error_mv") + "startup_bias_000.raw is missing",
+     ["startup_000_bias_error_mv"]),
     ((), ("startup_tran_000.raw",), startup_unable("startup_000_error_mv") + "startup_tran_000.raw is missing",
      STARTUP_FIGURES),
     ((), ("startup_listing.txt",), startup_unable("startup_error_mv") + "startup_listing.txt is missing",
      STARTUP_FIGURES),
-    (("garbled",), (), startup_unable("startup_error_mv") + "startup_tran_111.raw line 21 is garbled",
+    (("garbled",), (), startup_unable("startup_error_mv") + "startup_tran_111.raw line 39 is garbled",
      STARTUP_FIGURES),
     (("node_missing",), (), startup_unable("startup_000_error_mv") +
      "node xdut.b is missing from the transient of code 000", STARTUP_FIGURES),
@@ -530,8 +566,9 @@ FAILED_STARTUPS = [
 
 
 @pytest.mark.parametrize("overlays, removed, line, absent", FAILED_STARTUPS,
-                         ids=["outside_band", "weak_tie", "no_ramp", "missing_file", "missing_listing", "garbled",
-                              "node_missing", "no_common_node"])
+                         ids=["outside_band", "weak_tie", "no_ramp", "bias_node_missing", "bias_node_twice",
+                              "missing_bias_file", "missing_file", "missing_listing", "garbled", "node_missing",
+                              "no_common_node"])
 def test_startup_post_fails_on_what_it_cannot_compute(tmp_path, overlays, removed, line, absent):
     code, log, figures = startup_post(startup_case(tmp_path, overlays, removed))
     assert code != 0
@@ -573,6 +610,7 @@ def test_startup_bench_at_tt_on_the_schematic(tmp_path):
     assert set(figures) == set(STARTUP_FIGURES)
     # the ramp ends at 1 us, and VDD comes within 10 mV of 1.2 V at 991.7 ns
     assert figures["startup_time_ns"] > 991 and figures["startup_000_time_ns"] > 991
+    assert 0 < figures["startup_bias_time_ns"] < 3000 and 0 < figures["startup_000_bias_time_ns"] < 3000
     expect_met("startup_tt", startup_misses(figures, startup_bounds()))
 
 
@@ -582,6 +620,22 @@ def test_startup_bench_fails_the_bound_on_a_bias_that_cannot_start(tmp_path):
     assert code != 0
     assert startup_unable("startup_time_ns") + "node xdut.n of code 111 is -1200.000 mV" in log
     assert figures["startup_error_mv"] == pytest.approx(1200, abs=0.01)
+    assert startup_unable("startup_bias_error_mv") + "bias node PB matches no node" in log
     assert startup_misses(figures, startup_bounds()) == [
-        "startup_000_error_mv 1200.0 mV, bound 2 mV", "startup_error_mv 1200.0 mV, bound 2 mV"]
+        "startup_000_bias_error_mv None mV, bound 2 mV", "startup_000_error_mv 1200.0 mV, bound 2 mV",
+        "startup_bias_error_mv None mV, bound 2 mV", "startup_error_mv 1200.0 mV, bound 2 mV"]
     assert "startup_time_ns" not in figures and "startup_000_time_ns" not in figures
+
+
+def test_startup_bench_fails_the_bias_bound_on_a_bias_that_starts_late(tmp_path):
+    run_bench(tmp_path, deck("startup.sp"), CASES / "benches" / "late_preamp.spice")
+    code, log, figures = startup_post(tmp_path)
+    print("start-up of the late stand-in: " + ", ".join(f"{name} {figures.get(name)}" for name in STARTUP_FIGURES))
+    assert set(figures) == set(STARTUP_FIGURES), log
+    assert "code 111: greatest bias error" in log and "3000.000 ns after the start of the ramp" in log
+    assert startup_misses(figures, startup_bounds()) == [
+        f"startup_000_bias_error_mv {figures['startup_000_bias_error_mv']} mV, bound 2 mV",
+        f"startup_bias_error_mv {figures['startup_bias_error_mv']} mV, bound 2 mV"]
+    assert figures["startup_bias_error_mv"] > 100 and figures["startup_000_bias_error_mv"] > 100
+    # the bias enters its band once K passes 0.3 V, about 2.3 ms after the ramp
+    assert 2.0e6 < figures["startup_bias_time_ns"] < 2.6e6 and 2.0e6 < figures["startup_000_bias_time_ns"] < 2.6e6

@@ -21,7 +21,7 @@ The benches are listed below.
 | mc | `mc.sp` | `baseline_mv`, DC level of OUT, one value per mismatch sample |
 | supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, `supply_dc_mv`, and `supply_gain_1k` and `supply_gain_peak` (V/V) of the transfer from VDD to OUT, then `supply_lines_step_mv` and `supply_lines_gain_peak` with the code lines on VDD |
 | code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` for G0 falling, `code_coupling_fc_per_mv` from G0 |
-| startup | `startup.sp`, then `startup.py` | `startup_error_mv` and `startup_000_error_mv`, the greatest difference of any node from its operating point 3 ms after a 1 us VDD ramp from 0 V at codes 111 and 000, and `startup_time_ns` and `startup_000_time_ns`, the last time at which any node lies more than 10 mV from it |
+| startup | `startup.sp`, then `startup.py` | `startup_error_mv` and `startup_000_error_mv`, the greatest difference of any node from its operating point 3 ms after a 1 us VDD ramp from 0 V at codes 111 and 000, and `startup_time_ns` and `startup_000_time_ns`, the last time at which any node lies more than 10 mV from it, then `startup_bias_error_mv`, `startup_000_bias_error_mv`, `startup_bias_time_ns` and `startup_000_bias_time_ns`, the same for the bias nodes 2 us after the end of the ramp |
 
 A bench deck stops on a figure that it cannot compute, and never prints such a
 figure as 0. Each of the nine decks sets `strict_errorhandling`, so a failed
@@ -45,14 +45,20 @@ below lists what makes a figure go missing and which values must be positive.
 | mc | | |
 | supply | | |
 | code | | the gain at 8 fC and code 111 (`gain_v_per_fc`), which divides the charge equivalents |
-| startup | a transient ends before 3 ms or does not start with VDD at 0 V (`startup_tran_111`, `startup_tran_000`), a file that the deck writes is missing or garbled, a node is missing from one plot of a code, or the plots hold no common node; the time alone when a node lies outside the 10 mV band at 3 ms or no node ever leaves it | |
+| startup | a transient ends before 3 ms or does not start with VDD at 0 V (`startup_tran_111`, `startup_tran_000`), a bias transient does not end at t_ramp + 2 us with VDD at 1.2 V (`startup_bias_111`, `startup_bias_000`), a file that the deck writes is missing or garbled, a node is missing from one plot of a code, or the plots hold no common node; the time alone when a node lies outside the 10 mV band at 3 ms or no node ever leaves it; the bias figures of a code alone when a bias node matches no node or more than one | |
 
 The start-up deck ramps VDD and the high code lines (`ramp` and `lines_on_vdd`
 of `dut.inc`) from 0 V to 1.2 V over 1 us, with no initial conditions, at code
 111 and then at code 000. For each code it writes the operating point at full
-VDD and the transient to 3 ms as ascii raw files in the run folder, beside the
-expanded netlist, and `startup.py`, the bench's post script, compares every
-node voltage that both hold. The transient runs that long because some nodes
+VDD, a transient to t_ramp + 2 us and a transient to 3 ms as ascii raw files in
+the run folder, beside the expanded netlist, and `startup.py`, the bench's post
+script, compares every node voltage that the operating point and the long
+transient hold. The bias errors compare only the bias nodes PB, VB1, X, S5,
+S6, XR, G8, IN and OUT at the end of the short transient, so a bias that starts
+late fails them even when every node has settled by 3 ms. A bias node is
+matched by the last part of its name after the instance prefix, whatever the
+case, which finds each of them exactly once both in the schematic netlist
+(`xdut.pb`, `in`) and in the extracted one. The transient runs that long because some nodes
 are held only by leakage, such as the inner nodes of the NOR's pMOS stack at
 code 111. A node that only capacitors and resistors of 1 TOhm or more touch,
 such as the body of an rppd resistor in the extracted netlist with its tie to
@@ -60,13 +66,16 @@ ground, has no operating point of its own, so the script names such nodes in
 the log and leaves them out. The deck sets reltol to 1e-4 and vntol to 0.1 uV,
 since at a node held by leakage the default tolerance alone leaves the
 operating point most of a mV from where the transient settles. The script logs
-the node of each figure, prints both errors before both times, and stops with
-`Error: NAME cannot be computed because REASON` and exit 1. A node in another
-state, as in a bias that did not start, thus prints its error and stops before
-the times. The 10 mV band is a fifth of the 50 mV VDS - vdsat margin that the
-sizing holds. The rows `startup_error` and `startup_000_error` allow 2 mV,
-which a settled node meets by a wide margin and a node left in another state
-misses by hundreds of mV, and they run at tt, ss_hot_rhigh and ff_cold_rlow,
+the node of each figure and prints the errors, the bias errors, the times and
+the bias times in that order. A figure that it cannot compute gets the line
+`Error: NAME cannot be computed because REASON` in its place, the figures that
+can be computed are still printed, and the script ends with exit 1. A node in
+another state, as in a bias that did not start, thus prints its error and an
+error line for the time. The 10 mV band is a fifth of the 50 mV VDS - vdsat margin that the
+sizing holds. The rows `startup_error`, `startup_000_error`,
+`startup_bias_error` and `startup_000_bias_error` allow 2 mV, which a settled
+node meets by a wide margin and a node left in another state misses by
+hundreds of mV, and they run at tt, ss_hot_rhigh and ff_cold_rlow,
 the corners of the start-up requirement.
 
 The jitter bench prints its 40% figures before it turns to the threshold.
@@ -85,11 +94,14 @@ pulse, no pole below 10 GHz) and requires the exit code, the error line and
 the absence of the figure. It runs the start-up deck on a stand-in whose
 bias has a stable state at 0 V and no start-up path
 (`latch_preamp.spice`), where the error is 1200 mV against the 2 mV bound
-and the time stops, and the post script on the hand-made cases in
-`tests/cases/startup` (errors just inside and just past the bound, unequal
-errors and entries in both orders, a node just inside and just outside the
-band at the end, a node that only capacitors and a tie touch, a missing file,
-a garbled line, a missing node, no common node and no ramp). It also requires the set of figures that each deck prints on the
+and the time stops, and on a stand-in whose bias starts about 2.3 ms after
+the ramp (`late_preamp.spice`), which meets the 3 ms error and misses the
+bias error by hundreds of mV. It runs the post script on the hand-made cases
+in `tests/cases/startup` (errors and bias errors just inside and just past the
+bound, unequal errors, bias errors and entries in both orders, a node just
+inside and just outside the band at the end, a node that only capacitors and
+a tie touch, a missing file, a garbled line, a missing node, a bias node
+missing or matched twice, no common node and no ramp). It also requires the set of figures that each deck prints on the
 linear stand-in, or on the netlist for op and loop. Copies of the linear
 stand-in scaled to an 8 fC amplitude 1% above and 1% below 3.0 mV must print
 `jitter_thresh_ps` and stop without it. On the built netlist at tt, both
