@@ -50,13 +50,16 @@ print code_coupling_fc_per_mv
 * Code change 111 to 110 at 5 ns, no charge
 * ----------------------------------------------------------------------------
 
+* The change runs to 600 ns in steps of at most 0.2 ns, which hold the peak
+* within 0.01% of a run in 5 ps steps. The peak is sought over the whole run,
+* since a slower line filter moves it later.
 alterparam qin = 0
 alterparam g0_final = 0
 reset
-tran 5p 30n
+tran 5p 600n 0 0.2n
 meas tran settled_before find v(out) at=4.9n
 let change = abs(v(out) - settled_before)
-meas tran change_peak max change from=5n to=30n
+meas tran change_peak max change from=5n
 let code_step_fc = change_peak/tran1.gain_v_per_fc
 
 if abs(code_step_fc) < 1e300
@@ -65,6 +68,36 @@ else
   quit 1
 end
 print code_step_fc
+
+* code_settle_ns runs from the G0 edge to the last time that OUT is 1 mV from
+* its value at the end of the run, interpolated between the last sample
+* outside the band and the next. OUT must then stay in the band for at least
+* as long again, so that the end stands for the final value, and a later
+* figure stops the deck.
+let final = v(out)[length(time) - 1]
+let away = abs(v(out) - final)
+let outside = (away gt 1e-3)*(time gt 5n)
+let last = vecmax(outside*vector(length(time)))
+if last > 0
+  let share = (away[last] - 1e-3)/(away[last] - away[last + 1])
+  let settled_at = time[last] + share*(time[last + 1] - time[last])
+else
+  let settled_at = 5n
+end
+let code_settle_ns = (settled_at - 5n)*1e9
+let half_run_ns = (time[length(time) - 1] - 5n)*0.5e9
+
+if code_settle_ns >= 0 and code_settle_ns < 1e300
+else
+  echo Error: code_settle_ns cannot be computed
+  quit 1
+end
+if code_settle_ns <= half_run_ns
+else
+  echo Error: code_settle_ns cannot be computed because OUT is 1 mV from its end after half the run
+  quit 1
+end
+print code_settle_ns
 
 * ----------------------------------------------------------------------------
 * Code 000: current and a 25 fC hit

@@ -18,8 +18,8 @@ COLUMNS = (
     ("gain_mv_per_fc", "mV/fC"), ("linearity_25fc_pct", "lin 25 %"), ("linearity_40fc_pct", "lin 40 %"),
     ("rise_8fc_ns", "rise ns"), ("noise_mv", "noise mV"), ("jitter_8fc_ps", "jitter ps"),
 )
-CODE_FIGURES = ("idd_off_ma", "off_hit_mv", "code_step_fc", "code_coupling_fc_per_mv", "supply_step_mv",
-                "supply_dc_mv")
+CODE_FIGURES = ("idd_off_ma", "off_hit_mv", "code_step_fc", "code_coupling_fc_per_mv", "code_settle_ns",
+                "supply_step_mv", "supply_dc_mv")
 LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[^ :]+)*): (.*)$")
 FIGURE = re.compile(r"(\w+)=([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)(?:,|$)")
 

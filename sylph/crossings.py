@@ -19,7 +19,7 @@ BENCHES = ("op", "ac", "loop", "charge", "jitter", "supply", "code")
 FIGURES = {"op": ("idd_ma",), "ac": ("bw_mhz",), "loop": ("pm_deg", "loop_gain_1k"),
            "charge": ("linearity_25fc_pct", "linearity_40fc_pct", "rise_8fc_ns"), "jitter": ("jitter_8fc_ps",),
            "supply": ("supply_step_mv", "supply_dc_mv"),
-           "code": ("idd_off_ma", "off_hit_mv", "code_step_fc", "code_coupling_fc_per_mv")}
+           "code": ("idd_off_ma", "off_hit_mv", "code_step_fc", "code_coupling_fc_per_mv", "code_settle_ns")}
 SATURATION_MV = 50.0
 SAMPLES = 40
 SEED = 1

@@ -16,6 +16,7 @@ import pytest
 
 from conftest import BENCHES, CASES, NUMBER, ROOT, expect_met, run_bench
 from sylph.model import THRESHOLD_V
+from sylph.size import CODE_SETTLE_S
 
 LINEAR = CASES / "benches" / "linear_preamp.spice"
 NETLIST = ROOT / "build" / "netlist" / "preamp.spice"
@@ -281,7 +282,7 @@ PRINTS = {
     "supply": ["before", "peak", "settled", "supply_step_mv", "supply_dc_mv", "supply_gain_1k", "supply_gain_peak",
                "lines_before", "lines_peak", "supply_lines_step_mv", "supply_lines_gain_peak"],
     "code": ["base", "top", "code_coupling_fc_per_mv", "settled_before", "change_peak", "code_step_fc",
-             "idd_off_ma", "off_base", "off_peak", "off_hit_mv"],
+             "code_settle_ns", "idd_off_ma", "off_base", "off_peak", "off_hit_mv"],
 }
 
 # The linear stand-in has no inner nets and no loop, so op and loop run on the netlist
@@ -419,6 +420,91 @@ def test_code_000_hit_stays_below_the_least_charge(tmp_path):
         failures += off_hit_failures(corner, code["off_hit_mv"], charge["amp_3fc_mv"])
     print("off_hit_mv against amp_3fc_mv on the schematic: " + ", ".join(found))
     expect_met("code_off_hit", failures)
+
+
+# ----------------------------------------------------------------------------
+# Code change: settling of OUT
+# ----------------------------------------------------------------------------
+
+SETTLING = CASES / "benches" / "settling_preamp.spice"
+BAND_V = 1e-3
+EDGE_S, RAMP_S = 5e-9, 100e-12
+
+
+def code_settle_bound():
+    rows = tomllib.loads((ROOT / "signoff" / "preamp.toml").read_text())["spec"]
+    found = [row["max"] for row in rows if row["name"] == "code_settle"]
+    assert len(found) == 1 and found[0] == pytest.approx(1e9 * CODE_SETTLE_S)
+    return found[0]
+
+
+def settling_stand_in(folder, resistance):
+    """The settling stand-in with RO in place of its 10 kOhm."""
+    text = SETTLING.read_text()
+    assert "RO B OUT 10k" in text
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "settling_preamp.spice"
+    path.write_text(text.replace("RO B OUT 10k", f"RO B OUT {resistance:g}"))
+    return path
+
+
+def test_code_settle_of_a_single_pole(tmp_path):
+    # After the 100 ps ramp of G0 the pole is A (tau/T)(exp(T/tau) - 1) exp(-t/tau) from its end
+    tau, step = 10e3 * 2e-12, 0.1 * 1.2
+    lag = tau / RAMP_S * math.expm1(RAMP_S / tau)
+    expected = tau * math.log(step * lag / BAND_V)
+    figures = run_bench(tmp_path, deck("code.sp"), SETTLING)
+    assert figures["change_peak"] == pytest.approx(step, rel=0.001)
+    assert figures["code_settle_ns"] == pytest.approx(expected * 1e9, rel=0.002)
+
+
+def test_code_settle_stops_when_out_is_still_moving_at_half_the_run(tmp_path, monkeypatch):
+    # A pole of 100 ns leaves OUT 1 mV from its end about 450 ns after the edge, past half of the 600 ns run
+    code, log = stopped(tmp_path, "code", settling_stand_in(tmp_path, 50e3), monkeypatch)
+    assert code != 0
+    assert unable("code_settle_ns") + " because OUT is 1 mV from its end after half the run" in log
+    printed = dict(NUMBER.findall(log))
+    assert "code_step_fc" in printed and "code_settle_ns" not in printed and "off_hit_mv" not in printed
+
+
+def settle_from_waveform(times, out):
+    """Time from the G0 edge after which OUT stays within the band of its last value."""
+    away = np.abs(out - out[-1])
+    outside = np.flatnonzero((away > BAND_V) & (times > EDGE_S))
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    crossed = np.interp(BAND_V, away[last:last + 2][::-1], times[last:last + 2][::-1])
+    return crossed - EDGE_S
+
+
+def test_code_settle_against_the_waveform_at_tt(tmp_path):
+    text = deck("code.sp")
+    assert text.count("print code_settle_ns\n") == 1
+    figures = run_bench(tmp_path, text.replace("print code_settle_ns\n",
+                                               "print code_settle_ns\nwrdata code_change.dat v(out)\n"), NETLIST)
+    times, out = np.loadtxt(tmp_path / "code_change.dat", unpack=True)
+    expected = settle_from_waveform(times, out)
+    print(f"code_settle_ns at tt on the schematic: {figures['code_settle_ns']:.3f}, "
+          f"from the waveform {expected * 1e9:.3f}")
+    assert times[-1] == pytest.approx(600e-9)
+    assert figures["code_settle_ns"] == pytest.approx(expected * 1e9, rel=0.001)
+    assert 10 < figures["code_settle_ns"] < code_settle_bound()
+
+
+# The filter capacitor of G0 at 12 and 13 times its size sets the line's
+# settling at tt to about 188 ns and 201 ns, on each side of the bound.
+@pytest.mark.parametrize("count, inside", [(12, True), (13, False)])
+def test_code_settle_of_a_slower_line_filter_against_the_bound(tmp_path, count, inside):
+    text = NETLIST.read_text()
+    line = "XCG0 G0F VSS cap_cmim w=26u l=26u m=1\n"
+    assert text.count(line) == 1
+    slower = tmp_path / "slower_preamp.spice"
+    slower.write_text(text.replace(line, line.replace("m=1", f"m={count}")))
+    figure = run_bench(tmp_path / "run", deck("code.sp"), slower)["code_settle_ns"]
+    bound = code_settle_bound()
+    assert (figure <= bound) == inside, f"code_settle_ns {figure:.1f} ns, bound {bound:g} ns"
+    assert abs(figure / bound - 1) < 0.1
 
 
 # ----------------------------------------------------------------------------

@@ -20,7 +20,7 @@ The benches are listed below.
 | jitter | `jitter.sp` | `noise_mv` (.noise of OUT from 1 kHz to 10 GHz), `slope_mv_per_ns` at 40% of the 8 fC pulse, `jitter_8fc_ps`, and `slope_thresh_mv_per_ns` and `jitter_thresh_ps` at the baseline plus 3.0 mV, where the discriminator fires |
 | mc | `mc.sp` | `baseline_mv`, DC level of OUT, one value per mismatch sample |
 | supply | `supply.sp` | `supply_step_mv`, greatest excursion of OUT after a 10 mV VDD step, `supply_dc_mv`, and `supply_gain_1k` and `supply_gain_peak` (V/V) of the transfer from VDD to OUT, then `supply_lines_step_mv` and `supply_lines_gain_peak` with the code lines on VDD |
-| code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` for G0 falling, `code_coupling_fc_per_mv` from G0 |
+| code | `code.sp` | `idd_off_ma` and `off_hit_mv` (25 fC) at code 000, `code_step_fc` and `code_settle_ns` for G0 falling, `code_coupling_fc_per_mv` from G0 |
 | startup | `startup.sp`, then `startup.py` | `startup_error_mv` and `startup_000_error_mv`, the greatest difference of any node from its operating point 3 ms after a 1 us VDD ramp from 0 V at codes 111 and 000, and `startup_time_ns` and `startup_000_time_ns`, the last time at which any node lies more than 10 mV from it, then `startup_bias_error_mv`, `startup_000_bias_error_mv`, `startup_bias_time_ns` and `startup_000_bias_time_ns`, the same for the bias nodes 2 us after the end of the ramp |
 
 A bench deck stops on a figure that it cannot compute, and never prints such a
@@ -44,7 +44,7 @@ below lists what makes a figure go missing and which values must be positive.
 | jitter | the 8 fC pulse has no 40% rising crossing after 2 ns, or no rising crossing of the baseline plus 3.0 mV after 2 ns | `noise_mv`, the 8 fC amplitude (`amp_8fc`), `slope_mv_per_ns`, `jitter_8fc_ps`, `slope_thresh_mv_per_ns`, `jitter_thresh_ps` |
 | mc | | |
 | supply | | |
-| code | | the gain at 8 fC and code 111 (`gain_v_per_fc`), which divides the charge equivalents |
+| code | OUT is still 1 mV or more from its value at the end of the run after half the run (`code_settle_ns`) | the gain at 8 fC and code 111 (`gain_v_per_fc`), which divides the charge equivalents |
 | startup | a transient ends before 3 ms or does not start with VDD at 0 V (`startup_tran_111`, `startup_tran_000`), a bias transient does not end at t_ramp + 2 us with VDD at 1.2 V (`startup_bias_111`, `startup_bias_000`), a file that the deck writes is missing or garbled, a node is missing from one plot of a code, or the plots hold no common node; the time alone when a node lies outside the 10 mV band at 3 ms or no node ever leaves it; the bias figures of a code alone when a bias node matches no node or more than one | |
 
 The start-up deck ramps VDD and the high code lines (`ramp` and `lines_on_vdd`
@@ -78,6 +78,16 @@ node meets by a wide margin and a node left in another state misses by
 hundreds of mV, and they run at tt, ss_hot_rhigh and ff_cold_rlow,
 the corners of the start-up requirement.
 
+The code bench changes the code from 111 to 110 at 5 ns, with G0 falling
+over 100 ps, and runs to 600 ns in steps of at most 0.2 ns. `code_step_fc`
+is the greatest excursion of OUT after the edge, and `code_settle_ns` the time
+from the edge after which OUT stays within 1 mV of its value at 600 ns. That
+value stands for the final one only if OUT has held within the band for at
+least as long as it took to get there, so a figure past half the run (297.5
+ns) stops the deck with `Error: code_settle_ns cannot be computed because OUT
+is 1 mV from its end after half the run`. OUT that never leaves the band, as
+on the linear stand-in, gives 0 ns.
+
 The jitter bench prints its 40% figures before it turns to the threshold.
 The threshold is 3.0 mV above the baseline read at 1.9 ns, the nominal
 threshold of the discriminator, and the deck holds the same value as
@@ -91,7 +101,13 @@ amplitude is not above the threshold`.
 polarity, no operating point, a transient that stops at 3 ns, an output that
 rises before the pulse, an output that passes the threshold before the
 pulse, no pole below 10 GHz) and requires the exit code, the error line and
-the absence of the figure. It runs the start-up deck on a stand-in whose
+the absence of the figure. On `settling_preamp.spice`, where OUT follows a
+tenth of V(G0) through a pole of 20 ns, `code_settle_ns` must lie within 0.2%
+of the settling of that pole after the 100 ps ramp of G0, and with the pole
+at 100 ns the deck must stop. On the built netlist at tt the figure must
+agree within 0.1% with the same time found in Python from the written
+waveform, and copies of the netlist with the filter capacitor of G0 at 12 and
+13 times its size must fall just inside and just past the 200 ns bound. It runs the start-up deck on a stand-in whose
 bias has a stable state at 0 V and no start-up path
 (`latch_preamp.spice`), where the error is 1200 mV against the 2 mV bound
 and the time stops, and on a stand-in whose bias starts about 2.3 ms after
@@ -114,9 +130,11 @@ five corners on the extracted layout (`mc` over 40 fixed-seed mismatch samples
 at tt, `startup` at the three corners of its rows). The specification sets no
 limit on the supply and code figures nor on the jitter at the threshold, so `signoff/preamp.toml` lists them as stretch
 rows without a bound (`jitter_8fc_threshold` for `jitter_thresh_ps`), which
-signoff runs and prints and which gate nothing. The exception is
+signoff runs and prints and which gate nothing. The exceptions are
 `code_coupling`, which the project bounds at 0.00237 fC/mV, a tenth of the
-least figure before the code-line low-pass. `make characterise` runs them
+least figure before the code-line low-pass, and `code_settle`, which the
+project bounds at 200 ns, the settling time to which the sizing sets that
+low-pass (`CODE_SETTLE_S`). `make characterise` runs them
 at tt with the three detector capacitances, beside the sweep of every gain
 code, and `make crossings` runs every bench at the crossings.
 
