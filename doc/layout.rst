@@ -9,20 +9,20 @@ The figures of sections 4 and 5 come from ``signoff run signoff/preamp.toml`` on
 1 Floorplan
 ===========
 
-The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.layout.picture``, generated, committed as ``doc/layout_floorplan.png``), here from the layout of commit 419b95c.
+The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.layout.picture``, generated, committed as ``doc/layout_floorplan.png``), here from the layout of commit ad98520.
 
 .. image:: layout_floorplan.png
 
-The transistor row runs, left to right, S2, S1, S0, S_rst, M7, M1, M8, M0 between its two dummies, M5 with M6 beside it, and the code-000 decode. M5 sits against M0's right dummy, so that X runs from M0 to M5 with no device between. M1 sits on M0's other side, with M8 (the replica of M0 in the bias of X) between them (section 7). The resistor row above holds the ten feedback units in the order C B C A C B C B C C between two dummy units, then R1, R_b, R_x, R_t, R_8, R_aux6, R_ref, R_aux and the two MIM capacitors. With transmission-gate switches (section 8) each pMOS part follows its nMOS part at the left end of the row, and the six inverters of the switches sit between M6 and the decode. The rows are chosen by role in ``floorplan.py``, so a re-sized design draws without code changes, and an interleaving for other unit counts is spread so that each segment's share of the row follows its share of all units.
+The transistor row runs, left to right, S2, S1, S0, S_rst, M7, M1, M8, M0 between its two dummies, M5 with M6 beside it, and the code-000 decode. M5 sits against M0's right dummy, so that X runs from M0 to M5 with no device between. M1 sits on M0's other side, with M8 (the replica of M0 in the bias of X) between them (section 7). The resistor row above holds the ten feedback units in the order C B C A C B C B C C between two dummy units, then R1, R_b, R_x, R_t, R_8, R_ref, the nine units of R_aux and R_aux6 (section 6), the two MIM capacitors C_PB and C_B, and the low-pass of each code line (R_G0 and C_G0, then G1 and G2). With transmission-gate switches (section 8) each pMOS part follows its nMOS part at the left end of the row, and the six inverters of the switches sit between M6 and the decode. The rows are chosen by role in ``floorplan.py``, so a re-sized design draws without code changes, and an interleaving for other unit counts is spread so that each segment's share of the row follows its share of all units.
 
 The layout is built as follows.
 
 - M0 is one cell of 18 fingers (22 before section 7). Its dummies DM0L and DM0R are one-finger cells of the same finger width and length, 0.6 um from M0, with gate, source, drain and ring on VSS. Each dummy's gate drops to the ground bus on the side away from M0.
 - M0's gate bar is tapped only at its two ends, over the outer VSS strips, so no gate drop runs between the X drops. Each tap is a 2 by 2 via array from Metal2 to Metal5, because the gate's series resistance adds its noise to M0's. M0 must have an even finger count, so that both outer strips are on VSS; the layout refuses an odd count.
 - IN runs in a Metal4 track of its own between two VSS guard tracks, which join the ground column at the block's left edge. No other net lies beside IN.
-- IN's pin sits on the block's lower edge, at the end of a Metal5 strap that drops from M0's left gate tap, so that no track lies in series between the detector and M0's gate. The other signal pins (OUT, FB, G0, G1, G2) sit at the left end of their tracks on the block's left edge, and VDD and VSS are labelled on their buses at the same edge.
-- In the channel above the transistor row, the lowest lanes hold IN between its VSS guards, X comes next, so that the drain drops of M0 and M5 cross few tracks, and OUT has an empty lane on each side. X, S5 and OUT run 1.5 um wide.
-- M5 and M6 abut, so that M6 lies in M5's n-well. One n+ ring on VDD in a common n-well surrounds both and joins the supply bus below it.
+- IN's pin sits on the block's lower edge, at the end of a Metal5 strap that drops from M0's left gate tap, so that no track lies in series between the detector and M0's gate. OUT and FB sit at the left end of their tracks on the block's left edge, and VDD and VSS are labelled on their buses at the same edge. G0, G1 and G2 sit on the right edge, beside their low-pass filters (section 6).
+- In the channel above the transistor row, the lowest lanes hold IN between its VSS guards, X comes next, so that the drain drops of M0 and M5 cross few tracks, and OUT has an empty lane on each side. X, S5 and OUT run 1.5 um wide. The code lines take the highest lanes of the channel, each between VSS guard tracks (section 6).
+- M5 and M6 abut, so that M6 lies in M5's n-well. One n+ ring on VDD in a common n-well surrounds both. This ring and the n+ ring of every pMOS device join a Metal2 n-well bus below the transistor row, which takes VDD at the single VDD point of section 6.
 - A closed p+ ring on VSS (Activ in pSD, 0.6 um wide, with a row of contacts, under Metal1) surrounds the block 1.5 um outside its drawn shapes, strapped to the ground bus every 20 um.
 - Each dummy unit of the feedback row has both ends and its body on VSS.
 
@@ -34,15 +34,18 @@ Before the layout relied on the dummies, ``signoff run signoff/preamp.toml --onl
 3 Layout check
 ==============
 
-``make layout-check`` runs in ``make test`` and prints what it found. On the layout of commit 419b95c (``make layout-check`` after ``make`` in a clone of that commit, 2026-12-23, 0.6 s) it reads as follows. The CI run of the same commit printed the same lines.
+``make layout-check`` runs in ``make test`` and prints what it found. On the layout of commit ad98520 (``make layout-check`` after ``make``, 2026-12-23, 1.8 s) it reads as follows.
 
 ::
 
-    devices: 44 named instances in preamp
+    devices: 72 named instances in preamp
     dummies of M0: DM0L 0.6 um left, DM0R 0.6 um right, nmos_w4_l0p13_nf1
     feedback row: D C B C A C B C B C C D, rppd_w1_l19p19
-    guard ring: closed, 226.3 x 71.0 um, on VSS, encloses 44 devices, 1738 contacts
+    guard ring: closed, 304.6 x 82.6 um, on VSS, encloses 72 devices, 2268 contacts
     n-well of M5 and M6: XM5, XM6 in one n-well, n+ ring 44.0 x 9.3 um, on VDD
+    segment switches: A tgate, B tgate, C tgate, XS0P, XS1P, XS2P in n-wells with n+ rings on VDD
+    R_aux unit: 4 R_aux units in parallel, 5 R_aux6 units in series, ratio 20, rppd_w1_l5p62, PolyRes 1 x 5.62 um
+    VDD point: 25 group terminals take VDD at one place, 15 Via2 cuts (Metal2 to Metal3) at 7.40, -4.20 um
     layout check: pass
 
 The check confirms a one-finger nMOS dummy of M0's length and finger width at each end of M0, within 1 um and with no device between, the order of the feedback units between their dummy units in one row, a closed p+ ring of the top cell round every device, covered by Metal1, with contacts, on the net labelled VSS alone, and M5 and M6 in one n-well inside a closed n+ ring on VDD. The nets are traced from Metal1 to Metal5 over the whole hierarchy, and only labels of the top cell name them, because the generators label terminals inside each cell. A missing or unreadable GDS or cell exits with status 2. ``tests/test_layout_check.py`` holds a layout with one dummy missing, the order with two units swapped (neighbours and distant), a ring with a gap one grid step (5 nm) wide, a ring on VDD, a missing and a garbled GDS, M6 outside M5's well and a well ring with a gap, each of which fails.
@@ -86,10 +89,29 @@ ff_cold_rlow     1.312 / 1.319    250.6 / 259.2    69.8 / 68.4      167.5 / 170.
 
 The worst bandwidth rises from 177.4 to 182.7 MHz (ss_hot_rhigh) and the worst phase margin falls from 69.1 to 67.5 deg (ff_cold_rhigh), against limits of 150 MHz and 50 deg. The supply current rises by 4 to 7 uA. The jitter at 8 fC falls from 20.97 to 20.21 ps at tt and from 23.92 to 23.14 ps at ss_hot_rlow (stretch 20 ps still missed at tt and at both slow corners). The area grows from 13698 to 16158 um2 with the guard rings, the dummies and the wider channel. In that run lock, drc, lvs, pex and spec passed (7 of 7 rows, 548 s). The faults check caught guard_ring (layout check), rf_segment_open and feedback_short (lvs), poly_spacing (drc), table_corner, least_for_greatest, input_w_halved and aux_resistor. It did not catch input_w_halved_bandwidth (150.6 MHz at ss_hot_rhigh, 0.6 MHz above the limit) or input_w_halved_jitter (26.8 ps at ss_hot_rlow) on that layout. The run ended SIGNOFF FAIL, because the pending row for input_w_halved_bandwidth was written after it. The fault now halves M0's finger width instead of its finger count, because the layout refuses an odd count. On the present design the bandwidth row catches it (149.72 MHz at ss_hot_rhigh), and only input_w_halved_jitter stands in ``signoff/pending`` (29.2 ps at ss_hot_rhigh, against 40 ps), both from the CI run of commit 419b95c (``doc/extraction.rst``, section 5).
 
-6 Not built
-===========
+6 Unit resistors, VDD point and code lines
+==========================================
 
-R_aux and M6's degeneration R_aux6 are still two resistors of their own (4 by 5.5 um and 1 by 28.83 um), not one unit resistor, so their ratio moves with the end resistance. R_aux, R_aux6, the PB capacitor and the n-wells still take VDD at several points. Both stand in ``signoff/pending`` (sylph:layout_check:aux_unit, sylph:layout_check:vdd_point). On the layout of commit 41b4a0a both rows of the layout check fail. R_aux and R_aux6 are each one resistor, and the group meets the rest of VDD at 19 places. The resistors and the PB capacitor reach the shared Metal4 track of the top channel, which XR1 also takes and whose feed column drops to the supply bus, and the 16 pMOS rings and the ring round M5 and M6 each reach the Metal2 supply bus.
+R_aux is drawn as four units XRAUXU1 to XRAUXU4 in parallel and M6's degeneration R_aux6 as five units XRAUX6U1 to XRAUX6U5 in series (inner nets S6U1 to S6U4), all rppd of 1 by 5.62 um. The nine units sit in one row between R_ref and C_PB, in the order R_aux6 U1, R_aux U1, R_aux6 U2 and so on, so that a gradient along the row moves both resistors alike and the end resistance, which is the same for every unit, leaves their ratio at 20.
+
+R_aux, R_aux6, R_8, R_b and C_PB take VDD from a net of their own in the layout, VDDP, which also feeds a Metal2 n-well bus at y = -1.8 um, below the transistor row. The n+ ring round M5 and M6 and the n+ ring of every pMOS device join that bus. VDDP meets the rest of VDD at one place, an array of 15 Via2 cuts at (7.40, -4.20) um that joins VDDP's feed column to the supply bus beside the VDD pin, so that a supply disturbance reaches R_aux and C_PB, whose balance sets the supply rejection, through the same wiring. The supply bus runs at y = -4.2 um and the ground bus at -6.6 um.
+
+Each code line Gk enters on the block's right edge and passes R_Gk (rppd 0.5 by 30 um) to GkF, which C_Gk (cap_cmim 26 by 26 um) holds to VSS. The filters sit at the right end of the resistor row, after C_B, and the NOR decode and the inverters of the switches take their gates from GkF. The unfiltered stretch of each line runs in the highest lanes of the middle channel, from the pin to its resistor, between VSS guard tracks that adjacent lines share and that join a Metal3 ground column 1.5 um right of the block's right edge. There only the filters' own feeds and capacitor drops cross the lines.
+
+The layout check reads both rows as met (section 3). The capacitance of IN, X and OUT on the layout of commit 41b4a0a, on commit 9f4b346 (the code lines between VSS guards in the lowest lanes of the channel) and on commit ad98520 (the code lines in the highest lanes) is listed below, from ``python -m sylph.layout.parasitics`` on the extracted netlists of ``signoff run signoff/preamp.toml --only drc,lvs,pex`` on each.
+
+=====================  ============  ============  ============
+figure                 41b4a0a (fF)  9f4b346 (fF)  ad98520 (fF)
+=====================  ============  ============  ============
+IN                     376.4         not kept      376.7
+X                      166.4         226.8         166.4
+OUT                    98.1          127.1         98.7
+IN to X coupling       not kept      not kept      3.45
+IN to OUT coupling     not kept      not kept      0.25
+X to OUT coupling      70.5          97.7          70.5
+=====================  ============  ============  ============
+
+With the code lines in the lowest lanes, the drops of X and OUT from M0, M1 and M5 had to cross six more tracks, and X gained 60 fF. In the highest lanes X and OUT are back where they were. On the extracted netlist of ad98520, G0, G1 and G2 couple 34.1, 24.2 and 14.3 fF to VSS, at most 0.20 fF to the filtered lines and at most 0.04 fF to any other net, read from the wiring capacitors of the netlist with each net's extraction suffix removed. The filtered lines couple most to the NOR decode (15.8 fF from G0F to NOR) and each other (9.1 fF from G1F to G2F), and at most 0.52 fF to a node of the amplifier (G0F to VB1). The block is 304.78 by 82.75 um (``make layout``), 25222 um2 in ``signoff run``, against 22350 um2 before.
 
 7 Replica bias of X
 ===================

@@ -49,7 +49,8 @@ M8           one finger of M0 at M0's density at tt, diode-connected, fed by R_8
 R1           (VDD - VGS0) / I_R1 at tt
 X            slope and level of the divider of XR chosen at every point (section 3)
 M5, M6       L 0.5 um, 7 A/m, 4 um fingers; M5 has 20 times M6's fingers
-R_aux        0.4 V over I_aux; M6's degeneration is 20 times R_aux
+R_aux        0.4 V over I_aux, as 4 rppd units of 1 um width in parallel; M6's degeneration R_aux6
+             is 5 of the same units in series, 20 times R_aux at every resistor corner
 R_ref        PB over M6's current, less NOR_REF's Ron, with PB = VDD - 0.4 V - VSG6
 R_b          VB1 = X + VGS1 (with M1's body effect), over M7's current
 R_t, R_x     XR = VB1 - VGS7 = k (VGS8 + R_t I7) at tt, with k = R_x/(R_t + R_x); divider current
@@ -64,6 +65,9 @@ decode       NOR3 of G2..G0 and its inverse, 2 um / 0.13 um each; NOR_PB (pMOS 2
              NOR_REF (nMOS 10 um) opens R_ref at code 000, so M5 and M6 carry no current
 units        rppd 1 um x 19.19 um, 5.00 kOhm at res_typ; segments of 1, 3 and 6 units
 C_PB, C_B    cap_cmim 25 um x 25 um (0.94 pF)
+code lines   R_Gk rppd 0.5 um x 30 um from the pin Gk to GkF, C_Gk a square cap_cmim from GkF to VSS,
+             the least side in whole um that puts the corner at most 1/20 of the bandwidth at every
+             point; the 1% settling of a code change must stay within 0.2 us at every point
 ===========  =========================================================================================
 
 "Well below 1/gm0" (S_rst) is taken as a factor of three. The rppd values use the kit's sheet resistance of each corner (260, 234 and 286 Ohm/sq), 70 Ohm um of ends, a width growth of 12 nm and the kit's temperature coefficients.
@@ -116,21 +120,30 @@ S2P     0.13    4         13       52
 S_rst   0.13    4         6        24
 ======  ======  ========  =======  ========
 
-The resistors are listed in the following table, with their values at res_typ and 27 C. M8 carries 69 uA at tt and M7 30 uA.
+The resistors and capacitors are listed in the following table, with their values at res_typ, cap_typ and 27 C, from ``make size`` on commit ad98520 (2026-12-23, 115 s). M8 carries 69 uA at tt and M7 30 uA.
 
-========  ============  ==========
-resistor  W x L (um)    value
-========  ============  ==========
-R1        1 x 19.91     5.19 kOhm
-R_aux     4 x 5.57      378 Ohm
-R_aux6    1 x 29.17     7.56 kOhm
-R_ref     1 x 10.6      2.79 kOhm
-R_b       0.5 x 29.68   15.2 kOhm
-R_x       0.5 x 8.12    4.26 kOhm
-R_t       0.5 x 13.42   6.96 kOhm
-R_8       0.5 x 11.16   5.81 kOhm
-unit      1 x 19.19     5.00 kOhm
-========  ============  ==========
+=============  =====================  ==========
+part           W x L (um)             value
+=============  =====================  ==========
+R1             1 x 19.91              5.19 kOhm
+R_aux          4 in parallel of       379 Ohm
+               1 x 5.62
+R_aux6         5 in series of         7.57 kOhm
+               1 x 5.62
+R_ref          1 x 10.6               2.79 kOhm
+R_b            0.5 x 29.69            15.2 kOhm
+R_x            0.5 x 8.11             4.26 kOhm
+R_t            0.5 x 13.41            6.95 kOhm
+R_8            0.5 x 11.16            5.81 kOhm
+unit           1 x 19.19              5.00 kOhm
+R_G0 to R_G2   0.5 x 30               15.4 kOhm
+C_PB, C_B      25 x 25                0.94 pF
+C_G0 to C_G2   26 x 26                1.02 pF
+=============  =====================  ==========
+
+The R_aux units are drawn as one row (``doc/layout.rst``, section 6), so their end resistance moves R_aux and R_aux6 alike, and the ratio of 20 holds at every resistor corner (379 and 7.57 kOhm at res_typ, 342 Ohm and 6.85 kOhm at res_bcs, 415 Ohm and 8.29 kOhm at res_wcs). Before, R_aux was one resistor of 4 by 5.57 um and R_aux6 one of 1 by 29.17 um, and by the resistor model of section 2 their ratio moved with the end resistance (19.99, 19.91 and 20.05 at res_typ, res_bcs and res_wcs).
+
+The low-pass of each code line has its corner between 8.3 MHz (ss_hot_rhigh) and 12.6 MHz (ff_cold_rlow), 3.4 to 5.0% of the predicted bandwidth at each point, and a code change settles to 1% within 58 to 88 ns. The capacitor is the least square side that keeps the corner below a twentieth of the bandwidth at the worst point (ss_hot_lowv, 5.0%). ``tests/test_schematic.py`` runs ngspice on the generated filter at tt and ff_cold_rlow and holds its corner and settling time against these predictions.
 
 5 Predictions
 =============

@@ -35,8 +35,8 @@ design's `[design] name`, unless `--out` names another file. It checks the
 design file, with every corner and crossing, before the search starts.
 
 `sylph size designs/preamp_3p4.toml` (run by `make`) prints the sized devices
-and the predictions at every corner and crossing (144.4 s in `make` on commit
-3dd4f17), and `make check-op` holds them against ngspice on the built netlist at
+and the predictions at every corner and crossing, with the low-pass of each
+code line (115 s in `make` on commit ad98520), and `make check-op` holds them against ngspice on the built netlist at
 every corner and crossing (`doc/sizing.rst`).
 
 The device tables that the sizing reads are committed in `tests/cases/gmid/`.
@@ -52,7 +52,9 @@ under `build/plots/` (`doc/tables.rst`).
 
 `make layout-check` reads the GDS and confirms M0's dummies, the interleaved
 feedback row, the p+ guard ring on VSS, the shared n-well of M5 and M6, and
-each segment switch's parts with the n-well and n+ ring of every pMOS part;
+each segment switch's parts with the n-well and n+ ring of every pMOS part,
+R_aux and R_aux6 as units of one rppd, and the single place where R_aux,
+R_aux6, R_8, R_b, C_PB and the n-wells meet the rest of VDD;
 `make floorplan-picture` redraws `doc/layout_floorplan.png`, and
 `python -m sylph.layout.parasitics NETLIST` prints the capacitance of IN, X and
 OUT in an extracted netlist (`doc/layout.rst`).
