@@ -61,14 +61,16 @@ SUPPLY = "VDD"
 
 # In the channel above the transistors: IN lowest, between two tracks of its
 # own on VSS, so that no other net lies beside it; X next, so that its drops
-# from M0 and M5 cross few tracks; OUT with an empty lane on each side. The
-# code lines take the highest lanes, between VSS tracks, because a few fF
-# beside FB or a feedback node bypass their low-pass; there only the drops of
-# the low-pass itself cross them.
+# from M0 and M5 cross few tracks; OUT, FB and NC each with an empty lane on
+# either side. FB beside NC put 7.5 fF across the feedback resistor, which
+# took 4 MHz from the bandwidth at ss_hot_rhigh. The code lines take the
+# highest lanes, between VSS tracks, because a few fF beside FB or a feedback
+# node bypass their low-pass; there only the drops of the low-pass itself
+# cross them.
 LOWEST = ("X",)
 SHIELDED = {"IN": GROUND}
 SHIELDED_TOP = {"G0": GROUND, "G1": GROUND, "G2": GROUND}
-SPACED = ("OUT",)
+SPACED = ("OUT", "FB", "NC")
 
 # IN's pin sits on the lower edge, below M0's left gate tap, so that no track
 # lies in series between the detector and M0's gate; the code lines' pins sit
