@@ -207,7 +207,7 @@ The hand-sized bias fixed X near 0.25 V by a resistor ratio while VGS0 moved fro
    * - 26
      - Start-up: every branch of the bias is fed by a resistor, and from 0 V with 1 ns and 1 us VDD ramps X settles to the operating point.
      - None needed.
-     - The start-up bench (``benches/startup.sp`` and its post script ``benches/startup.py``) in ``signoff run`` at tt, ss_hot_rhigh and ff_cold_rlow ramps VDD from 0 V over 1 us with the code lines on VDD, at codes 111 and 000, and requires every node within 2 mV of its operating point at 3 ms (rows startup_error and startup_000_error). tests/test_benches.py runs it on the netlist at tt and on a stand-in bias that cannot start.
+     - The start-up bench (``benches/startup.sp`` and its post script ``benches/startup.py``) in ``signoff run`` at tt, ss_hot_rhigh and ff_cold_rlow ramps VDD from 0 V over 1 us with the code lines on VDD, at codes 111 and 000, and requires every node within 2 mV of its operating point at 3 ms (rows startup_error and startup_000_error) and the bias nodes within 2 mV of it 2 us after the ramp (rows startup_bias_error and startup_000_bias_error, finding 57). tests/test_benches.py runs it on the netlist at tt, on a stand-in bias that cannot start and on one whose bias starts 2.3 ms after the ramp.
    * - 27
      - Noise, bandwidth and phase margin barely move at tt (jitter 19.68 to 19.59 ps); the least phase margin falls from 57.6 to 55.7 deg at mos_ss, -40 C, 1.14 V, rppd bcs.
      - None needed.
@@ -271,3 +271,69 @@ The nMOS segment switches have their source on IN at 0.48 to 0.65 V, so at mos_s
      - The code_step row of ``signoff run`` (stretch, at every corner).
 
 The review also found sound: the switches off at code 000 with an unchanged supply current and off-state hit (3.349 against 3.332 mV at tt), a 10 mV step on G0 giving 19.7 uV on OUT against 9.2 mV with the nMOS switches, the linearity over 3 to 25 fC at 1.26% at ss_cold_lowv_rlow (1.54% with ideal switches), and start-up from 1 us and 10 ns VDD ramps at four points. These figures are from the review's own decks on the netlist with pMOS switches of the proposal's widths, not from a run of the project.
+
+7 Review of the preamplifier repairs
+====================================
+
+The repairs build R_aux and R_aux6 from units of one rppd, give R_aux, R_aux6, R_8, R_b, C_PB and every n-well one VDD point, put a low-pass on each code line and add a start-up bench. After the main change was committed (9f4b346) and before its sign-off run, one reviewer read the change against the requirements and worked cases through it in ngspice, one thread per run, on schematic netlists of the designs of commits 41b4a0a (before) and 9f4b346 (after), on variants of them with elements split from VDD or bypass capacitors added, on an extracted netlist of the layout of 41b4a0a with the low-pass inserted at the pins or at the gates, and on layouts built from 41b4a0a, 9f4b346 and the top-lane change, read as an uncommitted patch and committed afterwards as ad98520. The reviewer's first session was cut off by a restart of the machine before it reported, and a second session turned its runs into the findings below. None of the reviewer's runs was on an extracted netlist of the new layout. The figures after extraction in the last column come from the runs of the project named there. The findings are numbered from 49.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 49
+     - R_aux6 against R_aux at res_bcs, res_typ and res_wcs and at -40, 27 and 85 C: the one-off pair of 41b4a0a moves from 19.845 to 20.099 (1.3%), the units give 19.99991 at all nine points. Section 6.2 of the sylph-sizer architecture gives the ratio as 22:1, while the design uses 20 (M5 of 40 fingers against M6 of 2).
+     - None needed. The design keeps the ratio of 20 (RATIO in the sizing), and the plan's 22:1 is not followed.
+     - The layout check row R_aux unit (units of one PolyRes size, counts giving 20); tests/test_size.py (the ratio of the units at every resistor corner).
+   * - 50
+     - The VDD point is checked as a topology, not as a resistance. With 1 V between one element's VDD end and the rest of VDD, OUT peaks at 2.25 V/V for R_aux and 1.51 V/V for C_PB, and 0.015 to 0.13 V/V for R_8, R_b and R_aux6, so R_aux and C_PB are the pair that must share VDD. On the extracted layout of a6d343e the DC drop from the VDD pin is 15.9 to 16.4 mV at the four R_aux units, 10.2 mV at R_aux6 and 9.4 mV at C_PB at tt (18.4 to 19.1, 11.7 and 10.9 mV at ff_cold_rlow), against 14.9, 10.1 and 9.5 mV on the layout of 41b4a0a at tt.
+     - Not fixed. The drop is R_aux's own 1 mA in the wiring behind the single point, so it shifts M5's bias by a few mV at DC and every extracted figure holds it. A wider feed to R_aux would cut it.
+     - The supply rows of ``signoff run`` after extraction (supply_gain_peak at every corner, supply_lines_gain_peak bounded at 0.339 V/V); the drops above come from an operating point of the extracted netlist with the VDD ends probed, a deck of the review not kept in the project.
+   * - 51
+     - The low-pass cuts the coupling of G0 into OUT only for the wiring after it: on the extracted layout of 41b4a0a the coupling falls from 0.0257 to 0.0282 fC/mV to 0.00065 to 0.00072 fC/mV with the low-pass at the pins, and does not fall with it at the gates. The code bench steps G0 alone.
+     - The low-pass sits at the pins, on the block's right edge, and the unfiltered lines run in the top lanes between VSS guards (finding 52). G1 and G2 are not stepped by a bench; their extracted coupling to any net but VSS and the filtered lines is given in ``doc/layout.rst``, section 6.
+     - The code_coupling row (at most 0.00237 fC/mV, a tenth of the least figure before) after extraction at every corner in ``signoff run``.
+   * - 52
+     - On the layout of 9f4b346 the unfiltered lines run 47 to 113 um from their pins to the filters in the lowest lanes of the channel, and 55 drops, two of them from M5, cross the G0 line. 1 fF from G0 to FB alone would break the code_coupling bound (2.50e-3 fC/mV at ff_cold_rlow), and 100 aF to IN, NA or FB costs 2.0e-4 to 2.5e-4 fC/mV.
+     - The code lines take the highest lanes of the middle channel, each between VSS guard tracks shared by adjacent lines (commit ad98520). Only the filters' own feeds and capacitor drops cross them.
+     - The code_coupling row after extraction; ``python -m sylph.layout.parasitics`` and the coupling of each code line in ``doc/layout.rst``, section 6.
+   * - 53
+     - The corner of the low-pass is a twentieth of the predicted bandwidth, not of the simulated one: at ff_hot_lowv_rlow the corner of 11.15 MHz is 1/18.7 of the schematic's 208.2 MHz.
+     - Not changed. The rule is stated against the prediction in ``doc/sizing.rst``; the coupling requirement, which is what the corner serves, is held after extraction.
+     - tests/test_schematic.py (the filter's corner and settling time against ngspice at tt and ff_cold_rlow); the code_coupling row.
+   * - 54
+     - A code change settles within the stated time, but no bench measures it: at ss_hot_rhigh the line settles to 1% in 88 ns, OUT moves 167 mV and comes within 1 mV of its end 36 ns after the pin edge, and a probe pulse has its static gain within 1% after 60 ns.
+     - The code bench prints code_settle_ns, the time from G0 falling (111 to 110) after which OUT stays within 1 mV of its value at the end of a 600 ns run, and the row code_settle holds it at the project's bound of 200 ns (the sizing's CODE_SETTLE_S). A probe pulse's gain after the change is not measured.
+     - The code_settle row of ``signoff run`` at every corner after extraction; tests/test_benches.py (an RC stand-in against its exact settling time within 0.2%, a stand-in still moving at the end that must stop the deck, the figure against the written waveform at tt within 0.1%, and the G0 filter capacitor at 12 and 13 times its size, just inside and just past the bound).
+   * - 55
+     - Gate leakage through the filter resistor: at most 536 pA at ff_hot_lowv_rhigh, 9.2 uV across R_G0.
+     - None needed.
+     - Not tested; the figure is five orders below an inverter's switching margin.
+   * - 56
+     - Start-up at tt, ss_hot_rhigh and ff_cold_rlow, codes 111 and 000, from a 1 us and a 20 ns ramp: every node reaches its operating point (at most 0.10 mV off at 3 ms on the schematic), and the supply current peaks at 1.15 to 1.66 mA after a 20 ns ramp.
+     - None needed.
+     - The startup_error and startup_bias_error rows of ``signoff run`` after extraction (finding 26).
+   * - 57
+     - The start-up bench judged every node only at 3 ms, so a stand-in whose bias a node charged by 0.3 nA turns on 2.3 ms after the ramp passed it (0.0024 mV).
+     - The bench also writes every node 2 us after the ramp's end, and the bias nodes (PB, VB1, X, S5, S6, XR, G8, IN, OUT) must be within 2 mV of their operating point there (startup_bias_error, startup_000_bias_error). A bias node that is missing or named twice fails the figure.
+     - tests/test_benches.py: the late stand-in (``tests/cases/benches/late_preamp.spice``, 837.8 mV) fails the bias row, hand-made cases just inside and past 2 mV, a bias node missing and named twice, and the worst picked in both orders.
+   * - 58
+     - The start-up times reported the last node of all to settle, which is an inner node of the NOR's pMOS stack that only leakage holds at code 111 (8 us to 0.96 ms), and VDD itself at code 000.
+     - The bias nodes get their own time, the last entry of any bias node into a 10 mV band after the start of the ramp (startup_bias_time, startup_000_bias_time, stretch rows).
+     - The start-up rows of ``signoff run``; the schematic test at tt holds both bias times below 3 us.
+   * - 59
+     - The change costs the binding rows nothing on the schematic (bandwidth within 0.1 MHz, phase margin within 0.01 deg, jitter within 0.005 ps at the five corners), and the block grows from 22350 to 25222 um2.
+     - None needed on the schematic. After the review, the extracted layout of ad98520 lost 4.1 MHz of bandwidth at ss_hot_rhigh (178.7 against 182.8 MHz), because FB ran beside NC; commit a6d343e gives FB and NC an empty lane on either side (``doc/layout.rst``, section 6), and the block grows to 26392 um2. The area stretch row (20000 um2) was already missed.
+     - The rows of ``signoff run`` after extraction, before and after, in ``doc/extraction.rst``, section 7.
+   * - 60
+     - The code-line pins sit 4.40 um inside the block's right edge, between the ends of two VSS guard tracks and above the Metal3 ground column of the guards.
+     - Open. The pins of every signal lie inside the p+ guard ring, so the pin places go with the LEF of the views work, which must carry each pin to the boundary.
+     - Not covered yet; the pending row sylph:views:lef stands.
+   * - 61
+     - Nothing bounded VDD to OUT with the code lines on VDD, so a layout whose lines bypass their low-pass would pass; with the low-pass at the gates the extracted layout of 41b4a0a gave 0.340 V/V at tt.
+     - supply_lines_gain_peak has the project's bound of 0.339 V/V, the least figure of the design before the low-pass (0.3399 V/V at tt).
+     - The supply_lines_gain_peak row of ``signoff run`` after extraction at every corner.

@@ -4,33 +4,37 @@ Figures after extraction and the crossings
 
 Every figure of the preamplifier is measured on the rc-extracted layout that ``signoff run`` writes (Magic's extraction with wire resistance and capacitance and gate-poly resistance). ``signoff run signoff/preamp.toml`` runs the rows of the specification at the five sign-off corners, and the supply and code benches as stretch rows without a bound that gate nothing. ``make crossings`` (``python -m sylph.crossings``) runs every bench on the same extracted netlist at the ten crossings of ``designs/preamp_3p4.toml``, reads VDS - vdsat of every finger of M0 and M1, and draws 40 fixed-seed mismatch samples (seed 1; MOS, rppd and MIM) at every crossing whose least margin lies within 10 mV of the least of all, outside CI.
 
-The figures of sections 1, 2 and 5 come from the following runs on the re-sized design with transmission-gate switches (commit 3dd4f17, ``doc/sizing.rst``, section 4). ``signoff run signoff/preamp.toml`` on four cores passed lock, drc, lvs, pex and spec (7 of 7 rows, 1217 s) and ended SIGNOFF OPEN on the two fault entries of section 5. Its extracted netlist was copied to ``build/xnet/preamp.spice``, and ``python -m sylph.crossings --netlist build/xnet/preamp.spice --jobs 2`` (the second step of ``make crossings``) ran on it. ``signoff sim signoff/preamp.toml jitter`` gave the jitter at 3.0 mV above the baseline on the same build with the bench of commit 6f04791. The sign-off corners were not run through ``python -m sylph.crossings --points corner`` on this design, so the schematic figures and the corner margins of M0 and M1 after extraction are not given. The runs of section 3 name their own commits. The design signed off before (commit 7d7c696, nMOS switches widened 1.75 times) is compared with this one in ``doc/sizing.rst``, section 7.
+The figures of sections 1, 5 and 7 come from ``signoff run signoff/preamp.toml`` on commit a6d343e, on 2026-12-24. It passed lock, drc, lvs, pex and spec (14 of 14 rows, 1281 s) and ended SIGNOFF OPEN on the two fault entries of section 5 (2105 s wall in all). This design is the re-sized design with transmission-gate switches (``doc/sizing.rst``, section 4) with the repairs of section 7: R_aux and R_aux6 of unit resistors, one VDD point, and a low-pass on each code line. Its extracted netlist was copied and ``python -m sylph.crossings --netlist COPY --jobs 2`` (the second step of ``make crossings``) ran on it for section 2. The sign-off corners were not run through ``python -m sylph.crossings --points corner`` on this design, so the schematic figures and the corner margins of M0 and M1 after extraction are not given. The runs of sections 3 and 4 name their own commits.
 
 1 Every figure at the sign-off corners
 ======================================
 
-The figures of the extracted layout are listed below. The supply and code figures have no limit in the specification; the code-000 hit has the project's own limit (section 4). supply_step_mv is the greatest excursion of OUT after a 10 mV VDD step and supply_peak_vv the peak of V(OUT)/V(VDD), and code_step_fc and coupling_fc_mv are the code bench's charge equivalents of a G0 step and of 1 mV on G0.
+The figures of the extracted layout are listed below. The supply and code figures have no limit in the specification. The project bounds the code-000 hit (section 4), the coupling of G0 at 0.00237 fC/mV, the settling after a code change at 200 ns and VDD to OUT with the code lines on VDD at 0.339 V/V (section 7). supply_step_mv is the greatest excursion of OUT after a 10 mV VDD step and supply_peak_vv the peak of V(OUT)/V(VDD), and code_step_fc and coupling_fc_mv are the code bench's charge equivalents of a G0 step and of 1 mV on G0.
 
 ================  ============  ============  ============  =============  ============
 figure            tt            ss_hot_rhigh  ss_hot_rlow   ff_cold_rhigh  ff_cold_rlow
 ================  ============  ============  ============  =============  ============
-idd_ma            1.205         1.061         1.227         1.195          1.390
-bw_mhz            210.9         182.8         205.2         224.7          253.5
-pm_deg            66.2          66.9          68.0          63.4           64.4
-lin_25fc_pct      1.20          1.32          1.13          1.23           1.06
-lin_40fc_pct      2.33          2.56          2.18          2.41           2.05
-rise_8fc_ns       0.754         0.803         0.744         0.759          0.710
-jitter_8fc_ps     22.29         25.72         25.51         18.75          18.68
-jitter_thresh_ps  29.75         33.18         32.20         26.99          26.22
-supply_step_mv    2.68          2.65          2.76          2.68           2.77
-supply_peak_vv    0.289         0.289         0.291         0.321          0.300
-idd_off_ma        0.280         0.247         0.296         0.264          0.316
-off_hit_mv        2.69          2.75          2.28          2.84           2.45
-code_step_fc      181.2         172.7         166.9         177.6          184.6
-coupling_fc_mv    0.0272        0.0282        0.0305        0.0237         0.0257
+idd_ma            1.209         1.063         1.231         1.199          1.396
+bw_mhz            210.3         182.2         204.5         224.3          252.9
+pm_deg            67.0          67.7          68.8          64.3           65.3
+rise_8fc_ns       0.746         0.794         0.737         0.751          0.703
+jitter_8fc_ps     22.23         25.62         25.45         18.69          18.65
+jitter_thresh_ps  29.89         33.28         32.33         27.09          26.35
+supply_step_mv    2.67          2.63          2.75          2.67           2.76
+supply_peak_vv    0.297         0.301         0.302         0.304          0.299
+lines_peak_vv     0.297         0.301         0.302         0.303          0.299
+idd_off_ma        0.280         0.248         0.296         0.264          0.316
+off_hit_mv        2.69          2.74          2.28          2.83           2.44
+code_step_fc      70.9          64.6          64.0          77.6           77.6
+code_settle_ns    37.2          43.8          36.9          37.2           31.2
+coupling_fc_mv    0.000248      0.000218      0.000266      0.000238       0.000291
 ================  ============  ============  ============  =============  ============
 
-Against the sizing's predictions (``doc/sizing.rst``, section 5), the extracted bandwidth is 14 to 20% lower, the phase margin 3.9 to 4.9 deg lower and the jitter at 40% 1.2 to 2.2 ps higher. These differences hold the model's own error (``make check-op`` puts the bandwidth of the schematic netlist 4.7 to 8.5% below the prediction at the corners) as well as the wiring. The supply current falls by 4 to 5% (1.205 against 1.264 mA at tt), as on the design before; its cause was not traced. The baseline sigma over 40 samples at tt is 1.504 mV. The stretch jitter row (20 ps) is missed at tt and at both hot corners. The jitter where a discriminator fires, 3.0 mV above the baseline, is 26.2 to 33.2 ps, 1.26 to 1.44 times the 40% figure. The code lines no longer drive a switch gate, so 1 mV on G0 moves OUT by 0.024 to 0.030 fC against 0.58 to 0.70 fC on the design before (extracted), and the supply peak falls from 0.55 to 0.29 V/V at tt.
+lines_peak_vv is the peak of V(OUT)/V(VDD) with the code lines on VDD, and code_settle_ns the time after G0 falls (111 to 110) from which OUT stays within 1 mV of its end. The linearity over 3 to 25 fC is 1.02 to 1.29% and over 3 to 40 fC 1.98 to 2.49% (worst at ss_hot_rhigh), and the baseline sigma over 40 samples at tt is 1.575 mV.
+
+Against the sizing's predictions (``doc/sizing.rst``, section 5), the extracted bandwidth is 14 to 20% lower, the phase margin 3.0 to 4.1 deg lower and the jitter at 40% 1.1 to 2.1 ps higher. These differences hold the model's own error (``make check-op`` puts the bandwidth of the schematic netlist 4.7 to 8.5% below the prediction at the corners) as well as the wiring. The supply current falls by 4 to 5% (1.209 against 1.264 mA at tt), as on the designs before; its cause was not traced. The stretch jitter row (20 ps) is missed at tt and at both hot corners. The jitter where a discriminator fires, 3.0 mV above the baseline, is 26.4 to 33.3 ps, 1.27 to 1.45 times the 40% figure.
+
+Start-up from a 1 us VDD ramp leaves every node within 0.011 mV of its operating point at 3 ms (code 111, worst at ff_cold_rlow) and 0.0005 mV (code 000), and the bias nodes within 0.091 mV (code 111) and 0.038 mV (code 000) 2 us after the ramp. The bias nodes enter their 10 mV band 979.5 to 979.7 ns (code 111) and 991.8 ns (code 000) after the ramp starts, so the bias follows VDD up the ramp. The last node of all at code 111 is an inner node of the NOR's pMOS stack, which only leakage holds. It enters its band 0.20 to 1.12 ms after the start (367 us at tt), and at code 000 the last node is a gate at VDD, at 991.9 ns.
 
 2 Crossings
 ===========
@@ -116,7 +120,7 @@ At code 000 M5 is off and VGS0 falls by about 120 mV while X stays where M8 sets
 5 Faults in the sign-off run
 ============================
 
-The faults check of the sign-off run of section 1 (777 s) gave the results below.
+The faults check of the sign-off run of section 1 (823 s) gave the results below.
 
 =========================  =================================  ==============================================================
 fault                      caught by                          figure
@@ -128,13 +132,13 @@ guard_ring                 ``make layout-check``              guard ring: FAIL
 table_corner               ``make test-lookup``               ID/W at mos_ss not below mos_tt
 least_for_greatest         ``make test-size``                 greatest value not picked
 input_w_halved             ``make check-op``                  75 of 150 comparisons over their bound, M0 gm +36.0% at most
-input_w_halved_bandwidth   spec:bandwidth                     144.07 MHz at ss_hot_rhigh, below the 150 MHz row
-input_w_halved_jitter      not caught                         30.82 ps at ss_hot_rhigh, inside the 40 ps row
-aux_resistor               ``make check-op``                  90 of 150 comparisons over their bound, M5 ID -38.4% at most
-aux_resistor_supply        not caught                         1.944 mA at ff_cold_rlow, inside the 2.0 mA row
+input_w_halved_bandwidth   spec:bandwidth                     143.27 MHz at ss_hot_rhigh, below the 150 MHz row
+input_w_halved_jitter      not caught                         30.69 ps at ss_hot_rhigh, inside the 40 ps row
+aux_resistor               ``make check-op``                  90 of 150 comparisons over their bound, M5 ID -38.5% at most
+aux_resistor_supply        not caught                         1.950 mA at ff_cold_rlow, inside the 2.0 mA row
 =========================  =================================  ==============================================================
 
-input_w_halved_jitter and aux_resistor_supply stand in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter`` and ``preamp:faults:aux_resistor_supply``, and the run ended SIGNOFF OPEN on them alone. ``make check-op`` now runs all 15 points, so each of its faults misses at the crossings as well as at the corners.
+input_w_halved_jitter and aux_resistor_supply stand in ``signoff/pending`` as ``preamp:faults:input_w_halved_jitter`` and ``preamp:faults:aux_resistor_supply``, and the run ended SIGNOFF OPEN on them alone. ``make check-op`` runs all 15 points, so each of its faults misses at the crossings as well as at the corners. The aux_resistor patch halves every unit of R_aux, and R_aux6 keeps its units.
 
 6 What the extraction leaves out
 ================================
@@ -146,3 +150,28 @@ Magic's rc extraction gives the wiring's resistance and its capacitance to the s
 - The junction capacitance of the n-wells and of the guard rings, which sit on VDD and VSS.
 - Inductance of the wiring and of the supply and ground paths.
 - Resistance and capacitance inside the MIM capacitors beyond the kit's model.
+
+7 The preamplifier repairs, before and after
+============================================
+
+The repairs built R_aux and R_aux6 from units of one rppd, gave R_aux, R_aux6, R_8, R_b, C_PB and the n-wells one VDD point, and put a low-pass inside the block on each code line (``doc/sizing.rst``, section 4, and ``doc/layout.rst``, section 6). The table below gives the worst figure over the five corners before and after. Before is the design of commit 41b4a0a, whose sizing and layout are those of 3dd4f17: its figures come from the sign-off run on 3dd4f17, and those with the code lines on VDD from ``signoff sim signoff/preamp.toml supply`` on the extracted layout of 41b4a0a. After is the run of section 1.
+
+======================================  ==============================  ==============================
+figure                                  before                          after (a6d343e)
+======================================  ==============================  ==============================
+coupling of 1 mV on G0 into OUT         0.0305 fC/mV at ss_hot_rlow     0.000291 fC/mV at ff_cold_rlow
+code change 111 to 110, excursion       184.6 fC at ff_cold_rlow        77.6 fC at ff_cold_rlow
+code change, settling to 1 mV           not measured                    43.8 ns at ss_hot_rhigh
+VDD to OUT peak, code lines steady      0.321 V/V at ff_cold_rhigh      0.304 V/V at ff_cold_rhigh
+VDD to OUT peak, code lines on VDD      0.372 V/V at ff_cold_rhigh      0.303 V/V at ff_cold_rhigh
+10 mV VDD step, excursion of OUT        2.77 mV at ff_cold_rlow         2.76 mV at ff_cold_rlow
+supply current                          1.390 mA at ff_cold_rlow        1.396 mA at ff_cold_rlow
+bandwidth                               182.8 MHz at ss_hot_rhigh       182.2 MHz at ss_hot_rhigh
+phase margin                            63.4 deg at ff_cold_rhigh       64.3 deg at ff_cold_rhigh
+jitter at 8 fC, 40%                     25.72 ps at ss_hot_rhigh        25.62 ps at ss_hot_rhigh
+linearity 3 to 25 fC                    1.32% at ss_hot_rhigh           1.29% at ss_hot_rhigh
+baseline sigma (tt, 40 samples)         1.504 mV                        1.575 mV
+area                                    22350 um2                       26392 um2
+======================================  ==============================  ==============================
+
+The coupling of G0 into OUT falls 110, 129, 115, 100 and 88 times at tt, ss_hot_rhigh, ss_hot_rlow, ff_cold_rhigh and ff_cold_rlow, against the tenfold fall that the code_coupling row holds (at most 0.00237 fC/mV, a tenth of the least figure before). With the code lines on VDD, VDD to OUT no longer rises above its figure with the lines steady, and the supply_lines_gain_peak row holds it at 0.339 V/V. The code lines drive no switch gate since the transmission-gate switches, so the figures before are already far below those of the design with nMOS switches (0.63 fC/mV and 0.55 V/V at tt). The binding rows keep their margins within 0.6 MHz of bandwidth and 0.1 ps of jitter, and the phase margin gains 0.9 deg. The block is 18% larger, almost all of it in height (86.59 against 74.50 um), for the guarded lanes of the code lines, the empty lanes beside FB and NC and the n-well bus, while the filters sit at the right end of the resistor row, within the length of the transistor row. The area stretch row (20000 um2), missed before, is missed by more.

@@ -9,7 +9,7 @@ The figures of sections 4 and 5 come from ``signoff run signoff/preamp.toml`` on
 1 Floorplan
 ===========
 
-The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.layout.picture``, generated, committed as ``doc/layout_floorplan.png``), here from the layout of commit ad98520.
+The floorplan below is drawn by ``make floorplan-picture`` (``python -m sylph.layout.picture``, generated, committed as ``doc/layout_floorplan.png``), here from the layout of commit a6d343e.
 
 .. image:: layout_floorplan.png
 
@@ -21,7 +21,7 @@ The layout is built as follows.
 - M0's gate bar is tapped only at its two ends, over the outer VSS strips, so no gate drop runs between the X drops. Each tap is a 2 by 2 via array from Metal2 to Metal5, because the gate's series resistance adds its noise to M0's. M0 must have an even finger count, so that both outer strips are on VSS; the layout refuses an odd count.
 - IN runs in a Metal4 track of its own between two VSS guard tracks, which join the ground column at the block's left edge. No other net lies beside IN.
 - IN's pin sits on the block's lower edge, at the end of a Metal5 strap that drops from M0's left gate tap, so that no track lies in series between the detector and M0's gate. OUT and FB sit at the left end of their tracks on the block's left edge, and VDD and VSS are labelled on their buses at the same edge. G0, G1 and G2 sit on the right edge, beside their low-pass filters (section 6).
-- In the channel above the transistor row, the lowest lanes hold IN between its VSS guards, X comes next, so that the drain drops of M0 and M5 cross few tracks, and OUT has an empty lane on each side. X, S5 and OUT run 1.5 um wide. The code lines take the highest lanes of the channel, each between VSS guard tracks (section 6).
+- In the channel above the transistor row, the lowest lanes hold IN between its VSS guards, X comes next, so that the drain drops of M0 and M5 cross few tracks, and OUT, FB and NC each have an empty lane on either side. X, S5 and OUT run 1.5 um wide. The code lines take the highest lanes of the channel, each between VSS guard tracks (section 6).
 - M5 and M6 abut, so that M6 lies in M5's n-well. One n+ ring on VDD in a common n-well surrounds both. This ring and the n+ ring of every pMOS device join a Metal2 n-well bus below the transistor row, which takes VDD at the single VDD point of section 6.
 - A closed p+ ring on VSS (Activ in pSD, 0.6 um wide, with a row of contacts, under Metal1) surrounds the block 1.5 um outside its drawn shapes, strapped to the ground bus every 20 um.
 - Each dummy unit of the feedback row has both ends and its body on VSS.
@@ -34,14 +34,14 @@ Before the layout relied on the dummies, ``signoff run signoff/preamp.toml --onl
 3 Layout check
 ==============
 
-``make layout-check`` runs in ``make test`` and prints what it found. On the layout of commit ad98520 (``make layout-check`` after ``make``, 2026-12-23, 1.8 s) it reads as follows.
+``make layout-check`` runs in ``make test`` and prints what it found. On the layout of commit a6d343e (``make layout-check`` after ``make``, 2026-12-23) it reads as follows.
 
 ::
 
     devices: 72 named instances in preamp
     dummies of M0: DM0L 0.6 um left, DM0R 0.6 um right, nmos_w4_l0p13_nf1
     feedback row: D C B C A C B C B C C D, rppd_w1_l19p19
-    guard ring: closed, 304.6 x 82.6 um, on VSS, encloses 72 devices, 2268 contacts
+    guard ring: closed, 304.6 x 86.4 um, on VSS, encloses 72 devices, 2290 contacts
     n-well of M5 and M6: XM5, XM6 in one n-well, n+ ring 44.0 x 9.3 um, on VDD
     segment switches: A tgate, B tgate, C tgate, XS0P, XS1P, XS2P in n-wells with n+ rings on VDD
     R_aux unit: 4 R_aux units in parallel, 5 R_aux6 units in series, ratio 20, rppd_w1_l5p62, PolyRes 1 x 5.62 um
@@ -98,20 +98,25 @@ R_aux, R_aux6, R_8, R_b and C_PB take VDD from a net of their own in the layout,
 
 Each code line Gk enters on the block's right edge and passes R_Gk (rppd 0.5 by 30 um) to GkF, which C_Gk (cap_cmim 26 by 26 um) holds to VSS. The filters sit at the right end of the resistor row, after C_B, and the NOR decode and the inverters of the switches take their gates from GkF. The unfiltered stretch of each line runs in the highest lanes of the middle channel, from the pin to its resistor, between VSS guard tracks that adjacent lines share and that join a Metal3 ground column 1.5 um right of the block's right edge. There only the filters' own feeds and capacitor drops cross the lines.
 
-The layout check reads both rows as met (section 3). The capacitance of IN, X and OUT on the layout of commit 41b4a0a, on commit 9f4b346 (the code lines between VSS guards in the lowest lanes of the channel) and on commit ad98520 (the code lines in the highest lanes) is listed below, from ``python -m sylph.layout.parasitics`` on the extracted netlists of ``signoff run signoff/preamp.toml --only drc,lvs,pex`` on each.
+The layout check reads both rows as met (section 3). The capacitance of IN, X, OUT and FB is listed below for four layouts: commit 41b4a0a (before the repairs), 9f4b346 (the code lines between VSS guards in the lowest lanes of the channel), ad98520 (the code lines in the highest lanes) and a6d343e (FB and NC spaced as well). Each comes from ``python -m sylph.layout.parasitics`` and the wiring capacitors of the extracted netlist of ``signoff run signoff/preamp.toml`` (the whole run on a6d343e, its extraction steps alone on the others), with each net's extraction suffix removed. The bandwidth at ss_hot_rhigh is the ac bench's, from ``signoff sim signoff/preamp.toml ac`` on the layout of 41b4a0a and from ``signoff run`` on the last two.
 
-=====================  ============  ============  ============
-figure                 41b4a0a (fF)  9f4b346 (fF)  ad98520 (fF)
-=====================  ============  ============  ============
-IN                     376.4         not kept      376.7
-X                      166.4         226.8         166.4
-OUT                    98.1          127.1         98.7
-IN to X coupling       not kept      not kept      3.45
-IN to OUT coupling     not kept      not kept      0.25
-X to OUT coupling      70.5          97.7          70.5
-=====================  ============  ============  ============
+=====================  ============  ============  ============  ============
+figure                 41b4a0a       9f4b346       ad98520       a6d343e
+=====================  ============  ============  ============  ============
+IN (fF)                376.4         not kept      376.7         376.7
+X (fF)                 166.4         226.8         166.4         166.4
+OUT (fF)               98.1          127.1         98.7          96.7
+FB (fF)                47.2          not kept      45.8          35.4
+X to OUT (fF)          70.5          97.7          70.5          70.5
+FB to NC (fF)          0.31          not kept      7.45          1.87
+bandwidth (MHz)        182.8         not run       178.7         182.2
+block (um)             300.02 x      303.02 x      304.78 x      304.78 x
+                       74.50         84.03         82.75         86.59
+=====================  ============  ============  ============  ============
 
-With the code lines in the lowest lanes, the drops of X and OUT from M0, M1 and M5 had to cross six more tracks, and X gained 60 fF. In the highest lanes X and OUT are back where they were. On the extracted netlist of ad98520, G0, G1 and G2 couple 34.1, 24.2 and 14.3 fF to VSS, at most 0.20 fF to the filtered lines and at most 0.04 fF to any other net, read from the wiring capacitors of the netlist with each net's extraction suffix removed. The filtered lines couple most to the NOR decode (15.8 fF from G0F to NOR) and each other (9.1 fF from G1F to G2F), and at most 0.52 fF to a node of the amplifier (G0F to VB1). The block is 304.78 by 82.75 um (``make layout``), 25222 um2 in ``signoff run``, against 22350 um2 before.
+With the code lines in the lowest lanes, the drops of X and OUT from M0, M1 and M5 had to cross the code lines and their guard tracks, and X gained 60 fF. In the highest lanes X and OUT are back where they were, but FB then ran beside NC, and 7.5 fF across the feedback resistor took 4.1 MHz from the bandwidth at ss_hot_rhigh. On the layout before, G0 ran beside FB (14.4 fF), where it held FB to an AC ground. With an empty lane on either side of FB and NC, 1.9 fF remains, and the bandwidth is within 0.6 MHz of the layout before. In a copy of the ac deck run outside signoff on the netlist of ad98520 (178.6 MHz as extracted), removing the FB to NC capacitors alone gave 182.7 MHz, so these capacitors account for the loss.
+
+On the extracted netlist of a6d343e, G0, G1 and G2 couple 34.1, 24.2 and 14.3 fF to VSS, at most 0.20 fF to the filtered lines and at most 0.04 fF to any other net. The filtered lines couple most to VSS and to each other (11.0 fF from G0F to G1F) and to the decode and inverters (up to 4.6 fF), and at most 0.52 fF to a node of the amplifier (G0F to VB1). The block is 304.78 by 86.59 um (``make layout``), 26392 um2 in ``signoff run``, against 22350 um2 before the repairs.
 
 7 Replica bias of X
 ===================
