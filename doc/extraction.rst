@@ -39,40 +39,40 @@ Start-up from a 1 us VDD ramp leaves every node within 0.011 mV of its operating
 2 Crossings
 ===========
 
-The crossings run took 5980 s wall for 70 bench runs and 12 margin runs, on two cores, while other runs shared the machine. The figures at each crossing are listed below, with the least VDS - vdsat over the fingers of M0 and M1.
+The crossings run took 6954 s wall for 70 bench runs and 12 margin runs, on two cores, while the sign-off run and tests shared the machine. The figures at each crossing are listed below, with the least VDS - vdsat over the fingers of M0 and M1.
 
 ====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 crossing              mA      MHz     deg     gain    lin25   lin40   ps      step    M0 mV   M1 mV
 ====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-ff_hot_lowv_rhigh     1.127   169.9   69.0    29.37   1.08    2.10    25.53   2.52    69.6    64.8
-ff_hot_lowv_rlow      1.304   191.4   69.9    27.47   0.92    1.79    25.34   2.64    66.8    73.4
-ss_cold_lowv_rhigh    0.945   216.2   62.9    39.67   1.67    3.37    19.94   2.97    125.6   268.4
-ss_cold_lowv_rlow     1.095   242.2   64.2    36.40   1.45    2.88    19.77   3.07    121.3   276.1
-ff_cold_highv         1.505   267.2   63.8    39.82   0.95    1.83    18.26   2.65    113.3   163.7
-ss_hot_lowv           0.970   171.7   67.7    30.41   1.49    2.88    26.55   2.78    94.2    171.3
-sf_rhigh              1.145   204.0   65.2    36.71   1.42    2.79    22.26   2.61    109.2   189.6
-sf_rlow               1.327   229.7   66.3    34.02   1.22    2.37    22.11   2.71    105.4   198.1
-fs_rhigh              1.103   199.8   65.6    34.72   1.19    2.31    22.32   2.66    101.3   127.8
-fs_rlow               1.280   225.4   66.5    32.35   1.02    1.95    22.17   2.76    98.2    135.7
+ff_hot_lowv_rhigh     1.129   169.1   69.8    29.31   1.05    2.04    25.45   2.51    69.0    65.5
+ff_hot_lowv_rlow      1.309   190.4   70.6    27.40   0.89    1.72    25.29   2.63    66.1    74.4
+ss_cold_lowv_rhigh    0.947   216.1   63.7    39.55   1.62    3.28    19.85   2.95    125.0   269.1
+ss_cold_lowv_rlow     1.099   242.0   65.1    36.28   1.41    2.80    19.71   3.06    120.6   277.0
+ff_cold_highv         1.511   266.7   64.6    39.68   0.92    1.77    18.24   2.64    112.5   164.7
+ss_hot_lowv           0.972   171.0   68.4    30.34   1.45    2.82    26.44   2.77    93.6    172.1
+sf_rhigh              1.147   203.5   66.1    36.61   1.38    2.71    22.18   2.59    108.5   190.4
+sf_rlow               1.332   229.0   67.1    33.92   1.18    2.29    22.06   2.70    104.6   199.1
+fs_rhigh              1.106   199.2   66.4    34.63   1.16    2.25    22.24   2.65    100.8   128.6
+fs_rlow               1.284   224.7   67.3    32.25   0.99    1.90    22.13   2.75    97.5    136.6
 ====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-The columns are supply current, bandwidth, phase margin, loop gain at 1 kHz, linearity over 3 to 25 fC and 3 to 40 fC (%), jitter at 8 fC, the supply-step excursion (mV) and the two margins. ``build/crossings/report.txt`` also holds the rise time and the code figures. The 10% to 90% rise lies between 0.701 and 0.817 ns, the code-000 hit between 2.12 and 5.09 mV, and the coupling of 1 mV on G0 between 0.024 and 0.032 fC.
+The columns are supply current, bandwidth, phase margin, loop gain at 1 kHz, linearity over 3 to 25 fC and 3 to 40 fC (%), jitter at 8 fC, the supply-step excursion (mV) and the two margins. ``build/crossings/report.txt`` also holds the rise time and the code figures. The 10% to 90% rise lies between 0.695 and 0.808 ns, the code-000 hit between 2.12 and 5.13 mV, the coupling of 1 mV on G0 between 0.00020 and 0.00031 fC, and the settling after a code change between 32.1 and 43.0 ns.
 
 Every crossing meets every binding row. The least of each is listed below with the limit.
 
 ================  =================================  ===============
 row               worst crossing                     limit
 ================  =================================  ===============
-supply current    1.505 mA at ff_cold_highv          at most 2.0 mA
-bandwidth         169.9 MHz at ff_hot_lowv_rhigh     at least 150 MHz
-phase margin      62.9 deg at ss_cold_lowv_rhigh     at least 50 deg
-jitter at 8 fC    26.55 ps at ss_hot_lowv            at most 40 ps
-linearity 25 fC   1.67% at ss_cold_lowv_rhigh        at most 5%
+supply current    1.511 mA at ff_cold_highv          at most 2.0 mA
+bandwidth         169.1 MHz at ff_hot_lowv_rhigh     at least 150 MHz
+phase margin      63.7 deg at ss_cold_lowv_rhigh     at least 50 deg
+jitter at 8 fC    26.44 ps at ss_hot_lowv            at most 40 ps
+linearity 25 fC   1.62% at ss_cold_lowv_rhigh        at most 5%
 ================  =================================  ===============
 
-The least margins are 64.8 mV on M1 at ff_hot_lowv_rhigh and 66.8 mV on M0 at ff_hot_lowv_rlow. Both fast, hot, 1.14 V crossings lie within 10 mV of the least, and 40 samples were drawn at each. At ff_hot_lowv_rhigh M0 keeps 60.1 mV at least (65.4 mV mean) and M1 57.1 mV (62.9 mV); at ff_hot_lowv_rlow M0 keeps 57.0 mV (62.4 mV) and M1 65.8 mV (71.5 mV). The smallest saturation margin is therefore 57.0 mV on M0 at ff_hot_lowv_rlow with mismatch, and 64.8 mV on M1 at ff_hot_lowv_rhigh without.
+The least margins are 65.5 mV on M1 at ff_hot_lowv_rhigh and 66.1 mV on M0 at ff_hot_lowv_rlow. Both fast, hot, 1.14 V crossings lie within 10 mV of the least, and 40 samples were drawn at each. At ff_hot_lowv_rhigh M0 keeps 59.5 mV at least (64.2 mV mean) and M1 58.3 mV (64.2 mV); at ff_hot_lowv_rlow M0 keeps 56.1 mV (61.1 mV) and M1 67.1 mV (72.9 mV). The smallest saturation margin is therefore 56.1 mV on M0 at ff_hot_lowv_rlow with mismatch, and 65.5 mV on M1 at ff_hot_lowv_rhigh without.
 
-On the design before (nMOS switches widened 1.75 times, crossings run on d651630), the slow, cold, 1.14 V crossings gave 190.8 and 174.8 MHz and 56.5 and 59.7 deg at rppd wcs and bcs. With the transmission gates they give 216.2 and 242.2 MHz and 62.9 and 64.2 deg, and the least phase margin over all points, 62.9 deg at ss_cold_lowv_rhigh, lies within 0.5 deg of the least at the corners (63.4 deg at ff_cold_rhigh). The stretch jitter row (20 ps) is missed at seven crossings. No crossing is kept as a corner of its own, since none fails.
+Against the crossings run of the design before the repairs (3dd4f17, step 6 of section 3), the bandwidth falls by 0.1 to 1.0 MHz (169.9 to 169.1 MHz at ff_hot_lowv_rhigh, the least), the least phase margin rises from 62.9 to 63.7 deg, and the coupling of G0 falls from 0.024 to 0.032 fC/mV to 0.00020 to 0.00031 fC/mV. The stretch jitter row (20 ps) is missed at seven crossings. No crossing is kept as a corner of its own, since none fails.
 
 
 3 Saturation margins
@@ -103,7 +103,8 @@ hand-sized bias, X set by a resistor ratio (ca2d42a)    59.8 / 48.3    51.0 / 61
 3 4 um fingers, M7 5 x 4 um at 30 uA                    69.9 / 68.6    66.4 / 78.3    M0 56.9, M1 70.8 (rlow)            met, block 15821 um2
 4 allowances learned again, 17 and 11 mV (fd939b7)      67.3 / 63.4    64.6 / 72.0    M0 54.7 (rlow), M1 54.3 (rhigh)    met, bandwidth 146.1 MHz at ss_cold_lowv_rlow
 5 switches widened 1.75 times (d651630)                 67.3 / 63.0    64.7 / 71.6    M0 53.2 (rlow), M1 53.3 (rhigh)    met at every point
-6 transmission gates, re-sized (3dd4f17)                69.6 / 64.8    66.8 / 73.4    M0 57.0 (rlow), M1 57.1 (rhigh)    met at every point (section 2)
+6 transmission gates, re-sized (3dd4f17)                69.6 / 64.8    66.8 / 73.4    M0 57.0 (rlow), M1 57.1 (rhigh)    met at every point
+7 repairs of the preamplifier (a6d343e)                 69.0 / 65.5    66.1 / 74.4    M0 56.1 (rlow), M1 58.3 (rhigh)    met at every point (section 2)
 ======================================================  =============  =============  =================================  ===============================================
 
 The allowances of step 4 are the model's margin less the extracted one, plus the extracted margin less the least sample, taken from the runs of steps 2 and 3. They hold 6.5 mV of wiring and 9.5 to 9.9 mV of mismatch for M0, and 1.7 mV of wiring and 9.1 mV of mismatch for M1.
@@ -113,7 +114,7 @@ The allowances of step 4 are the model's margin less the extracted one, plus the
 
 A 25 fC hit on a channel at code 000 must stay below the pulse that an enabled channel gives for the least charge of the range (3 fC), so that a dead channel never looks like a hit. ``tests/test_benches.py`` holds this limit on the schematic at the five corners in CI, with a case just past it. On the code of commit d651630 it gave 3.33 against 6.47 mV at tt, 3.32 against 6.38 mV at ss_hot_rhigh, 2.89 against 5.84 mV at ss_hot_rlow, 3.50 against 7.36 mV at ff_cold_rhigh and 3.17 against 6.69 mV at ff_cold_rlow. After extraction the code bench gave 2.29 to 2.79 mV at the corners (section 1, and 2.285 to 2.794 mV in the CI run) and 2.13 to 4.72 mV at the crossings; the 3 fC pulse is not measured at the crossings.
 
-On the re-sized design (commit 3dd4f17) the code bench gave 2.28 to 2.84 mV after extraction at the corners (section 1) and 2.12 to 5.09 mV at the crossings (section 2), and the CI test of the limit on the schematic passed. The figures of the previous paragraph and the margins below belong to the design of d651630 and were not measured again.
+On the re-sized design (commit 3dd4f17) the code bench gave 2.28 to 2.84 mV after extraction at the corners and 2.12 to 5.09 mV at the crossings, and with the repairs (a6d343e) 2.28 to 2.83 mV at the corners (section 1) and 2.12 to 5.13 mV at the crossings (section 2). The CI test of the limit on the schematic passed on both. The figures of the previous paragraph and the margins below belong to the design of d651630 and were not measured again.
 
 At code 000 M5 is off and VGS0 falls by about 120 mV while X stays where M8 sets it, so M1 leaves saturation at the fast, hot, 1.14 V crossings (design review, finding 25). The margin deck of ``sylph.crossings`` with ``alterparam code=0`` added before its operating point, on the extracted netlist (supply 0.277 and 0.331 mA), gave M1 -51.1 mV at ff_hot_lowv_rhigh and -45.8 mV at ff_hot_lowv_rlow, and M0 88.4 and 90.0 mV. The 50 mV rule is read at the nominal code 111, where the specification holds, and code 000 is judged by the off-state hit.
 
