@@ -112,7 +112,7 @@ The allowances of step 4 are the model's margin less the extracted one, plus the
 4 The code-000 hit
 ==================
 
-A 25 fC hit on a channel at code 000 must stay below the pulse that an enabled channel gives for the least charge of the range (3 fC), so that a dead channel never looks like a hit. ``tests/test_benches.py`` holds this limit on the schematic at the five corners in CI, with a case just past it. On the code of commit d651630 it gave 3.33 against 6.47 mV at tt, 3.32 against 6.38 mV at ss_hot_rhigh, 2.89 against 5.84 mV at ss_hot_rlow, 3.50 against 7.36 mV at ff_cold_rhigh and 3.17 against 6.69 mV at ff_cold_rlow. After extraction the code bench gave 2.29 to 2.79 mV at the corners (section 1, and 2.285 to 2.794 mV in the CI run) and 2.13 to 4.72 mV at the crossings; the 3 fC pulse is not measured at the crossings.
+A 25 fC hit on a channel at code 000 must stay below the pulse that an enabled channel gives for the least charge of the range (3 fC). This holds at the sign-off corners. At mos_ss, -40 C, 1.14 V S_rst is nearly off, and a parked channel there still gives a positive pulse like a hit. At rppd bcs a 40 fC hit gives a larger pulse than an enabled channel's 3 fC hit, so code 000 does not mask a channel at that crossing. ``tests/test_benches.py`` holds this limit on the schematic at the five corners in CI, with a case just past it. On the code of commit d651630 it gave 3.33 against 6.47 mV at tt, 3.32 against 6.38 mV at ss_hot_rhigh, 2.89 against 5.84 mV at ss_hot_rlow, 3.50 against 7.36 mV at ff_cold_rhigh and 3.17 against 6.69 mV at ff_cold_rlow. After extraction the code bench gave 2.29 to 2.79 mV at the corners (section 1, and 2.285 to 2.794 mV in the CI run) and 2.13 to 4.72 mV at the crossings; the 3 fC pulse is not measured at the crossings.
 
 On the re-sized design (commit 3dd4f17) the code bench gave 2.28 to 2.84 mV after extraction at the corners and 2.12 to 5.09 mV at the crossings, and with the repairs (a6d343e) 2.28 to 2.83 mV at the corners (section 1) and 2.12 to 5.13 mV at the crossings (section 2). The CI test of the limit on the schematic passed on both. The figures of the previous paragraph and the margins below belong to the design of d651630 and were not measured again.
 

@@ -176,7 +176,7 @@ At the sign-off corners the worst predictions are 1.466 mA (ff_cold_rlow), 214.4
 6 Misses at the crossings
 =========================
 
-The sized design misses two kinds of gate at the crossings, listed in ``signoff/pending`` as ``sylph:miss:sizing_crossings``. S_rst, an nMOS with its source on IN, is nearly off at mos_ss, -40 C, 1.14 V, where its Ron x gm0 of the off state is 1.50 and 1.95 at rppd wcs and bcs against 1/3. It closes only at code 000, where the channel is off. The swing bound at the same point with rppd wcs is 46.6 mV above the 40 fC amplitude (``make size`` on commit ad98520), against the 50 mV margin of the design file. The segment switches no longer miss (design review, findings 18 and 41).
+The sized design misses two kinds of gate at the crossings, listed in ``signoff/pending`` as ``sylph:miss:sizing_crossings``. S_rst, an nMOS with its source on IN, is nearly off at mos_ss, -40 C, 1.14 V, where its Ron x gm0 of the off state is 1.50 and 1.95 at rppd wcs and bcs against 1/3. It closes only at code 000, and a parked channel there still passes hits to OUT (``doc/extraction.rst``, section 4). The swing bound at the same point with rppd wcs is 46.6 mV above the 40 fC amplitude (``make size`` on commit ad98520), against the 50 mV margin of the design file. The segment switches no longer miss (design review, findings 18 and 41).
 
 7 Against the built netlist
 ===========================
