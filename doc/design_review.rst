@@ -337,7 +337,3 @@ The repairs build R_aux and R_aux6 from units of one rppd, give R_aux, R_aux6, R
      - Nothing bounded VDD to OUT with the code lines on VDD, so a layout whose lines bypass their low-pass would pass; with the low-pass at the gates the extracted layout of 41b4a0a gave 0.340 V/V at tt.
      - supply_lines_gain_peak has the project's bound of 0.339 V/V, the least figure of the design before the low-pass (0.3399 V/V at tt).
      - The supply_lines_gain_peak row of ``signoff run`` after extraction at every corner.
-   * - 62
-     - After the review: at mos_ss, -40 C, 1.14 V S_rst is nearly off, and at rppd bcs a 40 fC hit at code 000 exceeds an enabled channel's 3 fC pulse.
-     - Documents and sylph:miss:sizing_crossings corrected.
-     - Not covered.
